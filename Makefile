@@ -1,0 +1,39 @@
+# kon-gmbias: build, sign off and test every configuration
+
+PYTHON ?= python3
+KON_GMBIAS = PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias
+CONFIGS = general
+TOPS_general = gmbias_general
+
+.PHONY: all test update-views pytest $(CONFIGS) $(addprefix build-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
+
+# the main job on the general configuration
+general: signoff-general
+
+all: $(addprefix signoff-,$(CONFIGS))
+
+# every view of a configuration, from its spec file
+build-%:
+	$(KON_GMBIAS) design designs/$*.toml -o build/$*/views/design.json
+	$(KON_GMBIAS) netlist build/$*/views/design.json -o build/$*/views/spice
+	$(KON_GMBIAS) benches build/$*/views/design.json -o build/$*/views/benches
+	$(KON_GMBIAS) layout build/$*/views/design.json -o build/$*/gds
+
+signoff-%: build-%
+	signoff run signoff/$(TOPS_$*).toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest
+	$(MAKE) all
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# after a deliberate change, the committed views follow the built ones
+update-views: $(addprefix build-,$(CONFIGS))
+	for config in $(CONFIGS); do \
+		mkdir -p views/$$config/spice views/$$config/benches; \
+		cp build/$$config/views/spice/*.spice views/$$config/spice/; \
+		cp build/$$config/views/benches/*.sp views/$$config/benches/; \
+	done

@@ -1,0 +1,5 @@
+import sys
+
+from kongmbias.cli import main
+
+sys.exit(main())

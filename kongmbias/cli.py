@@ -1,0 +1,116 @@
+"""Command line of kon-gmbias."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from kongmbias import benches, netlist
+from kongmbias import spec as specs
+from kongmbias.kits import KitError
+
+
+class CommandError(Exception):
+    pass
+
+
+def summary(spec):
+    core = ", ".join(f"{name} {spec.device(name).fingers}" for name in ("n1", "n2", "p1", "p2"))
+    resistor = spec.resistor
+    lines = [
+        f"{spec.name}: top cell {spec.top}, kit {spec.kit}, VDD {spec.vdd_v:g} V",
+        f"reference: I1 {spec.current_ua:g} uA, gm of n1 {spec.gm_us:g} uS",
+        f"core: m {spec.m:g}, K {spec.k:g}, fingers {core}",
+        f"resistor: {resistor.segments} segments of {resistor.w_um:g} x {resistor.l_um:g} um",
+    ]
+    for tap in spec.taps:
+        lines.append(f"tap {tap.name}: {tap.kind}, ratio {tap.ratio:g}, {tap.fingers} fingers")
+    return "\n".join(lines)
+
+
+def check(arguments):
+    spec = specs.load(arguments.spec)
+    print(summary(spec))
+    return 0
+
+
+def write_design(arguments):
+    spec = specs.load(arguments.spec)
+    text = json.dumps(specs.design(spec), indent=2) + "\n"
+
+    output = Path(arguments.output)
+    try:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+    except OSError as error:
+        print(f"{output}: cannot write ({error.strerror})", file=sys.stderr)
+        return 1
+    print(f"wrote {output}")
+    return 0
+
+
+def read_design(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CommandError(f"{path}: cannot read the design ({error})") from None
+
+
+def write_netlist(arguments):
+    for path in netlist.write(read_design(arguments.design), arguments.output):
+        print(f"wrote {path}")
+    return 0
+
+
+def write_benches(arguments):
+    for path in benches.write(read_design(arguments.design), arguments.output):
+        print(f"wrote {path}")
+    return 0
+
+
+def write_layout(arguments):
+    from kongmbias.layout import block
+
+    for path in block.write(read_design(arguments.design), arguments.output):
+        print(f"wrote {path}")
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="kon-gmbias", description="Constant-gm bias generator on SKY130.")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    # check
+    command = commands.add_parser("check", help="read a spec file and print a summary")
+    command.add_argument("spec", help="spec file, such as designs/general.toml")
+    command.set_defaults(run=check)
+
+    # design
+    command = commands.add_parser("design", help="write the design dictionary as JSON")
+    command.add_argument("spec", help="spec file, such as designs/general.toml")
+    command.add_argument("-o", "--output", required=True, help="design.json to write")
+    command.set_defaults(run=write_design)
+
+    # netlist, benches and layout, each from design.json
+    for name, run, text in (("netlist", write_netlist, "write the SPICE netlist, one cell per file"),
+                            ("benches", write_benches, "write the bench decks"),
+                            ("layout", write_layout, "draw the layout into a GDS folder")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("design", help="design.json written by the design command")
+        command.add_argument("-o", "--output", required=True, help="folder to write")
+        command.set_defaults(run=run)
+
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (specs.SpecError, CommandError, KitError) as error:
+        print(error, file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

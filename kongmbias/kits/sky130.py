@@ -1,0 +1,184 @@
+"""SkyWater SKY130 (sky130A): device names, GDS layers and the layout rules that the primitives draw to.
+
+Lengths are in um. The rule names in the comments are those of the kit's KLayout deck (sky130A_mr.drc) or, where
+that deck has no such rule, of Magic's sky130A tech file. The drawing code reads every number from here, so another
+kit supplies a module with the same names.
+"""
+
+from dataclasses import dataclass
+
+NAME = "sky130"
+PDK = "sky130A"
+
+
+@dataclass(frozen=True)
+class Layer:
+    number: int
+    datatype: int
+
+
+# devices
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+DEVICES = {"nfet": NFET, "pfet": PFET, "xhigh_po": RESISTOR}
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# drawing layers
+DIFFUSION = Layer(65, 20)
+TAP = Layer(65, 44)
+NWELL = Layer(64, 20)
+POLY = Layer(66, 20)
+LOCAL_CONTACT = Layer(66, 44)
+LOCAL_INTERCONNECT = Layer(67, 20)
+METAL1_CONTACT = Layer(67, 44)
+METAL1 = Layer(68, 20)
+VIA1 = Layer(68, 44)
+METAL2 = Layer(69, 20)
+VIA2 = Layer(69, 44)
+METAL3 = Layer(70, 20)
+N_IMPLANT = Layer(93, 44)
+P_IMPLANT = Layer(94, 20)
+NITRIDE_POLY_CUT = Layer(95, 20)
+
+# xhigh_po resistor layers: Magic reads the body as poly under URPM, the poly resistor marker and NPC
+RESISTOR_IMPLANT = Layer(79, 20)
+POLY_RESISTOR_MARKER = Layer(66, 13)
+
+# pins and labels, by conductor
+PIN = {
+    "local_interconnect": Layer(67, 16),
+    "metal1": Layer(68, 16),
+    "metal2": Layer(69, 16),
+    "metal3": Layer(70, 16),
+}
+LABEL = {
+    "local_interconnect": Layer(67, 5),
+    "metal1": Layer(68, 5),
+    "metal2": Layer(69, 5),
+    "metal3": Layer(70, 5),
+}
+CONDUCTOR = {
+    "diffusion": DIFFUSION,
+    "tap": TAP,
+    "poly": POLY,
+    "local_interconnect": LOCAL_INTERCONNECT,
+    "metal1": METAL1,
+    "metal2": METAL2,
+    "metal3": METAL3,
+}
+
+GRID = 0.005  # x.1b
+
+# diffusion and tap
+DIFFUSION_WIDTH = 0.15  # difftap.1
+TAP_WIDTH = 0.15  # difftap.1_c
+TRANSISTOR_WIDTH = 0.42  # difftap.2
+DIFFUSION_SPACING = 0.27  # difftap.3, also diffusion to tap
+
+# poly and gates
+POLY_WIDTH = 0.15  # poly.1a
+GATE_LENGTH = 0.15  # poly.1a, shortest nfet_01v8 and pfet_01v8
+POLY_SPACING = 0.21  # poly.2
+POLY_DIFFUSION_SPACING = 0.075  # poly.4
+POLY_TAP_SPACING = 0.055  # poly.5
+DIFFUSION_GATE_EXTENSION = 0.25  # poly.7
+GATE_ENDCAP = 0.13  # poly.8
+
+# local contact (licon1)
+LOCAL_CONTACT_SIZE = 0.17  # licon.1, licon.3
+LOCAL_CONTACT_SPACING = 0.17  # licon.2
+DIFFUSION_CONTACT_ENCLOSURE = 0.04  # licon.5a
+DIFFUSION_CONTACT_END_ENCLOSURE = 0.06  # licon.5c
+TAP_CONTACT_ENCLOSURE = 0.04  # licon.5a, taken for tap too
+TAP_CONTACT_END_ENCLOSURE = 0.12  # licon.7
+POLY_CONTACT_ENCLOSURE = 0.05  # licon.8
+POLY_CONTACT_END_ENCLOSURE = 0.08  # licon.8a
+DIFFUSION_CONTACT_GATE_SPACING = 0.055  # licon.11
+POLY_CONTACT_DIFFUSION_SPACING = 0.19  # licon.14
+POLY_CONTACT_P_DIFFUSION_SPACING = 0.235  # licon.9 + psdm.5a
+NITRIDE_POLY_CUT_CONTACT_ENCLOSURE = 0.1  # npc around a poly licon, as Magic writes it
+NITRIDE_POLY_CUT_WIDTH = 0.27  # npc.1
+NITRIDE_POLY_CUT_SPACING = 0.27  # npc.2
+DIFFUSION_CONTACT_NITRIDE_POLY_CUT_SPACING = 0.09  # licon.4
+
+# local interconnect (li1)
+LOCAL_INTERCONNECT_WIDTH = 0.17  # li.1
+LOCAL_INTERCONNECT_SPACING = 0.17  # li.3
+LOCAL_INTERCONNECT_CONTACT_END_ENCLOSURE = 0.08  # li.5
+LOCAL_INTERCONNECT_AREA = 0.0561  # li.6
+
+# metal1 contact (mcon)
+METAL1_CONTACT_SIZE = 0.17  # ct.1
+METAL1_CONTACT_SPACING = 0.19  # ct.2
+METAL1_CONTACT_ENCLOSURE = 0.03  # m1.4
+METAL1_CONTACT_END_ENCLOSURE = 0.06  # m1.5
+
+# metal1
+METAL1_WIDTH = 0.14  # m1.1
+METAL1_SPACING = 0.14  # m1.2
+METAL1_AREA = 0.083  # m1.6
+
+# via1
+VIA1_SIZE = 0.15  # via.1a
+VIA1_SPACING = 0.17  # via.2
+METAL1_VIA1_ENCLOSURE = 0.055  # via.4a
+METAL1_VIA1_END_ENCLOSURE = 0.085  # via.5a
+METAL2_VIA1_ENCLOSURE = 0.055  # m2.4
+METAL2_VIA1_END_ENCLOSURE = 0.085  # m2.5
+
+# metal2
+METAL2_WIDTH = 0.14  # m2.1
+METAL2_SPACING = 0.14  # m2.2
+METAL2_AREA = 0.0676  # m2.6
+
+# via2
+VIA2_SIZE = 0.2  # via2.1a
+VIA2_SPACING = 0.2  # via2.2
+METAL2_VIA2_ENCLOSURE = 0.04  # via2.4
+METAL2_VIA2_END_ENCLOSURE = 0.085  # via2.5
+METAL3_VIA2_ENCLOSURE = 0.065  # m3.4
+
+# metal3
+METAL3_WIDTH = 0.3  # m3.1
+METAL3_SPACING = 0.3  # m3.2
+METAL3_AREA = 0.24  # m3.6
+
+# source and drain implants (nsdm, psdm)
+IMPLANT_DIFFUSION_ENCLOSURE = 0.125  # nsd.5a, psd.5a
+IMPLANT_WIDTH = 0.38  # nsdm.2, psdm.2
+IMPLANT_SPACING = 0.38  # nsdm.1, psdm.1
+
+# nwell
+NWELL_WIDTH = 0.84  # nwell.1
+NWELL_SPACING = 1.27  # nwell.2a
+NWELL_P_DIFFUSION_ENCLOSURE = 0.18  # difftap.8
+NWELL_N_TAP_ENCLOSURE = 0.18  # difftap.10
+NWELL_N_DIFFUSION_SPACING = 0.34  # difftap.9
+NWELL_P_TAP_SPACING = 0.13  # difftap.11
+
+# xhigh_po resistor (Magic's uhrpoly)
+RESISTOR_WIDTH = 0.35  # P+ poly.1a
+RESISTOR_LENGTH = 0.5  # shortest body of Magic's generator
+RESISTOR_CONTACT_WIDTH = 0.19  # licon.1b
+RESISTOR_CONTACT_LENGTH = 2.0  # licon.1c
+RESISTOR_CONTACT_SPACING = 0.52  # licon.2b with the count rule, as Magic writes it
+RESISTOR_CONTACT_SIDE_ENCLOSURE = 0.08  # border that Magic keeps beside the slots
+RESISTOR_CONTACT_END_ENCLOSURE = 0.08  # poly beyond the slot at the head's end, as Magic draws it
+RESISTOR_TERMINAL_OVERLAP = 0.08  # Magic counts this much of the marked body as contact on each end
+RESISTOR_IMPLANT_ENCLOSURE = 0.2  # rpm.3 on URPM
+RESISTOR_IMPLANT_WIDTH = 1.27  # urpm.1a
+RESISTOR_IMPLANT_SPACING = 0.84  # urpm.2
+RESISTOR_NITRIDE_POLY_CUT_ENCLOSURE = 0.095  # Magic writes this NPC around uhrpoly
+RESISTOR_P_IMPLANT_ENCLOSURE = 0.125  # Magic writes this psdm around uhrpoly
+RESISTOR_SPACING = 0.21  # poly.2 between precision resistors
+RESISTOR_DIFFUSION_SPACING = 0.48  # poly.9
+RESISTOR_POLY_SPACING = 0.48  # poly.9
+
+# block assembly: the room that the block leaves between its parts
+ARRAY_SPACING = 0.6  # between the extents of finger arrays in one tap ring
+RING_CLEARANCE = 0.4  # from the arrays to the inner edge of their tap ring
+RING_SPACING = 0.5  # between the extents of tap rings in one row, at least the implant spacing
+GUARD_RING_SPACING = RESISTOR_DIFFUSION_SPACING  # resistor poly to the inner edge of its guard ring
+CHANNEL_SPACING = 0.4  # from a row's extent to the nearest routing track
+PIN_LENGTH = 1.0  # port pins along the block's left edge

@@ -1,0 +1,15 @@
+* dc bench of @top@: reference current delivered at each tap, divided by its ratio
+Xdut @ports@ @top@
+Vdd VDD 0 {vdd}
+@loads@
+.ic @running_state@
+
+.option method=gear
+
+.control
+* running state: settled from the seeds with the supply held
+tran 20n @settle@u uic
+@running@
+@figures@
+.endc
+.end

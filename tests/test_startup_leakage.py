@@ -1,0 +1,58 @@
+"""A second zero state that leakage opens: vbn held up while the NMOS cascodes are off.
+
+With 1 Gohm from every node to ground (ngspice's rshunt), a kill device gated by vbn alone can sit in a state where
+vbn is about 0.63 V and vcn about 0 V. The kill device is on, so the injectors are off, and the core carries no
+current. The design kills through two devices in series, gated by vbn and vcn, and leaves that state. Both
+variants start the startup bench's zero-state run from that state instead of the all-off one, at tt and 27 C on
+the schematic netlist.
+"""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from kongmbias import benches, netlist
+from kongmbias.spec import design, load
+from tests.benchrun import run
+
+GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
+HELD_UP = {"vbn": 0.63, "vbp": 1.08, "vcn": 0.0, "vcp": 0.94, "vst": 0.43}
+
+
+def vbn_only_kill(path):
+    """The start-up cell with the kill pair replaced by one device gated by vbn."""
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("Xstartup_kill_vcn ")]
+    kept = [line.replace("Xstartup_kill vst_kill ", "Xstartup_kill vst ") for line in kept]
+    assert len(kept) == len(lines) - 1 and "Xstartup_kill vst vbn VSS" in "\n".join(kept)
+    path.write_text("\n".join(kept) + "\n")
+
+
+def from_held_up_state(folder, vbn_only):
+    general = design(load(GENERAL))
+    netlist.write(general, folder)
+    if vbn_only:
+        vbn_only_kill(folder / "gmbias_general_startup.spice")
+    deck = benches.startup(general).replace("\n", "\n.option rshunt=1e9\n", 1)
+    for net, value in HELD_UP.items():
+        deck, count = re.subn(rf"(v\(xdut\.{net}\)=\{{start == 0 \? [^:]+ : start == 1 \? )[^:]+ :", rf"\g<1>{value} :", deck)
+        assert count == 1
+    return run(deck, [folder / "gmbias_general.spice"], folder, tolerated=benches.may_fail(general))
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    root = tmp_path_factory.mktemp("leakage")
+    with ThreadPoolExecutor(2) as pool:
+        return dict(zip((False, True), pool.map(lambda only: from_held_up_state(root / str(only), only), (False, True))))
+
+
+def test_kill_pair_leaves_the_held_up_state(results):
+    assert min(results[False]["zero_state_pct"]) > 90
+    assert results[False]["t90_us"][0] < 20
+
+
+def test_vbn_only_kill_stays_in_the_held_up_state(results):
+    assert max(results[True]["zero_state_pct"]) < 10

@@ -1,0 +1,72 @@
+* dc bench of gmbias_general: reference current delivered at each tap, divided by its ratio
+Xdut VDD 0 NBIAS0 NBIAS1 PBIAS0 PBIAS1 gmbias_general
+Vdd VDD 0 {vdd}
+Vsense_NBIAS0 NBIAS0 load_NBIAS0 0
+Xload_NBIAS0 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=16
+Vsense_NBIAS1 NBIAS1 load_NBIAS1 0
+Xload_NBIAS1 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=16
+Vsense_PBIAS0 load_PBIAS0 PBIAS0 0
+Xload_PBIAS0 load_PBIAS0 load_PBIAS0 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
+Vsense_PBIAS1 load_PBIAS1 PBIAS1 0
+Xload_PBIAS1 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
+.ic v(xdut.vbn)=0.679 v(xdut.vbp)=0.74 v(xdut.vcn)=0.981 v(xdut.vcp)=0.585 v(xdut.vst)=0.044
+
+.option method=gear
+
+.control
+* running state: settled from the seeds with the supply held
+tran 20n 20u uic
+let run_nbias0 = i(vsense_nbias0)[length(i(vsense_nbias0)) - 1]
+meas tran early_nbias0 find i(vsense_nbias0) at=15u
+if run_nbias0 < 1.25e-06
+  echo "void: running state dead at NBIAS0"
+  quit 1
+end
+if abs(run_nbias0 - early_nbias0) > 0.001 * run_nbias0
+  echo "void: running state not settled at NBIAS0"
+  quit 1
+end
+set run_nbias0 = "$&run_nbias0"
+let run_nbias1 = i(vsense_nbias1)[length(i(vsense_nbias1)) - 1]
+meas tran early_nbias1 find i(vsense_nbias1) at=15u
+if run_nbias1 < 1.25e-06
+  echo "void: running state dead at NBIAS1"
+  quit 1
+end
+if abs(run_nbias1 - early_nbias1) > 0.001 * run_nbias1
+  echo "void: running state not settled at NBIAS1"
+  quit 1
+end
+set run_nbias1 = "$&run_nbias1"
+let run_pbias0 = i(vsense_pbias0)[length(i(vsense_pbias0)) - 1]
+meas tran early_pbias0 find i(vsense_pbias0) at=15u
+if run_pbias0 < 1.25e-06
+  echo "void: running state dead at PBIAS0"
+  quit 1
+end
+if abs(run_pbias0 - early_pbias0) > 0.001 * run_pbias0
+  echo "void: running state not settled at PBIAS0"
+  quit 1
+end
+set run_pbias0 = "$&run_pbias0"
+let run_pbias1 = i(vsense_pbias1)[length(i(vsense_pbias1)) - 1]
+meas tran early_pbias1 find i(vsense_pbias1) at=15u
+if run_pbias1 < 1.25e-06
+  echo "void: running state dead at PBIAS1"
+  quit 1
+end
+if abs(run_pbias1 - early_pbias1) > 0.001 * run_pbias1
+  echo "void: running state not settled at PBIAS1"
+  quit 1
+end
+set run_pbias1 = "$&run_pbias1"
+let iref_nbias0 = run_nbias0 / 0.5 * 1e6
+echo "iref_ua = $&iref_nbias0"
+let iref_nbias1 = run_nbias1 / 0.5 * 1e6
+echo "iref_ua = $&iref_nbias1"
+let iref_pbias0 = run_pbias0 / 0.5 * 1e6
+echo "iref_ua = $&iref_pbias0"
+let iref_pbias1 = run_pbias1 / 0.5 * 1e6
+echo "iref_ua = $&iref_pbias1"
+.endc
+.end

@@ -1,0 +1,106 @@
+* startup bench of gmbias_general: zero state and start-up time, both against the running state
+Xdut VDD 0 NBIAS0 NBIAS1 PBIAS0 PBIAS1 gmbias_general
+.param start = 0
+Vdd VDD 0 dc {vdd} pwl(0 {start == 2 ? 0 : vdd} 10u {vdd})
+Vsense_NBIAS0 NBIAS0 load_NBIAS0 0
+Xload_NBIAS0 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=16
+Vsense_NBIAS1 NBIAS1 load_NBIAS1 0
+Xload_NBIAS1 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=16
+Vsense_PBIAS0 load_PBIAS0 PBIAS0 0
+Xload_PBIAS0 load_PBIAS0 load_PBIAS0 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
+Vsense_PBIAS1 load_PBIAS1 PBIAS1 0
+Xload_PBIAS1 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
+.ic v(xdut.vbn)={start == 0 ? 0.679 : start == 1 ? 0 : 0} v(xdut.vbp)={start == 0 ? 0.74 : start == 1 ? vdd : 0} v(xdut.vcn)={start == 0 ? 0.981 : start == 1 ? 0 : 0} v(xdut.vcp)={start == 0 ? 0.585 : start == 1 ? vdd : 0} v(xdut.vst)={start == 0 ? 0.044 : start == 1 ? 0 : 0}
+
+.option method=gear
+
+.control
+* running state: settled from the seeds with the supply held
+tran 20n 20u uic
+let run_nbias0 = i(vsense_nbias0)[length(i(vsense_nbias0)) - 1]
+meas tran early_nbias0 find i(vsense_nbias0) at=15u
+if run_nbias0 < 1.25e-06
+  echo "void: running state dead at NBIAS0"
+  quit 1
+end
+if abs(run_nbias0 - early_nbias0) > 0.001 * run_nbias0
+  echo "void: running state not settled at NBIAS0"
+  quit 1
+end
+set run_nbias0 = "$&run_nbias0"
+let run_nbias1 = i(vsense_nbias1)[length(i(vsense_nbias1)) - 1]
+meas tran early_nbias1 find i(vsense_nbias1) at=15u
+if run_nbias1 < 1.25e-06
+  echo "void: running state dead at NBIAS1"
+  quit 1
+end
+if abs(run_nbias1 - early_nbias1) > 0.001 * run_nbias1
+  echo "void: running state not settled at NBIAS1"
+  quit 1
+end
+set run_nbias1 = "$&run_nbias1"
+let run_pbias0 = i(vsense_pbias0)[length(i(vsense_pbias0)) - 1]
+meas tran early_pbias0 find i(vsense_pbias0) at=15u
+if run_pbias0 < 1.25e-06
+  echo "void: running state dead at PBIAS0"
+  quit 1
+end
+if abs(run_pbias0 - early_pbias0) > 0.001 * run_pbias0
+  echo "void: running state not settled at PBIAS0"
+  quit 1
+end
+set run_pbias0 = "$&run_pbias0"
+let run_pbias1 = i(vsense_pbias1)[length(i(vsense_pbias1)) - 1]
+meas tran early_pbias1 find i(vsense_pbias1) at=15u
+if run_pbias1 < 1.25e-06
+  echo "void: running state dead at PBIAS1"
+  quit 1
+end
+if abs(run_pbias1 - early_pbias1) > 0.001 * run_pbias1
+  echo "void: running state not settled at PBIAS1"
+  quit 1
+end
+set run_pbias1 = "$&run_pbias1"
+
+* zero-current state with the supply held
+alterparam start = 1
+reset
+tran 20n 40u uic
+let zero_nbias0 = 100 * i(vsense_nbias0)[length(i(vsense_nbias0)) - 1] / $run_nbias0
+echo "zero_state_pct = $&zero_nbias0"
+let zero_nbias1 = 100 * i(vsense_nbias1)[length(i(vsense_nbias1)) - 1] / $run_nbias1
+echo "zero_state_pct = $&zero_nbias1"
+let zero_pbias0 = 100 * i(vsense_pbias0)[length(i(vsense_pbias0)) - 1] / $run_pbias0
+echo "zero_state_pct = $&zero_pbias0"
+let zero_pbias1 = 100 * i(vsense_pbias1)[length(i(vsense_pbias1)) - 1] / $run_pbias1
+echo "zero_state_pct = $&zero_pbias1"
+
+* supply ramp with every node at zero
+alterparam start = 2
+reset
+tran 20n 40u uic
+let t90_nbias0 = 40e-6
+meas tran t90_nbias0 when i(vsense_nbias0)={0.9 * $run_nbias0} rise=1
+let t90_nbias1 = 40e-6
+meas tran t90_nbias1 when i(vsense_nbias1)={0.9 * $run_nbias1} rise=1
+let t90_pbias0 = 40e-6
+meas tran t90_pbias0 when i(vsense_pbias0)={0.9 * $run_pbias0} rise=1
+let t90_pbias1 = 40e-6
+meas tran t90_pbias1 when i(vsense_pbias1)={0.9 * $run_pbias1} rise=1
+let t90 = 0
+if t90_nbias0 > t90
+  let t90 = t90_nbias0
+end
+if t90_nbias1 > t90
+  let t90 = t90_nbias1
+end
+if t90_pbias0 > t90
+  let t90 = t90_pbias0
+end
+if t90_pbias1 > t90
+  let t90 = t90_pbias1
+end
+let t90_us = t90 * 1e6
+echo "t90_us = $&t90_us"
+.endc
+.end

@@ -1,0 +1,51 @@
+# kon-gmbias
+
+kon-gmbias sizes, draws and verifies a beta-multiplier constant-gm bias generator with its distribution tree on
+SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it writes the netlist, the layout and the
+benches of one configuration, and `signoff` judges the extracted block against the specification over corners.
+
+## The block
+
+The reference NMOS n1 carries the resistor R in its source, n2 is diode-connected, and the PMOS mirror p1, p2 sets
+I2 = m*I1 with m = 1/2. gm of n1 times R then depends on geometry alone. Low-voltage cascodes sit on both sides of
+the core, with their bias made on chip. A start-up circuit injects current until the core runs. The distribution
+tree copies I1 to cascoded taps.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V, 1.8 V nominal |
+| VSS | ground | substrate and all NMOS bodies |
+| NBIAS0, NBIAS1 | output | source 0.5*I1 into a receiver's diode-connected NMOS |
+| PBIAS0, PBIAS1 | output | sink 0.5*I1 from a receiver's diode-connected PMOS |
+
+The general configuration (designs/general.toml) aims at I1 = 10 uA. Its first-cut sizes and the hand calculation
+behind them are in doc/first_cut.md.
+
+## Set-up and use
+
+Two commands do all the set-up on a machine of the project's kind:
+
+    make          # builds the general configuration and runs signoff on it
+    make test     # runs the tests, builds and signs off every configuration, prints signoff/pending
+
+`make build-general` builds the views alone under build/general/, and `make update-views` copies the netlist and
+benches into views/general/ after a deliberate change. The command behind the steps is `kon-gmbias` (or
+`python3 -m kongmbias`): `design`, `netlist`, `benches` and `layout`.
+
+The project needs these tools, which the chip machine provides: `signoff`, ngspice 45, Magic, Netgen and KLayout,
+with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, sympy and pytest; .ci/run installs those.
+
+## Sign-off
+
+`signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, extraction, the dc and
+startup benches on the extracted netlist at every corner, and that the committed views equal the built ones. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
+with its reason. That list also names every part of the plan that is not built yet.
+
+## Documents
+
+| Document | Subject |
+|---|---|
+| doc/first_cut.md | first-cut sizes and their hand calculation |
+| doc/design_review.rst | the design-review findings and what covers each |
+| doc/ci.md | time of each CI stage |
