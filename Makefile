@@ -12,14 +12,15 @@ general: signoff-general
 
 all: $(addprefix signoff-,$(CONFIGS))
 
-# every view of a configuration, from its spec file
-build-%:
+# every view of a configuration, from its spec file; static patterns, since make skips implicit rules for
+# phony targets
+$(addprefix build-,$(CONFIGS)): build-%:
 	$(KON_GMBIAS) design designs/$*.toml -o build/$*/views/design.json
 	$(KON_GMBIAS) netlist build/$*/views/design.json -o build/$*/views/spice
 	$(KON_GMBIAS) benches build/$*/views/design.json -o build/$*/views/benches
 	$(KON_GMBIAS) layout build/$*/views/design.json -o build/$*/gds
 
-signoff-%: build-%
+$(addprefix signoff-,$(CONFIGS)): signoff-%: build-%
 	signoff run signoff/$(TOPS_$*).toml
 
 pytest:

@@ -17,6 +17,8 @@ RUN_LENGTH_US = 40
 SETTLE_US = 20
 SETTLED = 0.75
 SETTLE_TOLERANCE = 1e-3
+MARGIN_V = 0.1
+PROBES = ("vbn", "vbp", "vcn", "vcp", "vst", "vr", "vd1")
 PLACEHOLDER = re.compile(r"@[a-z_]+@")
 ZERO_STATE = {"vbn": 0.0, "vcn": 0.0, "vst": 0.0, "vbp": "vdd", "vcp": "vdd"}
 
@@ -62,9 +64,22 @@ def floor(design, tap):
     return 0.25 * tap["ratio"] * design["current_ua"] * 1e-6
 
 
+def plausible(run):
+    """Voids the run when a probed net ends outside the supply; ngspice can settle in such states when a
+    resistor body's fitted voltage coefficient turns its resistance negative."""
+    lines = []
+    for net in PROBES:
+        voltage = at_end(f"v(xdut.{net})")
+        lines += [f"if {voltage} < {-MARGIN_V} | {voltage} > {at_end('v(vdd)')} + {MARGIN_V}",
+                  f'  echo "void: {net} outside the supply at the end of the {run} run"',
+                  "  quit 1",
+                  "end"]
+    return "\n".join(lines)
+
+
 def running_state(design):
     """Each tap's current at the end of the settling run, held to be alive and settled, or the run is void."""
-    lines = []
+    lines = [plausible("running")]
     for tap in design["taps"]:
         name = tap["name"].lower()
         current = f"i(vsense_{name})"
@@ -109,13 +124,14 @@ def states(design):
 def startup(design):
     """Zero state and start-up time; a tap that never reaches 90 % reads as the run's length."""
     kit = load_kit(design["kit"])
-    zero, ramp = [], []
+    zero, ramp = [plausible("zero-state")], []
     for tap in design["taps"]:
         name = tap["name"].lower()
         zero += [f"let zero_{name} = 100 * {at_end(f'i(vsense_{name})')} / $run_{name}",
                  f'echo "zero_state_pct = $&zero_{name}"']
         ramp += [f"let t90_{name} = {RUN_LENGTH_US}e-6",
                  f"meas tran t90_{name} when i(vsense_{name})={{0.9 * $run_{name}}} rise=1"]
+    ramp.append(plausible("ramp"))
     ramp.append("let t90 = 0")
     for tap in design["taps"]:
         name = tap["name"].lower()

@@ -20,7 +20,7 @@ def general():
     return design(load(GENERAL))
 
 
-def stand_in(taps):
+def stand_in(taps, vr=None):
     """A block with the top cell's ports whose taps carry given currents in each of the bench's three runs.
 
     Each tap gives (running, zero state, start of its ramp in us, level reached in the ramp), as fractions of the
@@ -28,8 +28,8 @@ def stand_in(taps):
     running current 1.8 us after the start when the level is 1.
     """
     lines = [".subckt gmbias_general VDD VSS NBIAS0 NBIAS1 PBIAS0 PBIAS1"]
-    for net in ("vbn", "vbp", "vcn", "vcp", "vst"):
-        lines.append(f"R{net} {net} VSS 1meg")
+    for net in benches.PROBES:
+        lines.append(f"V{net} {net} VSS {vr}" if net == "vr" and vr is not None else f"R{net} {net} VSS 1meg")
     for name, (running, zero, begin, level) in taps.items():
         ramp = f"{level} * min(1, max(0, (time - {begin}e-6) / 2e-6))"
         shape = f"(start == 0 ? {running} : start == 1 ? {zero} : {ramp})"
@@ -105,3 +105,29 @@ def test_dc_divides_each_tap_by_its_ratio(general, tmp_path):
     deck = benches.dc(general).replace("Xdut", ".param start = 0\nXdut", 1)
     found = run(deck, [tmp_path / "stand_in.spice"], tmp_path)
     assert found["iref_ua"] == pytest.approx([10.0, 11.0, 9.0, 12.0], abs=1e-3)
+
+
+@pytest.mark.parametrize("vr, void", [(-0.11, True), (-0.09, False)])
+def test_net_below_ground_voids_the_run(general, tmp_path, vr, void):
+    (tmp_path / "stand_in.spice").write_text(stand_in(taps(), vr=vr))
+    deck = benches.dc(general).replace("Xdut", ".param start = 0\nXdut", 1)
+    if void:
+        with pytest.raises(SimulationError, match="exited 1"):
+            run(deck, [tmp_path / "stand_in.spice"], tmp_path)
+        assert "void: vr outside the supply at the end of the running run" in (tmp_path / "bench.out").read_text()
+    else:
+        assert run(deck, [tmp_path / "stand_in.spice"], tmp_path)["iref_ua"] == pytest.approx([10] * 4, abs=1e-3)
+
+
+@pytest.mark.parametrize("above, void", [(0.11, True), (0.09, False)])
+def test_net_above_the_supply_voids_the_run(general, tmp_path, above, void):
+    text = stand_in(taps()).replace("Rvst vst VSS 1meg", f"Bvst vst VSS V = V(VDD) + {above}")
+    (tmp_path / "stand_in.spice").write_text(text)
+    found = None
+    try:
+        found = run(benches.startup(general), [tmp_path / "stand_in.spice"], tmp_path, tolerated=benches.may_fail(general))
+    except SimulationError:
+        pass
+    log = (tmp_path / "bench.out").read_text()
+    assert ("void: vst outside the supply at the end of the running run" in log) == void
+    assert (found is None) == void

@@ -121,7 +121,7 @@ def _kind(device):
 # helpers
 
 def _um(value):
-    return value * primitives.DATABASE_UNIT
+    return round(value * primitives.DATABASE_UNIT, 6)
 
 
 def _box_um(box):

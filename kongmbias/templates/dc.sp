@@ -7,8 +7,8 @@ Vdd VDD 0 {vdd}
 .option method=gear
 
 .control
-* running state: settled from the seeds with the supply held
-tran 20n @settle@u uic
+* running state: held at the seeds for the operating point, then settled with the supply held
+tran 20n @settle@u
 @running@
 @figures@
 .endc

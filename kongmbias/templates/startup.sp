@@ -8,14 +8,14 @@ Vdd VDD 0 dc {vdd} pwl(0 {start == 2 ? 0 : vdd} 10u {vdd})
 .option method=gear
 
 .control
-* running state: settled from the seeds with the supply held
-tran 20n @settle@u uic
+* running state: held at the seeds for the operating point, then settled with the supply held
+tran 20n @settle@u
 @running@
 
-* zero-current state with the supply held
+* zero-current state: held off for the operating point, then released with the supply held
 alterparam start = 1
 reset
-tran 20n @length@u uic
+tran 20n @length@u
 @zero@
 
 * supply ramp with every node at zero

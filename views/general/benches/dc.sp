@@ -14,8 +14,36 @@ Xload_PBIAS1 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf
 .option method=gear
 
 .control
-* running state: settled from the seeds with the supply held
-tran 20n 20u uic
+* running state: held at the seeds for the operating point, then settled with the supply held
+tran 20n 20u
+if v(xdut.vbn)[length(v(xdut.vbn)) - 1] < -0.1 | v(xdut.vbn)[length(v(xdut.vbn)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
+  echo "void: vbn outside the supply at the end of the running run"
+  quit 1
+end
+if v(xdut.vbp)[length(v(xdut.vbp)) - 1] < -0.1 | v(xdut.vbp)[length(v(xdut.vbp)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
+  echo "void: vbp outside the supply at the end of the running run"
+  quit 1
+end
+if v(xdut.vcn)[length(v(xdut.vcn)) - 1] < -0.1 | v(xdut.vcn)[length(v(xdut.vcn)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
+  echo "void: vcn outside the supply at the end of the running run"
+  quit 1
+end
+if v(xdut.vcp)[length(v(xdut.vcp)) - 1] < -0.1 | v(xdut.vcp)[length(v(xdut.vcp)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
+  echo "void: vcp outside the supply at the end of the running run"
+  quit 1
+end
+if v(xdut.vst)[length(v(xdut.vst)) - 1] < -0.1 | v(xdut.vst)[length(v(xdut.vst)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
+  echo "void: vst outside the supply at the end of the running run"
+  quit 1
+end
+if v(xdut.vr)[length(v(xdut.vr)) - 1] < -0.1 | v(xdut.vr)[length(v(xdut.vr)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
+  echo "void: vr outside the supply at the end of the running run"
+  quit 1
+end
+if v(xdut.vd1)[length(v(xdut.vd1)) - 1] < -0.1 | v(xdut.vd1)[length(v(xdut.vd1)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
+  echo "void: vd1 outside the supply at the end of the running run"
+  quit 1
+end
 let run_nbias0 = i(vsense_nbias0)[length(i(vsense_nbias0)) - 1]
 meas tran early_nbias0 find i(vsense_nbias0) at=15u
 if run_nbias0 < 1.25e-06

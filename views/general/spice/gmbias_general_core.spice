@@ -24,12 +24,12 @@ Xnc2_dummy_right VSS VSS vd2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 Xn2 vd2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4
 Xn2_dummy_left VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 Xn2_dummy_right VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
-Xr_0 vr r_1 VSS sky130_fd_pr__res_xhigh_po w=1 l=0.8
-Xr_1 r_1 r_2 VSS sky130_fd_pr__res_xhigh_po w=1 l=0.8
-Xr_2 r_2 r_3 VSS sky130_fd_pr__res_xhigh_po w=1 l=0.8
-Xr_3 r_3 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=0.8
-Xr_dummy_left VSS VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=0.8
-Xr_dummy_right VSS VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=0.8
+Xr_0 vr r_1 VSS sky130_fd_pr__res_xhigh_po w=5 l=4.19
+Xr_1 r_1 r_2 VSS sky130_fd_pr__res_xhigh_po w=5 l=4.19
+Xr_2 r_2 r_3 VSS sky130_fd_pr__res_xhigh_po w=5 l=4.19
+Xr_3 r_3 VSS VSS sky130_fd_pr__res_xhigh_po w=5 l=4.19
+Xr_dummy_left VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5 l=4.19
+Xr_dummy_right VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5 l=4.19
 Xvcn_source vcn_mid vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 Xvcn_source_cascode vcn vcp vcn_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
 Xvcn_diode vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1
