@@ -144,15 +144,21 @@ Findings while building the first block
      - Fix
      - Covered by
    * - P1
-     - ngspice's operating point of the block is unreliable. The xhigh_po body expression overflows during Newton
-       steps ("out of range for ^") and ngspice then reports converged states that are not physical (``vr`` near
-       -1.8 V, tap currents of hundreds of uA). On the schematic a seeded operating point failed at -40 C at tt,
-       sf and fs, a supply sweep from zero failed at every corner, and every zero-seeded point failed somewhere.
+     - ngspice's operating point of the block is unreliable. The xhigh_po card fits the body's voltage coefficient
+       with a term that turns its resistance negative past a body voltage that shrinks with the segment's length
+       (about 7.6 V for 1 x 0.8 um). Newton steps reach it on a segment's inner nodes, and ngspice then reports
+       converged states far outside the supply, such as ``vr`` near -1.6 V with about 49 mA circulating through a
+       segment's heads and body. On the schematic a seeded operating point failed at -40 C at tt, sf and fs, a
+       supply sweep from zero failed at every corner, and the transient settling of the extracted block at tt,
+       27 C and 1.62 V jumped into such a state within 100 ns.
      - serious
-     - Both benches settle by transient instead: 20 us from the running seeds with the supply held, read at the
-       end. The run is void when a tap carries less than a quarter of its nominal current or moved by more than
-       0.1 % over the last quarter.
-     - tests/test_benches.py (dead and unsettled running states void the run).
+     - The benches settle by transient from an operating point held at the running seeds, and read the end. A run is
+       void when a probed net ends more than 0.1 V outside the supply, when a tap carries less than a quarter of its
+       nominal current, or when it moved by more than 0.1 % over the last quarter. The segments are 5 x 4.19 um,
+       which pushes the negative region past about 31 V.
+     - tests/test_benches.py (each guard, just inside and just past its limit); the schematic runs of all 45 bench
+       conditions and the signoff run. A zero-seeded operating point with 5 um segments still landed outside the supply
+       at ff and -40 C and at ff and 125 C, so the benches keep the transient.
    * - P2
      - With trapezoidal integration the current through a sense source alternated between 4.4 and 5.0 uA while
        every node voltage held still to 1e-5 V.

@@ -45,11 +45,20 @@ of n1's 32. The pbias receivers follow p1: 4 fingers of 4 x 1 um.
 
 ## Resistor
 
-The resistor is 4 xhigh_po segments of w = 1 um in series, with a dummy segment at each end. Its length was set by
-schematic runs. With l = 0.75 um the operating point at tt and 27 C gave I1 = 10.1 uA, and over the five corners at
--40, 27 and 125 C it spanned 8.2 to 13.0 uA, too near the upper limit of 13 uA. We lengthened the segments to
-l = 0.8 um to centre the span. The dc bench on the schematic netlist then read 7.57 uA (sf, -40 C) to 11.96 uA (fs,
-125 C), with 9.38 uA at tt and 27 C.
+The resistor is 4 xhigh_po segments of 5 x 4.19 um in series, with a dummy segment at each end. The total, about
+6.9 kohm with the heads, was set by schematic runs. With segments of 1 x 0.75 um the operating point at tt and 27 C
+gave I1 = 10.1 uA, and over the five corners at -40, 27 and 125 C it spanned 8.2 to 13.0 uA, too near the upper
+limit of 13 uA, so we raised the resistance by about 6 % to centre the span.
+
+The width is set by the model rather than by matching. The card fits the body's voltage coefficient with a term
+that makes its resistance fall with the voltage across it, and turn negative past about 9.1/(1.3*Efac) volts, where
+Efac grows as the segment gets shorter. For a 1 x 0.8 um segment that is about 7.6 V. Newton steps reach such
+voltages on the inner nodes of a segment, and ngspice then settled in states with tens of milliamperes circulating
+through the heads and the body (doc/design_review.rst, finding P1). A 5 x 4.19 um segment of the same resistance
+turns negative only past about 31 V.
+
+The dc bench on the schematic netlist read 7.55 uA (sf, -40 C) to 11.80 uA (fs, 125 C), with 9.37 uA at tt and
+27 C.
 
 ## Operating point
 
@@ -58,7 +67,7 @@ spec file and these figures.
 
 | Figure | Value |
 |---|---|
-| I1 | 9.38 uA |
+| I1 | 9.37 uA |
 | gm of n1 | 184 uS |
 | R (4 segments) | 6.92 kohm |
 | gm*R | 1.27 |
