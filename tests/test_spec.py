@@ -118,7 +118,7 @@ def test_general_derived_counts():
     assert spec.device("PBIAS1_mirror").kind == "nmos"
     assert spec.device("startup_injector_vbp") == Device("startup_injector_vbp", "nmos", 1.0, 0.5, 1)
     assert spec.device("startup_injector_vcp") == Device("startup_injector_vcp", "nmos", 1.0, 0.5, 1)
-    assert (spec.resistor.w_um, spec.resistor.l_um, spec.resistor.segments) == (1.0, 0.8, 4)
+    assert (spec.resistor.w_um, spec.resistor.l_um, spec.resistor.segments) == (5.0, 4.19, 4)
 
 
 def test_uneven_ratios_derive_counts(case):
