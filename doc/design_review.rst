@@ -121,15 +121,21 @@ Second review
      - serious
      - The engine gives each nbias receiver n1's length and finger width and scales its fingers by the tap ratio,
        prints that size in the datasheet, and the gmr bench reports each receiver's gm*R.
-     - The spec file follows the rule by hand (16 fingers of 1 x 1 um for ratio 0.5 of n1's 32). The engine and
-       the bench are not built yet (kongmbias:sizing:receivers).
+     - Held. A scratch run of the dc bench on the schematic at tt read each receiver's gm times R over the tap
+       ratio. A 0.42 x 2 um receiver moved +13.2 % at -40 C and -15.2 % at 125 C against 27 C. A receiver of n1's
+       finger and density moved -3.2 % and +0.9 %, with n1 itself at -2.6 % and +0.9 %. The receiver sizes of the
+       spec file follow the rule (16 fingers of 1 x 1 um for ratio 0.5 of n1's 32). The engine and the bench are
+       not built yet (kongmbias:sizing:receivers).
    * - 2
      - The resistor study ran only the dc and line benches, so a gm*R shift of about -1.8 to +2.6 % with the card's
        coefficients would go unseen.
      - serious
      - The study runs the gmr and startup benches too, at every corner and temperature, and each compensation
        attempt is judged on gm*R as well as I1.
-     - Not built yet (kongmbias:study:resistor_tc).
+     - Held. A scratch run of the dc bench on the schematic at tt, with the card's body coefficients put back into
+       a copy of the model's body expression, gave I1 x0.70 at -40 C and x1.65 at 125 C, and n1's gm*R -3.6 % and
+       +3.5 % against 27 C. On the kit's model as ngspice reads it the same run gave -2.6 % and +0.9 %. The study
+       model is not built yet (kongmbias:study:resistor_tc).
 
 Findings while building the first block
 ---------------------------------------
