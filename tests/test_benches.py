@@ -90,13 +90,19 @@ def test_running_state_just_above_the_floor_runs(general, tmp_path):
     assert found["zero_state_pct"][3] == pytest.approx(100, abs=0.01)
 
 
-def test_unsettled_running_state_voids_the_run(general, tmp_path):
-    drifting = stand_in(taps()).replace("(start == 0 ? 1 :", "(start == 0 ? 1 + time * 1e3 :", 1)
-    folder = tmp_path
-    (folder / "stand_in.spice").write_text(drifting)
-    with pytest.raises(SimulationError, match="exited 1"):
-        run(benches.startup(general), [folder / "stand_in.spice"], folder, tolerated=benches.may_fail(general))
-    assert "void: running state not settled at NBIAS0" in (folder / "bench.out").read_text()
+@pytest.mark.parametrize("slope, void", [(220, True), (180, False)])
+def test_unsettled_running_state_voids_the_run(general, tmp_path, slope, void):
+    """A running current that grows by `slope` per second of its nominal moves 0.11 % or 0.09 % over the last
+    quarter of the settling run, against a tolerance of 0.1 %."""
+    drifting = stand_in(taps()).replace("(start == 0 ? 1 :", f"(start == 0 ? 1 + time * {slope} :", 1)
+    (tmp_path / "stand_in.spice").write_text(drifting)
+    deck = benches.startup(general)
+    if void:
+        with pytest.raises(SimulationError, match="exited 1"):
+            run(deck, [tmp_path / "stand_in.spice"], tmp_path, tolerated=benches.may_fail(general))
+        assert "void: running state not settled at NBIAS0" in (tmp_path / "bench.out").read_text()
+    else:
+        assert run(deck, [tmp_path / "stand_in.spice"], tmp_path, tolerated=benches.may_fail(general))["t90_us"]
 
 
 def test_dc_divides_each_tap_by_its_ratio(general, tmp_path):

@@ -56,3 +56,9 @@ def test_tolerated_measure_passes_and_others_do_not(tmp_path):
 def test_broken_netlist_fails(tmp_path):
     with pytest.raises(SimulationError):
         ngspice.run(deck().replace("R2 b 0 3k", "R2 b 0"), tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        ngspice.run(deck(), tmp_path)
