@@ -17,7 +17,7 @@ is the same stage with its processes bound to two cores by `taskset -c 0,1` on t
 | make build-general (design, netlist, benches, layout) | 1.2 s | 1.2 s |
 | signoff run of gmbias_general (DRC, LVS, extraction, 15 dc and 30 startup runs) | 32.3 s | 115.1 s |
 
-The whole of `bash .ci/run` took 101 s on 8 cores, with a copy of the shared folder beside the clone so that the lock
+The whole of `bash .ci/run` took 101 s on 8 cores, with the locked limits beside the clone as CI has them, so that the lock
 check ran too.
 
 ## Budget
