@@ -92,3 +92,19 @@ def test_missing_device_fails_in_one_line(tmp_path, design):
         block.write(broken, tmp_path)
     assert "\n" not in str(error.value)
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda d: d["taps"].append(dict(d["taps"][0], name="NBIAS9")), "tap NBIAS9 has no port in the block"),
+    (lambda d: d["devices"].append(dict(d["devices"][0], name="extra")), "device extra has no connections in the block"),
+    (lambda d: d["devices"][0].update(kind="pmos"), "device n1 is pmos, the block draws it as nmos"),
+    (lambda d: d.pop("resistor"), "the resistor is missing"),
+    (lambda d: d["resistor"].update(segments=0), "the resistor is missing"),
+])
+def test_inconsistent_design_fails_in_one_line(tmp_path, design, change, reason):
+    broken = copy.deepcopy(design)
+    change(broken)
+    with pytest.raises(ValueError, match=reason) as error:
+        block.write(broken, tmp_path)
+    assert "\n" not in str(error.value)
+    assert not list(tmp_path.iterdir())

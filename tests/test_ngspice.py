@@ -62,3 +62,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimulationError, match="ngspice is not on PATH"):
         ngspice.run(deck(), tmp_path)
+
+
+def test_unknown_subcircuit_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.run(deck().replace("R2 b 0 3k", "X2 b 0 nosuch"), tmp_path)
