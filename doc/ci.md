@@ -13,7 +13,7 @@ is the same stage with its processes bound to two cores by `taskset -c 0,1` on t
 |---|---|---|
 | apt-get update and install of make | 2.4 s | not measured |
 | pip install of pytest, sympy and klayout (already present) | 1.3 s | not measured |
-| pytest (157 tests) | 75.8 s | 80.5 s |
+| pytest (157 tests; the 6 added since take under a second) | 75.8 s | 80.5 s |
 | make build-general (design, netlist, benches, layout) | 1.2 s | 1.2 s |
 | signoff run of gmbias_general (DRC, LVS, extraction, 15 dc and 30 startup runs) | 32.3 s | 115.1 s |
 
