@@ -9,16 +9,17 @@ import re
 from importlib import resources
 from pathlib import Path
 
+from kongmbias import circuit, netlist
 from kongmbias.kits import load_kit
-from kongmbias.netlist import cell_ports
 
 BENCHES = ("dc", "startup")
 RUN_LENGTH_US = 40
 SETTLE_US = 20
+STEP_NS = 100
 SETTLED = 0.75
 SETTLE_TOLERANCE = 1e-3
 MARGIN_V = 0.1
-PROBES = ("vbn", "vbp", "vcn", "vcp", "vst", "vr", "vd1")
+PROBES = circuit.PROBES
 PLACEHOLDER = re.compile(r"@[a-z_]+@")
 ZERO_STATE = {"vbn": 0.0, "vcn": 0.0, "vst": 0.0, "vbp": "vdd", "vcp": "vdd"}
 
@@ -37,22 +38,16 @@ def fill(text, **parts):
 
 
 def loads(kit, design):
-    """A 0 V sense source and a diode-connected receiver on every tap."""
+    """A 0 V sense source and a diode-connected receiver, finger by finger, on every tap."""
     lines = []
-    for tap in design["taps"]:
-        name, receiver = tap["name"], tap["receiver"]
-        size = f"w={receiver['w_um'] * receiver['fingers']:.6g} l={receiver['l_um']:.6g} nf={receiver['fingers']}"
-        if tap["kind"] == "nbias":
-            lines.append(f"Vsense_{name} {name} load_{name} 0")
-            lines.append(f"Xload_{name} load_{name} load_{name} 0 0 {kit.DEVICES['nfet']} {size}")
-        else:
-            lines.append(f"Vsense_{name} load_{name} {name} 0")
-            lines.append(f"Xload_{name} load_{name} load_{name} VDD VDD {kit.DEVICES['pfet']} {size}")
+    for tap in circuit.describe(design).taps:
+        lines.append(f"Vsense_{tap.name} {' '.join(tap.sense)} 0")
+        lines += [netlist.line(kit, instance) for instance in circuit.instances(tap.receiver)]
     return "\n".join(lines)
 
 
 def dut_ports(design):
-    return " ".join("0" if port == "VSS" else port for port in cell_ports(design)["top"])
+    return " ".join("0" if port == "VSS" else port for port in circuit.describe(design).ports)
 
 
 def at_end(vector):
@@ -108,7 +103,7 @@ def dc(design):
         figures.append(f'echo "iref_ua = $&iref_{name}"')
     seeds = " ".join(f"v(xdut.{net})={value:.6g}" for net, value in design["running_state"].items())
     return fill(template("dc"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
-                running_state=seeds, settle=str(SETTLE_US), running=running_state(design), figures="\n".join(figures))
+                running_state=seeds, step=str(STEP_NS), settle=str(SETTLE_US), running=running_state(design), figures="\n".join(figures))
 
 
 def states(design):
@@ -138,7 +133,7 @@ def startup(design):
         ramp.append(f"if t90_{name} > t90\n  let t90 = t90_{name}\nend")
     ramp += ["let t90_us = t90 * 1e6", 'echo "t90_us = $&t90_us"']
     return fill(template("startup"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
-                states=states(design), settle=str(SETTLE_US), length=str(RUN_LENGTH_US),
+                states=states(design), step=str(STEP_NS), settle=str(SETTLE_US), length=str(RUN_LENGTH_US),
                 running=running_state(design), zero="\n".join(zero), ramp="\n".join(ramp))
 
 
@@ -148,11 +143,13 @@ def may_fail(design):
 
 
 def write(design, folder):
+    circuit.check(design)
+    texts = {name: maker(design) for name, maker in (("dc", dc), ("startup", startup))}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, maker in (("dc", dc), ("startup", startup)):
+    for name, text in texts.items():
         path = folder / f"{name}.sp"
-        path.write_text(maker(design))
+        path.write_text(text)
         written.append(path)
     return written

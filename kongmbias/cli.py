@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from kongmbias import benches, netlist
+from kongmbias import benches, circuit, netlist
 from kongmbias import spec as specs
 from kongmbias.kits import KitError
 
@@ -49,21 +49,14 @@ def write_design(arguments):
     return 0
 
 
-def read_design(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise CommandError(f"{path}: cannot read the design ({error})") from None
-
-
 def write_netlist(arguments):
-    for path in netlist.write(read_design(arguments.design), arguments.output):
+    for path in netlist.write(circuit.load(arguments.design), arguments.output):
         print(f"wrote {path}")
     return 0
 
 
 def write_benches(arguments):
-    for path in benches.write(read_design(arguments.design), arguments.output):
+    for path in benches.write(circuit.load(arguments.design), arguments.output):
         print(f"wrote {path}")
     return 0
 
@@ -71,7 +64,12 @@ def write_benches(arguments):
 def write_layout(arguments):
     from kongmbias.layout import block
 
-    for path in block.write(read_design(arguments.design), arguments.output):
+    design = circuit.load(arguments.design)
+    try:
+        written = block.write(design, arguments.output)
+    except ValueError as error:
+        raise CommandError(f"{arguments.design}: {error}") from None
+    for path in written:
         print(f"wrote {path}")
     return 0
 
@@ -107,7 +105,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (specs.SpecError, CommandError, KitError) as error:
+    except (circuit.InputError, CommandError, KitError) as error:
         print(error, file=sys.stderr)
         return 1
 

@@ -7,23 +7,21 @@ and the reason, before any step writes anything.
 """
 
 import math
-import re
 import tomllib
 from dataclasses import dataclass
 from fractions import Fraction
 
+from kongmbias import circuit
 from kongmbias.kits import KitError, load_kit
 
 VDD_MIN_V = 1.62
 VDD_MAX_V = 1.98
-RUNNING_NETS = ("vbn", "vbp", "vcn", "vcp", "vst")
-TAP_KINDS = ("nbias", "pbias")
+RUNNING_NETS = circuit.RUNNING_NETS
+TAP_KINDS = circuit.TAP_KINDS
 EVEN_KEYS = {"n1": "k", "nc1": "k", "n2": "n2_fingers", "nc2": "n2_fingers",
              "p1": "p1_fingers", "pc1": "p1_fingers", "p2": "m", "pc2": "m"}
 
-# Tap names become port names in a SPICE netlist, where case does not count.
-RESERVED_NETS = {"vdd", "vss", "vbn", "vbp", "vr", "vd1", "vcn", "vcp"}
-NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+NAME_PATTERN = circuit.NAME_PATTERN
 
 TOML_TYPES = {
     bool: "a boolean",
@@ -35,13 +33,8 @@ TOML_TYPES = {
 }
 
 
-class SpecError(Exception):
-    def __init__(self, source, key, reason):
-        self.source = str(source)
-        self.key = key
-        self.reason = reason
-        where = f"{self.source}: key '{key}'" if key else self.source
-        super().__init__(f"{where}: {reason}")
+class SpecError(circuit.InputError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -193,8 +186,6 @@ def _read_taps(root, p1_fingers, n2_fingers, m):
 
         name = table.identifier("name")
         folded = name.lower()
-        if folded in RESERVED_NETS:
-            raise table.error("name", f"'{name}' is a net of the block")
         if folded in seen:
             other = seen[folded]
             also = f"tap[{other}]" if array[other]["name"] == name else f"tap[{other}] '{array[other]['name']}' since netlists ignore case"
@@ -282,6 +273,8 @@ def load(path):
         resistor_table.number("l_um"),
         resistor_table.count("segments"),
     )
+    if resistor.segments % 2:
+        raise resistor_table.error("segments", "a string needs an even number of segments, at least 2, so that both of its ends face the routing channel")
 
     states = first_cut.table("running_state", RUNNING_NETS)
     running_state = {net: states.number(net) for net in RUNNING_NETS}
@@ -334,7 +327,7 @@ def load(path):
 
     _kit_check(root, kit)
 
-    return Spec(
+    spec = Spec(
         source=source,
         name=name,
         top=top,
@@ -349,6 +342,9 @@ def load(path):
         resistor=resistor,
         running_state=running_state,
     )
+    for index, reason in circuit.clashes(design(spec)):
+        raise SpecError(source, f"tap[{index}].name", reason)
+    return spec
 
 
 def _device_entry(device):

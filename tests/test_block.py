@@ -1,11 +1,14 @@
 import copy
 import json
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from kongmbias import circuit
 from kongmbias import spec as specs
+from kongmbias.kits import KitError
 from kongmbias.kits import sky130 as kit
 from kongmbias.layout import block
 
@@ -32,11 +35,11 @@ def drawn(design):
     return block.build(design)
 
 
-def test_every_port_and_probe_is_labelled_once_on_metal(drawn):
+def test_every_port_and_probe_is_labelled_once_on_metal(drawn, design):
     _, top, _ = drawn
     texts = [text for conductor in kit.LABEL for text in labels(top, kit.LABEL[conductor])]
     names = [text.text_string for text in texts]
-    for net in block.PORTS + block.PROBES:
+    for net in circuit.describe(design).ports + circuit.PROBES:
         assert names.count(net) == 1, net
     for conductor, layer in kit.LABEL.items():
         metal = region(top, kit.CONDUCTOR[conductor])
@@ -44,10 +47,10 @@ def test_every_port_and_probe_is_labelled_once_on_metal(drawn):
             assert metal.interacting(db.Region(db.Box(text.text_pos, text.text_pos).enlarged(1, 1))).count() == 1
 
 
-def test_ports_are_pins_at_the_left_edge(drawn):
+def test_ports_are_pins_at_the_left_edge(drawn, design):
     _, top, _ = drawn
     pins = region(top, kit.PIN["metal2"])
-    assert pins.count() == len(block.PORTS)
+    assert pins.count() == len(circuit.describe(design).ports)
     assert {pin.bbox().left for pin in pins.each()} == {top.bbox().left}
 
 
@@ -79,32 +82,56 @@ def test_placement_lists_every_device(tmp_path, design):
 def test_no_taps_fails_in_one_line(tmp_path, design):
     broken = copy.deepcopy(design)
     broken["taps"] = []
-    with pytest.raises(ValueError, match="no taps") as error:
-        block.write(broken, tmp_path)
-    assert "\n" not in str(error.value)
-    assert not list(tmp_path.iterdir())
-
-
-def test_missing_device_fails_in_one_line(tmp_path, design):
-    broken = copy.deepcopy(design)
-    broken["devices"] = [device for device in broken["devices"] if device["name"] != "startup_kill"]
-    with pytest.raises(ValueError, match="device startup_kill is missing") as error:
+    with pytest.raises(circuit.DesignError, match="key 'taps': needs at least one tap") as error:
         block.write(broken, tmp_path)
     assert "\n" not in str(error.value)
     assert not list(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("change, reason", [
-    (lambda d: d["taps"].append(dict(d["taps"][0], name="NBIAS9")), "tap NBIAS9 has no port in the block"),
-    (lambda d: d["devices"].append(dict(d["devices"][0], name="extra")), "device extra has no connections in the block"),
-    (lambda d: d["devices"][0].update(kind="pmos"), "device n1 is pmos, the block draws it as nmos"),
-    (lambda d: d.pop("resistor"), "the resistor is missing"),
-    (lambda d: d["resistor"].update(segments=0), "the resistor is missing"),
+    (lambda d: d.update(devices=[x for x in d["devices"] if x["name"] != "startup_kill"]),
+     "key 'devices': device startup_kill is missing"),
+    (lambda d: d["taps"].append(dict(d["taps"][0], name="NBIAS9")), "key 'taps[4].mirror': must be 'NBIAS9_mirror'"),
+    (lambda d: d["devices"].append(dict(d["devices"][0], name="extra")),
+     "key 'devices[27].name': device extra has no place in the circuit"),
+    (lambda d: d["devices"][0].update(kind="pmos"), "key 'devices[0].kind': device n1 is pmos, the circuit needs nmos"),
+    (lambda d: d.pop("resistor"), "key 'resistor': missing key"),
+    (lambda d: d["resistor"].update(segments=0), "key 'resistor.segments': must be greater than zero"),
+    (lambda d: d["resistor"].update(segments=1), "key 'resistor.segments': a string needs an even number"),
+    (lambda d: d["resistor"].update(segments=3), "key 'resistor.segments': a string needs an even number"),
 ])
 def test_inconsistent_design_fails_in_one_line(tmp_path, design, change, reason):
     broken = copy.deepcopy(design)
     change(broken)
-    with pytest.raises(ValueError, match=reason) as error:
+    with pytest.raises(circuit.DesignError, match=re.escape(reason)) as error:
         block.write(broken, tmp_path)
     assert "\n" not in str(error.value)
     assert not list(tmp_path.iterdir())
+
+
+def test_missing_kit_rule_fails_in_one_line(tmp_path, design, monkeypatch):
+    monkeypatch.delattr(kit, "METAL1_AREA")
+    with pytest.raises(KitError, match="kit sky130 lacks METAL1_AREA") as error:
+        block.write(design, tmp_path)
+    assert "\n" not in str(error.value)
+    assert not list(tmp_path.iterdir())
+
+
+def test_floorplan_places_every_device_once(design):
+    described = circuit.describe(design)
+    upper, lower = block.floorplan(described)
+    placed = [name for _, names in upper + lower for name in names]
+    assert sorted(placed) == sorted(device.name for device in described.devices if device.kind != "resistor")
+    assert lower[1][1][:2] == ("PBIAS0_cascode", "PBIAS0_mirror")
+
+
+def test_floorplan_follows_the_tap_names(design):
+    renamed = copy.deepcopy(design)
+    for device in renamed["devices"]:
+        device["name"] = device["name"].replace("NBIAS1", "NBIAS_FAST")
+    tap = renamed["taps"][1]
+    tap.update(name="NBIAS_FAST", mirror="NBIAS_FAST_mirror", cascode="NBIAS_FAST_cascode")
+    layout, top, record = block.build(renamed)
+    assert "NBIAS_FAST_mirror" in {device["name"] for device in record["devices"]}
+    names = [text.text_string for text in labels(top, kit.LABEL["metal2"])]
+    assert "NBIAS_FAST" in names and "NBIAS1" not in names

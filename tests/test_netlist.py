@@ -42,22 +42,31 @@ def test_no_multiplier_on_any_instance(texts):
     assert not [words for words in instances(texts) if any(word.lower().startswith("m=") for word in words)]
 
 
-def test_every_device_once_with_its_total_width(general, texts):
+def test_every_finger_is_its_own_instance(general, texts):
     found = {words[0][1:]: words for words in instances(texts)}
     for device in general["devices"]:
-        words = found[device["name"]]
-        sizes = dict(word.split("=") for word in words if "=" in word)
-        assert float(sizes["w"]) == pytest.approx(device["w_um"] * device["fingers"])
-        assert float(sizes["l"]) == pytest.approx(device["l_um"])
-        assert int(sizes["nf"]) == device["fingers"]
+        fingers = [found[f"{device['name']}_{index}"] for index in range(device["fingers"])]
+        assert f"{device['name']}_{device['fingers']}" not in found
+        for words in fingers:
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            assert float(sizes["w"]) == pytest.approx(device["w_um"])
+            assert float(sizes["l"]) == pytest.approx(device["l_um"])
+            assert sizes["nf"] == "1"
+        assert len({tuple(words[1:5]) for words in fingers}) == 1
         dummies = [name for name in found if name.startswith(device["name"] + "_dummy_")]
         assert len(dummies) == (2 if device["dummies"] else 0)
+
+
+def test_no_kit_device_has_more_than_one_finger(texts):
+    for words in instances(texts):
+        if "fet" in " ".join(words):
+            assert [word for word in words if word.startswith("nf=")] == ["nf=1"], words
 
 
 def test_dummies_sit_on_the_rail_and_the_source(texts):
     for words in instances(texts):
         if "_dummy_" in words[0] and "fet" in words[5]:
-            owner = next(w for w in instances(texts) if w[0] == words[0].split("_dummy_")[0])
+            owner = next(w for w in instances(texts) if w[0] == words[0].split("_dummy_")[0] + "_0")
             rail = "VDD" if "pfet" in words[5] else "VSS"
             assert words[1:5] == [rail, rail, owner[3], rail]
 

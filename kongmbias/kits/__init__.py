@@ -9,8 +9,21 @@ class KitError(Exception):
     pass
 
 
+class Rules:
+    """A kit module whose missing name fails with one line, where a drawing would otherwise read nothing."""
+
+    def __init__(self, module):
+        self._module = module
+
+    def __getattr__(self, name):
+        try:
+            return getattr(self._module, name)
+        except AttributeError:
+            raise KitError(f"kit {self._module.NAME} lacks {name}, which kon-gmbias needs") from None
+
+
 def load_kit(name):
-    """The kit module, once its PDK is installed under PDK_ROOT."""
+    """The kit's rules, once its PDK is installed under PDK_ROOT."""
     try:
         kit = importlib.import_module(f"kongmbias.kits.{name}")
     except ModuleNotFoundError:
@@ -20,7 +33,7 @@ def load_kit(name):
         raise KitError("PDK_ROOT is not set")
     if not (Path(root) / kit.PDK).is_dir():
         raise KitError(f"kit {name} is not installed: {Path(root) / kit.PDK} does not exist")
-    return kit
+    return Rules(kit)
 
 
 def model_library(kit):

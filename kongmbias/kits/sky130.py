@@ -181,4 +181,5 @@ RING_CLEARANCE = 0.4  # from the arrays to the inner edge of their tap ring
 RING_SPACING = 0.5  # between the extents of tap rings in one row, at least the implant spacing
 GUARD_RING_SPACING = RESISTOR_DIFFUSION_SPACING  # resistor poly to the inner edge of its guard ring
 CHANNEL_SPACING = 0.4  # from a row's extent to the nearest routing track
+RAIL_WIDTH = 2.0  # VDD and VSS tracks
 PIN_LENGTH = 1.0  # port pins along the block's left edge

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kongmbias import circuit
 from kongmbias.kits import load_kit
 from kongmbias.layout import primitives
 
@@ -18,61 +19,45 @@ KINDS = {"nmos": "nfet", "pmos": "pfet"}
 RAILS = {"nmos": "VSS", "pmos": "VDD", "resistor": "VSS"}
 RINGS = {"nmos": "p", "pmos": "n", "resistor": "p"}
 
-# drain, gate and source of every device; bodies sit on the rail of their kind
-DEVICES = {
-    # core
-    "p1": ("sp1", "vbp", "VDD"),
-    "pc1": ("vbp", "vcp", "sp1"),
-    "p2": ("sp2", "vbp", "VDD"),
-    "pc2": ("vbn", "vcp", "sp2"),
-    "nc1": ("vbp", "vcn", "vd1"),
-    "n1": ("vd1", "vbn", "vr"),
-    "nc2": ("vbn", "vcn", "vd2"),
-    "n2": ("vd2", "vbn", "VSS"),
+# core rows in their drawn order; the taps of each kind are split around them
+PMOS_CORE = ("pc1", "p1", "p2", "pc2")
+NMOS_CORE = ("n2", "n1", "nc1", "nc2")
 
-    # cascode bias
-    "vcn_source": ("vcn_mid", "vbp", "VDD"),
-    "vcn_source_cascode": ("vcn", "vcp", "vcn_mid"),
-    "vcn_diode": ("vcn", "vcn", "VSS"),
-    "vcp_sink": ("vcp_mid", "vbn", "VSS"),
-    "vcp_sink_cascode": ("vcp", "vcn", "vcp_mid"),
-    "vcp_diode": ("vcp", "vcp", "VDD"),
+# The resistor's lower end and n2's sources meet on a track of their own, which joins VSS at one point beside the
+# VSS pin, so that no tap current flows between them. n2 sits next to the resistor to keep that track short.
+STAR = "vss_star"
+STAR_SOURCES = ("n2",)
+WIDE = ("VDD", "VSS", "vr", STAR)
 
-    # start-up
-    "startup_pullup": ("vst", "VSS", "VDD"),
-    "startup_kill_vcn": ("vst", "vcn", "vst_kill"),
-    "startup_kill": ("vst_kill", "vbn", "VSS"),
-    "startup_injector_vbp": ("vbp", "vst", "VSS"),
-    "startup_injector_vcp": ("vcp", "vst", "VSS"),
 
-    # distribution tree
-    "NBIAS0_mirror": ("nbias0_mid", "vbp", "VDD"),
-    "NBIAS0_cascode": ("NBIAS0", "vcp", "nbias0_mid"),
-    "NBIAS1_mirror": ("nbias1_mid", "vbp", "VDD"),
-    "NBIAS1_cascode": ("NBIAS1", "vcp", "nbias1_mid"),
-    "PBIAS0_mirror": ("pbias0_mid", "vbn", "VSS"),
-    "PBIAS0_cascode": ("PBIAS0", "vcn", "pbias0_mid"),
-    "PBIAS1_mirror": ("pbias1_mid", "vbn", "VSS"),
-    "PBIAS1_cascode": ("PBIAS1", "vcn", "pbias1_mid"),
-}
+def _taps_around(block, kind, core):
+    """Tap devices split around a core row, cascodes outermost."""
+    taps = [tap for tap in block.taps if tap.kind == kind]
+    half = (len(taps) + 1) // 2
+    left = [name for tap in taps[:half] for name in (tap.cascode.name, tap.mirror.name)]
+    right = [name for tap in taps[half:] for name in (tap.mirror.name, tap.cascode.name)]
+    return (*left, *core, *right)
 
-# the resistor string runs from its first to its last segment
-RESISTOR_ENDS = ("vr", "VSS")
 
-PORTS = ("VDD", "VSS", "NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")
-PROBES = ("vbn", "vbp", "vcn", "vcp", "vr", "vd1", "vst")
+def _of(block, part, kind):
+    return tuple(device.name for device in block.devices if device.part == part and device.kind == kind)
 
-# floorplan: the groups of each row from left to right, each group in a tap ring of its own
-UPPER = (
-    ("pmos", ("NBIAS0_cascode", "NBIAS0_mirror", "pc1", "p1", "p2", "pc2", "NBIAS1_mirror", "NBIAS1_cascode",
-              "vcn_source", "vcn_source_cascode", "vcp_diode", "startup_pullup")),
-    ("nmos", ("vcn_diode", "vcp_sink", "vcp_sink_cascode", "startup_kill", "startup_kill_vcn",
-              "startup_injector_vbp", "startup_injector_vcp")),
-)
-LOWER = (
-    ("resistor", ()),
-    ("nmos", ("n1", "n2", "nc2", "nc1", "PBIAS0_cascode", "PBIAS0_mirror", "PBIAS1_mirror", "PBIAS1_cascode")),
-)
+
+def floorplan(block):
+    """The groups of the upper and the lower row from left to right, each group in a tap ring of its own."""
+    upper = (
+        ("pmos", _taps_around(block, "nbias", PMOS_CORE) + _of(block, "bias", "pmos") + _of(block, "startup", "pmos")),
+        ("nmos", _of(block, "bias", "nmos") + _of(block, "startup", "nmos")),
+    )
+    lower = (
+        ("resistor", ()),
+        ("nmos", _taps_around(block, "pbias", NMOS_CORE)),
+    )
+    placed = [name for _, names in upper + lower for name in names]
+    expected = [device.name for device in block.devices if device.kind != "resistor"]
+    if sorted(placed) != sorted(expected):
+        raise ValueError(f"design {block.top}: the floorplan places {sorted(set(placed) ^ set(expected))} wrongly")
+    return upper, lower
 
 
 class Group:
@@ -84,38 +69,6 @@ class Group:
         self.devices = []  # (name, fingers, box)
         self.segments = []  # (name, box)
         self.ring = None
-
-
-# checks on the design
-
-def _check(design):
-    name = design.get("top") or design.get("name") or "design"
-    if not design.get("taps"):
-        raise ValueError(f"design {name}: it has no taps, and the block needs every tap of its netlist")
-    taps = {tap["name"] for tap in design["taps"]}
-    unknown = taps - set(PORTS)
-    if unknown:
-        raise ValueError(f"design {name}: tap {sorted(unknown)[0]} has no port in the block")
-    sizes = {device["name"]: device for device in design.get("devices", [])}
-    for device in DEVICES:
-        if device not in sizes:
-            raise ValueError(f"design {name}: device {device} is missing")
-    for device, size in sizes.items():
-        if device not in DEVICES:
-            raise ValueError(f"design {name}: device {device} has no connections in the block")
-        kind = _kind(device)
-        if size.get("kind") != kind:
-            raise ValueError(f"design {name}: device {device} is {size.get('kind')}, the block draws it as {kind}")
-    if not design.get("resistor") or design["resistor"].get("segments", 0) < 1:
-        raise ValueError(f"design {name}: the resistor is missing")
-    return sizes
-
-
-def _kind(device):
-    for kind, names in UPPER + LOWER:
-        if device in names:
-            return kind
-    raise ValueError(f"device {device} has no place in the floorplan")
 
 
 # helpers
@@ -171,28 +124,27 @@ def _ring(layout, kit, group, inner, kind, name):
 
 # groups
 
-def _mos_group(layout, kit, top, kind, devices, sizes, name):
+def _mos_group(layout, kit, block, kind, names, name):
     group = Group(layout.create_cell(name))
     spacing = _nm(kit.ARRAY_SPACING)
     x, extents = 0, []
-    for device in devices:
-        size = sizes[device]
+    for device in map(block.device, names):
         array_cell, array = primitives.mos_array(
-            layout, KINDS[kind], size["w_um"], size["l_um"], size["fingers"],
-            dummies="both" if size["dummies"] else "none", strap="top", kit=kit, name=f"{top}_{device}")
+            layout, KINDS[kind], device.w_um, device.l_um, device.fingers,
+            dummies="both" if device.dummies else "none", strap="top", kit=kit, name=f"{block.top}_{device.name}")
         shift = db.Trans(x - array.extent.left, -array.extent.top)
         group.cell.insert(db.CellInstArray(array_cell.cell_index(), shift))
         x += array.extent.width() + spacing
         extents.append(array.extent.transformed(shift))
 
-        drain, gate, source = DEVICES[device]
-        nets = {"source": source, "drain": drain, "dummy": RAILS[kind]}
+        source = STAR if device.name in STAR_SOURCES else device.source
+        nets = {"source": source, "drain": device.drain, "dummy": RAILS[kind]}
         for column in array.columns:
             group.terminals.append((nets[column.role], column.stripe.transformed(shift)))
-        group.terminals.append((gate, array.gate.transformed(shift)))
+        group.terminals.append((device.gate, array.gate.transformed(shift)))
         for box in array.dummy_gates:
             group.terminals.append((RAILS[kind], box.transformed(shift)))
-        group.devices.append((device, array.fingers, array.diffusion.transformed(shift)))
+        group.devices.append((device.name, array.fingers, array.diffusion.transformed(shift)))
 
     clearance = _nm(kit.RING_CLEARANCE)
     _ring(layout, kit, group, _bounds(extents).enlarged(clearance, clearance), kind, f"{name}_ring")
@@ -200,11 +152,14 @@ def _mos_group(layout, kit, top, kind, devices, sizes, name):
 
 
 def _resistor_group(layout, kit, top, resistor, name):
-    """The xhigh_po string with a shorted dummy segment at each end, joined by met1 at alternate heads."""
+    """The xhigh_po string with a shorted dummy segment at each end, joined by met1 at alternate heads.
+
+    An even count puts both ends of the string on top heads, facing the channel.
+    """
     group = Group(layout.create_cell(name))
-    count = resistor["segments"]
-    string_cell, string = primitives.xhigh_po_segments(layout, resistor["w_um"], resistor["l_um"], count + 2,
-                                                       kit=kit, name=f"{top}_{resistor['name']}")
+    count = resistor.fingers
+    string_cell, string = primitives.xhigh_po_segments(layout, resistor.w_um, resistor.l_um, count + 2,
+                                                       kit=kit, name=f"{top}_{resistor.name}")
     group.cell.insert(db.CellInstArray(string_cell.cell_index(), db.Trans()))
     poly = db.Region(string_cell.begin_shapes_rec(_layer(layout, kit.POLY))).bbox()
     guard = _nm(kit.GUARD_RING_SPACING)
@@ -228,12 +183,12 @@ def _resistor_group(layout, kit, top, resistor, name):
     for label, segment in zip(("dummy_left", "dummy_right"), dummies):
         group.terminals.append((rail, slice_of(segment.top)))
         tie_down(segment.bottom)
-        group.segments.append((f"{resistor['name']}_{label}", segment.body))
+        group.segments.append((f"{resistor.name}_{label}", segment.body))
 
     # the string: segment j shares its bottom head with j + 1 for even j and its top head for odd j
     active = string.segments[1:-1]
     for index, segment in enumerate(active):
-        group.segments.append((f"{resistor['name']}_{index}", segment.body))
+        group.segments.append((f"{resistor.name}_{index}", segment.body))
         for side, partner in (("bottom", index + 1 if index % 2 == 0 else index - 1),
                               ("top", index - 1 if index % 2 == 0 else index + 1)):
             head = getattr(segment, side)
@@ -241,19 +196,18 @@ def _resistor_group(layout, kit, top, resistor, name):
                 if partner > index:
                     _draw(group.cell, kit.METAL1, head + getattr(active[partner], side))
                 continue
-            net = RESISTOR_ENDS[0] if index == 0 else RESISTOR_ENDS[1]
-            if side == "top":
-                group.terminals.append((net, slice_of(head)))
-            elif net == rail:
-                tie_down(head)
-            else:
-                raise ValueError(f"resistor {resistor['name']}: its end on {net} would face away from the channel")
+            net = resistor.nets[0] if index == 0 else STAR
+            group.terminals.append((net, slice_of(head)))
     return group
 
 
 # channel
 
-def _track_width(kit):
+def _track_width(kit, net=None):
+    """Rails and the resistor's path are wide: a drop along a rail moves the tap currents, and a wire in series
+    with R moves I1. Other nets take the least width that encloses a via."""
+    if net in WIDE:
+        return _nm(kit.RAIL_WIDTH)
     return max(_nm(kit.VIA1_SIZE) + 2 * _nm(kit.METAL2_VIA1_ENCLOSURE), _nm(kit.METAL2_WIDTH))
 
 
@@ -264,24 +218,32 @@ def _via(cell, kit, x, y):
 
 def _channel(kit, upper_nets, lower_nets):
     """Track heights of each row's nets above y = 0, shared nets meeting at the middle, and the channel's top."""
-    width = _track_width(kit)
-    pitch = width + _nm(kit.METAL2_SPACING)
+    spacing = _nm(kit.METAL2_SPACING)
     shared = sorted(upper_nets & lower_nets)
     lower_order = sorted(lower_nets - set(shared)) + shared
     upper_order = shared + sorted(upper_nets - set(shared))
-    bottom = _nm(kit.CHANNEL_SPACING) + width // 2
-    lower_y = {net: bottom + index * pitch for index, net in enumerate(lower_order)}
 
-    # one empty pitch between the rows' tracks keeps their via pads apart
-    start = bottom + (len(lower_order) + 1) * pitch
-    upper_y = {net: start + index * pitch for index, net in enumerate(upper_order)}
-    top = start + (len(upper_order) - 1) * pitch + width // 2 + _nm(kit.CHANNEL_SPACING)
-    return upper_y, lower_y, shared, top
+    def stack(order, edge):
+        heights = {}
+        for net in order:
+            width = _track_width(kit, net)
+            heights[net] = edge + width // 2
+            edge += width + spacing
+        return heights, edge
+
+    lower_y, edge = stack(lower_order, _nm(kit.CHANNEL_SPACING))
+
+    # one empty track between the rows keeps their via pads apart
+    upper_y, edge = stack(upper_order, edge + _track_width(kit) + spacing)
+    return upper_y, lower_y, shared, edge - spacing + _nm(kit.CHANNEL_SPACING)
 
 
-def _route(top, kit, upper, lower, upper_y, lower_y, shared, ports):
-    """Stubs, links and tracks of the channel between the rows; returns the tracks of each net."""
-    width = _track_width(kit)
+def _route(top, kit, upper, lower, upper_y, lower_y, links, ports):
+    """Stubs, links and tracks of the channel between the rows; returns the tracks of each net.
+
+    links are (side, net, height, net, height): two tracks that a met1 link joins beyond the outer stubs on the
+    left or the right.
+    """
     via_end = _nm(kit.VIA1_SIZE) // 2 + _nm(kit.METAL1_VIA1_END_ENCLOSURE)
     stub_width = max(_nm(kit.VIA1_SIZE) + 2 * _nm(kit.METAL1_VIA1_ENCLOSURE), _nm(kit.METAL1_WIDTH))
     track_end = _nm(kit.VIA1_SIZE) // 2 + _nm(kit.METAL2_VIA1_END_ENCLOSURE)
@@ -301,14 +263,18 @@ def _route(top, kit, upper, lower, upper_y, lower_y, shared, ports):
             _via(top, kit, x, y)
             vias.setdefault((net, y), []).append(x)
 
-    # links beyond the last stub
+    # links beyond the outer stubs
     link_pitch = stub_width + _nm(kit.METAL1_SPACING)
-    rightmost = max(box.center().x + max(box.width(), stub_width) // 2 for _, box in upper + lower)
-    for index, net in enumerate(shared):
-        x = rightmost + _nm(kit.METAL1_SPACING) + stub_width // 2 + index * link_pitch
-        low, high = lower_y[net], upper_y[net]
-        _draw(top, kit.METAL1, db.Box(x - stub_width // 2, low - via_end, x + stub_width // 2, high + via_end))
-        for y in (low, high):
+    reach = {"right": max(box.center().x + max(box.width(), stub_width) // 2 for _, box in upper + lower),
+             "left": min(box.center().x - max(box.width(), stub_width) // 2 for _, box in upper + lower)}
+    count = {"right": 0, "left": 0}
+    for side, low_net, low, high_net, high in links:
+        sign = 1 if side == "right" else -1
+        x = reach[side] + sign * (_nm(kit.METAL1_SPACING) + stub_width // 2 + count[side] * link_pitch)
+        count[side] += 1
+        _draw(top, kit.METAL1, db.Box(x - stub_width // 2, min(low, high) - via_end,
+                                      x + stub_width // 2, max(low, high) + via_end))
+        for net, y in ((low_net, low), (high_net, high)):
             _via(top, kit, x, y)
             vias[(net, y)].append(x)
 
@@ -318,6 +284,7 @@ def _route(top, kit, upper, lower, upper_y, lower_y, shared, ports):
         left = min(xs) - track_end
         if net in ports and net not in tracks:
             left = min(left, 0)
+        width = _track_width(kit, net)
         box = db.Box(left, y - width // 2, max(xs) + track_end, y + width // 2)
         _draw(top, kit.METAL2, box)
         tracks.setdefault(net, []).append(box)
@@ -326,14 +293,15 @@ def _route(top, kit, upper, lower, upper_y, lower_y, shared, ports):
 
 # assembly
 
-def _row(layout, kit, top, row, sizes, resistor, name):
+def _row(layout, kit, block, row, name):
     groups = []
     for index, (kind, devices) in enumerate(row):
-        cell_name = f"{top}_{name}_{index}"
+        cell_name = f"{block.top}_{name}_{index}"
         if kind == "resistor":
-            groups.append(_resistor_group(layout, kit, top, resistor, cell_name))
+            resistor = next(device for device in block.devices if device.kind == "resistor")
+            groups.append(_resistor_group(layout, kit, block.top, resistor, cell_name))
         else:
-            groups.append(_mos_group(layout, kit, top, kind, devices, sizes, cell_name))
+            groups.append(_mos_group(layout, kit, block, kind, devices, cell_name))
     return groups
 
 
@@ -354,16 +322,17 @@ def _place(cell, groups, kit, y, mirror):
 
 def build(design):
     """Draws the block into a new layout and returns the layout, its top cell and the placement record."""
-    sizes = _check(design)
+    block = circuit.describe(circuit.check(design))
+    upper_plan, lower_plan = floorplan(block)
     kit = load_kit(design["kit"])
-    top_name = design["top"]
+    top_name = block.top
     layout = db.Layout()
     layout.dbu = primitives.DATABASE_UNIT
     top = layout.create_cell(top_name)
 
     # rows: the lower row below y = 0, the channel above it and the upper row above the channel
-    lower = _place(top, _row(layout, kit, top_name, LOWER, sizes, design["resistor"], "lower"), kit, 0, False)
-    upper_groups = _row(layout, kit, top_name, UPPER, sizes, design["resistor"], "upper")
+    lower = _place(top, _row(layout, kit, block, lower_plan, "lower"), kit, 0, False)
+    upper_groups = _row(layout, kit, block, upper_plan, "upper")
     upper_nets = {net for group in upper_groups for net, _ in group.terminals}
     lower_nets = {net for group, _ in lower for net, _ in group.terminals}
     upper_y, lower_y, shared, channel_top = _channel(kit, upper_nets, lower_nets)
@@ -372,17 +341,19 @@ def build(design):
     # channel
     upper_terminals = [(net, box.transformed(trans)) for group, trans in upper for net, box in group.terminals]
     lower_terminals = [(net, box.transformed(trans)) for group, trans in lower for net, box in group.terminals]
-    tracks = _route(top, kit, upper_terminals, lower_terminals, upper_y, lower_y, shared, PORTS)
+    links = [("right", net, lower_y[net], net, upper_y[net]) for net in shared]
+    links.append(("left", STAR, lower_y[STAR], RAILS["nmos"], lower_y[RAILS["nmos"]]))
+    tracks = _route(top, kit, upper_terminals, lower_terminals, upper_y, lower_y, links, block.ports)
 
     # ports on the left edge and the probed nets on their tracks
     left = top.bbox().left
-    for net in PORTS:
+    for net in block.ports:
         if net not in tracks:
             raise ValueError(f"design {top_name}: port {net} has no track in the channel")
         track = tracks[net][0]
         primitives.draw_pin(top, "metal2", (_um(left), _um(track.bottom), _um(left) + kit.PIN_LENGTH,
                                             _um(track.top)), net, kit=kit)
-    for net in PROBES:
+    for net in circuit.PROBES:
         track = tracks[net][0]
         _draw(top, kit.LABEL["metal2"], db.Text(net, db.Trans(track.center())))
 

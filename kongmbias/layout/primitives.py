@@ -38,6 +38,14 @@ ENCLOSURES = {
     ("metal3", "VIA2"): ("METAL3_VIA2_ENCLOSURE", "METAL3_VIA2_ENCLOSURE"),
 }
 
+# conductors with a minimum-area rule
+AREA_RULES = {
+    "local_interconnect": "LOCAL_INTERCONNECT_AREA",
+    "metal1": "METAL1_AREA",
+    "metal2": "METAL2_AREA",
+    "metal3": "METAL3_AREA",
+}
+
 STACKS = {
     "poly": ("metal1",),
     "diffusion": ("metal1",),
@@ -204,9 +212,8 @@ def _meet_minimum(box, width, area, grid):
 
 
 def _minimum(kit, conductor):
-    name = conductor.upper()
-    width = _nm(getattr(kit, f"{name}_WIDTH", 0.0))
-    area = round(getattr(kit, f"{name}_AREA", 0.0) / DATABASE_UNIT ** 2)
+    width = _nm(getattr(kit, f"{conductor.upper()}_WIDTH"))
+    area = round(getattr(kit, AREA_RULES[conductor]) / DATABASE_UNIT ** 2) if conductor in AREA_RULES else 0
     return width, area
 
 

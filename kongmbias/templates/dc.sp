@@ -4,11 +4,12 @@ Vdd VDD 0 {vdd}
 @loads@
 .ic @running_state@
 
-.option method=gear
+* KLU is several times faster than the default solver on the extracted block's RC pieces
+.option method=gear klu
 
 .control
 * running state: held at the seeds for the operating point, then settled with the supply held
-tran 20n @settle@u
+tran @step@n @settle@u
 @running@
 @figures@
 .endc

@@ -5,23 +5,24 @@ Vdd VDD 0 dc {vdd} pwl(0 {start == 2 ? 0 : vdd} 10u {vdd})
 @loads@
 .ic @states@
 
-.option method=gear
+* KLU is several times faster than the default solver on the extracted block's RC pieces
+.option method=gear klu
 
 .control
 * running state: held at the seeds for the operating point, then settled with the supply held
-tran 20n @settle@u
+tran @step@n @settle@u
 @running@
 
 * zero-current state: held off for the operating point, then released with the supply held
 alterparam start = 1
 reset
-tran 20n @length@u
+tran @step@n @length@u
 @zero@
 
 * supply ramp with every node at zero
 alterparam start = 2
 reset
-tran 20n @length@u uic
+tran @step@n @length@u uic
 @ramp@
 .endc
 .end

@@ -1,0 +1,157 @@
+"""Bad design.json and bad tap names, through the command line and the spec reader."""
+
+import copy
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from kongmbias import benches, circuit, cli
+from kongmbias.spec import design, load
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERAL = ROOT / "designs" / "general.toml"
+CASES = ROOT / "tests" / "cases"
+VERBS = ("netlist", "benches", "layout")
+
+
+@pytest.fixture(scope="module")
+def general():
+    return design(load(GENERAL))
+
+
+def refused(capsys, tmp_path, verb, path, reason):
+    output = tmp_path / "out"
+    assert cli.main([verb, str(path), "-o", str(output)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"{path}: ")
+    assert reason in lines[0]
+    assert not output.exists()
+
+
+def written(tmp_path, data):
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_missing_design(capsys, tmp_path, verb):
+    refused(capsys, tmp_path, verb, tmp_path / "absent.json", "cannot read the design")
+
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_garbled_design(capsys, tmp_path, verb):
+    refused(capsys, tmp_path, verb, CASES / "garbled_design.json", "not valid JSON")
+
+
+MISSING = [
+    ("top", lambda d: d.pop("top"), "key 'top': missing key"),
+    ("device width", lambda d: d["devices"][3].pop("w_um"), "key 'devices[3].w_um': missing key"),
+    ("tap receiver", lambda d: d["taps"][1].pop("receiver"), "key 'taps[1].receiver': missing key"),
+    ("running state", lambda d: d["running_state"].pop("vst"), "key 'running_state.vst': missing key"),
+    ("resistor length", lambda d: d["resistor"].pop("l_um"), "key 'resistor.l_um': missing key"),
+    ("finger count type", lambda d: d["devices"][0].update(fingers=2.5), "key 'devices[0].fingers': must be an integer"),
+    ("kit", lambda d: d.update(kit="nokit"), "kit nokit is not installed"),
+]
+
+
+@pytest.mark.parametrize("verb", VERBS)
+@pytest.mark.parametrize("case, change, reason", MISSING, ids=[row[0] for row in MISSING])
+def test_design_without_a_key(capsys, tmp_path, general, verb, case, change, reason):
+    broken = copy.deepcopy(general)
+    change(broken)
+    path = written(tmp_path, broken)
+    if case == "kit":
+        output = tmp_path / "out"
+        assert cli.main([verb, str(path), "-o", str(output)]) == 1
+        assert reason in capsys.readouterr().err
+        assert not output.exists()
+    else:
+        refused(capsys, tmp_path, verb, path, reason)
+
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_good_design_writes(capsys, tmp_path, general, verb):
+    assert cli.main([verb, str(written(tmp_path, general)), "-o", str(tmp_path / "out")]) == 0
+    assert list((tmp_path / "out").iterdir())
+
+
+# tap names that fold onto a net or a device of the block
+
+CLASHES = [
+    ("vst", "'vst' is a net of the block"),
+    ("Vbn", "'Vbn' is a net of the block"),
+    ("vcn_mid", "'vcn_mid' is a net of the block"),
+    ("vst_kill", "'vst_kill' is a net of the block"),
+    ("sp1", "'sp1' is a net of the block"),
+    ("R_1", "'R_1' is a net of the block"),
+    ("pbias0_MID", "'pbias0_MID' is a net of the block"),
+    ("load_PBIAS0", "'load_PBIAS0' is a net of the block"),
+    ("vcn_source", "'vcn_source' gives device names that the block already has"),
+]
+
+
+def spec_text(name):
+    text = GENERAL.read_text()
+    return text.replace('name = "NBIAS1"', f'name = "{name}"', 1)
+
+
+@pytest.mark.parametrize("name, reason", CLASHES)
+def test_tap_name_that_clashes_is_refused_in_the_spec(tmp_path, name, reason):
+    path = tmp_path / "x.toml"
+    path.write_text(spec_text(name))
+    with pytest.raises(circuit.InputError) as error:
+        load(path)
+    assert str(error.value) == f"{path}: key 'tap[1].name': {reason}"
+
+
+@pytest.mark.parametrize("name, reason", CLASHES)
+def test_tap_name_that_clashes_is_refused_in_the_design(capsys, tmp_path, general, name, reason):
+    broken = copy.deepcopy(general)
+    for device in broken["devices"]:
+        device["name"] = re.sub("^NBIAS1_", f"{name}_", device["name"])
+    broken["taps"][1].update(name=name, mirror=f"{name}_mirror", cascode=f"{name}_cascode")
+    if name == "vcn_source":
+        reason = "key 'devices[22].name': duplicate device 'vcn_source_cascode'"
+    else:
+        reason = f"key 'taps[1].name': {reason}"
+    refused(capsys, tmp_path, "netlist", written(tmp_path, broken), reason)
+
+
+def test_tap_name_like_another_net_but_free_loads(tmp_path):
+    path = tmp_path / "x.toml"
+    path.write_text(spec_text("vstx"))
+    assert load(path).taps[1].name == "vstx"
+
+
+@pytest.mark.parametrize("segments", [1, 3])
+def test_odd_resistor_string_is_refused(tmp_path, segments):
+    path = tmp_path / "x.toml"
+    path.write_text(GENERAL.read_text().replace("segments = 4", f"segments = {segments}"))
+    with pytest.raises(circuit.InputError, match="key 'first_cut.resistor.segments': a string needs an even number"):
+        load(path)
+
+
+def test_two_segment_string_loads(tmp_path):
+    path = tmp_path / "x.toml"
+    path.write_text(GENERAL.read_text().replace("segments = 4", "segments = 2"))
+    assert load(path).resistor.segments == 2
+
+
+# the sign-off configuration against the design
+
+def test_signoff_configuration_follows_the_design(general):
+    with open(ROOT / "signoff" / "gmbias_general.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    decks = {bench["name"]: bench for bench in configuration["bench"]}
+    assert sorted(decks) == sorted(benches.BENCHES)
+    for name, bench in decks.items():
+        assert bench["deck"] == f"build/general/views/benches/{name}.sp"
+    assert decks["startup"]["may_fail"] == benches.may_fail(general)
+    assert "may_fail" not in decks["dc"]
+    assert configuration["library"]["cells"] == [general["top"]]
