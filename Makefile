@@ -5,7 +5,8 @@ KON_GMBIAS = PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias
 CONFIGS = general
 TOPS_general = gmbias_general
 
-.PHONY: all test update-views pytest $(CONFIGS) $(addprefix build-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
+.PHONY: all test update-views pytest $(CONFIGS) $(addprefix build-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS)) \
+	$(addprefix finger-form-,$(CONFIGS))
 
 # the main job on the general configuration
 general: signoff-general
@@ -23,11 +24,18 @@ $(addprefix build-,$(CONFIGS)): build-%:
 $(addprefix signoff-,$(CONFIGS)): signoff-%: build-%
 	signoff run signoff/$(TOPS_$*).toml
 
+# the dc bench on the schematic against the extracted netlist that the sign-off run leaves, at sf and fs, -40 C
+$(addprefix finger-form-,$(CONFIGS)): finger-form-%:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.checks.finger_form --deck build/$*/views/benches/dc.sp \
+		--schematic build/$*/views/spice/$(TOPS_$*).spice \
+		--extracted build/signoff/$(TOPS_$*)/netlists/$(TOPS_$*).spice --folder build/$*/finger_form
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
 	$(MAKE) all
+	$(MAKE) $(addprefix finger-form-,$(CONFIGS))
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,13 +1,29 @@
-"""Runs ngspice decks of our own and reads the figures that they print as 'name = number'."""
+"""Runs ngspice decks of our own and reads the figures that they print as 'name = number'.
 
+Every run has its own folder and one thread. A run fails on any error line of ngspice, a non-zero exit, a figure
+line whose value is not a finite number, or an expected figure that never shows. The one error let through is the
+failure of a measure that the caller names as allowed to fail.
+"""
+
+import math
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-TROUBLE = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*could not find a valid modelname.*|.*timestep too small.*"
-                     r"|.*not a valid .* ignored.*|.*unknown (?:subckt|model|parameter).*)$", re.I | re.M)
+from kongmbias.kits import load_kit, model_library
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ASSIGNMENT = re.compile(r"^(\w+)\s*=(.*)$")
+# ngspice follows a measure's value with pairs such as from= 0 to= 1e-06 or targ= 9e-07 trig= 1e-07
+VALUE = re.compile(rf"^\s*({NUMBER})((?:\s+[A-Za-z_]\w*=\s*{NUMBER})*)\s*$")
+ANNOTATION = re.compile(rf"=\s*({NUMBER})")
+TROUBLE = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*\bmeas(?:ure)?\b.*\bfailed\b.*"
+                     r"|.*could not find a valid modelname.*|.*timestep too small.*|.*not a valid .* ignored.*"
+                     r"|.*unknown (?:subckt|model|parameter).*)$", re.I | re.M)
+MEASURE_FAILED = (re.compile(r"^Error: measure\s+(\w+)\s+\w+\(\w+\)\s*:\s*out of interval$"),
+                  re.compile(r"^meas\s+\w+\s+(\w+)\s.*\bfailed!$"))
+VOID = re.compile(r"^void: .*$", re.M)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -15,12 +31,33 @@ class SimulationError(Exception):
     pass
 
 
-def run(deck, folder, name="deck", expected=(), tolerated=()):
-    """Run one deck in its own folder with one thread. Returns {name: [values]}.
+def allowed(line, tolerated):
+    """Whether an error line is ngspice's failure message of a measure in `tolerated`."""
+    names = {name.lower() for name in tolerated}
+    for form in MEASURE_FAILED:
+        found = form.match(line.strip())
+        if found and found[1].lower() in names:
+            return True
+    return False
 
-    Any error line of ngspice, a non-zero exit or a missing expected figure raises SimulationError. Lines naming a
-    measure in `tolerated` are the only errors let through, for measures that may fail by design.
-    """
+
+def figure(line):
+    """The name and value of a 'name = number' line, None for any other line; a line of that form whose value is
+    not a finite number raises ValueError."""
+    assignment = ASSIGNMENT.match(line.strip())
+    if not assignment:
+        return None
+    value = VALUE.match(assignment[2])
+    if not value:
+        raise ValueError(f"no number in {line.strip()[:160]!r}")
+    numbers = [value[1], *ANNOTATION.findall(value[2])]
+    if not all(math.isfinite(float(number)) for number in numbers):
+        raise ValueError(f"not a finite number in {line.strip()[:160]!r}")
+    return assignment[1], float(value[1])
+
+
+def run(deck, folder, name="deck", expected=(), tolerated=()):
+    """Run one deck in `folder` and return {name: [values]}, each figure's values in the order printed."""
     if not shutil.which("ngspice"):
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
@@ -31,17 +68,44 @@ def run(deck, folder, name="deck", expected=(), tolerated=()):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
+
+    # exit status and error lines
     if done.returncode:
-        raise SimulationError(f"ngspice exited {done.returncode} on {path}; see {name}.out")
+        reason = VOID.search(output) or TROUBLE.search(output)
+        reason = reason[0].strip()[:160] if reason else f"see {name}.out"
+        raise SimulationError(f"ngspice exited {done.returncode} on {path}: {reason}")
     for line in TROUBLE.findall(output):
-        if not any(re.search(rf"\b{re.escape(measure)}\b", line) for measure in tolerated):
+        if not allowed(line, tolerated):
             raise SimulationError(f"ngspice on {path}: {line.strip()[:160]}")
+
+    # figures
     figures = {}
     for line in output.splitlines():
-        found = FIGURE.match(line.strip())
+        try:
+            found = figure(line)
+        except ValueError as error:
+            raise SimulationError(f"ngspice on {path}: {error}") from None
         if found:
-            figures.setdefault(found[1], []).append(float(found[2]))
-    missing = [figure for figure in expected if figure not in figures]
+            figures.setdefault(found[0], []).append(found[1])
+    missing = [wanted for wanted in expected if wanted not in figures]
     if missing:
         raise SimulationError(f"ngspice on {path} printed no {', '.join(missing)}")
     return figures
+
+
+def bench(deck, cells, folder, corner, vdd, temp, tolerated=(), expected=(), kit="sky130"):
+    """Run a bench deck the way the sign-off tool feeds it: the kit's models at `corner`, the supply, the
+    temperature and the cells ahead of the deck's own lines. The run is written to `folder` as bench.sp and
+    bench.out."""
+    for cell in cells:
+        if not Path(cell).is_file():
+            raise SimulationError(f"cell netlist {cell} does not exist")
+    lines = deck.splitlines()
+    header = [
+        lines[0],
+        f".lib {model_library(load_kit(kit))} {corner}",
+        f".param vdd={vdd}",
+        f".temp {temp}",
+        *(f".include {Path(cell).resolve()}" for cell in cells),
+    ]
+    return run("\n".join(header + lines[1:]) + "\n", folder, "bench", expected, tolerated)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, netlist
+from kongmbias import benches
 from kongmbias.ngspice import SimulationError
 from kongmbias.spec import design, load
 from tests.benchrun import run
@@ -64,7 +64,7 @@ CASES = {
 @pytest.fixture(scope="module")
 def results(general, tmp_path_factory):
     root = tmp_path_factory.mktemp("startup")
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(3) as pool:
         found = pool.map(lambda item: (item[0], startup(general, root / item[0], item[1][0])), CASES.items())
         return dict(found)
 
@@ -79,61 +79,91 @@ def test_zero_state_is_each_tap_against_its_running_state(results):
     assert results["latest_last"]["zero_state_pct"] == pytest.approx([100] * 4, abs=0.01)
 
 
-def test_dead_running_state_voids_the_run(general, tmp_path):
-    with pytest.raises(SimulationError, match="exited 1"):
-        startup(general, tmp_path, taps(PBIAS1=(0.24, 0, 10, 0)))
-    assert "void: running state dead at PBIAS1" in (tmp_path / "bench.out").read_text()
+def dc(general, cell, folder):
+    """The dc deck on a stand-in cell; the run's figures, or the error that ended it, and its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stand_in.spice").write_text(cell)
+    deck = benches.dc(general).replace("Xdut", ".param start = 0\nXdut", 1)
+    try:
+        found = run(deck, [folder / "stand_in.spice"], folder)
+    except SimulationError as error:
+        found = error
+    return found, (folder / "bench.out").read_text()
 
 
-def test_running_state_just_above_the_floor_runs(general, tmp_path):
-    found = startup(general, tmp_path, taps(PBIAS1=(0.26, 0.26, 10, 0.26)))
-    assert found["zero_state_pct"][3] == pytest.approx(100, abs=0.01)
+def drifting(slope):
+    """Each running current grows by `slope` per second of its nominal, 0.11 % or 0.09 % over the last quarter of
+    the settling run for 220 and 180, against a tolerance of 0.1 %."""
+    return stand_in(taps()).replace("(start == 0 ? 1 :", f"(start == 0 ? 1 + time * {slope} :", 1)
+
+
+def above_supply(volts):
+    """vst held `volts` above the supply. KLU aborts the run when an .ic falls on a node that a source drives
+    directly, so the source feeds vst through 1 ohm."""
+    return stand_in(taps()).replace("Rvst vst VSS 1meg", f"Bvst vst_drive VSS V = V(VDD) + {volts}\nRvst vst_drive vst 1")
+
+
+# The running-state guards are the same code in both decks, so they run on the shorter dc deck.
+GUARDS = {
+    "dead": stand_in(taps(PBIAS1=(0.24, 0, 10, 0))),
+    "above_floor": stand_in(taps(PBIAS1=(0.26, 0.26, 10, 0.26))),
+    "drift_220": drifting(220),
+    "drift_180": drifting(180),
+    "vr_-0.11": stand_in(taps(), vr=-0.11),
+    "vr_-0.09": stand_in(taps(), vr=-0.09),
+    "above_supply_0.11": above_supply(0.11),
+    "above_supply_0.09": above_supply(0.09),
+    "ratio": stand_in({name: (level, level, 0, level)
+                       for name, level in {"NBIAS0": 1.0, "NBIAS1": 1.1, "PBIAS0": 0.9, "PBIAS1": 1.2}.items()}),
+}
+
+
+@pytest.fixture(scope="module")
+def guards(general, tmp_path_factory):
+    root = tmp_path_factory.mktemp("dc")
+    with ThreadPoolExecutor(3) as pool:
+        return dict(zip(GUARDS, pool.map(lambda case: dc(general, GUARDS[case], root / case), GUARDS)))
+
+
+def voided(outcome, reason):
+    found, log = outcome
+    return isinstance(found, SimulationError) and "exited 1" in str(found) and f"void: {reason}" in log
+
+
+def iref(outcome):
+    found, log = outcome
+    assert not isinstance(found, SimulationError), found
+    return found["iref_ua"]
+
+
+def test_dc_divides_each_tap_by_its_ratio(guards):
+    assert iref(guards["ratio"]) == pytest.approx([10.0, 11.0, 9.0, 12.0], abs=1e-3)
+
+
+def test_dead_running_state_voids_the_run(guards):
+    assert voided(guards["dead"], "running state dead at PBIAS1")
+
+
+def test_running_state_just_above_the_floor_runs(guards):
+    assert iref(guards["above_floor"]) == pytest.approx([10, 10, 10, 2.6], abs=1e-3)
 
 
 @pytest.mark.parametrize("slope, void", [(220, True), (180, False)])
-def test_unsettled_running_state_voids_the_run(general, tmp_path, slope, void):
-    """A running current that grows by `slope` per second of its nominal moves 0.11 % or 0.09 % over the last
-    quarter of the settling run, against a tolerance of 0.1 %."""
-    drifting = stand_in(taps()).replace("(start == 0 ? 1 :", f"(start == 0 ? 1 + time * {slope} :", 1)
-    (tmp_path / "stand_in.spice").write_text(drifting)
-    deck = benches.startup(general)
-    if void:
-        with pytest.raises(SimulationError, match="exited 1"):
-            run(deck, [tmp_path / "stand_in.spice"], tmp_path, tolerated=benches.may_fail(general))
-        assert "void: running state not settled at NBIAS0" in (tmp_path / "bench.out").read_text()
-    else:
-        assert run(deck, [tmp_path / "stand_in.spice"], tmp_path, tolerated=benches.may_fail(general))["t90_us"]
-
-
-def test_dc_divides_each_tap_by_its_ratio(general, tmp_path):
-    currents = {"NBIAS0": 1.0, "NBIAS1": 1.1, "PBIAS0": 0.9, "PBIAS1": 1.2}
-    (tmp_path / "stand_in.spice").write_text(stand_in({name: (level, level, 0, level) for name, level in currents.items()}))
-    deck = benches.dc(general).replace("Xdut", ".param start = 0\nXdut", 1)
-    found = run(deck, [tmp_path / "stand_in.spice"], tmp_path)
-    assert found["iref_ua"] == pytest.approx([10.0, 11.0, 9.0, 12.0], abs=1e-3)
+def test_unsettled_running_state_voids_the_run(guards, slope, void):
+    outcome = guards[f"drift_{slope}"]
+    assert voided(outcome, "running state not settled at NBIAS0") == void
+    assert void or len(iref(outcome)) == 4
 
 
 @pytest.mark.parametrize("vr, void", [(-0.11, True), (-0.09, False)])
-def test_net_below_ground_voids_the_run(general, tmp_path, vr, void):
-    (tmp_path / "stand_in.spice").write_text(stand_in(taps(), vr=vr))
-    deck = benches.dc(general).replace("Xdut", ".param start = 0\nXdut", 1)
-    if void:
-        with pytest.raises(SimulationError, match="exited 1"):
-            run(deck, [tmp_path / "stand_in.spice"], tmp_path)
-        assert "void: vr outside the supply at the end of the running run" in (tmp_path / "bench.out").read_text()
-    else:
-        assert run(deck, [tmp_path / "stand_in.spice"], tmp_path)["iref_ua"] == pytest.approx([10] * 4, abs=1e-3)
+def test_net_below_ground_voids_the_run(guards, vr, void):
+    outcome = guards[f"vr_{vr}"]
+    assert voided(outcome, "vr outside the supply at the end of the running run") == void
+    assert void or iref(outcome) == pytest.approx([10] * 4, abs=1e-3)
 
 
 @pytest.mark.parametrize("above, void", [(0.11, True), (0.09, False)])
-def test_net_above_the_supply_voids_the_run(general, tmp_path, above, void):
-    text = stand_in(taps()).replace("Rvst vst VSS 1meg", f"Bvst vst VSS V = V(VDD) + {above}")
-    (tmp_path / "stand_in.spice").write_text(text)
-    found = None
-    try:
-        found = run(benches.startup(general), [tmp_path / "stand_in.spice"], tmp_path, tolerated=benches.may_fail(general))
-    except SimulationError:
-        pass
-    log = (tmp_path / "bench.out").read_text()
-    assert ("void: vst outside the supply at the end of the running run" in log) == void
-    assert (found is None) == void
+def test_net_above_the_supply_voids_the_run(guards, above, void):
+    outcome = guards[f"above_supply_{above}"]
+    assert voided(outcome, "vst outside the supply at the end of the running run") == void
+    assert void or iref(outcome) == pytest.approx([10] * 4, abs=1e-3)

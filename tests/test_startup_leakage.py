@@ -24,9 +24,9 @@ HELD_UP = {"vbn": 0.63, "vbp": 1.08, "vcn": 0.0, "vcp": 0.94, "vst": 0.43}
 def vbn_only_kill(path):
     """The start-up cell with the kill pair replaced by one device gated by vbn."""
     lines = path.read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("Xstartup_kill_vcn ")]
-    kept = [line.replace("Xstartup_kill vst_kill ", "Xstartup_kill vst ") for line in kept]
-    assert len(kept) == len(lines) - 1 and "Xstartup_kill vst vbn VSS" in "\n".join(kept)
+    kept = [line for line in lines if not line.startswith("Xstartup_kill_vcn_0 ")]
+    kept = [line.replace("Xstartup_kill_0 vst_kill ", "Xstartup_kill_0 vst ") for line in kept]
+    assert len(kept) == len(lines) - 1 and "Xstartup_kill_0 vst vbn VSS" in "\n".join(kept)
     path.write_text("\n".join(kept) + "\n")
 
 
@@ -54,5 +54,8 @@ def test_kill_pair_leaves_the_held_up_state(results):
     assert results[False]["t90_us"][0] < 20
 
 
+# Listed miss: since every finger is its own instance, the single kill leaves this state within the zero-state run
+# too (every tap at 100 %). The state was found on the nf form of the netlist. We keep the kill pair.
+@pytest.mark.xfail(strict=True, reason="listed miss: the per-finger netlist leaves the held-up state with the single kill")
 def test_vbn_only_kill_stays_in_the_held_up_state(results):
     assert max(results[True]["zero_state_pct"]) < 10

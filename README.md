@@ -26,18 +26,24 @@ behind them are in doc/first_cut.md.
 Two commands do all the set-up on a machine of the project's kind:
 
     make          # builds the general configuration and runs signoff on it
-    make test     # runs the tests, builds and signs off every configuration, prints signoff/pending
+    make test     # runs the tests, builds and signs off every configuration, compares the extracted block
+                  # with its schematic, prints signoff/pending
 
 `make build-general` builds the views alone under build/general/, and `make update-views` copies the netlist and
 benches into views/general/ after a deliberate change. The command behind the steps is `kon-gmbias` (or
-`python3 -m kongmbias`): `design`, `netlist`, `benches` and `layout`.
+`python3 -m kongmbias`): `design`, `netlist`, `benches` and `layout`. Each reads one description of the circuit
+(kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1, as the layout extracts.
+
+`make finger-form-general`, which `make test` runs after sign-off, runs the dc bench on the schematic and on the
+extracted netlist that signoff leaves under build/, at sf and fs and -40 C, and fails when a tap's reference
+current differs by more than 0.5 %.
 
 The project needs these tools, which the chip machine provides: `signoff`, ngspice 45, Magic, Netgen and KLayout,
 with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, sympy and pytest; .ci/run installs those.
 
 ## Sign-off
 
-`signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, extraction, the dc and
+`signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, RC extraction, the dc and
 startup benches on the extracted netlist at every corner, and that the committed views equal the built ones. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
 with its reason. That list also names every part of the plan that is not built yet.
