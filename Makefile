@@ -6,7 +6,7 @@ CONFIGS = general
 TOPS_general = gmbias_general
 
 .PHONY: all test update-views pytest $(CONFIGS) $(addprefix build-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS)) \
-	$(addprefix finger-form-,$(CONFIGS))
+	$(addprefix finger-form-,$(CONFIGS)) $(addprefix saturation-,$(CONFIGS))
 
 # the main job on the general configuration
 general: signoff-general
@@ -30,12 +30,17 @@ $(addprefix finger-form-,$(CONFIGS)): finger-form-%:
 		--schematic build/$*/views/spice/$(TOPS_$*).spice \
 		--extracted build/signoff/$(TOPS_$*)/netlists/$(TOPS_$*).spice --folder build/$*/finger_form
 
+# every device that must be saturated, on the schematic at every corner, -40 to 125 C and 1.62 to 1.98 V
+$(addprefix saturation-,$(CONFIGS)): saturation-%: build-%
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.saturation build/$*/views/design.json build/$*/views/spice \
+		-o build/$*/saturation
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
 	$(MAKE) all
-	$(MAKE) $(addprefix finger-form-,$(CONFIGS))
+	$(MAKE) $(addprefix finger-form-,$(CONFIGS)) $(addprefix saturation-,$(CONFIGS))
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -176,4 +176,91 @@ Findings while building the first block
        ``vcn`` near 0 V: the injectors are off and the NMOS cascodes are off.
      - serious
      - The kill is two devices in series, gated by ``vbn`` and ``vcn``.
-     - tests/test_startup_leakage.py (the single kill stays in that state, the pair leaves it).
+     - tests/test_startup_leakage.py. The pair leaves that state. The single kill stayed in it on the nf form of
+       the netlist, but on the per-finger netlist it leaves the state too, so that case is a listed miss (an
+       expected failure in the test) until a held state of the per-finger netlist is found.
+
+Review of the first block
+-------------------------
+
+The first block was measured on its extracted netlist by two probes and its code and layout were read. These are
+its findings and the repairs that answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A kit device written with nf > 1 does not read the current of the same fingers written one per instance,
+       except at tt. One nfet_01v8 finger of 1 x 1 um at 27 C, VGS 0.62 V and VDS 0.5 V, in an nf=32 instance
+       against an nf=1 instance: ss +9.65 %, ff -7.99 %, sf -13.27 %, fs +18.80 % and tt equal (tests/test_finger_form.py, ngspice 45). The extracted layout holds one nf=1 device per finger, so the
+       schematic put n1's gm*R at sf and -40 C at -5.9 % while the extracted block read -2.5 %.
+     - serious
+     - Every finger is its own kit instance with nf=1, in the netlist, the bench loads and the tables to come.
+     - tests/test_finger_form.py (the effect at sf, and tt equal), tests/test_netlist.py (no kit device with
+       nf above 1), and ``make finger-form-general`` in ``make test``, which holds each tap's reference current
+       on the extracted netlist within 0.5 % of the schematic's at sf and fs, -40 C.
+   * - B2
+     - Extraction was capacitance only, so a drop on the wiring was invisible. All VSS current left on one
+       0.26 um met2 track, and the resistor's end and n2's sources joined it about 60 um apart. A dc run at tt
+       and 27 C with the resulting 0.48 mV in n2's source moved NBIAS by 0.9 % and PBIAS by 1.8 %.
+     - serious
+     - Sign-off extracts with parasitics = "rc". The resistor's lower end and n2's sources meet on a track of
+       their own that joins VSS at one point beside the VSS pin, n2 sits next to the resistor, and the VDD, VSS,
+       ``vr`` and star tracks are 2 um wide.
+     - The sign-off run with RC extraction and ``make finger-form-general``. In the
+       first RC build, with the star track joined at the far end of the block and 0.26 um rails, the check read
+       NBIAS1 1.21 % below the schematic at fs and PBIAS0 0.89 % above it at sf, -40 C. With the star point beside the VSS pin and the wide tracks, the
+       finger-form check reads -0.26 % at worst (NBIAS0 at sf and fs).
+   * - B3
+     - The ``vcp`` sink cascode left saturation at 125 C and 1.62 V at ss and sf (VDS 0.105 V against a VDSAT
+       of 0.125 V at ss).
+     - minor
+     - The ``vcn`` diode is now 0.5 x 5.5 um, which puts ``vcn`` about 80 mV lower, and the ``vcp`` diode 1.5 x 3 um
+       (doc/first_cut.md, sections Cascode bias and Saturation).
+     - ``make saturation-general`` in ``make test`` runs the dc bench on the schematic at the five corners, -40, 27
+       and 125 C, and 1.62 and 1.98 V, and fails when a device that must be saturated has |VDS| below VDSAT. The
+       least margin is 43.7 mV (``vcp`` sink, ff, -40 C, 1.62 V). tests/test_saturation.py tests its reading.
+   * - B3b
+     - The 0.42 x 20 um start-up pull-up falls in a model bin that reads a negative Pclm at ss, which ngspice
+       rejects unless ng_nomodcheck is set.
+     - minor
+     - The pull-up is 0.5 x 20 um, in a clean bin at every corner. It carries 0.33 to 1.10 uA on the schematic over
+       the corners, temperatures and supplies, so the kill devices have two fingers each, which hold ``vst`` at
+       45 mV or less. The 1 x 2 um ``vcp`` diode also flagged a negative Eta0 at ss and became 1.5 x 3 um.
+     - tests/test_model_bins.py runs one finger of every geometry of the design at the five corners without
+       ng_nomodcheck and fails on any model-check message.
+   * - B4
+     - A tap named ``vst`` shorted the start-up node, a design.json without a key gave a traceback, a missing kit
+       rule read as 0, and the figure reader passed over a ``nan`` line.
+     - serious
+     - Tap names are held against every net and device of the block and its bench, after case folding.
+       design.json is checked key by key before any verb writes. A resistor string of an odd count, one segment
+       included, is refused, since its lower end would face away from the routing channel. A missing kit rule
+       fails with its name. The
+       figure reader fails on a ``name = value`` line it cannot read and passes over only the measure-failed
+       message of a measure that the bench lists in may_fail.
+     - tests/test_design_input.py (tap names, design.json through every verb, the resistor string),
+       tests/test_block.py (a missing kit rule), tests/test_ngspice.py (unreadable figures and measure
+       messages).
+   * - B5
+     - The connections were written twice, in the netlist writer and in a table of the layout, and the layout
+       fixed the tap names.
+     - serious
+     - One circuit description (kongmbias/circuit.py) gives each cell's ports and devices, taps and bench loads
+       included. The netlist writer, the layout and the bench writer read it.
+     - tests/test_block.py (a renamed tap is drawn and labelled), LVS in the sign-off run, and
+       tests/test_design_input.py, which holds the sign-off configuration's benches and may_fail against the
+       design.
+   * - B6
+     - The resistor's sheet corners crossed with temperature put I1 at 6.64 to 14.37 uA, and with the card's
+       temperature coefficient restored I1 spans 6.53 to 15.94 uA and the supply reaches 60.4 uA. No signed-off
+       row sees it.
+     - serious
+     - Stated in the risks. The study, a trim or a compensation comes with the crossing runs.
+     - Not built yet (kongmbias:study:resistor_tc, kongmbias:crossings).

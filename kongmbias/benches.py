@@ -15,7 +15,7 @@ from kongmbias.kits import load_kit
 BENCHES = ("dc", "startup")
 RUN_LENGTH_US = 40
 SETTLE_US = 20
-STEP_NS = 100
+STEP_NS = 50
 SETTLED = 0.75
 SETTLE_TOLERANCE = 1e-3
 MARGIN_V = 0.1

@@ -153,7 +153,7 @@ def test_design_dictionary(tmp_path):
     assert "PBIAS1_cascode" in names and len(names) == len(set(names)) == 27
     assert written["taps"][2]["receiver"] == {
         "name": "PBIAS0_receiver", "kind": "pmos", "w_um": 4.0, "l_um": 1.0, "fingers": 4, "dummies": False}
-    assert written["running_state"]["vbn"] == 0.679
+    assert written["running_state"]["vbn"] == 0.681
     assert (written["vdd_v"], written["current_ua"], written["gm_us"]) == (1.8, 10.0, 184.0)
 
 

@@ -22,11 +22,12 @@ HELD_UP = {"vbn": 0.63, "vbp": 1.08, "vcn": 0.0, "vcp": 0.94, "vst": 0.43}
 
 
 def vbn_only_kill(path):
-    """The start-up cell with the kill pair replaced by one device gated by vbn."""
+    """The start-up cell with the kill pair replaced by the vbn-gated fingers alone, drained at vst."""
     lines = path.read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("Xstartup_kill_vcn_0 ")]
-    kept = [line.replace("Xstartup_kill_0 vst_kill ", "Xstartup_kill_0 vst ") for line in kept]
-    assert len(kept) == len(lines) - 1 and "Xstartup_kill_0 vst vbn VSS" in "\n".join(kept)
+    kept = [line for line in lines if not line.startswith("Xstartup_kill_vcn_")]
+    kept = [re.sub(r"^(Xstartup_kill_\d+) vst_kill ", r"\1 vst ", line) for line in kept]
+    fingers = len(lines) - len(kept)
+    assert fingers and sum(line.startswith("Xstartup_kill_") and " vst vbn VSS " in line for line in kept) == fingers
     path.write_text("\n".join(kept) + "\n")
 
 

@@ -45,14 +45,14 @@ Xload_PBIAS1_0 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 n
 Xload_PBIAS1_1 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 Xload_PBIAS1_2 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 Xload_PBIAS1_3 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-.ic v(xdut.vbn)=0.679 v(xdut.vbp)=0.74 v(xdut.vcn)=0.981 v(xdut.vcp)=0.585 v(xdut.vst)=0.044
+.ic v(xdut.vbn)=0.681 v(xdut.vbp)=0.74 v(xdut.vcn)=0.904 v(xdut.vcp)=0.557 v(xdut.vst)=0.024
 
 * KLU is several times faster than the default solver on the extracted block's RC pieces
 .option method=gear klu
 
 .control
 * running state: held at the seeds for the operating point, then settled with the supply held
-tran 100n 20u
+tran 50n 20u
 if v(xdut.vbn)[length(v(xdut.vbn)) - 1] < -0.1 | v(xdut.vbn)[length(v(xdut.vbn)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
   echo "void: vbn outside the supply at the end of the running run"
   quit 1

@@ -46,14 +46,14 @@ Xload_PBIAS1_0 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 n
 Xload_PBIAS1_1 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 Xload_PBIAS1_2 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 Xload_PBIAS1_3 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-.ic v(xdut.vbn)={start == 0 ? 0.679 : start == 1 ? 0 : 0} v(xdut.vbp)={start == 0 ? 0.74 : start == 1 ? vdd : 0} v(xdut.vcn)={start == 0 ? 0.981 : start == 1 ? 0 : 0} v(xdut.vcp)={start == 0 ? 0.585 : start == 1 ? vdd : 0} v(xdut.vst)={start == 0 ? 0.044 : start == 1 ? 0 : 0}
+.ic v(xdut.vbn)={start == 0 ? 0.681 : start == 1 ? 0 : 0} v(xdut.vbp)={start == 0 ? 0.74 : start == 1 ? vdd : 0} v(xdut.vcn)={start == 0 ? 0.904 : start == 1 ? 0 : 0} v(xdut.vcp)={start == 0 ? 0.557 : start == 1 ? vdd : 0} v(xdut.vst)={start == 0 ? 0.024 : start == 1 ? 0 : 0}
 
 * KLU is several times faster than the default solver on the extracted block's RC pieces
 .option method=gear klu
 
 .control
 * running state: held at the seeds for the operating point, then settled with the supply held
-tran 100n 20u
+tran 50n 20u
 if v(xdut.vbn)[length(v(xdut.vbn)) - 1] < -0.1 | v(xdut.vbn)[length(v(xdut.vbn)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
   echo "void: vbn outside the supply at the end of the running run"
   quit 1
@@ -130,7 +130,7 @@ set run_pbias1 = "$&run_pbias1"
 * zero-current state: held off for the operating point, then released with the supply held
 alterparam start = 1
 reset
-tran 100n 40u
+tran 50n 40u
 if v(xdut.vbn)[length(v(xdut.vbn)) - 1] < -0.1 | v(xdut.vbn)[length(v(xdut.vbn)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
   echo "void: vbn outside the supply at the end of the zero-state run"
   quit 1
@@ -171,7 +171,7 @@ echo "zero_state_pct = $&zero_pbias1"
 * supply ramp with every node at zero
 alterparam start = 2
 reset
-tran 100n 40u uic
+tran 50n 40u uic
 let t90_nbias0 = 40e-6
 meas tran t90_nbias0 when i(vsense_nbias0)={0.9 * $run_nbias0} rise=1
 let t90_nbias1 = 40e-6

@@ -120,8 +120,8 @@ Xr_dummy_left VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5 l=4.19
 Xr_dummy_right VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5 l=4.19
 Xvcn_source_0 vcn_mid vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 Xvcn_source_cascode_0 vcn vcp vcn_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-Xvcn_diode_0 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1
+Xvcn_diode_0 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5.5 nf=1
 Xvcp_sink_0 vcp_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 Xvcp_sink_cascode_0 vcp vcn vcp_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-Xvcp_diode_0 vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1
+Xvcp_diode_0 vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=3 nf=1
 .ends gmbias_general_core
