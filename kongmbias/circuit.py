@@ -105,10 +105,6 @@ class Device:
     def source(self):
         return self.nets[2]
 
-    @property
-    def body(self):
-        return self.nets[-1]
-
 
 @dataclass(frozen=True)
 class Instance:
@@ -146,9 +142,6 @@ class Block:
     ports: tuple
     cells: tuple
     taps: tuple
-
-    def cell(self, name):
-        return next(cell for cell in self.cells if cell.name == name)
 
     @property
     def devices(self):

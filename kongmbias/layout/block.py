@@ -1,9 +1,10 @@
-"""Top cell of the bias generator, drawn from design.json with the layout primitives.
+"""Top cell of the bias generator, drawn from the circuit description with the layout primitives.
 
 Two rows of devices face one routing channel. Each row holds groups of finger arrays, or the resistor string, inside
 a closed tap ring. Every source and drain column, gate contact and dummy contact runs straight into the channel on
 met1 and drops a via1 onto the met2 track of its own net. The upper and the lower row have tracks of their own, so
 their stubs never meet, and a net that both rows use is joined by a met1 link beyond the right end of the stubs.
+The resistor's lower end and n2's sources have a track of their own, linked to VSS beyond the left end.
 """
 
 import json
