@@ -26,17 +26,19 @@ behind them are in doc/first_cut.md.
 Two commands do all the set-up on a machine of the project's kind:
 
     make          # builds the general configuration and runs signoff on it
-    make test     # runs the tests, builds and signs off every configuration, compares the extracted block
-                  # with its schematic, prints signoff/pending
+    make test     # runs the tests, builds and signs off every configuration, runs our own checks on each,
+                  # prints signoff/pending
 
 `make build-general` builds the views alone under build/general/, and `make update-views` copies the netlist and
 benches into views/general/ after a deliberate change. The command behind the steps is `kon-gmbias` (or
-`python3 -m kongmbias`): `design`, `netlist`, `benches` and `layout`. Each reads one description of the circuit
-(kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1, as the layout extracts.
+`python3 -m kongmbias`): `design`, `netlist`, `benches` and `layout`. The last three read one description of the
+circuit (kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1, as the layout
+extracts.
 
-`make finger-form-general`, which `make test` runs after sign-off, runs the dc bench on the schematic and on the
-extracted netlist that signoff leaves under build/, at sf and fs and -40 C, and fails when a tap's reference
-current differs by more than 0.5 %.
+`make test` runs two checks of our own after sign-off. `make finger-form-general` runs the dc bench on the
+schematic and on the extracted netlist that signoff leaves under build/, at sf and fs and -40 C, and fails when a
+tap's reference current differs by more than 0.5 %. `make saturation-general` runs the dc bench on the schematic at
+every corner, at -40, 27 and 125 C and at 1.62 and 1.98 V, and fails when a device that must be saturated is not.
 
 The project needs these tools, which the chip machine provides: `signoff`, ngspice 45, Magic, Netgen and KLayout,
 with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, sympy and pytest; .ci/run installs those.

@@ -117,6 +117,9 @@ sizes, with the pull-up's drain current and `vst` printed as well.
 | 125 C | 0.386 uA (ss, 1.62 V) | 0.984 uA (ff, 1.98 V) | 41 mV (ff, 1.98 V) |
 
 The same runs on the first-cut sizes gave 0.299 to 0.963 uA and a highest `vst` of 202 mV (ff, -40 C, 1.98 V).
+On the extracted block, the netlist of the sign-off run with RC extraction, the dc bench at the same 30 conditions
+with the pull-up's drain current printed gave 0.325 uA (sf, -40 C, 1.62 V) to 1.097 uA (fs, -40 C, 1.98 V), and
+`vst` at most 45 mV.
 
 We ran the startup bench on the schematic netlist at the five corners, at -40, 27 and 125 C, and at 1.62 and
 1.98 V, as the bench is now written (gear with KLU, 50 ns step). In all 30 runs the last tap reached 90 % between
