@@ -22,42 +22,34 @@ PROBES = ("vbn", "vbp", "vcn", "vcp", "vr", "vd1", "vst")
 BIAS_NETS = ("vbn", "vbp", "vcn", "vcp")
 NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
-# drain, gate and source of each device; bodies sit on the rail of their kind
+# kind, drain, gate and source of each device; bodies sit on the rail of their kind
 CORE = {
     # pmos mirror and its cascodes
-    "p1": ("sp1", "vbp", "VDD"),
-    "pc1": ("vbp", "vcp", "sp1"),
-    "p2": ("sp2", "vbp", "VDD"),
-    "pc2": ("vbn", "vcp", "sp2"),
+    "p1": ("pmos", "sp1", "vbp", "VDD"),
+    "pc1": ("pmos", "vbp", "vcp", "sp1"),
+    "p2": ("pmos", "sp2", "vbp", "VDD"),
+    "pc2": ("pmos", "vbn", "vcp", "sp2"),
 
     # nmos pair and its cascodes
-    "nc1": ("vbp", "vcn", "vd1"),
-    "n1": ("vd1", "vbn", "vr"),
-    "nc2": ("vbn", "vcn", "vd2"),
-    "n2": ("vd2", "vbn", "VSS"),
+    "nc1": ("nmos", "vbp", "vcn", "vd1"),
+    "n1": ("nmos", "vd1", "vbn", "vr"),
+    "nc2": ("nmos", "vbn", "vcn", "vd2"),
+    "n2": ("nmos", "vd2", "vbn", "VSS"),
 }
 CASCODE_BIAS = {
-    "vcn_source": ("vcn_mid", "vbp", "VDD"),
-    "vcn_source_cascode": ("vcn", "vcp", "vcn_mid"),
-    "vcn_diode": ("vcn", "vcn", "VSS"),
-    "vcp_sink": ("vcp_mid", "vbn", "VSS"),
-    "vcp_sink_cascode": ("vcp", "vcn", "vcp_mid"),
-    "vcp_diode": ("vcp", "vcp", "VDD"),
+    "vcn_source": ("pmos", "vcn_mid", "vbp", "VDD"),
+    "vcn_source_cascode": ("pmos", "vcn", "vcp", "vcn_mid"),
+    "vcn_diode": ("nmos", "vcn", "vcn", "VSS"),
+    "vcp_sink": ("nmos", "vcp_mid", "vbn", "VSS"),
+    "vcp_sink_cascode": ("nmos", "vcp", "vcn", "vcp_mid"),
+    "vcp_diode": ("pmos", "vcp", "vcp", "VDD"),
 }
 STARTUP = {
-    "startup_pullup": ("vst", "VSS", "VDD"),
-    "startup_kill_vcn": ("vst", "vcn", "vst_kill"),
-    "startup_kill": ("vst_kill", "vbn", "VSS"),
-    "startup_injector_vbp": ("vbp", "vst", "VSS"),
-    "startup_injector_vcp": ("vcp", "vst", "VSS"),
-}
-KINDS = {
-    "p1": "pmos", "pc1": "pmos", "p2": "pmos", "pc2": "pmos",
-    "nc1": "nmos", "n1": "nmos", "nc2": "nmos", "n2": "nmos",
-    "vcn_source": "pmos", "vcn_source_cascode": "pmos", "vcn_diode": "nmos",
-    "vcp_sink": "nmos", "vcp_sink_cascode": "nmos", "vcp_diode": "pmos",
-    "startup_pullup": "pmos", "startup_kill_vcn": "nmos", "startup_kill": "nmos",
-    "startup_injector_vbp": "nmos", "startup_injector_vcp": "nmos",
+    "startup_pullup": ("pmos", "vst", "VSS", "VDD"),
+    "startup_kill_vcn": ("nmos", "vst", "vcn", "vst_kill"),
+    "startup_kill": ("nmos", "vst_kill", "vbn", "VSS"),
+    "startup_injector_vbp": ("nmos", "vbp", "vst", "VSS"),
+    "startup_injector_vcp": ("nmos", "vcp", "vst", "VSS"),
 }
 
 # the resistor string runs from n1's source to ground
@@ -203,6 +195,10 @@ def _mos(sizes, name, nets, part):
                   size["dummies"], part)
 
 
+def _fixed(sizes, table, part):
+    return [_mos(sizes, name, nets, part) for name, (_, *nets) in table.items()]
+
+
 def mid_net(tap_name):
     return f"{tap_name.lower()}_mid"
 
@@ -236,11 +232,11 @@ def describe(design):
     tap_names = tuple(tap.name for tap in taps)
     resistor = design["resistor"]
 
-    core = [_mos(sizes, name, nets, "core") for name, nets in CORE.items()]
+    core = _fixed(sizes, CORE, "core")
     core.append(Device(resistor["name"], "resistor", (*RESISTOR_ENDS, "VSS"), resistor["w_um"], resistor["l_um"],
                        resistor["segments"], True, "core"))
-    core += [_mos(sizes, name, nets, "bias") for name, nets in CASCODE_BIAS.items()]
-    startup = [_mos(sizes, name, nets, "startup") for name, nets in STARTUP.items()]
+    core += _fixed(sizes, CASCODE_BIAS, "bias")
+    startup = _fixed(sizes, STARTUP, "startup")
     tree = [device for tap in taps for device in (tap.mirror, tap.cascode)]
 
     cells = (
@@ -350,7 +346,7 @@ def check(design, source="design"):
     taps = reader.value(design, "", "taps", list)
     if not taps:
         raise reader.error("taps", "needs at least one tap")
-    expected = dict(KINDS)
+    expected = {name: kind for table in (CORE, CASCODE_BIAS, STARTUP) for name, (kind, *_) in table.items()}
     seen = {}
     for index, entry in enumerate(taps):
         key = f"taps[{index}]"

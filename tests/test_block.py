@@ -135,3 +135,15 @@ def test_floorplan_follows_the_tap_names(design):
     assert "NBIAS_FAST_mirror" in {device["name"] for device in record["devices"]}
     names = [text.text_string for text in labels(top, kit.LABEL["metal2"])]
     assert "NBIAS_FAST" in names and "NBIAS1" not in names
+
+
+def test_floorplan_that_leaves_a_device_out_fails(design, monkeypatch):
+    monkeypatch.setattr(block, "PMOS_CORE", ("p1", "p2", "pc2"))
+    with pytest.raises(ValueError, match=r"the floorplan places \['pc1'\] wrongly"):
+        block.floorplan(circuit.describe(design))
+
+
+def test_floorplan_that_places_a_device_twice_fails(design, monkeypatch):
+    monkeypatch.setattr(block, "NMOS_CORE", ("n2", "n1", "nc1", "nc2", "n1"))
+    with pytest.raises(ValueError, match=r"the floorplan places \['n1'\] wrongly"):
+        block.floorplan(circuit.describe(design))

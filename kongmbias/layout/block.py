@@ -17,7 +17,7 @@ from kongmbias.kits import load_kit
 from kongmbias.layout import primitives
 
 KINDS = {"nmos": "nfet", "pmos": "pfet"}
-RAILS = {"nmos": "VSS", "pmos": "VDD", "resistor": "VSS"}
+RAILS = circuit.RAILS | {"resistor": "VSS"}
 RINGS = {"nmos": "p", "pmos": "n", "resistor": "p"}
 
 # core rows in their drawn order; the taps of each kind are split around them
@@ -56,8 +56,9 @@ def floorplan(block):
     )
     placed = [name for _, names in upper + lower for name in names]
     expected = [device.name for device in block.devices if device.kind != "resistor"]
-    if sorted(placed) != sorted(expected):
-        raise ValueError(f"design {block.top}: the floorplan places {sorted(set(placed) ^ set(expected))} wrongly")
+    wrong = sorted({name for name in set(placed) | set(expected) if placed.count(name) != expected.count(name)})
+    if wrong:
+        raise ValueError(f"design {block.top}: the floorplan places {wrong} wrongly")
     return upper, lower
 
 
