@@ -5,13 +5,17 @@ KON_GMBIAS = PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias
 CONFIGS = general
 TOPS_general = gmbias_general
 
-.PHONY: all test update-views pytest $(CONFIGS) $(addprefix build-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS)) \
-	$(addprefix finger-form-,$(CONFIGS)) $(addprefix saturation-,$(CONFIGS))
+.PHONY: all test update-views pytest gmid $(CONFIGS) $(addprefix build-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS)) \
+	$(addprefix report-,$(CONFIGS)) $(addprefix finger-form-,$(CONFIGS)) $(addprefix saturation-,$(CONFIGS))
 
 # the main job on the general configuration
-general: signoff-general
+general: report-general signoff-general
 
-all: $(addprefix signoff-,$(CONFIGS))
+all: $(addprefix report-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
+
+# gm/ID tables of every device and corner, rebuilt only when the kit's model files change
+gmid:
+	$(KON_GMBIAS) gmid -o build/gmid
 
 # every view of a configuration, from its spec file; static patterns, since make skips implicit rules for
 # phony targets
@@ -23,6 +27,11 @@ $(addprefix build-,$(CONFIGS)): build-%:
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: build-%
 	signoff run signoff/$(TOPS_$*).toml
+
+# square law, tables and ngspice side by side at every corner and temperature; every corner with a miss over 10 %
+# must stand in signoff/pending
+$(addprefix report-,$(CONFIGS)): report-%: build-% gmid
+	$(KON_GMBIAS) report build/$*/views/design.json build/$*/views/spice --tables build/gmid -o build/$*/report
 
 # the dc bench on the schematic against the extracted netlist that the sign-off run leaves, at sf and fs, -40 C
 $(addprefix finger-form-,$(CONFIGS)): finger-form-%:

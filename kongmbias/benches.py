@@ -9,7 +9,7 @@ import re
 from importlib import resources
 from pathlib import Path
 
-from kongmbias import circuit, netlist
+from kongmbias import circuit, design_file, netlist
 from kongmbias.kits import load_kit
 
 BENCHES = ("dc", "startup")
@@ -143,7 +143,7 @@ def may_fail(design):
 
 
 def write(design, folder):
-    circuit.check(design)
+    design_file.check(design)
     texts = {name: maker(design) for name, maker in (("dc", dc), ("startup", startup))}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -2,15 +2,11 @@
 
 From a design dictionary (design.json) we give each cell its ports and devices, each device with its terminals,
 finger width and length and finger count, the taps and their bench loads included. The SPICE writer, the layout
-and the bench writer all read this description, so a connection is written here and nowhere else. Reading
-design.json checks every key first, so a bad file stops with one line naming the file, the key and the reason.
+and the bench writer all read this description, so a connection is written here and nowhere else.
 """
 
-import json
-import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 MOS_KINDS = ("nmos", "pmos")
 TAP_KINDS = ("nbias", "pbias")
@@ -65,10 +61,6 @@ class InputError(Exception):
         self.reason = reason
         where = f"{self.source}: key '{key}'" if key else self.source
         super().__init__(f"{where}: {reason}")
-
-
-class DesignError(InputError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -267,138 +259,3 @@ def clashes(design):
         elif any(device.lower() in devices for device in tap_devices(name)):
             found.append((index, f"'{name}' gives device names that the block already has"))
     return found
-
-
-# reading design.json
-
-TYPES = {float: "a number", int: "an integer", str: "a string", bool: "a boolean", dict: "a table", list: "an array"}
-
-
-class _Reader:
-    def __init__(self, source):
-        self.source = source
-
-    def error(self, key, reason):
-        return DesignError(self.source, key, reason)
-
-    def value(self, table, key, name, kind):
-        if not isinstance(table, dict):
-            raise self.error(key, "must be a table")
-        if name not in table:
-            raise self.error(f"{key}.{name}" if key else name, "missing key")
-        value = table[name]
-        where = f"{key}.{name}" if key else name
-        wanted = (int, float) if kind is float else (kind,)
-        if isinstance(value, bool) and kind is not bool or not isinstance(value, wanted):
-            raise self.error(where, f"must be {TYPES[kind]}")
-        if kind is float and not math.isfinite(value):
-            raise self.error(where, "must be a finite number")
-        return value
-
-    def positive(self, table, key, name, kind=float):
-        value = self.value(table, key, name, kind)
-        if value <= 0:
-            raise self.error(f"{key}.{name}" if key else name, "must be greater than zero")
-        return value
-
-    def device(self, table, key, kinds):
-        self.value(table, key, "name", str)
-        kind = self.value(table, key, "kind", str)
-        if kind not in kinds:
-            raise self.error(f"{key}.kind", f"'{kind}' is not one of {', '.join(kinds)}")
-        self.positive(table, key, "w_um")
-        self.positive(table, key, "l_um")
-        self.positive(table, key, "fingers", int)
-        self.value(table, key, "dummies", bool)
-
-
-def check(design, source="design"):
-    """Every key that the writers read, with its type, and the devices that the circuit needs."""
-    reader = _Reader(source)
-    if not isinstance(design, dict):
-        raise reader.error(None, "must hold a table")
-    for name in ("name", "top", "kit"):
-        value = reader.value(design, "", name, str)
-        if not NAME_PATTERN.fullmatch(value):
-            raise reader.error(name, f"'{value}' is not a name")
-    for name in ("vdd_v", "current_ua", "gm_us", "m", "k"):
-        reader.positive(design, "", name)
-
-    # devices
-    devices = reader.value(design, "", "devices", list)
-    sizes = {}
-    for index, entry in enumerate(devices):
-        key = f"devices[{index}]"
-        reader.device(entry, key, MOS_KINDS)
-        if entry["name"] in sizes:
-            raise reader.error(f"{key}.name", f"duplicate device '{entry['name']}'")
-        sizes[entry["name"]] = (key, entry)
-
-    # resistor
-    resistor = reader.value(design, "", "resistor", dict)
-    reader.value(resistor, "resistor", "name", str)
-    reader.positive(resistor, "resistor", "w_um")
-    reader.positive(resistor, "resistor", "l_um")
-    if reader.positive(resistor, "resistor", "segments", int) % 2:
-        raise reader.error("resistor.segments", "a string needs an even number of segments, at least 2, so that both of its ends face the routing channel")
-
-    # taps
-    taps = reader.value(design, "", "taps", list)
-    if not taps:
-        raise reader.error("taps", "needs at least one tap")
-    expected = {name: kind for table in (CORE, CASCODE_BIAS, STARTUP) for name, (kind, *_) in table.items()}
-    seen = {}
-    for index, entry in enumerate(taps):
-        key = f"taps[{index}]"
-        name = reader.value(entry, key, "name", str)
-        if not NAME_PATTERN.fullmatch(name):
-            raise reader.error(f"{key}.name", f"'{name}' is not a name")
-        if name.lower() in seen:
-            raise reader.error(f"{key}.name", f"duplicate tap name '{name}', also taps[{seen[name.lower()]}]")
-        seen[name.lower()] = index
-        kind = reader.value(entry, key, "kind", str)
-        if kind not in TAP_KINDS:
-            raise reader.error(f"{key}.kind", f"unknown tap kind '{kind}'")
-        reader.positive(entry, key, "ratio")
-        reader.positive(entry, key, "fingers", int)
-        for part, device in zip(("mirror", "cascode"), tap_devices(name)):
-            if reader.value(entry, key, part, str) != device:
-                raise reader.error(f"{key}.{part}", f"must be '{device}'")
-            expected[device] = "pmos" if kind == "nbias" else "nmos"
-        reader.device(reader.value(entry, key, "receiver", dict), f"{key}.receiver", MOS_KINDS)
-        receiver = "nmos" if kind == "nbias" else "pmos"
-        if entry["receiver"]["kind"] != receiver:
-            raise reader.error(f"{key}.receiver.kind", f"an {kind} tap loads a diode-connected {receiver}")
-
-    # the circuit's devices, each of its kind
-    for name, kind in expected.items():
-        if name not in sizes:
-            raise reader.error("devices", f"device {name} is missing")
-        key, entry = sizes[name]
-        if entry["kind"] != kind:
-            raise reader.error(f"{key}.kind", f"device {name} is {entry['kind']}, the circuit needs {kind}")
-    for name, (key, _) in sizes.items():
-        if name not in expected:
-            raise reader.error(f"{key}.name", f"device {name} has no place in the circuit")
-
-    # running state
-    state = reader.value(design, "", "running_state", dict)
-    for net in RUNNING_NETS:
-        reader.value(state, "running_state", net, float)
-
-    for index, reason in clashes(design):
-        raise reader.error(f"taps[{index}].name", reason)
-    return design
-
-
-def load(path):
-    """design.json, checked."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DesignError(path, None, f"cannot read the design ({error.strerror})") from None
-    try:
-        design = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DesignError(path, None, f"not valid JSON, {error}") from None
-    return check(design, path)

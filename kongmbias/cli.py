@@ -1,11 +1,9 @@
 """Command line of kon-gmbias."""
 
 import argparse
-import json
 import sys
-from pathlib import Path
 
-from kongmbias import benches, circuit, netlist
+from kongmbias import benches, circuit, design_file, first_cut, gmid, netlist, report
 from kongmbias import spec as specs
 from kongmbias.kits import KitError
 
@@ -14,49 +12,40 @@ class CommandError(Exception):
     pass
 
 
-def summary(spec):
-    core = ", ".join(f"{name} {spec.device(name).fingers}" for name in ("n1", "n2", "p1", "p2"))
-    resistor = spec.resistor
+def summary(spec, design):
+    fingers = {device["name"]: device["fingers"] for device in design["devices"]}
+    core = ", ".join(f"{name} {fingers[name]}" for name in ("n1", "n2", "p1", "p2"))
+    resistor = design["resistor"]
     lines = [
         f"{spec.name}: top cell {spec.top}, kit {spec.kit}, VDD {spec.vdd_v:g} V",
         f"reference: I1 {spec.current_ua:g} uA, gm of n1 {spec.gm_us:g} uS",
-        f"core: m {spec.m:g}, K {spec.k:g}, fingers {core}",
-        f"resistor: {resistor.segments} segments of {resistor.w_um:g} x {resistor.l_um:g} um",
+        f"core: m {design['m']:g}, K {design['k']:g}, fingers {core}",
+        f"resistor: {resistor['segments']} segments of {resistor['w_um']:g} x {resistor['l_um']:g} um",
     ]
-    for tap in spec.taps:
-        lines.append(f"tap {tap.name}: {tap.kind}, ratio {tap.ratio:g}, {tap.fingers} fingers")
+    for tap in design["taps"]:
+        lines.append(f"tap {tap['name']}: {tap['kind']}, ratio {tap['ratio']:g}, {tap['fingers']} fingers")
     return "\n".join(lines)
 
 
 def check(arguments):
     spec = specs.load(arguments.spec)
-    print(summary(spec))
+    print(summary(spec, first_cut.design(spec)))
     return 0
 
 
 def write_design(arguments):
-    spec = specs.load(arguments.spec)
-    text = json.dumps(specs.design(spec), indent=2) + "\n"
-
-    output = Path(arguments.output)
-    try:
-        output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(text)
-    except OSError as error:
-        print(f"{output}: cannot write ({error.strerror})", file=sys.stderr)
-        return 1
-    print(f"wrote {output}")
+    print(f"wrote {design_file.write(first_cut.design(specs.load(arguments.spec)), arguments.output)}")
     return 0
 
 
 def write_netlist(arguments):
-    for path in netlist.write(circuit.load(arguments.design), arguments.output):
+    for path in netlist.write(design_file.load(arguments.design), arguments.output):
         print(f"wrote {path}")
     return 0
 
 
 def write_benches(arguments):
-    for path in benches.write(circuit.load(arguments.design), arguments.output):
+    for path in benches.write(design_file.load(arguments.design), arguments.output):
         print(f"wrote {path}")
     return 0
 
@@ -64,7 +53,7 @@ def write_benches(arguments):
 def write_layout(arguments):
     from kongmbias.layout import block
 
-    design = circuit.load(arguments.design)
+    design = design_file.load(arguments.design)
     try:
         written = block.write(design, arguments.output)
     except ValueError as error:
@@ -97,6 +86,16 @@ def parser():
         command.add_argument("design", help="design.json written by the design command")
         command.add_argument("-o", "--output", required=True, help="folder to write")
         command.set_defaults(run=run)
+
+    # gmid
+    command = commands.add_parser("gmid", help="build the gm/ID tables of the kit's devices, or reuse them",
+                                  parents=[gmid.parser()], add_help=False)
+    command.set_defaults(run=gmid.main)
+
+    # report
+    command = commands.add_parser("report", help="square law, tables and ngspice side by side, per corner",
+                                  parents=[report.parser()], add_help=False)
+    command.set_defaults(run=report.main)
 
     return top
 

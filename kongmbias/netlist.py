@@ -7,7 +7,7 @@ subcells, so they keep their names in the top cell and in the extracted netlist.
 
 from pathlib import Path
 
-from kongmbias import circuit
+from kongmbias import circuit, design_file
 from kongmbias.kits import load_kit
 
 MODELS = {"nmos": "nfet", "pmos": "pfet", "resistor": "xhigh_po"}
@@ -32,7 +32,7 @@ def device_lines(kit, device):
 def cells(design):
     """{file name: text} for every cell of the configuration."""
     kit = load_kit(design["kit"])
-    block = circuit.describe(circuit.check(design))
+    block = circuit.describe(design_file.check(design))
     top = block.top
     header = f"* {{cell}} of {top}, written by kon-gmbias netlist from design.json; do not edit\n"
 

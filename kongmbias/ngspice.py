@@ -95,8 +95,8 @@ def run(deck, folder, name="deck", expected=(), tolerated=()):
 
 def bench(deck, cells, folder, corner, vdd, temp, tolerated=(), expected=(), kit="sky130"):
     """Run a bench deck the way the sign-off tool feeds it: the kit's models at `corner`, the supply, the
-    temperature and the cells ahead of the deck's own lines. The run is written to `folder` as bench.sp and
-    bench.out."""
+    temperature and the cells ahead of the deck's own lines. A deck that sets its own temperatures takes temp None.
+    The run is written to `folder` as bench.sp and bench.out."""
     for cell in cells:
         if not Path(cell).is_file():
             raise SimulationError(f"cell netlist {cell} does not exist")
@@ -105,7 +105,7 @@ def bench(deck, cells, folder, corner, vdd, temp, tolerated=(), expected=(), kit
         lines[0],
         f".lib {model_library(load_kit(kit))} {corner}",
         f".param vdd={vdd}",
-        f".temp {temp}",
+        *([f".temp {temp}"] if temp is not None else []),
         *(f".include {Path(cell).resolve()}" for cell in cells),
     ]
     return run("\n".join(header + lines[1:]) + "\n", folder, "bench", expected, tolerated)

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from kongmbias import benches, circuit, ngspice
+from kongmbias import benches, circuit, design_file, ngspice
 from kongmbias.kits import KitError, load_kit
 from kongmbias.netlist import MODELS
 
@@ -151,14 +151,9 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        design = circuit.load(arguments.design)
-        load_kit(design["kit"])
+        design, cell = design_file.load_with_netlist(arguments.design, arguments.spice)
     except (circuit.InputError, KitError) as error:
         print(error, file=sys.stderr)
-        return 1
-    cell = Path(arguments.spice) / f"{design['top']}.spice"
-    if not cell.is_file():
-        print(f"{cell}: the top cell's netlist does not exist", file=sys.stderr)
         return 1
     folder = Path(arguments.output) if arguments.output else Path(tempfile.mkdtemp(prefix="saturation-"))
     print(f"runs in {folder}")

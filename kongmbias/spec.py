@@ -1,15 +1,15 @@
 """Reading and checking of a configuration's spec file.
 
 A spec file gives the supply, the reference current and gm target, the taps with their
-receivers, and the first-cut sizes of the core. We check every key and derive the finger
-count of every device, so a bad file stops here with one line naming the file, the key
-and the reason, before any step writes anything.
+receivers, and the first-cut sizes of the core. We check every key's presence, type and
+range, so a bad file stops here with one line naming the file, the key and the reason,
+before any step writes anything. Deriving finger counts from the sizes is the sizing
+step's work, not the reader's.
 """
 
 import math
 import tomllib
 from dataclasses import dataclass
-from fractions import Fraction
 
 from kongmbias import circuit
 from kongmbias.kits import KitError, load_kit
@@ -18,8 +18,6 @@ VDD_MIN_V = 1.62
 VDD_MAX_V = 1.98
 RUNNING_NETS = circuit.RUNNING_NETS
 TAP_KINDS = circuit.TAP_KINDS
-EVEN_KEYS = {"n1": "k", "nc1": "k", "n2": "n2_fingers", "nc2": "n2_fingers",
-             "p1": "p1_fingers", "pc1": "p1_fingers", "p2": "m", "pc2": "m"}
 
 NAME_PATTERN = circuit.NAME_PATTERN
 
@@ -38,18 +36,14 @@ class SpecError(circuit.InputError):
 
 
 @dataclass(frozen=True)
-class Device:
-    name: str
-    kind: str
+class Size:
     w_um: float
     l_um: float
-    fingers: int
-    dummies: bool = False
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
 class Resistor:
-    name: str
     w_um: float
     l_um: float
     segments: int
@@ -57,11 +51,32 @@ class Resistor:
 
 @dataclass(frozen=True)
 class Tap:
+    index: int
     name: str
     kind: str
     ratio: float
-    fingers: int
-    receiver: Device
+    receiver: Size
+
+
+@dataclass(frozen=True)
+class FirstCut:
+    """The first cut's sizes, as written; each device a finger width and length, some with a finger count."""
+
+    m: float
+    k: float
+    n_unit: Size
+    n2_fingers: int
+    p_unit: Size
+    p1_fingers: int
+    n_cascode: Size
+    p_cascode: Size
+    vcn_diode: Size
+    vcp_diode: Size
+    startup_pullup: Size
+    startup_kill: Size
+    startup_injector: Size
+    resistor: Resistor
+    running_state: dict
 
 
 @dataclass(frozen=True)
@@ -73,21 +88,14 @@ class Spec:
     vdd_v: float
     current_ua: float
     gm_us: float
-    m: float
-    k: float
     taps: tuple[Tap, ...]
-    devices: tuple[Device, ...]
-    resistor: Resistor
-    running_state: dict
+    first_cut: FirstCut
 
-    def device(self, name):
-        for device in self.devices:
-            if device.name == name:
-                return device
-        raise KeyError(name)
+    def error(self, key, reason):
+        return SpecError(self.source, key, reason)
 
 
-def _number_text(value):
+def number_text(value):
     text = repr(float(value))
     return text[:-2] if text.endswith(".0") else text
 
@@ -99,11 +107,6 @@ def _type_text(value):
         if isinstance(value, kind):
             return text
     return "a date or time"
-
-
-def _exact(value):
-    # The decimal text as written, so that 0.3 * 10 is exactly 3.
-    return Fraction(repr(value)) if isinstance(value, float) else Fraction(value)
 
 
 class _Table:
@@ -156,22 +159,15 @@ class _Table:
 
 def _size(parent, name, missing="missing key"):
     table = parent.table(name, ("w_um", "l_um"), missing)
-    return table.number("w_um", missing), table.number("l_um", missing)
+    return Size(table.number("w_um", missing), table.number("l_um", missing))
 
 
 def _sized(parent, name, missing="missing key"):
     table = parent.table(name, ("w_um", "l_um", "fingers"), missing)
-    return table.number("w_um", missing), table.number("l_um", missing), table.count("fingers", missing)
+    return Size(table.number("w_um", missing), table.number("l_um", missing), table.count("fingers", missing))
 
 
-def _whole(table, name, value, base, text):
-    units = _exact(value) * base
-    if units.denominator != 1:
-        raise table.error(name, f"no whole number of units makes {text}")
-    return int(units)
-
-
-def _read_taps(root, p1_fingers, n2_fingers, m):
+def _read_taps(root):
     array = root.value("tap", (list,), "missing key")
     if not array:
         raise root.error("tap", "needs at least one tap")
@@ -196,21 +192,8 @@ def _read_taps(root, p1_fingers, n2_fingers, m):
         if kind not in TAP_KINDS:
             raise table.error("kind", f"unknown tap kind '{kind}', expected nbias or pbias")
         ratio = table.number("ratio")
-
-        # An nbias tap mirrors p1, which carries I1; a pbias tap mirrors n2, which carries m*I1.
-        if kind == "nbias":
-            base = Fraction(p1_fingers)
-        else:
-            base = Fraction(n2_fingers) / _exact(m)
-        base_text = _number_text(float(base))
-        fingers = _whole(table, "ratio", ratio, base, f"ratio {_number_text(ratio)} of {base_text} fingers")
-        if fingers % 2:
-            raise table.error("ratio", f"{fingers} fingers; a matched array needs an even count")
-
-        w_um, l_um, receiver_fingers = _sized(table, "receiver", "missing receiver size")
-        receiver_kind = "nmos" if kind == "nbias" else "pmos"
-        receiver = Device(f"{name}_receiver", receiver_kind, w_um, l_um, receiver_fingers)
-        taps.append(Tap(name, kind, ratio, fingers, receiver))
+        receiver = _sized(table, "receiver", "missing receiver size")
+        taps.append(Tap(index, name, kind, ratio, receiver))
     return taps
 
 
@@ -241,93 +224,42 @@ def load(path):
     supply = root.table("supply", ("vdd_v",))
     vdd_v = supply.number("vdd_v")
     if not VDD_MIN_V <= vdd_v <= VDD_MAX_V:
-        raise supply.error("vdd_v", f"{_number_text(vdd_v)} V is outside {VDD_MIN_V} to {VDD_MAX_V} V")
+        raise supply.error("vdd_v", f"{number_text(vdd_v)} V is outside {VDD_MIN_V} to {VDD_MAX_V} V")
 
     reference = root.table("reference", ("current_ua", "gm_us"))
     current_ua = reference.number("current_ua")
     gm_us = reference.number("gm_us")
 
-    # Core sizes
-    first_cut = root.table("first_cut", (
+    taps = _read_taps(root)
+
+    # first-cut sizes
+    table = root.table("first_cut", (
         "m", "k", "n_unit", "n2_fingers", "p_unit", "p1_fingers", "n_cascode", "p_cascode",
         "vcn_diode", "vcp_diode", "startup_pullup", "startup_kill", "startup_injector", "resistor",
         "running_state",
     ))
-    m = first_cut.number("m")
-    k = first_cut.number("k")
-    n_w, n_l = _size(first_cut, "n_unit")
-    n2_fingers = first_cut.count("n2_fingers")
-    p_w, p_l = _size(first_cut, "p_unit")
-    p1_fingers = first_cut.count("p1_fingers")
-    nc_w, nc_l = _size(first_cut, "n_cascode")
-    pc_w, pc_l = _size(first_cut, "p_cascode")
-    vcn_diode = _sized(first_cut, "vcn_diode")
-    vcp_diode = _sized(first_cut, "vcp_diode")
-    pullup = _sized(first_cut, "startup_pullup")
-    kill = _sized(first_cut, "startup_kill")
-    injector = _sized(first_cut, "startup_injector")
-    resistor_table = first_cut.table("resistor", ("w_um", "l_um", "segments"))
-    resistor = Resistor(
-        "r",
-        resistor_table.number("w_um"),
-        resistor_table.number("l_um"),
-        resistor_table.count("segments"),
+    resistor = table.table("resistor", ("w_um", "l_um", "segments"))
+    states = table.table("running_state", RUNNING_NETS)
+    first_cut = FirstCut(
+        m=table.number("m"),
+        k=table.number("k"),
+        n_unit=_size(table, "n_unit"),
+        n2_fingers=table.count("n2_fingers"),
+        p_unit=_size(table, "p_unit"),
+        p1_fingers=table.count("p1_fingers"),
+        n_cascode=_size(table, "n_cascode"),
+        p_cascode=_size(table, "p_cascode"),
+        vcn_diode=_sized(table, "vcn_diode"),
+        vcp_diode=_sized(table, "vcp_diode"),
+        startup_pullup=_sized(table, "startup_pullup"),
+        startup_kill=_sized(table, "startup_kill"),
+        startup_injector=_sized(table, "startup_injector"),
+        resistor=Resistor(resistor.number("w_um"), resistor.number("l_um"), resistor.count("segments")),
+        running_state={net: states.number(net) for net in RUNNING_NETS},
     )
-    if resistor.segments % 2:
-        raise resistor_table.error("segments", "a string needs an even number of segments, at least 2, so that both of its ends face the routing channel")
-
-    states = first_cut.table("running_state", RUNNING_NETS)
-    running_state = {net: states.number(net) for net in RUNNING_NETS}
-
-    n1_fingers = _whole(first_cut, "k", k, n2_fingers, f"k {_number_text(k)} times {n2_fingers} fingers")
-    p2_fingers = _whole(first_cut, "m", m, p1_fingers, f"m {_number_text(m)} times {p1_fingers} fingers")
-
-    # The loop has a running state only when m*K exceeds one.
-    if _exact(m) * _exact(k) <= 1:
-        raise first_cut.error("k", f"m times k is {_number_text(m * k)}, the loop needs more than 1")
-
-    taps = _read_taps(root, p1_fingers, n2_fingers, m)
-
-    # Device list
-    # Each cascode has the finger count of the device below it, as the tap cascodes do.
-    # Matched arrays carry an end dummy on each side.
-    devices = [
-        Device("n1", "nmos", n_w, n_l, n1_fingers, True),
-        Device("n2", "nmos", n_w, n_l, n2_fingers, True),
-        Device("nc1", "nmos", nc_w, nc_l, n1_fingers, True),
-        Device("nc2", "nmos", nc_w, nc_l, n2_fingers, True),
-        Device("p1", "pmos", p_w, p_l, p1_fingers, True),
-        Device("p2", "pmos", p_w, p_l, p2_fingers, True),
-        Device("pc1", "pmos", pc_w, pc_l, p1_fingers, True),
-        Device("pc2", "pmos", pc_w, pc_l, p2_fingers, True),
-        Device("vcn_source", "pmos", p_w, p_l, 1),
-        Device("vcn_source_cascode", "pmos", pc_w, pc_l, 1),
-        Device("vcn_diode", "nmos", *vcn_diode),
-        Device("vcp_sink", "nmos", n_w, n_l, 1),
-        Device("vcp_sink_cascode", "nmos", nc_w, nc_l, 1),
-        Device("vcp_diode", "pmos", *vcp_diode),
-        Device("startup_pullup", "pmos", *pullup),
-        Device("startup_kill", "nmos", *kill),
-        Device("startup_kill_vcn", "nmos", *kill),
-        Device("startup_injector_vbp", "nmos", *injector),
-        Device("startup_injector_vcp", "nmos", *injector),
-    ]
-    for tap in taps:
-        if tap.kind == "nbias":
-            devices.append(Device(f"{tap.name}_mirror", "pmos", p_w, p_l, tap.fingers, True))
-            devices.append(Device(f"{tap.name}_cascode", "pmos", pc_w, pc_l, tap.fingers, True))
-        else:
-            devices.append(Device(f"{tap.name}_mirror", "nmos", n_w, n_l, tap.fingers, True))
-            devices.append(Device(f"{tap.name}_cascode", "nmos", nc_w, nc_l, tap.fingers, True))
-
-    # A dummy shares the outer diffusion, which must be a source, so matched arrays need even finger counts.
-    for device in devices:
-        if device.dummies and device.fingers % 2 and device.name in EVEN_KEYS:
-            raise first_cut.error(EVEN_KEYS[device.name], f"{device.name} has {device.fingers} fingers; a matched array needs an even count")
 
     _kit_check(root, kit)
-
-    spec = Spec(
+    return Spec(
         source=source,
         name=name,
         top=top,
@@ -335,57 +267,6 @@ def load(path):
         vdd_v=vdd_v,
         current_ua=current_ua,
         gm_us=gm_us,
-        m=m,
-        k=k,
         taps=tuple(taps),
-        devices=tuple(devices),
-        resistor=resistor,
-        running_state=running_state,
+        first_cut=first_cut,
     )
-    for index, reason in circuit.clashes(design(spec)):
-        raise SpecError(source, f"tap[{index}].name", reason)
-    return spec
-
-
-def _device_entry(device):
-    return {
-        "name": device.name,
-        "kind": device.kind,
-        "w_um": device.w_um,
-        "l_um": device.l_um,
-        "fingers": device.fingers,
-        "dummies": device.dummies,
-    }
-
-
-def design(spec):
-    return {
-        "name": spec.name,
-        "top": spec.top,
-        "kit": spec.kit,
-        "vdd_v": spec.vdd_v,
-        "current_ua": spec.current_ua,
-        "gm_us": spec.gm_us,
-        "m": spec.m,
-        "k": spec.k,
-        "devices": [_device_entry(device) for device in spec.devices],
-        "resistor": {
-            "name": spec.resistor.name,
-            "w_um": spec.resistor.w_um,
-            "l_um": spec.resistor.l_um,
-            "segments": spec.resistor.segments,
-        },
-        "taps": [
-            {
-                "name": tap.name,
-                "kind": tap.kind,
-                "ratio": tap.ratio,
-                "fingers": tap.fingers,
-                "mirror": f"{tap.name}_mirror",
-                "cascode": f"{tap.name}_cascode",
-                "receiver": _device_entry(tap.receiver),
-            }
-            for tap in spec.taps
-        ],
-        "running_state": dict(spec.running_state),
-    }

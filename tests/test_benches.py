@@ -7,7 +7,8 @@ import pytest
 
 from kongmbias import benches
 from kongmbias.ngspice import SimulationError
-from kongmbias.spec import design, load
+from kongmbias.first_cut import design
+from kongmbias.spec import load
 from tests.benchrun import run
 
 GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"

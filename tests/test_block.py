@@ -6,8 +6,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kongmbias import circuit
+from kongmbias import circuit, design_file
 from kongmbias import spec as specs
+from kongmbias.first_cut import design as design_of
 from kongmbias.kits import KitError
 from kongmbias.kits import sky130 as kit
 from kongmbias.layout import block
@@ -27,7 +28,7 @@ def labels(cell, layer):
 
 @pytest.fixture(scope="module")
 def design():
-    return specs.design(specs.load(ROOT / "designs" / "general.toml"))
+    return design_of(specs.load(ROOT / "designs" / "general.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -82,7 +83,7 @@ def test_placement_lists_every_device(tmp_path, design):
 def test_no_taps_fails_in_one_line(tmp_path, design):
     broken = copy.deepcopy(design)
     broken["taps"] = []
-    with pytest.raises(circuit.DesignError, match="key 'taps': needs at least one tap") as error:
+    with pytest.raises(design_file.DesignError, match="key 'taps': needs at least one tap") as error:
         block.write(broken, tmp_path)
     assert "\n" not in str(error.value)
     assert not list(tmp_path.iterdir())
@@ -103,7 +104,7 @@ def test_no_taps_fails_in_one_line(tmp_path, design):
 def test_inconsistent_design_fails_in_one_line(tmp_path, design, change, reason):
     broken = copy.deepcopy(design)
     change(broken)
-    with pytest.raises(circuit.DesignError, match=re.escape(reason)) as error:
+    with pytest.raises(design_file.DesignError, match=re.escape(reason)) as error:
         block.write(broken, tmp_path)
     assert "\n" not in str(error.value)
     assert not list(tmp_path.iterdir())

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, circuit, cli
-from kongmbias.spec import design, load
+from kongmbias import benches, circuit, cli, design_file
+from kongmbias.first_cut import design
+from kongmbias.spec import load
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERAL = ROOT / "designs" / "general.toml"
@@ -106,7 +107,7 @@ def test_tap_name_that_clashes_is_refused_in_the_spec(tmp_path, name, reason):
     path = tmp_path / "x.toml"
     path.write_text(spec_text(name))
     with pytest.raises(circuit.InputError) as error:
-        load(path)
+        design(load(path))
     assert str(error.value) == f"{path}: key 'tap[1].name': {reason}"
 
 
@@ -126,21 +127,31 @@ def test_tap_name_that_clashes_is_refused_in_the_design(capsys, tmp_path, genera
 def test_tap_name_like_another_net_but_free_loads(tmp_path):
     path = tmp_path / "x.toml"
     path.write_text(spec_text("vstx"))
-    assert load(path).taps[1].name == "vstx"
+    assert design(load(path))["taps"][1]["name"] == "vstx"
 
 
-@pytest.mark.parametrize("segments", [1, 3])
-def test_odd_resistor_string_is_refused(tmp_path, segments):
-    path = tmp_path / "x.toml"
-    path.write_text(GENERAL.read_text().replace("segments = 4", f"segments = {segments}"))
-    with pytest.raises(circuit.InputError, match="key 'first_cut.resistor.segments': a string needs an even number"):
-        load(path)
+# writing design.json
+
+def test_design_round_trip(tmp_path, general):
+    path = design_file.write(general, tmp_path / "views" / "design.json")
+    assert design_file.load(path) == general
 
 
-def test_two_segment_string_loads(tmp_path):
-    path = tmp_path / "x.toml"
-    path.write_text(GENERAL.read_text().replace("segments = 4", "segments = 2"))
-    assert load(path).resistor.segments == 2
+def test_design_that_cannot_be_written(tmp_path, general):
+    blocker = tmp_path / "views"
+    blocker.write_text("a file where the folder should be")
+    with pytest.raises(design_file.DesignError) as error:
+        design_file.write(general, blocker / "design.json")
+    assert str(error.value).startswith(f"{blocker / 'design.json'}: cannot write the design")
+    assert "\n" not in str(error.value)
+
+
+def test_bad_design_is_not_written(tmp_path, general):
+    broken = copy.deepcopy(general)
+    del broken["running_state"]["vcn"]
+    with pytest.raises(design_file.DesignError, match="key 'running_state.vcn': missing key"):
+        design_file.write(broken, tmp_path / "design.json")
+    assert not (tmp_path / "design.json").exists()
 
 
 # the sign-off configuration against the design

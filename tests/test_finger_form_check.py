@@ -7,7 +7,8 @@ import pytest
 from kongmbias import benches
 from kongmbias.checks import finger_form
 from kongmbias.checks.finger_form import CheckError, compare
-from kongmbias.spec import design, load
+from kongmbias.first_cut import design
+from kongmbias.spec import load
 
 CASES = Path(__file__).parent / "cases"
 GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"

@@ -15,7 +15,8 @@ import pytest
 
 from kongmbias.kits import load_kit, model_library
 from kongmbias.netlist import MODELS
-from kongmbias.spec import design, load
+from kongmbias.first_cut import design
+from kongmbias.spec import load
 
 GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from kongmbias import netlist
-from kongmbias.spec import design, load
+from kongmbias.first_cut import design
+from kongmbias.spec import load
 
 GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
 

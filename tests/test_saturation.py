@@ -8,7 +8,8 @@ import pytest
 
 from kongmbias import netlist, ngspice, saturation
 from kongmbias.saturation import SaturationError, below_zero, least_margins
-from kongmbias.spec import design, load
+from kongmbias.first_cut import design
+from kongmbias.spec import load
 
 GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
 NAMES = ["sat_n1", "sat_p1"]

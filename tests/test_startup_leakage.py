@@ -14,7 +14,8 @@ from pathlib import Path
 import pytest
 
 from kongmbias import benches, netlist
-from kongmbias.spec import design, load
+from kongmbias.first_cut import design
+from kongmbias.spec import load
 from tests.benchrun import run
 
 GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"

@@ -183,3 +183,11 @@ GUARD_RING_SPACING = RESISTOR_DIFFUSION_SPACING  # resistor poly to the inner ed
 CHANNEL_SPACING = 0.4  # from a row's extent to the nearest routing track
 RAIL_WIDTH = 2.0  # VDD and VSS tracks
 PIN_LENGTH = 1.0  # port pins along the block's left edge
+
+# gm/ID tables: the corners, and the finger widths and lengths swept for each device
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TABLE_SIZES = {
+    "nfet": {"widths": (0.5, 1.0, 2.0, 4.0), "lengths": (0.15, 0.5, 1.0, 2.0, 4.0, 8.0)},
+    "pfet": {"widths": (0.5, 1.0, 2.0, 4.0), "lengths": (0.15, 0.5, 1.0, 2.0, 4.0, 8.0)},
+    "xhigh_po": {"widths": (1.0, 2.0, 5.0), "lengths": (1.0, 2.0, 4.0, 8.0, 16.0)},
+}

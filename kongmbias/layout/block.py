@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kongmbias import circuit
+from kongmbias import circuit, design_file
 from kongmbias.kits import load_kit
 from kongmbias.layout import primitives
 
@@ -324,7 +324,7 @@ def _place(cell, groups, kit, y, mirror):
 
 def build(design):
     """Draws the block into a new layout and returns the layout, its top cell and the placement record."""
-    block = circuit.describe(circuit.check(design))
+    block = circuit.describe(design_file.check(design))
     upper_plan, lower_plan = floorplan(block)
     kit = load_kit(design["kit"])
     top_name = block.top

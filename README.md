@@ -2,7 +2,8 @@
 
 kon-gmbias sizes, draws and verifies a beta-multiplier constant-gm bias generator with its distribution tree on
 SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it writes the netlist, the layout and the
-benches of one configuration, and `signoff` judges the extracted block against the specification over corners.
+benches of one configuration, sets the loop solved from gm/ID tables beside ngspice in a sizing report, and
+`signoff` judges the extracted block against the specification over corners.
 
 ## The block
 
@@ -25,7 +26,7 @@ behind them are in doc/first_cut.md.
 
 Two commands do all the set-up on a machine of the project's kind:
 
-    make          # builds the general configuration and runs signoff on it
+    make          # builds the general configuration, its sizing report and runs signoff on it
     make test     # runs the tests, builds and signs off every configuration, runs our own checks on each,
                   # prints signoff/pending
 
@@ -35,13 +36,19 @@ benches into views/general/ after a deliberate change. The command behind the st
 circuit (kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1, as the layout
 extracts.
 
+`kon-gmbias gmid` (`make gmid`) sweeps the kit's devices into gm/ID tables under build/gmid/ and reuses them while
+the kit's model files are unchanged. `kon-gmbias report` (`make report-general`) prints g_mn1, I1 and g_mn1*R from
+the square law, from the loop solved on the tables and from ngspice on the schematic, at every corner and at -40,
+27 and 125 C, and fails when a corner where the tables miss ngspice by more than 10 % is not in signoff/pending.
+doc/sizing.md describes both.
+
 `make test` runs two checks of our own after sign-off. `make finger-form-general` runs the dc bench on the
 schematic and on the extracted netlist that signoff leaves under build/, at sf and fs and -40 C, and fails when a
 tap's reference current differs by more than 0.5 %. `make saturation-general` runs the dc bench on the schematic at
 every corner, at -40, 27 and 125 C and at 1.62 and 1.98 V, and fails when a device that must be saturated is not.
 
 The project needs these tools, which the chip machine provides: `signoff`, ngspice 45, Magic, Netgen and KLayout,
-with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, sympy and pytest; .ci/run installs those.
+with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, numpy, sympy and pytest; .ci/run installs those.
 
 ## Sign-off
 
@@ -55,5 +62,6 @@ with its reason. That list also names every part of the plan that is not built y
 | Document | Subject |
 |---|---|
 | doc/first_cut.md | first-cut sizes and their hand calculation |
+| doc/sizing.md | the sizing engine's theory, gm/ID tables, loop solution and report |
 | doc/design_review.rst | the design-review findings and what covers each |
 | doc/ci.md | time of each CI stage |

@@ -1,9 +1,9 @@
 # First-cut sizing of the general configuration
 
-These are the sizes in the `[first_cut]` table of designs/general.toml. The sizing engine will replace them. The
-ratios and the supply budget come from the square-law and weak-inversion results of "The Beta Multiplier" (first
-section), the headroom from single-device runs, and the cascode bias, start-up and resistor from schematic runs,
-each named below.
+These are the sizes in the `[first_cut]` table of designs/general.toml, from which kongmbias/first_cut.py derives
+every finger count. The sizing engine will replace them. The ratios and the supply budget come from the square-law
+and weak-inversion results of "The Beta Multiplier" (first section), the headroom from single-device runs, and the
+cascode bias, start-up and resistor from schematic runs, each named below.
 
 A schematic run here means ngspice 45 on the netlist that `kon-gmbias netlist` writes, in which every finger is its
 own kit instance, with the tap receivers of the spec file as loads. The corners are tt, ss, ff, sf and fs of the
