@@ -3,8 +3,9 @@
 One ngspice process per device and corner holds an nf=1 instance of every finger width and length in parallel on
 the same terminals, loops temperature, source-body and drain-source voltage in its control section, and sweeps the
 gate. Each table is stored under build/gmid/ with a header naming the kit, the device, the corner, the grid and a
-hash of every model file that the corner reads. A table is rebuilt only when that header changes, and a lookup
-refuses a table whose hash no longer matches the kit, so stale data never reaches the sizing.
+hash of every model file that the corner reads. A table is rebuilt when its header no longer matches or it does not
+load cleanly, and a lookup refuses a table whose hash no longer matches the kit, so stale data never reaches the
+sizing.
 """
 
 import argparse
@@ -252,7 +253,7 @@ def _read_sweeps(path, head):
     values = data[:, 1:].reshape(*shape, count, len(quantities))
     if not numpy.all(numpy.isfinite(values)):
         raise TableError(f"{path}: a value is not a finite number")
-    # ngspice gives a pfet_01v8 mostly positive figures, but we store every voltage and current as a magnitude
+    # every figure as a magnitude, so that a pfet's reads like an nfet's
     values = numpy.abs(values)
     # sizes ahead of the swept voltage
     order = (*range(len(shape) - 1), len(shape), len(shape) - 1, len(shape) + 1)

@@ -135,7 +135,7 @@ class Loop:
             raise LoopError(f"{self.corner}, {self.temp:g} C: {error}") from None
 
         current = math.exp(log_current)
-        carried, point, nodes = self.state(current)
+        _, point, nodes = self.state(current)
         gm = point.gm * self.devices["n1"]["fingers"]
         return Solution(self.corner, self.temp, current, gm, nodes["vr"] / current, nodes["vbn"], nodes["vr"],
                         nodes["vd1"], nodes["vd2"], point.slope)
