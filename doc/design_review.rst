@@ -75,7 +75,7 @@ Findings of the design review
      - The weak-inversion result leaves out the slope factor of n1.
      - minor
      - The theory layer carries n.
-     - Not built yet (kongmbias:sizing:theory).
+     - tests/test_theory.py, which derives g_mn1*R = ln(m*K)/n and 2*(sqrt(m*K) - 1)/n with n1's body on VSS.
    * - 11
      - The tap-mismatch row read only the nbias pair.
      - minor
@@ -101,7 +101,8 @@ Findings of the design review
      - The sizing report's simulated column needs a netlist that came later.
      - minor
      - The report is a step after the schematic.
-     - Not built yet (kongmbias:sizing:report).
+     - ``make report-general`` after ``make build-general``, on the schematic netlist that ``kon-gmbias netlist``
+       writes; tests/test_report.py.
 
 Second review
 -------------
@@ -201,7 +202,7 @@ its findings and the repairs that answer them.
        against an nf=1 instance: ss +9.65 %, ff -7.99 %, sf -13.27 %, fs +18.80 % and tt equal (tests/test_finger_form.py, ngspice 45). The extracted layout holds one nf=1 device per finger, so the
        schematic put n1's gm*R at sf and -40 C at -5.9 % while the extracted block read -2.5 %.
      - serious
-     - Every finger is its own kit instance with nf=1, in the netlist, the bench loads and the tables to come.
+     - Every finger is its own kit instance with nf=1, in the netlist, the bench loads and the gm/ID tables.
      - tests/test_finger_form.py (the effect at sf, and tt equal), tests/test_netlist.py (no kit device with
        nf above 1), and ``make finger-form-general`` in ``make test``, which holds each tap's reference current
        on the extracted netlist within 0.5 % of the schematic's at sf and fs, -40 C.
