@@ -1,4 +1,4 @@
-"""gm/ID tables on a small grid: lookups against fresh ngspice operating points, reuse, refusals and the command."""
+"""Tests of the gm/ID tables."""
 
 import dataclasses
 import json

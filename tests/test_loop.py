@@ -1,4 +1,4 @@
-"""The loop solved from small gm/ID tables, against ngspice on the schematic netlist and on its refusals."""
+"""Tests of the loop solved from the gm/ID tables."""
 
 import copy
 from concurrent.futures import ThreadPoolExecutor

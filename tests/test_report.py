@@ -1,4 +1,4 @@
-"""The sizing report: its square-law and simulated columns, its misses, the pending list and the command line."""
+"""Tests of the sizing report."""
 
 import dataclasses
 import math

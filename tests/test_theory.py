@@ -1,4 +1,4 @@
-"""The derived loop, body effect and zero-input-impedance stage against "The Beta Multiplier", and the float helpers."""
+"""Tests of the derived closed forms against "The Beta Multiplier"."""
 
 import math
 
