@@ -94,6 +94,11 @@ def running_state(design):
     return "\n".join(lines)
 
 
+def seeds(design):
+    """The running state of design.json as initial conditions of the top cell's nets."""
+    return " ".join(f"v(xdut.{net})={value:.6g}" for net, value in design["running_state"].items())
+
+
 def dc(design):
     kit = load_kit(design["kit"])
     figures = []
@@ -101,9 +106,8 @@ def dc(design):
         name = tap["name"].lower()
         figures.append(f"let iref_{name} = run_{name} / {tap['ratio']:.6g} * 1e6")
         figures.append(f'echo "iref_ua = $&iref_{name}"')
-    seeds = " ".join(f"v(xdut.{net})={value:.6g}" for net, value in design["running_state"].items())
     return fill(template("dc"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
-                running_state=seeds, step=str(STEP_NS), settle=str(SETTLE_US), running=running_state(design), figures="\n".join(figures))
+                running_state=seeds(design), step=str(STEP_NS), settle=str(SETTLE_US), running=running_state(design), figures="\n".join(figures))
 
 
 def states(design):

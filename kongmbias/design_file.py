@@ -5,9 +5,9 @@ import json
 import math
 from pathlib import Path
 
-from kongmbias.kits import load_kit
 from kongmbias.circuit import (CASCODE_BIAS, CORE, MOS_KINDS, NAME_PATTERN, RUNNING_NETS, STARTUP, TAP_KINDS,
                                InputError, clashes, tap_devices)
+from kongmbias.kits import load_kit
 
 
 class DesignError(InputError):

@@ -19,13 +19,15 @@ from kongmbias import benches, circuit, design_file, gmid, loop, ngspice, theory
 from kongmbias.kits import KitError, load_kit
 from kongmbias.netlist import MODELS
 
-TEMPERATURES = (-40, 27, 125)
+# the simulated column runs at the tables' temperatures, where the loop can be solved
+TEMPERATURES = gmid.TEMPERATURES
 MISS_PCT = 10.0
 FIGURES = ("gm_us", "i1_ua", "vr_v")
 # the square law's Kn is read off the table at this overdrive, VDS and VSB
 OVERDRIVE_V = 0.3
 KP_VDS_V = 0.9
 NAMES = {"gm": "g_mn1", "i1": "I1", "gmr": "g_mn1*R"}
+FIELDS = {"gm": "gm_s", "i1": "i1_a", "gmr": "gmr"}
 
 
 class ReportError(Exception):
@@ -56,9 +58,6 @@ class Row:
         return 100.0 * (table - simulated) / simulated
 
 
-FIELDS = {"gm": "gm_s", "i1": "i1_a", "gmr": "gmr"}
-
-
 # simulated column
 
 def finger_sum(kit, design, device, quantity):
@@ -79,10 +78,9 @@ def deck(design):
         'echo "i1_ua = $&report_i1_ua"',
         'echo "vr_v = $&report_vr"',
     ]
-    seeds = " ".join(f"v(xdut.{net})={value:.6g}" for net, value in design["running_state"].items())
     return benches.fill(benches.template("report"), top=design["top"], ports=benches.dut_ports(design),
-                        loads=benches.loads(kit, design), running_state=seeds, step=str(benches.STEP_NS),
-                        settle=str(benches.SETTLE_US), temperatures=" ".join(str(temp) for temp in TEMPERATURES),
+                        loads=benches.loads(kit, design), running_state=benches.seeds(design), step=str(benches.STEP_NS),
+                        settle=str(benches.SETTLE_US), temperatures=" ".join(f"{temp:g}" for temp in TEMPERATURES),
                         running=benches.running_state(design), figures="\n".join(figures))
 
 
