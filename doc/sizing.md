@@ -23,7 +23,7 @@ theory gives r_in = (1 - Gamma)/g_mp1 and, under the square law, Gamma = sqrt(((
 
 For the general configuration, m*K = 4, so the square law gives g_mn1*R = 2 and weak inversion gives ln(4)/n = 1.13
 with n = 1.224, the table's slope factor of n1 at tt and 27 C. ngspice reads 1.278, between the two, since n1 runs
-in moderate inversion.
+in moderate inversion. Both figures come from the report run named below.
 
 ## gm/ID tables
 
@@ -73,8 +73,9 @@ from the table.
 A table prediction more than 10 % from ngspice is a miss. Every corner with a miss must stand in signoff/pending as
 kongmbias:report:general:CORNER, and no corner without one may, or the report fails.
 
-On the first-cut sizes, `make report-general` gave these figures. The table column misses nowhere; its largest
-error is +2.07 %, on I1 at ss and 125 C.
+On the first-cut sizes, the `make report-general` stage of `bash .ci/run` in a fresh clone of commit c158a3a gave
+these figures, the same to the last digit as a run in the working tree before that commit. The table column misses
+nowhere; its largest error is +2.07 %, on I1 at ss and 125 C.
 
 | Corner | T (C) | g_mn1 table (uS) | g_mn1 ngspice (uS) | I1 table (uA) | I1 ngspice (uA) | gm*R table | gm*R ngspice | largest error (%) |
 |---|---|---|---|---|---|---|---|---|
