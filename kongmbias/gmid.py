@@ -24,13 +24,15 @@ from pathlib import Path
 import numpy
 
 from kongmbias import ngspice
-from kongmbias.kits import KitError, load_kit, model_library
+from kongmbias.kits import KitError, library_section, load_kit, model_library
 
 FORMAT = 1
 TEMPERATURES = (-40.0, 27.0, 125.0)
 VGS_STEP = 0.025
-VGS_MAX = 1.8
-VDS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.8)
+# The gate and drain ranges reach past the highest supply, since the start-up pull-up sits at VSG = VDD, and the
+# drain list starts at 10 mV for the kill devices, which sit in deep triode.
+VGS_MAX = 2.0
+VDS = (0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.6, 2.0)
 VSB = (0.0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8)
 RESISTOR_STEP = 0.005
 RESISTOR_MAX = 0.6
@@ -45,6 +47,14 @@ INCLUDE = re.compile(r"""^\s*\.(?:include|inc|lib)\s+["']?([^"'\s]+)["']?""", re
 
 class TableError(Exception):
     pass
+
+
+class GateRangeError(TableError):
+    """A current that no gate voltage of the table gives; high is true when it is above the largest."""
+
+    def __init__(self, text, high):
+        super().__init__(text)
+        self.high = high
 
 
 def steps(step, end):
@@ -84,20 +94,9 @@ def model_files(library, corner):
     """Every file that the corner's section of the combined library reads, in the order first read."""
     library = Path(library)
     try:
-        lines = library.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise TableError(f"{library}: cannot read the model library ({error.strerror})") from None
-    section, inside = [], False
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".lib" and words[1] == corner:
-            inside = True
-        elif len(words) >= 2 and words[0].lower() == ".endl" and words[1] == corner:
-            break
-        elif inside:
-            section.append(line)
-    if not section:
-        raise TableError(f"{library}: no section for corner {corner}")
+        section = library_section(library, corner)
+    except KitError as error:
+        raise TableError(str(error)) from None
 
     found, pending = [library], [(library.parent, section)]
     seen = {library.resolve()}
@@ -433,34 +432,32 @@ class Table:
 
 
 class MosTable(Table):
+    def __init__(self, path, head, arrays):
+        super().__init__(path, head, arrays)
+        # currents and conductances are interpolated as logarithms, voltages as they are
+        self.interpolated = {quantity: numpy.log(numpy.maximum(values, FLOOR)) if quantity in LOGARITHMIC else values
+                             for quantity, values in arrays.items()}
+        self.vds_grid = numpy.array(head["vds"])
+        self.vsb_grid = numpy.array(head["vsb"])
+        self.vgs_grid = numpy.array(head["vgs"])
+
     def _slices(self, width, length, temp, vds, vsb, quantities=MOS_QUANTITIES):
         """The VGS sweeps of every quantity at (vds, vsb), by cubics across the nearest grid points."""
         size = self.size_index(width, length)
         temperature = self.temperature_index(temp)
-        vds_grid, vsb_grid = numpy.array(self.header["vds"]), numpy.array(self.header["vsb"])
-        drains = _nodes(vds_grid, vds, "VDS", "V")
-        bodies = _nodes(vsb_grid, vsb, "VSB", "V")
-        drain_weights = _weights(vds_grid, drains, vds)
-        body_weights = _weights(vsb_grid, bodies, vsb)
+        drains = _nodes(self.vds_grid, vds, "VDS", "V")
+        bodies = _nodes(self.vsb_grid, vsb, "VSB", "V")
+        weights = numpy.outer(_weights(self.vsb_grid, bodies, vsb), _weights(self.vds_grid, drains, vds))
         found = {}
         for quantity in quantities:
-            values = self.arrays[quantity]
-            # currents and conductances are interpolated as logarithms, voltages as they are
-            logarithmic = quantity in LOGARITHMIC
-            total = 0.0
-            for body, body_weight in zip(bodies, body_weights):
-                for drain, drain_weight in zip(drains, drain_weights):
-                    sweep = values[temperature, body, drain, size]
-                    if logarithmic:
-                        sweep = numpy.log(numpy.maximum(sweep, FLOOR))
-                    total = total + body_weight * drain_weight * sweep
-            found[quantity] = total
+            block = self.interpolated[quantity][temperature, bodies[0]:bodies[-1] + 1, drains[0]:drains[-1] + 1, size]
+            found[quantity] = numpy.tensordot(weights, block, axes=2)
         return found
 
     def point(self, width, length, temp, vgs, vds, vsb):
         """One finger's figures. ID across VGS is a Hermite cubic of ln ID with gm/ID as its slope, and every
         other figure a cubic through the four nearest gate voltages."""
-        grid = numpy.array(self.header["vgs"])
+        grid = self.vgs_grid
         gates = _nodes(grid, vgs, "VGS", "V")
         weights = _weights(grid, gates, vgs)
         sweeps = self._slices(width, length, temp, vds, vsb)
@@ -474,14 +471,14 @@ class MosTable(Table):
         """The VGS at which one finger carries current, in V."""
         if not current > 0:
             raise TableError(f"a finger current of {current!r} A cannot be looked up")
-        grid = numpy.array(self.header["vgs"])
+        grid = self.vgs_grid
         sweeps = self._slices(width, length, temp, vds, vsb, ("id", "gm"))
         log_id, slope = sweeps["id"], numpy.exp(sweeps["gm"] - sweeps["id"])
         target = math.log(current)
         above = numpy.nonzero(log_id >= target)[0]
         if not len(above) or above[0] == 0:
-            raise TableError(f"{self.path}: a finger current of {current:.3g} A at VDS {vds:.3g} V and VSB "
-                             f"{vsb:.3g} V lies outside the table's VGS range")
+            raise GateRangeError(f"{self.path}: a finger current of {current:.3g} A at VDS {vds:.3g} V and VSB "
+                                 f"{vsb:.3g} V lies outside the table's VGS range", not len(above))
         low, high = grid[above[0] - 1], grid[above[0]]
         return root(lambda vgs: _hermite(grid, log_id, slope, vgs) - target, low, high, 1e-9)
 

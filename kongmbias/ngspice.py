@@ -11,7 +11,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from kongmbias.kits import load_kit, model_library
+from kongmbias.kits import KitError, library_section, load_kit, model_library
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ASSIGNMENT = re.compile(r"^(\w+)\s*=(.*)$")
@@ -25,6 +25,7 @@ MEASURE_FAILED = (re.compile(r"^Error: measure\s+(\w+)\s+\w+\(\w+\)\s*:\s*out of
                   re.compile(r"^meas\s+\w+\s+(\w+)\s.*\bfailed!$"))
 VOID = re.compile(r"^void: .*$", re.M)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+INCLUDE = re.compile(r"""^\s*\.(?:include|inc)\s+["']?([^"'\s]+)["']?""", re.I)
 
 
 class SimulationError(Exception):
@@ -93,6 +94,24 @@ def run(deck, folder, name="deck", expected=(), tolerated=()):
     return figures
 
 
+def corner_section(library, corner):
+    """The lines of the corner's section of the model library, with each include made absolute. ngspice reads
+    these about 3 s faster than the same section through .lib, as the sign-off tool's header does."""
+    library = Path(library)
+    try:
+        lines = library_section(library, corner)
+    except KitError as error:
+        raise SimulationError(str(error)) from None
+    section = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in (".lib", ".endl"):
+            raise SimulationError(f"{library}: the {corner} section nests {words[0]}, which we do not expand")
+        include = INCLUDE.match(line)
+        section.append(f".include {(library.parent / include[1]).resolve()}" if include else line)
+    return section
+
+
 def bench(deck, cells, folder, corner, vdd, temp, tolerated=(), expected=(), kit="sky130"):
     """Run a bench deck the way the sign-off tool feeds it: the kit's models at `corner`, the supply, the
     temperature and the cells ahead of the deck's own lines. A deck that sets its own temperatures takes temp None.
@@ -103,7 +122,7 @@ def bench(deck, cells, folder, corner, vdd, temp, tolerated=(), expected=(), kit
     lines = deck.splitlines()
     header = [
         lines[0],
-        f".lib {model_library(load_kit(kit))} {corner}",
+        *corner_section(model_library(load_kit(kit)), corner),
         f".param vdd={vdd}",
         *([f".temp {temp}"] if temp is not None else []),
         *(f".include {Path(cell).resolve()}" for cell in cells),

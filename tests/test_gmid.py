@@ -256,7 +256,7 @@ def test_table_of_other_grid(folder, digest):
     (1.0, 2.0, 27.0, 0.6, 0.9, 0.0, "length 2 um is not in the table"),
     (0.5, 1.0, 27.0, 0.6, 0.9, 0.0, "finger width 0.5 um is not in the table"),
     (1.0, 1.0, 85.0, 0.6, 0.9, 0.0, "temperature 85 C is not in the table"),
-    (1.0, 1.0, 27.0, 0.6, 0.02, 0.0, "VDS 0.02 V is outside"),
+    (1.0, 1.0, 27.0, 0.6, 0.005, 0.0, "VDS 0.005 V is outside"),
     (1.0, 1.0, 27.0, 0.6, 0.9, 0.9, "VSB 0.9 V is outside"),
     (1.0, 1.0, 27.0, 0.6, 0.9, -0.1, "VSB -0.1 V is outside"),
 ])

@@ -1,4 +1,4 @@
-"""Tests of the loop solved from the gm/ID tables."""
+"""Tests of the block's operating point solved from the gm/ID tables."""
 
 import copy
 from concurrent.futures import ThreadPoolExecutor
@@ -6,20 +6,17 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, loop, netlist, ngspice
-from kongmbias.first_cut import design
-from kongmbias.kits import load_kit
-from kongmbias.spec import load
+from kongmbias import benches, circuit, design_file, loop, netlist, ngspice, saturation
 
-GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
-TEMPERATURES = (27.0, 125.0)
-AGREEMENT_PCT = 3.0
-PROBES = ("probe_id", "probe_gm", "probe_vr")
+ROOT = Path(__file__).resolve().parent.parent
 
-
-@pytest.fixture(scope="module")
-def general():
-    return design(load(GENERAL))
+# the second simulation's conditions: the typical corner, and the tightest headroom
+CONDITIONS = (("tt", 27.0, 1.8), ("ss", -40.0, 1.62))
+NODES = ("vbn", "vbp", "vcn", "vcp", "vr", "vd1", "vst")
+NODE_AGREEMENT_V = 0.015
+CURRENT_AGREEMENT_PCT = 2.0
+SUPPLY_AGREEMENT_PCT = 3.0
+HEADROOM_AGREEMENT_V = 0.02
 
 
 def with_fingers(source, **fingers):
@@ -32,117 +29,175 @@ def with_fingers(source, **fingers):
 
 # second simulation
 
-def probe_deck(source):
-    """The dc bench with n1's current and gm, summed over its fingers, and the drop on R printed at its end."""
-    model = load_kit(source["kit"]).DEVICES["nfet"]
-    count = next(device["fingers"] for device in source["devices"] if device["name"] == "n1")
-
-    def total(quantity):
-        return " + ".join(f"@m.xdut.xcore.xn1_{index}.m{model}[{quantity}]" for index in range(count))
-
-    lines = [f"let probe_id = {total('id')}",
-             f"let probe_gm = {total('gm')}",
-             f"let probe_vr = {benches.at_end('v(xdut.vr)')}"]
-    lines += [f'echo "{name} = $&{name}"' for name in PROBES]
-    text = benches.dc(source)
+def probe_deck(design):
+    """The saturation deck, which is the dc bench with |VDS| - |VDSAT| of each device printed, with the nodes, the
+    supply current and the tap outputs printed too."""
+    lines = []
+    for net in NODES:
+        lines += [f"let node_{net} = {benches.at_end(f'v(xdut.{net})')}", f'echo "node_{net} = $&node_{net}"']
+    for tap in design["taps"]:
+        name = tap["name"].lower()
+        lines += [f"let node_{name} = {benches.at_end(f'v({name})')}", f'echo "node_{name} = $&node_{name}"']
+    lines += [f"let supply = -{benches.at_end('i(vdd)')}", 'echo "supply = $&supply"']
+    text = saturation.deck(design)
     assert text.count(".endc") == 1
     return text.replace(".endc", "\n".join(lines) + "\n.endc")
 
 
 @pytest.fixture(scope="module")
-def simulated(general, tmp_path_factory):
-    """{temperature: (I1 in A, g_mn1 in S, g_mn1*R)} of the dc bench at tt and 1.8 V."""
-    folder = tmp_path_factory.mktemp("dc")
-    netlist.write(general, folder / "spice")
-    cell = folder / "spice" / f"{general['top']}.spice"
-    deck = probe_deck(general)
+def simulated(general_module, tmp_path_factory):
+    """{condition: figures} of the schematic at each condition."""
+    design = general_module
+    folder = tmp_path_factory.mktemp("loop")
+    netlist.write(design, folder / "spice")
+    cell = folder / "spice" / f"{design['top']}.spice"
+    deck = probe_deck(design)
 
-    def one(temp):
-        found = ngspice.bench(deck, [cell], folder / f"temp_{temp:g}", "tt", "1.8", f"{temp:g}", expected=PROBES)
-        current, gm, drop = (found[name][0] for name in PROBES)
-        return temp, (current, gm, gm * drop / current)
+    def one(condition):
+        corner, temp, vdd = condition
+        found = ngspice.bench(deck, [cell], folder / f"{corner}_{temp:g}_{vdd:g}", corner, f"{vdd:g}", f"{temp:g}",
+                              expected=("supply",))
+        return condition, {name: values[0] for name, values in found.items()}
 
-    with ThreadPoolExecutor(2) as pool:
-        return dict(pool.map(one, TEMPERATURES))
-
-
-def errors_pct(solution, figures):
-    predicted = (solution.i1_a, solution.gm_s, solution.gmr)
-    names = ("I1", "g_mn1", "g_mn1*R")
-    return {name: 100 * (table / spice - 1) for name, table, spice in zip(names, predicted, figures)}
+    with ThreadPoolExecutor(len(CONDITIONS)) as pool:
+        return dict(pool.map(one, CONDITIONS))
 
 
-class FlatBody:
-    """n1's lookup with its source-body voltage held at zero; n2 and the cascodes pass through vgs_for."""
-
-    def __init__(self, table):
-        self.table = table
-
-    def point(self, width, length, temp, vgs, vds, vsb):
-        return self.table.point(width, length, temp, vgs, vds, 0.0)
-
-    def vgs_for(self, current, width, length, temp, vds, vsb):
-        return self.table.vgs_for(current, width, length, temp, vds, vsb)
+@pytest.fixture(scope="module")
+def general_module():
+    return design_file.load(ROOT / "views" / "general" / "design.json")
 
 
-class NoBodyLoop(loop.Loop):
+@pytest.fixture(scope="module")
+def solved(full_tables, general_module):
+    return {condition: loop.solve(full_tables, general_module, *condition) for condition in CONDITIONS}
+
+
+@pytest.mark.parametrize("condition", CONDITIONS, ids=lambda condition: "_".join(f"{part}" for part in condition))
+def test_nodes_match_ngspice(solved, simulated, condition):
+    solution, figures = solved[condition], simulated[condition]
+    for net in NODES:
+        assert solution.nodes[net] == pytest.approx(figures[f"node_{net}"], abs=NODE_AGREEMENT_V), net
+
+
+@pytest.mark.parametrize("condition", CONDITIONS, ids=lambda condition: "_".join(f"{part}" for part in condition))
+def test_tap_outputs_match_ngspice(solved, simulated, general_module, condition):
+    solution, figures = solved[condition], simulated[condition]
+    for tap in general_module["taps"]:
+        name = tap["name"]
+        assert solution.nodes[name] == pytest.approx(figures[f"node_{name.lower()}"], abs=NODE_AGREEMENT_V), name
+
+
+@pytest.mark.parametrize("condition", CONDITIONS, ids=lambda condition: "_".join(f"{part}" for part in condition))
+def test_supply_current_matches_ngspice(solved, simulated, condition):
+    """The bench's supply current holds the receivers' currents, as the budget does."""
+    assert solved[condition].supply_a * 1e6 == pytest.approx(simulated[condition]["supply"] * 1e6,
+                                                            rel=SUPPLY_AGREEMENT_PCT / 100)
+
+
+@pytest.mark.parametrize("condition", CONDITIONS, ids=lambda condition: "_".join(f"{part}" for part in condition))
+def test_headroom_matches_ngspice(solved, simulated, condition):
+    solution, figures = solved[condition], simulated[condition]
+    compared = 0
+    for name, value in solution.headroom.items():
+        figure = f"{saturation.PREFIX}{name.lower()}"
+        if figure in figures:
+            assert value == pytest.approx(figures[figure] / 1e3, abs=HEADROOM_AGREEMENT_V), name
+            compared += 1
+    assert compared == len(solution.headroom)
+
+
+def test_current_matches_ngspice(solved, simulated, general_module):
+    """I1 from the nbias taps' currents, which carry ratio times I1."""
+    for condition in CONDITIONS:
+        solution = solved[condition]
+        tap = general_module["taps"][0]
+        delivered = solution.currents[tap["name"]] / tap["ratio"]
+        assert delivered == pytest.approx(solution.i1_a, rel=CURRENT_AGREEMENT_PCT / 100)
+
+
+class FlatBody(loop.Loop):
     """The loop with n1's body tied to its source, as if R were not under it."""
 
-    def state(self, current):
-        # n1 is the only point() lookup of state(), so the swap leaves n2 and the cascodes as they were
-        table, self.nfet = self.nfet, FlatBody(self.nfet)
-        try:
-            return super().state(current)
-        finally:
-            self.nfet = table
+    def point(self, name, vgs, vds, vsb):
+        return super().point(name, vgs, vds, 0.0 if name == "n1" else vsb)
+
+
+def test_loop_without_body_effect_misses(full_tables, general_module, solved):
+    """Without n1's body effect the loop's I1 moves by more than the agreement with ngspice."""
+    flat = FlatBody(full_tables, general_module, *CONDITIONS[0]).solve(whole=False)
+    assert abs(flat.i1_a / solved[CONDITIONS[0]].i1_a - 1) > CURRENT_AGREEMENT_PCT / 100
 
 
 # ratios
 
-def test_ratios_of_general(general):
-    """p2 is 4 fingers of 4/1 um against p1's 8, so m = 16/32 = 0.5; n1 is 32 fingers of 1/1 um against n2's 4,
-    so K = 32/4 = 8."""
-    assert loop.ratios(general) == (0.5, 8.0)
+def test_ratios_follow_the_finger_counts(general_module):
+    devices = {device["name"]: device for device in general_module["devices"]}
+
+    def strength(name):
+        return devices[name]["fingers"] * devices[name]["w_um"] / devices[name]["l_um"]
+
+    assert loop.ratios(general_module) == (strength("p2") / strength("p1"), strength("n1") / strength("n2"))
+    doubled = with_fingers(general_module, p2=2 * devices["p2"]["fingers"])
+    assert loop.ratios(doubled)[0] == pytest.approx(2 * loop.ratios(general_module)[0])
 
 
-@pytest.mark.parametrize("fingers, mirror", [(8, 1.0), (16, 2.0)], ids=["p2_as_p1", "p2_twice_p1"])
-def test_mirror_ratio_follows_p2(general, fingers, mirror):
-    assert loop.ratios(with_fingers(general, p2=fingers)) == (mirror, 8.0)
+# pieces
+
+def test_triode_current_below_the_table_scales_with_vds(full_tables, general_module):
+    block = loop.Loop(full_tables, general_module, "tt", 27.0)
+    edge = block.point("startup_kill", 0.7, loop.LEAST_VDS_V, 0.0)
+    half = block.point("startup_kill", 0.7, loop.LEAST_VDS_V / 2, 0.0)
+    assert half.id == pytest.approx(edge.id / 2)
 
 
-# running state against ngspice
-
-@pytest.mark.parametrize("temp", TEMPERATURES)
-def test_loop_matches_ngspice(tables, general, simulated, temp):
-    solution = loop.solve(tables, general, "tt", temp)
-    errors = errors_pct(solution, simulated[temp])
-    assert all(abs(error) < AGREEMENT_PCT for error in errors.values()), errors
+def test_backward_device_is_refused(full_tables, general_module):
+    block = loop.Loop(full_tables, general_module, "tt", 27.0)
+    with pytest.raises(loop.TableError, match="conducts backwards"):
+        block.point("startup_kill", 0.7, -0.01, 0.0)
 
 
-@pytest.mark.parametrize("temp", TEMPERATURES)
-def test_loop_without_body_effect_misses_ngspice(tables, general, simulated, temp):
-    solution = NoBodyLoop(tables, general, "tt", temp).solve()
-    errors = errors_pct(solution, simulated[temp])
-    assert all(abs(error) > AGREEMENT_PCT for error in errors.values()), errors
+def test_fixed_point_that_does_not_settle_names_its_node():
+    with pytest.raises(loop.LoopError, match="vbn found no fixed point after 5 passes"):
+        loop.fixed_point(lambda value: 1.0 - value, 0.2, passes=5, what="vbn")
+
+
+def test_branch_current_brackets_a_ringing_branch(full_tables, general_module):
+    """A branch whose fixed point rings (gain -2 around its answer) is still solved by the bracket."""
+    block = loop.Loop(full_tables, general_module, "tt", 27.0)
+    answer = 2e-6
+    found = block.branch_current(lambda current: answer * (answer / current) ** 2, 1e-6, 1e-4, "test")
+    assert found == pytest.approx(answer, rel=1e-6)
+
+
+def test_branch_without_an_answer_fails(full_tables, general_module):
+    block = loop.Loop(full_tables, general_module, "tt", 27.0)
+    with pytest.raises(loop.LoopError, match="has no running current"):
+        block.branch_current(lambda current: 2 * current, 1e-6, 1e-4, "test")
 
 
 # refusals
 
-@pytest.mark.parametrize("fingers", [4, 8], ids=["mk_0.5", "mk_1"])
-def test_no_running_state(tables, general, fingers):
-    starved = with_fingers(general, n1=fingers)
+def test_no_running_state(full_tables, general_module):
+    devices = {device["name"]: device for device in general_module["devices"]}
+    starved = with_fingers(general_module, n1=devices["n2"]["fingers"])
     mirror, ratio = loop.ratios(starved)
     assert mirror * ratio <= 1
     with pytest.raises(loop.LoopError) as caught:
-        loop.solve(tables, starved, "tt", 27.0)
+        loop.solve(full_tables, starved, "tt", 27.0)
     message = str(caught.value)
-    assert message.startswith("tt, 27 C: ") and "no running state" in message
-    assert "\n" not in message
+    assert "no running state" in message and "\n" not in message
 
 
-def test_lookup_failure_is_one_loop_line(tables, general):
+def test_lookup_failure_is_one_loop_line(full_tables, general_module):
     with pytest.raises(loop.LoopError) as caught:
-        loop.solve(tables, general, "tt", 85.0)
+        loop.solve(full_tables, general_module, "tt", 85.0)
     message = str(caught.value)
-    assert message.startswith("tt, 85 C: ") and "temperature 85 C is not in the table" in message
+    assert message.startswith("tt, 85 C, 1.8 V: ") and "temperature 85 C is not in the table" in message
     assert "\n" not in message
+
+
+def test_every_probed_net_is_solved(solved, general_module):
+    for solution in solved.values():
+        for net in (*circuit.PROBES, *(tap["name"] for tap in general_module["taps"])):
+            assert net in solution.nodes

@@ -38,3 +38,24 @@ def load_kit(name):
 
 def model_library(kit):
     return Path(os.environ["PDK_ROOT"]) / kit.MODEL_LIBRARY
+
+
+def library_section(library, corner):
+    """The lines of the corner's section of a model library, as written."""
+    library = Path(library)
+    try:
+        lines = library.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise KitError(f"{library}: cannot read the model library ({error.strerror})") from None
+    section, inside = [], False
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".lib" and words[1] == corner:
+            inside = True
+        elif len(words) >= 2 and words[0].lower() == ".endl" and words[1] == corner:
+            break
+        elif inside:
+            section.append(line)
+    if not section:
+        raise KitError(f"{library}: no section for corner {corner}")
+    return section

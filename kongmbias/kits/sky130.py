@@ -186,8 +186,22 @@ PIN_LENGTH = 1.0  # port pins along the block's left edge
 
 # gm/ID tables: the corners, and the finger widths and lengths swept for each device
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+# Finger sizes of the tables whose BSIM4 bin fails ngspice's parameter check at some corner (such as a negative
+# Pdibl2 at ff for 0.5 x 0.5 um nfet_01v8, with the corner in the comment); the sizing engine never picks them.
+DIRTY_BINS = {
+    "nfet": ((0.5, 0.15), (4.0, 0.15), (0.5, 0.5)),  # ff
+    "pfet": ((1.0, 2.0), (1.0, 8.0), (1.0, 20.0),  # ss
+             (1.0, 0.15), (2.0, 0.15), (4.0, 0.15), (0.5, 2.0)),  # ff
+}
+# the supply at which each corner of the specification is run
+CORNER_SUPPLIES = {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.8, "fs": 1.8}
 TABLE_SIZES = {
     "nfet": {"widths": (0.5, 1.0, 2.0, 4.0), "lengths": (0.15, 0.5, 1.0, 2.0, 4.0, 8.0)},
-    "pfet": {"widths": (0.5, 1.0, 2.0, 4.0), "lengths": (0.15, 0.5, 1.0, 2.0, 4.0, 8.0)},
+    "pfet": {"widths": (0.5, 1.0, 2.0, 4.0), "lengths": (0.15, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0)},
     "xhigh_po": {"widths": (1.0, 2.0, 5.0), "lengths": (1.0, 2.0, 4.0, 8.0, 16.0)},
 }
+
+# Each corner's parameters_fet file sets this parameter to its own value. The bench decks read the corner from it,
+# since the sign-off tool tells a deck nothing else about the corner.
+CORNER_PARAMETER = "sw_vth0_sky130_fd_pr__nfet_01v8"
+CORNER_VALUES = {"tt": 0.0, "ss": 0.015, "ff": -0.015, "sf": -0.027, "fs": 0.027}
