@@ -17,10 +17,10 @@ all: $(addprefix report-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
 gmid:
 	$(KON_GMBIAS) gmid -o build/gmid
 
-# every view of a configuration, from its spec file; static patterns, since make skips implicit rules for
-# phony targets
-$(addprefix build-,$(CONFIGS)): build-%:
-	$(KON_GMBIAS) design designs/$*.toml -o build/$*/views/design.json
+# every view of a configuration, from its spec file and the tables; static patterns, since make skips implicit
+# rules for phony targets
+$(addprefix build-,$(CONFIGS)): build-%: gmid
+	$(KON_GMBIAS) size designs/$*.toml --tables build/gmid -o build/$*/views/design.json
 	$(KON_GMBIAS) netlist build/$*/views/design.json -o build/$*/views/spice
 	$(KON_GMBIAS) benches build/$*/views/design.json -o build/$*/views/benches
 	$(KON_GMBIAS) layout build/$*/views/design.json -o build/$*/gds
@@ -44,7 +44,8 @@ $(addprefix saturation-,$(CONFIGS)): saturation-%: build-%
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.saturation build/$*/views/design.json build/$*/views/spice \
 		-o build/$*/saturation
 
-pytest:
+# the tests of the engine read the gm/ID tables
+pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
@@ -57,6 +58,7 @@ test: pytest
 update-views: $(addprefix build-,$(CONFIGS))
 	for config in $(CONFIGS); do \
 		mkdir -p views/$$config/spice views/$$config/benches; \
+		cp build/$$config/views/design.json views/$$config/design.json; \
 		cp build/$$config/views/spice/*.spice views/$$config/spice/; \
 		cp build/$$config/views/benches/*.sp views/$$config/benches/; \
 	done

@@ -30,7 +30,9 @@ Findings of the design review
      - A fixed +25 % margin for the hottest corner under-counts the supply current of adc-bias.
      - serious
      - The engine budgets with its own I1 at 125 C and 1.98 V, with the start-up branch.
-     - Not built yet (kongmbias:sizing:loop, gmbias_general:spec:supply_current).
+     - kon-gmbias size prints the budget at every corner and refuses one over 60 uA (tests/test_size.py, just
+       past 60 uA and with the corners in both orders). The supply_current row waits for the line bench
+       (gmbias_general:spec:supply_current).
    * - 3
      - The start-up bench referred both figures to the end of its own transient, so a dead core passed.
      - serious
@@ -54,7 +56,7 @@ Findings of the design review
      - Views built in place cannot be compared with themselves, and LEF and Verilog-A came after sign-off.
      - serious
      - Build under build/, commit under views/general/, compare with ``[[rebuilt]]``.
-     - signoff's rebuilt check on the netlist and the benches. LEF and Verilog-A are not built yet
+     - signoff's rebuilt check on design.json, the netlist and the benches. LEF and Verilog-A are not built yet
        (kongmbias:views:lef, kongmbias:views:verilog_a).
    * - 7
      - The CI budget on a 2-core machine ran to 55 to 70 minutes.
@@ -85,13 +87,15 @@ Findings of the design review
      - Only the core headroom was printed, while the pbias output is tighter.
      - minor
      - The engine prints every tap's headroom.
-     - Not built yet (kongmbias:sizing:loop).
+     - kon-gmbias size prints the headroom of the core, the cascode bias and every tap with its receiver at ss,
+       -40 C and at ss and sf, 125 C, all at 1.62 V, and refuses a design below zero (tests/test_size.py). The
+       headroom figures agree with ngspice within 20 mV (tests/test_loop.py).
    * - 13
      - The bad-input list missed several cases.
      - minor
      - Each case fails with one line naming the file, the key and the reason.
-     - tests/test_spec.py for the spec file's cases; the engine's cases are not built yet
-       (kongmbias:sizing:bad_input).
+     - tests/test_spec.py for the spec file's cases, tests/test_size.py for the engine's (a ratio that no whole
+       count makes, an unreachable gm or current, a budget over 60 uA, a headroom below zero).
    * - 14
      - The injector's gate node was not labelled.
      - minor
@@ -125,8 +129,9 @@ Second review
      - Held. A scratch run of the dc bench on the schematic at tt read each receiver's gm times R over the tap
        ratio. A 0.42 x 2 um receiver moved +13.2 % at -40 C and -15.2 % at 125 C against 27 C. A receiver of n1's
        finger and density moved -3.2 % and +0.9 %, with n1 itself at -2.6 % and +0.9 %. The receiver sizes of the
-       spec file follow the rule (16 fingers of 1 x 1 um for ratio 0.5 of n1's 32). The engine and the bench are
-       not built yet (kongmbias:sizing:receivers).
+       spec file followed the rule. kon-gmbias size now derives each nbias receiver from n1 (32 fingers of 0.5 x
+       1 um for ratio 0.5 of n1's 64, tests/test_size.py); the receiver's gm*R waits for the gmr bench
+       (kongmbias:sizing:receivers).
    * - 2
      - The resistor study ran only the dc and line benches, so a gm*R shift of about -1.8 to +2.6 % with the card's
        coefficients would go unseen.

@@ -1,27 +1,43 @@
 """Bench decks of a configuration, each typed out from its template in kongmbias/templates.
 
 Every deck instantiates the top cell as Xdut, feeds it from {vdd} and loads each tap with a diode-connected kit
-device sized like the spec file's receiver, through a 0 V source that reads the tap's current. Figures are printed
-as 'name = number' in the units of the specification.
+device sized like the spec file's receiver, through a 0 V source that reads the tap's current. The running state is
+seeded from the engine's operating point of the run's own condition: the sign-off tool tells a deck only the corner's
+models, `.temp` and `vdd`, so the seeds are parameter expressions of a corner marker of the models, the temperature
+and the supply. Figures are printed as 'name = number' in the units of the specification.
 """
 
+import math
 import re
 from importlib import resources
 from pathlib import Path
 
 from kongmbias import circuit, design_file, netlist
+from kongmbias.design_file import SUPPLIES, TEMPERATURES, DesignError
 from kongmbias.kits import load_kit
 
 BENCHES = ("dc", "startup")
 RUN_LENGTH_US = 40
-SETTLE_US = 20
+# From seeds as far as 0.3 V off, the tap currents come within 1e-6 of their end values by 0.75 us, so the
+# guard's early point at 1.5 us has a wide margin. Up to 2.5 us the run costs the same 50 steps.
+SETTLE_US = 2
 STEP_NS = 50
 SETTLED = 0.75
 SETTLE_TOLERANCE = 1e-3
 MARGIN_V = 0.1
 PROBES = circuit.PROBES
 PLACEHOLDER = re.compile(r"@[a-z_]+@")
-ZERO_STATE = {"vbn": 0.0, "vcn": 0.0, "vst": 0.0, "vbp": "vdd", "vcp": "vdd"}
+
+# the kit's corner values lie 12 mV apart or more
+MARKER_TOLERANCE = 1e-6
+# deck parameter of the run's temperature, which ngspice does not give a .param expression
+TEMPERATURE = "bench_temp"
+# The loop's own nets are seeded, and the rest follow them in the held operating point. Holding vr, vd1 and the
+# tap outputs at zero current as well let ngspice settle a sized block's zero state at ss, -40 C, 1.98 V with vbp
+# at -2.85 V.
+SEEDED = ("vbn", "vbp", "vcn", "vcp", "vst")
+# zero-current state: the nmos side and the start-up node at ground, the pmos side at the supply
+ZERO_STATE = {"vbn": "0", "vcn": "0", "vst": "0", "vbp": "vdd", "vcp": "vdd"}
 
 
 def template(name):
@@ -94,9 +110,134 @@ def running_state(design):
     return "\n".join(lines)
 
 
+# seeds
+
+def seeded_nets(design):
+    """(net name in the operating points, node in the deck, zero-current value) of every net that a bench seeds."""
+    return [(net, f"v(xdut.{net})", ZERO_STATE[net]) for net in SEEDED]
+
+
+def _number(table, key, name):
+    if name not in table:
+        raise DesignError("design", f"{key}.{name}", "missing key")
+    value = table[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError("design", f"{key}.{name}", "must be a finite number")
+    return float(value)
+
+
+def _on_grid(value, grid, key, unit):
+    for point in grid:
+        if math.isclose(value, point, abs_tol=1e-9):
+            return point
+    raise DesignError("design", key, f"{value:g} {unit} is off the grid of {', '.join(f'{p:g}' for p in grid)} {unit}")
+
+
+def operating_points(design):
+    """{(corner, temperature, supply): {net: volts}} of design["operating_points"], which must hold each corner of the
+    kit at each temperature and supply of the grid once, with every seeded net."""
+    corners = load_kit(design["kit"]).CORNERS
+    entries = design.get("operating_points")
+    if entries is None:
+        raise DesignError("design", "operating_points", "missing key")
+    if not isinstance(entries, list):
+        raise DesignError("design", "operating_points", "must be an array")
+    nets = [net for net, _, _ in seeded_nets(design)]
+    found = {}
+    for index, entry in enumerate(entries):
+        key = f"operating_points[{index}]"
+        if not isinstance(entry, dict):
+            raise DesignError("design", key, "must be a table")
+        corner = entry.get("corner")
+        if corner not in corners:
+            raise DesignError("design", f"{key}.corner", f"{corner!r} is not one of {', '.join(corners)}")
+        temp = _on_grid(_number(entry, key, "temp_c"), TEMPERATURES, f"{key}.temp_c", "C")
+        vdd = _on_grid(_number(entry, key, "vdd_v"), SUPPLIES, f"{key}.vdd_v", "V")
+        if (corner, temp, vdd) in found:
+            raise DesignError("design", key, f"a second point at {corner}, {temp:g} C, {vdd:g} V")
+        nodes = entry.get("nodes")
+        if not isinstance(nodes, dict):
+            raise DesignError("design", f"{key}.nodes", "missing key" if nodes is None else "must be a table")
+        found[(corner, temp, vdd)] = {net: _number(nodes, f"{key}.nodes", net) for net in nets}
+    for corner in corners:
+        for temp in TEMPERATURES:
+            for vdd in SUPPLIES:
+                if (corner, temp, vdd) not in found:
+                    raise DesignError("design", "operating_points", f"no point at {corner}, {temp:g} C, {vdd:g} V")
+    return found
+
+
+def weights(name, variable, grid):
+    """.param lines of the quadratic Lagrange weights of `variable` over `grid`. ngspice works each weight's
+    numerator and denominator with the same operations, so at a stored point a seed is that point's value to a few
+    parts in 1e16."""
+    lines = []
+    for index, point in enumerate(grid):
+        others = [other for other in grid if other != point]
+        numerator = " * ".join(f"({variable} - ({other:g}))" for other in others)
+        denominator = " * ".join(f"(({point:g}) - ({other:g}))" for other in others)
+        lines.append(f".param {name}{index} = {{{numerator} / ({denominator})}}")
+    return lines
+
+
+def _term(weight, value):
+    return f"{weight} * {value:.6g}" if value >= 0 else f"{weight} * ({value:.6g})"
+
+
+def seed_parameters(design):
+    """The deck lines that make seed_NET of each seeded net the operating point of the run's own corner, temperature
+    and supply, and the source Vseed_corner whose value is the corner's place in the kit's list, or 0 when the
+    models set the marker to no corner's value."""
+    kit = load_kit(design["kit"])
+    points = operating_points(design)
+    lines = [f".param {TEMPERATURE} = 27"]
+    lines += weights("weight_temp", TEMPERATURE, TEMPERATURES)
+    lines += weights("weight_vdd", "vdd", SUPPLIES)
+
+    # corner flags
+    for corner in kit.CORNERS:
+        value = kit.CORNER_VALUES[corner]
+        lines.append(f".param corner_{corner} = "
+                     f"{{abs({kit.CORNER_PARAMETER} - ({value:g})) < {MARKER_TOLERANCE:g} ? 1 : 0}}")
+    places = " + ".join(f"{place} * corner_{corner}" for place, corner in enumerate(kit.CORNERS, 1))
+    lines.append(f"Vseed_corner seed_corner 0 {{{places}}}")
+
+    # one seed a net
+    for net, _, _ in seeded_nets(design):
+        per_corner = []
+        for corner in kit.CORNERS:
+            per_temp = []
+            for index, temp in enumerate(TEMPERATURES):
+                supplies = " + ".join(_term(f"weight_vdd{place}", points[(corner, temp, vdd)][net])
+                                      for place, vdd in enumerate(SUPPLIES))
+                per_temp.append(f"weight_temp{index} * ({supplies})")
+            per_corner.append(f"corner_{corner} * ({' + '.join(per_temp)})")
+        lines.append(f".param seed_{net.lower()} = {{{' + '.join(per_corner)}}}")
+    return "\n".join(lines)
+
+
 def seeds(design):
-    """The running state of design.json as initial conditions of the top cell's nets."""
-    return " ".join(f"v(xdut.{net})={value:.6g}" for net, value in design["running_state"].items())
+    """The seeded nets' initial conditions, each its seed parameter."""
+    return " ".join(f"{node}={{seed_{net.lower()}}}" for net, node, _ in seeded_nets(design))
+
+
+def corner_check(design):
+    """Control lines that void the run at once when the models' marker names no corner of the kit."""
+    kit = load_kit(design["kit"])
+    return "\n".join([
+        "let corner_place = @vseed_corner[dc]",
+        "if corner_place < 0.5",
+        f'  echo "void: {kit.CORNER_PARAMETER} of the models matches no corner of {kit.NAME} '
+        f'({", ".join(kit.CORNERS)}), so the run has no seeds"',
+        "  quit 1",
+        "end",
+    ])
+
+
+def select(variable="temp"):
+    """Control lines that bring the seeds to the temperature in the control variable `variable`; the reset evaluates
+    the deck's parameters anew. Without a .temp line ngspice runs at 27 C, the parameter's own value."""
+    return f"if $?{variable}\n  alterparam {TEMPERATURE} = ${variable}\nend\nreset"
 
 
 def dc(design):
@@ -107,17 +248,15 @@ def dc(design):
         figures.append(f"let iref_{name} = run_{name} / {tap['ratio']:.6g} * 1e6")
         figures.append(f'echo "iref_ua = $&iref_{name}"')
     return fill(template("dc"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
-                running_state=seeds(design), step=str(STEP_NS), settle=str(SETTLE_US), running=running_state(design), figures="\n".join(figures))
+                seeds=seed_parameters(design), running_state=seeds(design), corner=corner_check(design),
+                select=select(), step=str(STEP_NS), settle=str(SETTLE_US), running=running_state(design),
+                figures="\n".join(figures))
 
 
 def states(design):
     """Initial conditions of the three runs: start 0 the running seeds, 1 the zero-current state, 2 all at zero."""
-    parts = []
-    for net, value in design["running_state"].items():
-        zero = ZERO_STATE[net]
-        zero = "vdd" if zero == "vdd" else f"{zero:g}"
-        parts.append(f"v(xdut.{net})={{start == 0 ? {value:.6g} : start == 1 ? {zero} : 0}}")
-    return " ".join(parts)
+    return " ".join(f"{node}={{start == 0 ? seed_{net.lower()} : start == 1 ? {zero} : 0}}"
+                    for net, node, zero in seeded_nets(design))
 
 
 def startup(design):
@@ -137,7 +276,8 @@ def startup(design):
         ramp.append(f"if t90_{name} > t90\n  let t90 = t90_{name}\nend")
     ramp += ["let t90_us = t90 * 1e6", 'echo "t90_us = $&t90_us"']
     return fill(template("startup"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
-                states=states(design), step=str(STEP_NS), settle=str(SETTLE_US), length=str(RUN_LENGTH_US),
+                seeds=seed_parameters(design), states=states(design), corner=corner_check(design), select=select(),
+                step=str(STEP_NS), settle=str(SETTLE_US), length=str(RUN_LENGTH_US),
                 running=running_state(design), zero="\n".join(zero), ramp="\n".join(ramp))
 
 

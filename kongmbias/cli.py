@@ -3,38 +3,44 @@
 import argparse
 import sys
 
-from kongmbias import benches, circuit, design_file, first_cut, gmid, netlist, report
+from kongmbias import benches, circuit, design_file, gmid, loop, netlist, report, size
 from kongmbias import spec as specs
-from kongmbias.kits import KitError
+from kongmbias.kits import KitError, load_kit
 
 
 class CommandError(Exception):
     pass
 
 
-def summary(spec, design):
-    fingers = {device["name"]: device["fingers"] for device in design["devices"]}
-    core = ", ".join(f"{name} {fingers[name]}" for name in ("n1", "n2", "p1", "p2"))
-    resistor = design["resistor"]
+def summary(spec):
     lines = [
         f"{spec.name}: top cell {spec.top}, kit {spec.kit}, VDD {spec.vdd_v:g} V",
         f"reference: I1 {spec.current_ua:g} uA, gm of n1 {spec.gm_us:g} uS",
-        f"core: m {design['m']:g}, K {design['k']:g}, fingers {core}",
-        f"resistor: {resistor['segments']} segments of {resistor['w_um']:g} x {resistor['l_um']:g} um",
     ]
-    for tap in design["taps"]:
-        lines.append(f"tap {tap['name']}: {tap['kind']}, ratio {tap['ratio']:g}, {tap['fingers']} fingers")
+    for tap in spec.taps:
+        receiver = "derived from n1" if tap.receiver is None else (
+            f"{tap.receiver.fingers} x {tap.receiver.w_um:g} / {tap.receiver.l_um:g} um")
+        lines.append(f"tap {tap.name}: {tap.kind}, ratio {tap.ratio:g}, receiver {receiver}")
     return "\n".join(lines)
 
 
 def check(arguments):
-    spec = specs.load(arguments.spec)
-    print(summary(spec, first_cut.design(spec)))
+    print(summary(specs.load(arguments.spec)))
     return 0
 
 
-def write_design(arguments):
-    print(f"wrote {design_file.write(first_cut.design(specs.load(arguments.spec)), arguments.output)}")
+def write_size(arguments):
+    spec = specs.load(arguments.spec)
+    tables = gmid.Tables(arguments.tables, load_kit(spec.kit))
+    try:
+        design, solutions = size.Engine(spec, tables, arguments.jobs, log=lambda line: print(line, file=sys.stderr)).size()
+    except size.SizingError as error:
+        raise spec.error(error.key, error.reason) from None
+    except (gmid.TableError, loop.LoopError) as error:
+        raise CommandError(f"{arguments.spec}: {error}") from None
+    for line in size.report(design, solutions):
+        print(line)
+    print(f"wrote {design_file.write(design, arguments.output)}")
     return 0
 
 
@@ -72,18 +78,20 @@ def parser():
     command.add_argument("spec", help="spec file, such as designs/general.toml")
     command.set_defaults(run=check)
 
-    # design
-    command = commands.add_parser("design", help="write the design dictionary as JSON")
+    # size
+    command = commands.add_parser("size", help="size the block from the gm/ID tables and write design.json")
     command.add_argument("spec", help="spec file, such as designs/general.toml")
+    command.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables (default build/gmid)")
+    command.add_argument("--jobs", type=int, help="processes at once (default: the cores this process may use)")
     command.add_argument("-o", "--output", required=True, help="design.json to write")
-    command.set_defaults(run=write_design)
+    command.set_defaults(run=write_size)
 
     # netlist, benches and layout, each from design.json
     for name, run, text in (("netlist", write_netlist, "write the SPICE netlist, one cell per file"),
                             ("benches", write_benches, "write the bench decks"),
                             ("layout", write_layout, "draw the layout into a GDS folder")):
         command = commands.add_parser(name, help=text)
-        command.add_argument("design", help="design.json written by the design command")
+        command.add_argument("design", help="design.json written by the size command")
         command.add_argument("-o", "--output", required=True, help="folder to write")
         command.set_defaults(run=run)
 

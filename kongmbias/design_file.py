@@ -5,13 +5,19 @@ import json
 import math
 from pathlib import Path
 
-from kongmbias.circuit import (CASCODE_BIAS, CORE, MOS_KINDS, NAME_PATTERN, RUNNING_NETS, STARTUP, TAP_KINDS,
-                               InputError, clashes, tap_devices)
-from kongmbias.kits import load_kit
+from kongmbias.circuit import (CASCODE_BIAS, CORE, MOS_KINDS, NAME_PATTERN, PROBES, STARTUP, TAP_KINDS, InputError,
+                               clashes, tap_devices)
+from kongmbias.kits import KitError, load_kit
 
 
 class DesignError(InputError):
     pass
+
+
+# the bench conditions at which design.json holds an operating point, at every corner of the kit
+TEMPERATURES = (-40.0, 27.0, 125.0)
+SUPPLIES = (1.62, 1.8, 1.98)
+POINT_FIGURES = ("i1_ua", "gm_us", "gmr", "supply_ua")
 
 
 TYPES = {float: "a number", int: "an integer", str: "a string", bool: "a boolean", dict: "a table", list: "an array"}
@@ -124,10 +130,36 @@ def check(design, source="design"):
         if name not in expected:
             raise reader.error(f"{key}.name", f"device {name} has no place in the circuit")
 
-    # running state
-    state = reader.value(design, "", "running_state", dict)
-    for net in RUNNING_NETS:
-        reader.value(state, "running_state", net, float)
+    # operating points
+    points = reader.value(design, "", "operating_points", list)
+    try:
+        corners = load_kit(design["kit"]).CORNERS
+    except KitError as error:
+        raise reader.error("kit", str(error)) from None
+    nets = (*PROBES, *(tap["name"] for tap in taps))
+    found = {}
+    for index, entry in enumerate(points):
+        key = f"operating_points[{index}]"
+        corner = reader.value(entry, key, "corner", str)
+        if corner not in corners:
+            raise reader.error(f"{key}.corner", f"'{corner}' is not a corner of kit {design['kit']}")
+        temp = reader.value(entry, key, "temp_c", float)
+        vdd = reader.value(entry, key, "vdd_v", float)
+        for name in POINT_FIGURES:
+            reader.positive(entry, key, name)
+        nodes = reader.value(entry, key, "nodes", dict)
+        for net in nets:
+            reader.value(nodes, f"{key}.nodes", net, float)
+        condition = (corner, float(temp), float(vdd))
+        if condition in found:
+            raise reader.error(key, f"a second point at {corner}, {temp:g} C, {vdd:g} V, also "
+                                    f"operating_points[{found[condition]}]")
+        found[condition] = index
+    for corner in corners:
+        for temp in TEMPERATURES:
+            for vdd in SUPPLIES:
+                if (corner, temp, vdd) not in found:
+                    raise reader.error("operating_points", f"no point at {corner}, {temp:g} C, {vdd:g} V")
 
     for index, reason in clashes(design):
         raise reader.error(f"taps[{index}].name", reason)

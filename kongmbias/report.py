@@ -79,7 +79,9 @@ def deck(design):
         'echo "vr_v = $&report_vr"',
     ]
     return benches.fill(benches.template("report"), top=design["top"], ports=benches.dut_ports(design),
-                        loads=benches.loads(kit, design), running_state=benches.seeds(design), step=str(benches.STEP_NS),
+                        loads=benches.loads(kit, design), seeds=benches.seed_parameters(design),
+                        running_state=benches.seeds(design), corner=benches.corner_check(design),
+                        select=benches.select("temperature"), step=str(benches.STEP_NS),
                         settle=str(benches.SETTLE_US), temperatures=" ".join(f"{temp:g}" for temp in TEMPERATURES),
                         running=benches.running_state(design), figures="\n".join(figures))
 
@@ -222,7 +224,7 @@ def summary(design, rows):
 
 def parser():
     command = argparse.ArgumentParser(prog="kon-gmbias report", description="The side-by-side sizing report.")
-    command.add_argument("design", help="design.json written by the design command")
+    command.add_argument("design", help="design.json written by the size command")
     command.add_argument("spice", help="folder of the schematic netlist cells, such as build/general/views/spice")
     command.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables (default build/gmid)")
     command.add_argument("--pending", default="signoff/pending", help="pending list (default signoff/pending)")

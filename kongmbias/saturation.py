@@ -140,7 +140,7 @@ def parser():
     command = argparse.ArgumentParser(
         prog="python3 -m kongmbias.saturation",
         description="Saturation margins of the block over corners, temperatures and supplies.")
-    command.add_argument("design", help="design.json written by the design command")
+    command.add_argument("design", help="design.json written by the size command")
     command.add_argument("spice", help="folder of the block's schematic netlist cells, such as "
                                        "build/general/views/spice")
     command.add_argument("-o", "--output", help="folder for the runs, one subfolder each; "

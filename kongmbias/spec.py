@@ -1,10 +1,9 @@
 """Reading and checking of a configuration's spec file.
 
-A spec file gives the supply, the reference current and gm target, the taps with their
-receivers, and the first-cut sizes of the core. We check every key's presence, type and
-range, so a bad file stops here with one line naming the file, the key and the reason,
-before any step writes anything. Deriving finger counts from the sizes is the sizing
-step's work, not the reader's.
+A spec file gives the supply, the reference current and gm target, and the taps, each pbias
+tap with its receiver. We check every key's presence, type and range, so a bad file stops
+here with one line naming the file, the key and the reason, before any step writes
+anything. Choosing sizes is the sizing engine's work, not the reader's.
 """
 
 import math
@@ -16,7 +15,6 @@ from kongmbias.kits import KitError, load_kit
 
 VDD_MIN_V = 1.62
 VDD_MAX_V = 1.98
-RUNNING_NETS = circuit.RUNNING_NETS
 TAP_KINDS = circuit.TAP_KINDS
 
 NAME_PATTERN = circuit.NAME_PATTERN
@@ -43,40 +41,12 @@ class Size:
 
 
 @dataclass(frozen=True)
-class Resistor:
-    w_um: float
-    l_um: float
-    segments: int
-
-
-@dataclass(frozen=True)
 class Tap:
     index: int
     name: str
     kind: str
     ratio: float
-    receiver: Size
-
-
-@dataclass(frozen=True)
-class FirstCut:
-    """The first cut's sizes, as written; each device a finger width and length, some with a finger count."""
-
-    m: float
-    k: float
-    n_unit: Size
-    n2_fingers: int
-    p_unit: Size
-    p1_fingers: int
-    n_cascode: Size
-    p_cascode: Size
-    vcn_diode: Size
-    vcp_diode: Size
-    startup_pullup: Size
-    startup_kill: Size
-    startup_injector: Size
-    resistor: Resistor
-    running_state: dict
+    receiver: Size | None
 
 
 @dataclass(frozen=True)
@@ -89,7 +59,6 @@ class Spec:
     current_ua: float
     gm_us: float
     taps: tuple[Tap, ...]
-    first_cut: FirstCut
 
     def error(self, key, reason):
         return SpecError(self.source, key, reason)
@@ -157,11 +126,6 @@ class _Table:
         return _Table(self.source, self.key(name), self.value(name, (dict,), missing), allowed)
 
 
-def _size(parent, name, missing="missing key"):
-    table = parent.table(name, ("w_um", "l_um"), missing)
-    return Size(table.number("w_um", missing), table.number("l_um", missing))
-
-
 def _sized(parent, name, missing="missing key"):
     table = parent.table(name, ("w_um", "l_um", "fingers"), missing)
     return Size(table.number("w_um", missing), table.number("l_um", missing), table.count("fingers", missing))
@@ -192,7 +156,13 @@ def _read_taps(root):
         if kind not in TAP_KINDS:
             raise table.error("kind", f"unknown tap kind '{kind}', expected nbias or pbias")
         ratio = table.number("ratio")
-        receiver = _sized(table, "receiver", "missing receiver size")
+        # An nbias receiver is sized from n1, so that it keeps n1's gm*R; a pbias receiver is the user's.
+        if kind == "nbias":
+            if "receiver" in entry:
+                raise table.error("receiver", "an nbias tap's receiver is derived from n1 and is not given")
+            receiver = None
+        else:
+            receiver = _sized(table, "receiver", "missing receiver size")
         taps.append(Tap(index, name, kind, ratio, receiver))
     return taps
 
@@ -216,7 +186,7 @@ def load(path):
         raise SpecError(source, None, f"not valid TOML, {reason}")
 
     # Top level
-    root = _Table(source, "", data, ("name", "top", "kit", "supply", "reference", "tap", "first_cut"))
+    root = _Table(source, "", data, ("name", "top", "kit", "supply", "reference", "tap"))
     name = root.identifier("name")
     top = root.identifier("top")
     kit = root.identifier("kit")
@@ -232,32 +202,6 @@ def load(path):
 
     taps = _read_taps(root)
 
-    # first-cut sizes
-    table = root.table("first_cut", (
-        "m", "k", "n_unit", "n2_fingers", "p_unit", "p1_fingers", "n_cascode", "p_cascode",
-        "vcn_diode", "vcp_diode", "startup_pullup", "startup_kill", "startup_injector", "resistor",
-        "running_state",
-    ))
-    resistor = table.table("resistor", ("w_um", "l_um", "segments"))
-    states = table.table("running_state", RUNNING_NETS)
-    first_cut = FirstCut(
-        m=table.number("m"),
-        k=table.number("k"),
-        n_unit=_size(table, "n_unit"),
-        n2_fingers=table.count("n2_fingers"),
-        p_unit=_size(table, "p_unit"),
-        p1_fingers=table.count("p1_fingers"),
-        n_cascode=_size(table, "n_cascode"),
-        p_cascode=_size(table, "p_cascode"),
-        vcn_diode=_sized(table, "vcn_diode"),
-        vcp_diode=_sized(table, "vcp_diode"),
-        startup_pullup=_sized(table, "startup_pullup"),
-        startup_kill=_sized(table, "startup_kill"),
-        startup_injector=_sized(table, "startup_injector"),
-        resistor=Resistor(resistor.number("w_um"), resistor.number("l_um"), resistor.count("segments")),
-        running_state={net: states.number(net) for net in RUNNING_NETS},
-    )
-
     _kit_check(root, kit)
     return Spec(
         source=source,
@@ -268,5 +212,4 @@ def load(path):
         current_ua=current_ua,
         gm_us=gm_us,
         taps=tuple(taps),
-        first_cut=first_cut,
     )

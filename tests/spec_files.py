@@ -84,8 +84,8 @@ def writer(folder):
 
 
 def refused_in_one_line(step, path, key, reason, tmp_path, capsys):
-    """step(path) raises one SpecError line naming the file, the key and the reason, and the design command prints
-    that line and writes nothing."""
+    """step(path) raises one SpecError line naming the file, the key and the reason. The check and size commands
+    print that line alone, and size writes nothing and reads no table."""
     with pytest.raises(SpecError) as caught:
         step(path)
     line = str(caught.value)
@@ -93,8 +93,13 @@ def refused_in_one_line(step, path, key, reason, tmp_path, capsys):
     assert line.startswith(f"{path}: key '{key}': " if key else f"{path}: ")
     assert reason in line
 
+    assert cli.main(["check", str(path)]) == 1
+    assert capsys.readouterr() == ("", line + "\n")
+
     output = tmp_path / "build"
     output.mkdir()
-    assert cli.main(["design", str(path), "-o", str(output / "views" / "design.json")]) == 1
-    assert capsys.readouterr().err == line + "\n"
+    command = ["size", str(path), "--tables", str(tmp_path / "no_tables"), "--jobs", "1",
+               "-o", str(output / "views" / "design.json")]
+    assert cli.main(command) == 1
+    assert capsys.readouterr() == ("", line + "\n")
     assert list(output.iterdir()) == []

@@ -1,24 +1,24 @@
 """The dc and startup decks against a stand-in block whose tap currents are known by construction."""
 
+import copy
+import re
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from kongmbias import benches
+from kongmbias import benches, ngspice, report
+from kongmbias.kits import load_kit
 from kongmbias.ngspice import SimulationError
-from kongmbias.first_cut import design
-from kongmbias.spec import load
 from tests.benchrun import run
+from tests.test_seeds import bench_design, stored
 
-GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
 NOMINAL = 5e-6
 LENGTH = benches.RUN_LENGTH_US
 
 
 @pytest.fixture(scope="module")
 def general():
-    return design(load(GENERAL))
+    return bench_design()
 
 
 def stand_in(taps, vr=None):
@@ -26,11 +26,16 @@ def stand_in(taps, vr=None):
 
     Each tap gives (running, zero state, start of its ramp in us, level reached in the ramp), as fractions of the
     nominal current. In the ramp the current rises linearly over 2 us from its start, so it crosses 90 % of the
-    running current 1.8 us after the start when the level is 1.
+    running current 1.8 us after the start when the level is 1. KLU aborts the run when an .ic falls on a node that
+    a source drives directly or that has no element of its own in the matrix, so a source that holds vr feeds it
+    through 1 ohm, and each tap has a 1 Tohm resistor to ground.
     """
     lines = [".subckt gmbias_general VDD VSS NBIAS0 NBIAS1 PBIAS0 PBIAS1"]
     for net in benches.PROBES:
-        lines.append(f"V{net} {net} VSS {vr}" if net == "vr" and vr is not None else f"R{net} {net} VSS 1meg")
+        if net == "vr" and vr is not None:
+            lines += [f"Vvr vr_drive VSS {vr}", "Rvr vr_drive vr 1"]
+        else:
+            lines.append(f"R{net} {net} VSS 1meg")
     for name, (running, zero, begin, level) in taps.items():
         ramp = f"{level} * min(1, max(0, (time - {begin}e-6) / 2e-6))"
         shape = f"(start == 0 ? {running} : start == 1 ? {zero} : {ramp})"
@@ -38,6 +43,7 @@ def stand_in(taps, vr=None):
             lines.append(f"B{name} VDD {name} I = {NOMINAL} * {shape}")
         else:
             lines.append(f"B{name} {name} VSS I = {NOMINAL} * {shape}")
+        lines.append(f"R{name} {name} VSS 1e12")
     lines.append(".ends gmbias_general")
     return "\n".join(lines) + "\n"
 
@@ -92,10 +98,11 @@ def dc(general, cell, folder):
     return found, (folder / "bench.out").read_text()
 
 
-def drifting(slope):
-    """Each running current grows by `slope` per second of its nominal, 0.11 % or 0.09 % over the last quarter of
-    the settling run for 220 and 180, against a tolerance of 0.1 %."""
-    return stand_in(taps()).replace("(start == 0 ? 1 :", f"(start == 0 ? 1 + time * {slope} :", 1)
+def drifting(percent):
+    """Each running current grows steadily by `percent` of its nominal over the last quarter of the settling run,
+    against a tolerance of 0.1 % of its end value."""
+    slope = percent / 100 / (1 - benches.SETTLED) / (benches.SETTLE_US * 1e-6)
+    return stand_in(taps()).replace("(start == 0 ? 1 :", f"(start == 0 ? 1 + time * {slope:.6g} :", 1)
 
 
 def above_supply(volts):
@@ -108,8 +115,8 @@ def above_supply(volts):
 GUARDS = {
     "dead": stand_in(taps(PBIAS1=(0.24, 0, 10, 0))),
     "above_floor": stand_in(taps(PBIAS1=(0.26, 0.26, 10, 0.26))),
-    "drift_220": drifting(220),
-    "drift_180": drifting(180),
+    "drift_0.11": drifting(0.11),
+    "drift_0.09": drifting(0.09),
     "vr_-0.11": stand_in(taps(), vr=-0.11),
     "vr_-0.09": stand_in(taps(), vr=-0.09),
     "above_supply_0.11": above_supply(0.11),
@@ -149,9 +156,9 @@ def test_running_state_just_above_the_floor_runs(guards):
     assert iref(guards["above_floor"]) == pytest.approx([10, 10, 10, 2.6], abs=1e-3)
 
 
-@pytest.mark.parametrize("slope, void", [(220, True), (180, False)])
-def test_unsettled_running_state_voids_the_run(guards, slope, void):
-    outcome = guards[f"drift_{slope}"]
+@pytest.mark.parametrize("percent, void", [(0.11, True), (0.09, False)])
+def test_unsettled_running_state_voids_the_run(guards, percent, void):
+    outcome = guards[f"drift_{percent}"]
     assert voided(outcome, "running state not settled at NBIAS0") == void
     assert void or len(iref(outcome)) == 4
 
@@ -168,3 +175,72 @@ def test_net_above_the_supply_voids_the_run(guards, above, void):
     outcome = guards[f"above_supply_{above}"]
     assert voided(outcome, "vst outside the supply at the end of the running run") == void
     assert void or iref(outcome) == pytest.approx([10] * 4, abs=1e-3)
+
+
+# seeds of the run's own condition
+
+# kit devices stood in by resistors, for runs without the kit's models
+STUBS = """.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1
+Rchannel d s 100k
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 nf=1
+Rchannel d s 100k
+.ends"""
+
+
+def first_values(design):
+    """Control lines that print each seeded net's value at the start of the settling run as first_NET."""
+    lines = []
+    for net, node, _ in benches.seeded_nets(design):
+        lines += [f"let first_{net.lower()} = {node}[0]", f'echo "first_{net.lower()} = $&first_{net.lower()}"']
+    return "\n".join(lines)
+
+
+def without_kit(general, marker, folder):
+    """The dc deck on the stand-in under a header that sets the corner marker in place of the kit's models."""
+    kit = load_kit(general["kit"])
+    deck = benches.dc(general).replace("Xdut", ".param start = 0\nXdut", 1).splitlines()
+    header = [f".param {kit.CORNER_PARAMETER} = {marker:g}", ".param vdd=1.8", ".temp 27", STUBS, stand_in(taps())]
+    try:
+        found = ngspice.run("\n".join([deck[0], *header, *deck[1:]]) + "\n", folder, "bench")
+    except SimulationError as error:
+        found = error
+    return found, (folder / "bench.out").read_text()
+
+
+@pytest.mark.parametrize("marker, void", [(0.5, True), (0.015 + 2e-6, True), (0.015 + 0.5e-6, False), (0.015, False)])
+def test_unknown_corner_voids_the_run_before_it_settles(general, tmp_path, marker, void):
+    outcome = without_kit(general, marker, tmp_path)
+    assert voided(outcome, "sw_vth0_sky130_fd_pr__nfet_01v8 of the models matches no corner of sky130") == void
+    assert ("Initial Transient Solution" in outcome[1]) != void
+    assert void or iref(outcome) == pytest.approx([10] * 4, abs=1e-3)
+
+
+def test_dc_deck_starts_from_the_point_of_its_condition(general, tmp_path):
+    """At ss, -40 C and 1.62 V, none of them the parameters' own values, under the kit's models."""
+    deck = benches.dc(general).replace("Xdut", ".param start = 0\nXdut", 1)
+    deck = deck.replace(".endc", first_values(general) + "\n.endc")
+    (tmp_path / "stand_in.spice").write_text(stand_in(taps()))
+    found = run(deck, [tmp_path / "stand_in.spice"], tmp_path, corner="ss", vdd=1.62, temp=-40)
+    point = stored(general, "ss", -40.0, 1.62)
+    assert {net: found[f"first_{net.lower()}"] for net in point} == {
+        net: [pytest.approx(value, abs=1e-6)] for net, value in point.items()}
+
+
+def test_report_deck_seeds_and_runs_each_temperature(general, tmp_path):
+    """The report deck sets the temperature after the reset that brings the seeds, since the reset drops it."""
+    design = copy.deepcopy(general)
+    next(device for device in design["devices"] if device["name"] == "n1")["fingers"] = 1
+    deck = report.deck(design).replace("Xdut", ".param start = 0\nXdut", 1)
+    deck = deck.replace('echo "vr_v = $&report_vr"', 'echo "vr_v = $&report_vr"\n' + first_values(design))
+    core = [".subckt core_stand_in vd1 vbn vr", "Xn1_0 vd1 vbn vr 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1", ".ends"]
+    cell = stand_in(taps()).replace(".ends gmbias_general", "Xcore vd1 vbn vr core_stand_in\n.ends gmbias_general")
+    (tmp_path / "stand_in.spice").write_text("\n".join(core) + "\n" + cell)
+    found = ngspice.bench(deck, [tmp_path / "stand_in.spice"], tmp_path, "ss", "1.8", None)
+
+    log = (tmp_path / "bench.out").read_text()
+    assert [float(temp) for temp in re.findall(r"^Doing analysis at TEMP = (\S+)", log, re.M)] == list(
+        report.TEMPERATURES)
+    for index, temp in enumerate(report.TEMPERATURES):
+        for net, value in stored(design, "ss", temp, 1.8).items():
+            assert found[f"first_{net.lower()}"][index] == pytest.approx(value, abs=1e-6), (temp, net)

@@ -1,19 +1,14 @@
 import copy
 import json
 import re
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from kongmbias import circuit, design_file
-from kongmbias import spec as specs
-from kongmbias.first_cut import design as design_of
 from kongmbias.kits import KitError
 from kongmbias.kits import sky130 as kit
 from kongmbias.layout import block
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def region(cell, layer):
@@ -27,8 +22,8 @@ def labels(cell, layer):
 
 
 @pytest.fixture(scope="module")
-def design():
-    return design_of(specs.load(ROOT / "designs" / "general.toml"))
+def design(general):
+    return general
 
 
 @pytest.fixture(scope="module")
@@ -94,7 +89,7 @@ def test_no_taps_fails_in_one_line(tmp_path, design):
      "key 'devices': device startup_kill is missing"),
     (lambda d: d["taps"].append(dict(d["taps"][0], name="NBIAS9")), "key 'taps[4].mirror': must be 'NBIAS9_mirror'"),
     (lambda d: d["devices"].append(dict(d["devices"][0], name="extra")),
-     "key 'devices[27].name': device extra has no place in the circuit"),
+     "key 'devices[{count}].name': device extra has no place in the circuit"),
     (lambda d: d["devices"][0].update(kind="pmos"), "key 'devices[0].kind': device n1 is pmos, the circuit needs nmos"),
     (lambda d: d.pop("resistor"), "key 'resistor': missing key"),
     (lambda d: d["resistor"].update(segments=0), "key 'resistor.segments': must be greater than zero"),
@@ -104,6 +99,7 @@ def test_no_taps_fails_in_one_line(tmp_path, design):
 def test_inconsistent_design_fails_in_one_line(tmp_path, design, change, reason):
     broken = copy.deepcopy(design)
     change(broken)
+    reason = reason.format(count=len(design["devices"]))
     with pytest.raises(design_file.DesignError, match=re.escape(reason)) as error:
         block.write(broken, tmp_path)
     assert "\n" not in str(error.value)
@@ -132,6 +128,8 @@ def test_floorplan_follows_the_tap_names(design):
         device["name"] = device["name"].replace("NBIAS1", "NBIAS_FAST")
     tap = renamed["taps"][1]
     tap.update(name="NBIAS_FAST", mirror="NBIAS_FAST_mirror", cascode="NBIAS_FAST_cascode")
+    for point in renamed["operating_points"]:
+        point["nodes"]["NBIAS_FAST"] = point["nodes"].pop("NBIAS1")
     layout, top, record = block.build(renamed)
     assert "NBIAS_FAST_mirror" in {device["name"] for device in record["devices"]}
     names = [text.text_string for text in labels(top, kit.LABEL["metal2"])]

@@ -8,19 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, circuit, cli, design_file
-from kongmbias.first_cut import design
+from kongmbias import benches, cli, design_file, size
 from kongmbias.spec import load
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERAL = ROOT / "designs" / "general.toml"
 CASES = ROOT / "tests" / "cases"
 VERBS = ("netlist", "benches", "layout")
-
-
-@pytest.fixture(scope="module")
-def general():
-    return design(load(GENERAL))
 
 
 def refused(capsys, tmp_path, verb, path, reason):
@@ -32,6 +26,28 @@ def refused(capsys, tmp_path, verb, path, reason):
     assert len(lines) == 1 and lines[0].startswith(f"{path}: ")
     assert reason in lines[0]
     assert not output.exists()
+
+
+def point_index(design, corner, temp, vdd):
+    return next(index for index, point in enumerate(design["operating_points"])
+                if (point["corner"], point["temp_c"], point["vdd_v"]) == (corner, temp, vdd))
+
+
+def drop_point(design, corner, temp, vdd):
+    del design["operating_points"][point_index(design, corner, temp, vdd)]
+
+
+def repeat_point(design, condition, instead):
+    """The point at condition once more, in place of the point at the condition instead."""
+    points = design["operating_points"]
+    points[point_index(design, *instead)] = copy.deepcopy(points[point_index(design, *condition)])
+
+
+def duplicate_reason(design, condition, instead):
+    first, second = sorted((point_index(design, *condition), point_index(design, *instead)))
+    corner, temp, vdd = condition
+    return f"key 'operating_points[{second}]': a second point at {corner}, {temp:g} C, {vdd:g} V, also " \
+           f"operating_points[{first}]"
 
 
 def written(tmp_path, data):
@@ -54,7 +70,15 @@ MISSING = [
     ("top", lambda d: d.pop("top"), "key 'top': missing key"),
     ("device width", lambda d: d["devices"][3].pop("w_um"), "key 'devices[3].w_um': missing key"),
     ("tap receiver", lambda d: d["taps"][1].pop("receiver"), "key 'taps[1].receiver': missing key"),
-    ("running state", lambda d: d["running_state"].pop("vst"), "key 'running_state.vst': missing key"),
+    ("operating points", lambda d: d.pop("operating_points"), "key 'operating_points': missing key"),
+    ("point net", lambda d: d["operating_points"][point_index(d, "ss", 125.0, 1.62)]["nodes"].pop("vst"),
+     lambda d: f"key 'operating_points[{point_index(d, 'ss', 125.0, 1.62)}].nodes.vst': missing key"),
+    ("point tap net", lambda d: d["operating_points"][point_index(d, "fs", -40.0, 1.98)]["nodes"].pop("PBIAS1"),
+     lambda d: f"key 'operating_points[{point_index(d, 'fs', -40.0, 1.98)}].nodes.PBIAS1': missing key"),
+    ("duplicate condition", lambda d: repeat_point(d, ("sf", 27.0, 1.8), ("tt", 125.0, 1.62)),
+     lambda d: duplicate_reason(d, ("sf", 27.0, 1.8), ("tt", 125.0, 1.62))),
+    ("missing condition", lambda d: drop_point(d, "ff", 125.0, 1.98),
+     "key 'operating_points': no point at ff, 125 C, 1.98 V"),
     ("resistor length", lambda d: d["resistor"].pop("l_um"), "key 'resistor.l_um': missing key"),
     ("finger count type", lambda d: d["devices"][0].update(fingers=2.5), "key 'devices[0].fingers': must be an integer"),
     ("kit", lambda d: d.update(kit="nokit"), "kit nokit is not installed"),
@@ -66,6 +90,8 @@ MISSING = [
 def test_design_without_a_key(capsys, tmp_path, general, verb, case, change, reason):
     broken = copy.deepcopy(general)
     change(broken)
+    if callable(reason):
+        reason = reason(general)
     path = written(tmp_path, broken)
     if case == "kit":
         output = tmp_path / "out"
@@ -106,9 +132,19 @@ def spec_text(name):
 def test_tap_name_that_clashes_is_refused_in_the_spec(tmp_path, name, reason):
     path = tmp_path / "x.toml"
     path.write_text(spec_text(name))
-    with pytest.raises(circuit.InputError) as error:
-        design(load(path))
-    assert str(error.value) == f"{path}: key 'tap[1].name': {reason}"
+    with pytest.raises(size.SizingError) as error:
+        size.check_names(load(path))
+    assert (error.value.key, error.value.reason) == ("tap[1].name", reason)
+
+
+def test_size_command_refuses_a_clashing_tap_name_in_one_line(capsys, tmp_path, full_tables):
+    path = tmp_path / "x.toml"
+    path.write_text(spec_text("vst"))
+    output = tmp_path / "out"
+    command = ["size", str(path), "--tables", str(full_tables.folder), "--jobs", "1", "-o", str(output / "design.json")]
+    assert cli.main(command) == 1
+    assert capsys.readouterr() == ("", f"{path}: key 'tap[1].name': 'vst' is a net of the block\n")
+    assert not output.exists()
 
 
 @pytest.mark.parametrize("name, reason", CLASHES)
@@ -117,8 +153,11 @@ def test_tap_name_that_clashes_is_refused_in_the_design(capsys, tmp_path, genera
     for device in broken["devices"]:
         device["name"] = re.sub("^NBIAS1_", f"{name}_", device["name"])
     broken["taps"][1].update(name=name, mirror=f"{name}_mirror", cascode=f"{name}_cascode")
+    for point in broken["operating_points"]:
+        point["nodes"][name] = point["nodes"].pop("NBIAS1")
     if name == "vcn_source":
-        reason = "key 'devices[22].name': duplicate device 'vcn_source_cascode'"
+        index = [device["name"] for device in general["devices"]].index("NBIAS1_cascode")
+        reason = f"key 'devices[{index}].name': duplicate device 'vcn_source_cascode'"
     else:
         reason = f"key 'taps[1].name': {reason}"
     refused(capsys, tmp_path, "netlist", written(tmp_path, broken), reason)
@@ -127,7 +166,9 @@ def test_tap_name_that_clashes_is_refused_in_the_design(capsys, tmp_path, genera
 def test_tap_name_like_another_net_but_free_loads(tmp_path):
     path = tmp_path / "x.toml"
     path.write_text(spec_text("vstx"))
-    assert design(load(path))["taps"][1]["name"] == "vstx"
+    spec = load(path)
+    size.check_names(spec)
+    assert spec.taps[1].name == "vstx"
 
 
 # writing design.json
@@ -148,8 +189,8 @@ def test_design_that_cannot_be_written(tmp_path, general):
 
 def test_bad_design_is_not_written(tmp_path, general):
     broken = copy.deepcopy(general)
-    del broken["running_state"]["vcn"]
-    with pytest.raises(design_file.DesignError, match="key 'running_state.vcn': missing key"):
+    del broken["operating_points"][0]["nodes"]["vcn"]
+    with pytest.raises(design_file.DesignError, match=re.escape("key 'operating_points[0].nodes.vcn': missing key")):
         design_file.write(broken, tmp_path / "design.json")
     assert not (tmp_path / "design.json").exists()
 
@@ -159,10 +200,18 @@ def test_bad_design_is_not_written(tmp_path, general):
 def test_signoff_configuration_follows_the_design(general):
     with open(ROOT / "signoff" / "gmbias_general.toml", "rb") as handle:
         configuration = tomllib.load(handle)
-    decks = {bench["name"]: bench for bench in configuration["bench"]}
+    decks = {bench["name"]: bench for bench in configuration["bench"] if "deck" in bench}
     assert sorted(decks) == sorted(benches.BENCHES)
     for name, bench in decks.items():
         assert bench["deck"] == f"build/general/views/benches/{name}.sp"
     assert decks["startup"]["may_fail"] == benches.may_fail(general)
     assert "may_fail" not in decks["dc"]
+
+    # benches that run a command of ours on the extracted block
+    for bench in configuration["bench"]:
+        if "deck" not in bench:
+            assert bench["command"] and bench["cell"] == general["top"], bench["name"]
+
     assert configuration["library"]["cells"] == [general["top"]]
+    assert {"committed": "views/general/design.json", "built": "build/general/views/design.json"} in \
+        configuration["rebuilt"]

@@ -7,11 +7,8 @@ import pytest
 from kongmbias import benches
 from kongmbias.checks import finger_form
 from kongmbias.checks.finger_form import CheckError, compare
-from kongmbias.first_cut import design
-from kongmbias.spec import load
 
 CASES = Path(__file__).parent / "cases"
-GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
 NAMES = ["NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1"]
 NOMINAL = 5e-6
 
@@ -80,9 +77,9 @@ def test_deck_without_reference_currents_fails():
 
 # runs that cannot be made
 @pytest.fixture(scope="module")
-def deck(tmp_path_factory):
+def deck(tmp_path_factory, general):
     path = tmp_path_factory.mktemp("deck") / "dc.sp"
-    path.write_text(benches.dc(design(load(GENERAL))))
+    path.write_text(benches.dc(general))
     return path
 
 
@@ -90,6 +87,8 @@ def stand_in(folder, name, scales):
     """A block with the top cell's ports whose taps carry fixed currents, `scales` times the nominal in tap order."""
     lines = [".subckt gmbias_general VDD VSS NBIAS0 NBIAS1 PBIAS0 PBIAS1"]
     lines += [f"R{net} {net} VSS 1meg" for net in benches.PROBES]
+    # The deck sets an initial condition on each tap, which KLU refuses on a node that only sources touch.
+    lines += [f"R{tap} {tap} VSS 1g" for tap in NAMES]
     for tap, scale in zip(NAMES, scales):
         ends = f"VDD {tap}" if tap.startswith("NBIAS") else f"{tap} VSS"
         lines.append(f"B{tap} {ends} I = {NOMINAL * scale:.9g}")

@@ -9,17 +9,13 @@ tap receivers is set up as one nf=1 finger without ng_nomodcheck, at -40, 27 and
 import re
 import shutil
 import subprocess
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from kongmbias.kits import load_kit, model_library
 from kongmbias.netlist import MODELS
-from kongmbias.first_cut import design
-from kongmbias.spec import load
 
-GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 COMPLAINT = re.compile(r"^.*(?:checking parameters|fatal|warning|error|aborted|could not find a valid modelname).*$",
@@ -62,11 +58,11 @@ def check_bins(folder, corner, sizes):
 
 
 @pytest.fixture(scope="module")
-def general_sizes():
-    return geometries(design(load(GENERAL)))
+def general_sizes(general):
+    return geometries(general)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
 def test_every_geometry_reads_a_clean_bin(tmp_path, general_sizes, corner):
     complaints, ran, code = check_bins(tmp_path, corner, general_sizes)
     assert not complaints, f"{corner}: " + " | ".join(complaints)
@@ -75,7 +71,34 @@ def test_every_geometry_reads_a_clean_bin(tmp_path, general_sizes, corner):
 
 
 def test_negative_pclm_bin_is_caught(tmp_path):
-    """The first cut's start-up pull-up, on its own: the check must name the bin and the parameter."""
+    """A 0.42 x 20 um start-up pull-up, on its own: the check must name the bin and the parameter."""
     complaints, _, _ = check_bins(tmp_path, "ss", [("pmos", 0.42, 20.0)])
     assert any("Pclm" in line and "is not positive" in line for line in complaints)
     assert any("pshort_model.41" in line for line in complaints)
+
+
+# the kit module's list of bins that the engine avoids
+
+DIRTY_AT = {"ss": [("pmos", 1.0, 2.0), ("pmos", 1.0, 8.0), ("pmos", 1.0, 20.0)],
+            "ff": [("nmos", 0.5, 0.15), ("nmos", 4.0, 0.15), ("nmos", 0.5, 0.5), ("pmos", 1.0, 0.15),
+                   ("pmos", 2.0, 0.15), ("pmos", 4.0, 0.15), ("pmos", 0.5, 2.0)]}
+
+
+@pytest.mark.parametrize("corner", sorted(DIRTY_AT))
+def test_each_listed_dirty_bin_fails_the_check(tmp_path, corner):
+    # A fatal parameter stops ngspice at the first bad device, so each size runs on its own.
+    def one(size):
+        complaints, _, _ = check_bins(tmp_path / instance(*size), corner, [size])
+        return size, " ".join(complaints).lower()
+
+    with ThreadPoolExecutor(3) as pool:
+        for (kind, w_um, l_um), text in pool.map(one, DIRTY_AT[corner]):
+            assert f"model {instance(kind, w_um, l_um).lower()}:" in text, (kind, w_um, l_um)
+
+
+def test_kit_lists_the_dirty_bins():
+    kit = load_kit("sky130")
+    listed = {(device, size) for device, sizes in kit.DIRTY_BINS.items() for size in sizes}
+    found = {({"nmos": "nfet", "pmos": "pfet"}[kind], (w_um, l_um)) for sizes in DIRTY_AT.values()
+             for kind, w_um, l_um in sizes}
+    assert listed == found

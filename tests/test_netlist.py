@@ -1,18 +1,8 @@
 import re
-from pathlib import Path
 
 import pytest
 
 from kongmbias import netlist
-from kongmbias.first_cut import design
-from kongmbias.spec import load
-
-GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
-
-
-@pytest.fixture(scope="module")
-def general():
-    return design(load(GENERAL))
 
 
 @pytest.fixture(scope="module")

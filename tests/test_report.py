@@ -1,5 +1,6 @@
 """Tests of the sizing report."""
 
+import copy
 import dataclasses
 import math
 import re
@@ -8,21 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, cli, design_file, netlist, ngspice, report
-from kongmbias.first_cut import design
+from kongmbias import benches, cli, design_file, loop, netlist, ngspice, report
 from kongmbias.kits import load_kit
-from kongmbias.spec import load
 
-GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
 PENDING = Path(__file__).parent / "cases" / "report_pending"
 PROBES = ("probe_id", "probe_gm", "probe_vr")
 FIELDS = {"gm": "gm_s", "i1": "i1_a", "gmr": "gmr"}
 SIMULATED = report.Figures(gm_s=184.66e-6, i1_a=9.441e-6, gmr=1.278)
-
-
-@pytest.fixture(scope="module")
-def general():
-    return design(load(GENERAL))
 
 
 @pytest.fixture(scope="module")
@@ -42,40 +35,67 @@ def row(corner="tt", temp=27.0, **errors_pct):
                       slope=1.22)
 
 
+def device(design, name):
+    return next(entry for entry in design["devices"] if entry["name"] == name)
+
+
 # square-law column
 
-def test_square_law_column_by_hand(tables, general):
-    """The square law at tt, 27 C, worked by hand from the small tables.
+def test_kn1_by_hand(tables, general):
+    """Kn1 of an n1 of 32 fingers of 1 x 1 um at tt, 27 C, worked by hand from the small tables.
 
-    Kn1 from two points of one n1 finger (1 x 1 um, VDS 0.9 V, VSB 0): VT = 0.6154 V read at VGS 0.9 V, and
-    ID = 12.084 uA at VGS = VT + 0.3 V = 0.9154 V, so Kn1 = 2 * 12.084 uA * 32 / 0.3^2 = 8593 uA/V^2.
-    With m = 0.5 and K = 8, sqrt(m*K) = 2, and the loop's R is 6920.9 ohm:
-    g_mn1 = (2/R) * (sqrt(m*K) - 1) = 2 / 6920.9 ohm = 288.98 uS,
-    I1 = g_mn1^2 / (2*Kn1) = (288.98 uS)^2 / (2 * 8593 uA/V^2) = 4.859 uA,
-    g_mn1*R = 2 * (sqrt(m*K) - 1) = 2.
+    VT = 0.6154 V read at VGS = VDS = 0.9 V and VSB = 0, and ID = 12.084 uA at VGS = VT + 0.3 V = 0.9154 V, so
+    Kn1 = 2 * 12.084 uA * 32 / 0.3^2 = 8593 uA/V^2.
     """
-    n1 = next(device for device in general["devices"] if device["name"] == "n1")
-    assert (n1["w_um"], n1["l_um"], n1["fingers"]) == (1.0, 1.0, 32)
-    entry = report.row(tables, general, "tt", 27.0, SIMULATED)
-
-    # Kn1 from two table points
+    design = copy.deepcopy(general)
+    device(design, "n1").update(w_um=1.0, l_um=1.0, fingers=32)
     table = tables.get("nfet", "tt")
     threshold = table.point(1.0, 1.0, 27.0, 0.9, 0.9, 0.0).vth
     on = table.point(1.0, 1.0, 27.0, threshold + 0.3, 0.9, 0.0)
-    kn1 = 2 * on.id * 32 / 0.3 ** 2
     assert threshold == pytest.approx(0.6154, abs=5e-4)
     assert on.id == pytest.approx(12.084e-6, rel=1e-3)
-    assert entry.kn1 == pytest.approx(kn1, rel=1e-9)
-    assert kn1 == pytest.approx(8593e-6, rel=1e-3)
+    assert report.kn1(tables, design, "tt", 27.0) == pytest.approx(2 * on.id * 32 / 0.3 ** 2, rel=1e-9)
+    assert report.kn1(tables, design, "tt", 27.0) == pytest.approx(8593e-6, rel=1e-3)
 
-    # the loop at m*K = 4
-    gm = 2 / entry.r_ohm * (math.sqrt(0.5 * 8) - 1)
-    assert entry.r_ohm == pytest.approx(6920.9, rel=1e-4)
-    assert gm == pytest.approx(288.98e-6, rel=1e-4)
+
+@pytest.fixture(scope="module")
+def typical(full_tables, general):
+    """The report's row at tt and 27 C."""
+    return report.row(full_tables, general, "tt", 27.0, SIMULATED)
+
+
+def test_square_law_column_by_hand(full_tables, general, typical):
+    """The square law at tt, 27 C from the row's own R and Kn1, and m and K from the finger counts:
+    g_mn1 = (2/R) * (sqrt(m*K) - 1), I1 = g_mn1^2 / (2*Kn1) and g_mn1*R = 2 * (sqrt(m*K) - 1)."""
+    entry = typical
+
+    # Kn1 from two table points of n1's finger
+    n1 = device(general, "n1")
+    table = full_tables.get("nfet", "tt")
+    threshold = table.point(n1["w_um"], n1["l_um"], 27.0, 0.9, 0.9, 0.0).vth
+    on = table.point(n1["w_um"], n1["l_um"], 27.0, threshold + 0.3, 0.9, 0.0)
+    kn1 = 2 * on.id * n1["fingers"] / 0.3 ** 2
+    assert entry.kn1 == pytest.approx(kn1, rel=1e-9)
+
+    # the loop at the design's m*K
+    assert loop.ratios(general) == pytest.approx((general["m"], general["k"]), rel=1e-12)
+    root = math.sqrt(general["m"] * general["k"])
+    gm = 2 / entry.r_ohm * (root - 1)
     assert entry.square.gm_s == pytest.approx(gm, rel=1e-9)
-    assert gm ** 2 / (2 * kn1) == pytest.approx(4.859e-6, rel=1e-3)
     assert entry.square.i1_a == pytest.approx(gm ** 2 / (2 * kn1), rel=1e-9)
-    assert entry.square.gmr == pytest.approx(2.0, rel=1e-9)
+    assert entry.square.gmr == pytest.approx(2 * (root - 1), rel=1e-9)
+    assert entry.simulated == SIMULATED
+
+
+def test_table_column_is_the_designed_operating_point(general, typical):
+    """The table column at tt, 27 C and the design's supply is the point that the engine wrote into design.json."""
+    entry = typical
+    point = next(point for point in general["operating_points"]
+                 if (point["corner"], point["temp_c"], point["vdd_v"]) == ("tt", 27.0, general["vdd_v"]))
+    assert entry.table.i1_a == pytest.approx(point["i1_ua"] * 1e-6, rel=1e-4)
+    assert entry.table.gm_s == pytest.approx(point["gm_us"] * 1e-6, rel=1e-4)
+    assert entry.table.gmr == pytest.approx(point["gmr"], rel=1e-4)
+    assert entry.r_ohm * entry.table.i1_a == pytest.approx(point["nodes"]["vr"], rel=1e-3)
 
 
 # simulated column

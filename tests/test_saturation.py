@@ -2,22 +2,13 @@
 
 import json
 import re
-from pathlib import Path
 
 import pytest
 
 from kongmbias import netlist, ngspice, saturation
 from kongmbias.saturation import SaturationError, below_zero, least_margins
-from kongmbias.first_cut import design
-from kongmbias.spec import load
 
-GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
 NAMES = ["sat_n1", "sat_p1"]
-
-
-@pytest.fixture(scope="module")
-def general():
-    return design(load(GENERAL))
 
 
 def runs(*margins):

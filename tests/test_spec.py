@@ -1,13 +1,11 @@
-import json
-
 import pytest
 
 from kongmbias import cli
-from kongmbias.first_cut import design
-from kongmbias.spec import Size, SpecError, load
+from kongmbias.spec import Size, load
 from spec_files import GENERAL, REMOVE, refused_in_one_line, writer
 
 CASES = GENERAL.parent.parent / "tests" / "cases"
+NBIAS_RECEIVER = {"w_um": 1.0, "l_um": 1.0, "fingers": 16}
 
 
 @pytest.fixture
@@ -23,32 +21,29 @@ def fails(path, key, reason, tmp_path, capsys):
 
 def test_general_is_read_as_written():
     spec = load(GENERAL)
-    cut = spec.first_cut
+    assert (spec.name, spec.top, spec.kit) == ("general", "gmbias_general", "sky130")
     assert (spec.vdd_v, spec.current_ua, spec.gm_us) == (1.8, 10.0, 184.0)
-    assert (cut.m, cut.k, cut.n2_fingers, cut.p1_fingers) == (0.5, 8.0, 4, 8)
-    assert cut.startup_injector == Size(1.0, 0.5, 1)
-    assert cut.n_unit == Size(1.0, 1.0)
-    assert (cut.resistor.w_um, cut.resistor.l_um, cut.resistor.segments) == (5.0, 4.19, 4)
-    assert [(tap.index, tap.name, tap.kind, tap.ratio) for tap in spec.taps][2] == (2, "PBIAS0", "pbias", 0.5)
-    assert spec.taps[0].receiver == Size(1.0, 1.0, 16)
-    assert cut.running_state["vbn"] == 0.681
-
-
-def test_running_state_is_required(case):
-    with pytest.raises(SpecError, match=r"key 'first_cut\.running_state\.vcn'"):
-        load(case(("first_cut.running_state.vcn", REMOVE)))
-
-
-def test_design_dictionary(tmp_path):
-    output = tmp_path / "build" / "general" / "views" / "design.json"
-    assert cli.main(["design", str(GENERAL), "-o", str(output)]) == 0
-    assert json.loads(output.read_text()) == design(load(GENERAL))
+    assert [(tap.index, tap.name, tap.kind, tap.ratio) for tap in spec.taps] == [
+        (0, "NBIAS0", "nbias", 0.5), (1, "NBIAS1", "nbias", 0.5), (2, "PBIAS0", "pbias", 0.5), (3, "PBIAS1", "pbias", 0.5)]
+    assert [tap.receiver for tap in spec.taps] == [None, None, Size(4.0, 1.0, 4), Size(4.0, 1.0, 4)]
 
 
 def test_check_prints_summary(capsys):
     assert cli.main(["check", str(GENERAL)]) == 0
-    out = capsys.readouterr().out
-    assert "n1 32" in out and "tap PBIAS1: pbias, ratio 0.5, 4 fingers" in out
+    assert capsys.readouterr().out.splitlines() == [
+        "general: top cell gmbias_general, kit sky130, VDD 1.8 V",
+        "reference: I1 10 uA, gm of n1 184 uS",
+        "tap NBIAS0: nbias, ratio 0.5, receiver derived from n1",
+        "tap NBIAS1: nbias, ratio 0.5, receiver derived from n1",
+        "tap PBIAS0: pbias, ratio 0.5, receiver 4 x 4 / 1 um",
+        "tap PBIAS1: pbias, ratio 0.5, receiver 4 x 4 / 1 um",
+    ]
+
+
+def test_kinds_swapped_with_their_receivers_load(case):
+    spec = load(case(("tap[0].kind", "pbias"), ("tap[0].receiver", NBIAS_RECEIVER),
+                     ("tap[2].kind", "nbias"), ("tap[2].receiver", REMOVE)))
+    assert [(tap.kind, tap.receiver) for tap in spec.taps[::2]] == [("pbias", Size(1.0, 1.0, 16)), ("nbias", None)]
 
 
 @pytest.mark.parametrize("vdd_v", [1.62, 1.98])
@@ -62,17 +57,17 @@ BAD = [
     ("name", REMOVE, "name", "missing key"),
     ("supply.vdd_v", REMOVE, "supply.vdd_v", "missing key"),
     ("tap[1].kind", REMOVE, "tap[1].kind", "missing key"),
-    ("first_cut.p1_fingers", REMOVE, "first_cut.p1_fingers", "missing key"),
-    ("first_cut.resistor.segments", REMOVE, "first_cut.resistor.segments", "missing key"),
     ("tap", REMOVE, "tap", "missing key"),
     ("tap", [], "tap", "needs at least one tap"),
     ("colour", "red", "colour", "unknown key"),
+    ("first_cut", {"m": 0.5, "k": 8}, "first_cut", "unknown key"),
     ("tap[0].colour", "red", "tap[0].colour", "unknown key"),
-    ("first_cut.n_unit.nf", 2, "first_cut.n_unit.nf", "unknown key"),
+    ("tap[2].receiver.nf", 2, "tap[2].receiver.nf", "unknown key"),
     ("supply.vdd_v", "1.8", "supply.vdd_v", "must be a number, not a string"),
     ("supply", 1.8, "supply", "must be a table, not a float"),
-    ("first_cut.n2_fingers", 4.0, "first_cut.n2_fingers", "must be an integer, not a float"),
-    ("first_cut.n2_fingers", True, "first_cut.n2_fingers", "must be an integer, not a boolean"),
+    ("tap[2].receiver.fingers", 4.0, "tap[2].receiver.fingers", "must be an integer, not a float"),
+    ("tap[2].receiver.fingers", True, "tap[2].receiver.fingers", "must be an integer, not a boolean"),
+    ("tap[3].receiver", 4, "tap[3].receiver", "must be a table, not an integer"),
     ("top", 3, "top", "must be a string, not an integer"),
     ("tap[1].ratio", float("nan"), "tap[1].ratio", "must be a finite number"),
     ("tap[1].kind", "xbias", "tap[1].kind", "unknown tap kind 'xbias'"),
@@ -85,14 +80,17 @@ BAD = [
     ("tap[0].name", "0bias", "tap[0].name", "must be a letter followed by"),
     ("supply.vdd_v", 1.619, "supply.vdd_v", "1.619 V is outside 1.62 to 1.98 V"),
     ("supply.vdd_v", 1.981, "supply.vdd_v", "1.981 V is outside 1.62 to 1.98 V"),
+    ("tap[0].receiver", NBIAS_RECEIVER, "tap[0].receiver", "an nbias tap's receiver is derived from n1 and is not given"),
+    ("tap[1].receiver", {}, "tap[1].receiver", "an nbias tap's receiver is derived from n1 and is not given"),
+    ("tap[2].kind", "nbias", "tap[2].receiver", "an nbias tap's receiver is derived from n1 and is not given"),
     ("tap[2].receiver", REMOVE, "tap[2].receiver", "missing receiver size"),
-    ("tap[0].receiver.l_um", REMOVE, "tap[0].receiver.l_um", "missing receiver size"),
-    ("first_cut.m", 0, "first_cut.m", "must be greater than zero"),
-    ("first_cut.n_unit.w_um", 0, "first_cut.n_unit.w_um", "must be greater than zero"),
-    ("first_cut.p_cascode.l_um", -0.5, "first_cut.p_cascode.l_um", "must be greater than zero"),
-    ("first_cut.startup_kill.fingers", 0, "first_cut.startup_kill.fingers", "must be greater than zero"),
-    ("first_cut.resistor.segments", -1, "first_cut.resistor.segments", "must be greater than zero"),
-    ("tap[1].receiver.fingers", 0, "tap[1].receiver.fingers", "must be greater than zero"),
+    ("tap[3].receiver", REMOVE, "tap[3].receiver", "missing receiver size"),
+    ("tap[1].kind", "pbias", "tap[1].receiver", "missing receiver size"),
+    ("tap[2].receiver.l_um", REMOVE, "tap[2].receiver.l_um", "missing receiver size"),
+    ("tap[3].receiver.fingers", REMOVE, "tap[3].receiver.fingers", "missing receiver size"),
+    ("tap[3].receiver.w_um", 0, "tap[3].receiver.w_um", "must be greater than zero"),
+    ("tap[2].receiver.l_um", -0.5, "tap[2].receiver.l_um", "must be greater than zero"),
+    ("tap[3].receiver.fingers", 0, "tap[3].receiver.fingers", "must be greater than zero"),
     ("reference.current_ua", 0, "reference.current_ua", "must be greater than zero"),
     ("kit", "nokit", "kit", "kit nokit is not installed"),
 ]

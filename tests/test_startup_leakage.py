@@ -9,16 +9,13 @@ the schematic netlist.
 
 import re
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
 from kongmbias import benches, netlist
-from kongmbias.first_cut import design
-from kongmbias.spec import load
+from kongmbias.ngspice import SimulationError
 from tests.benchrun import run
 
-GENERAL = Path(__file__).parent.parent / "designs" / "general.toml"
 HELD_UP = {"vbn": 0.63, "vbp": 1.08, "vcn": 0.0, "vcp": 0.94, "vst": 0.43}
 
 
@@ -32,8 +29,7 @@ def vbn_only_kill(path):
     path.write_text("\n".join(kept) + "\n")
 
 
-def from_held_up_state(folder, vbn_only):
-    general = design(load(GENERAL))
+def from_held_up_state(general, folder, vbn_only):
     netlist.write(general, folder)
     if vbn_only:
         vbn_only_kill(folder / "gmbias_general_startup.spice")
@@ -45,19 +41,36 @@ def from_held_up_state(folder, vbn_only):
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
+def results(general, tmp_path_factory):
+    """{vbn_only: figures, or the SimulationError of a void run}, so that one variant's void fails its own test."""
     root = tmp_path_factory.mktemp("leakage")
+
+    def one(only):
+        try:
+            return from_held_up_state(general, root / str(only), only)
+        except SimulationError as error:
+            return error
+
     with ThreadPoolExecutor(2) as pool:
-        return dict(zip((False, True), pool.map(lambda only: from_held_up_state(root / str(only), only), (False, True))))
+        return dict(zip((False, True), pool.map(one, (False, True))))
+
+
+def figures(results, vbn_only):
+    found = results[vbn_only]
+    if isinstance(found, SimulationError):
+        pytest.fail(str(found))
+    return found
 
 
 def test_kill_pair_leaves_the_held_up_state(results):
-    assert min(results[False]["zero_state_pct"]) > 90
-    assert results[False]["t90_us"][0] < 20
+    found = figures(results, False)
+    assert min(found["zero_state_pct"]) > 90
+    assert found["t90_us"][0] < 20
 
 
 # Listed miss: since every finger is its own instance, the single kill leaves this state within the zero-state run
-# too (every tap at 100 %). The state was found on the nf form of the netlist. We keep the kill pair.
+# too (every tap at 100 %). The state was found on the nf form of the netlist. We keep the kill pair. On the
+# engine-sized block the single-kill run is void instead: ngspice ends its zero-state run with vr outside the supply.
 @pytest.mark.xfail(strict=True, reason="listed miss: the per-finger netlist leaves the held-up state with the single kill")
 def test_vbn_only_kill_stays_in_the_held_up_state(results):
-    assert max(results[True]["zero_state_pct"]) < 10
+    assert max(figures(results, True)["zero_state_pct"]) < 10

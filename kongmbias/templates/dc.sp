@@ -2,13 +2,19 @@
 Xdut @ports@ @top@
 Vdd VDD 0 {vdd}
 @loads@
+
+* seeds: the engine's operating points, weighted to the run's corner, temperature and supply
+@seeds@
 .ic @running_state@
 
 * KLU is several times faster than the default solver on the extracted block's RC pieces
 .option method=gear klu
 
 .control
-* running state: held at the seeds for the operating point, then settled with the supply held
+@corner@
+
+* running state: held at the seeds of the run's condition, then settled with the supply held
+@select@
 tran @step@n @settle@u
 @running@
 @figures@

@@ -1,0 +1,200 @@
+"""The predict bench: the engine's table prediction of n1's gm against a run of the extracted netlist.
+
+The sign-off tool runs this command once for each corner and temperature, with the condition, its own header and
+the extracted netlist in SIGNOFF_* variables. We look up the engine's operating point of that condition in
+design.json, settle the running state of the block as the dc bench does, and read n1's gm from a replica held at
+the voltages of vbn, vd1 and vr, because the extracted netlist renumbers n1's fingers. The command prints
+gm_error_pct, the prediction's error in % of the measured gm, and exits non-zero when it cannot measure.
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+from kongmbias import benches, circuit, ngspice
+from kongmbias.kits import KitError, load_kit
+from kongmbias.netlist import MODELS, line
+
+REFERENCE = "n1"
+REPLICA = "replica"
+# replica terminal and the labelled net of n1 that it follows
+FOLLOWS = {"drain": "vd1", "gate": "vbn", "source": "vr"}
+FIGURE = "gm_error_pct"
+MEASURED = "replica_gm_us"
+# a condition matches an operating point within this many degrees or volts
+SAME = 1e-6
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+
+
+class PredictError(Exception):
+    pass
+
+
+# condition and prediction
+
+def condition(environment):
+    """(process, temperature, supply) of the run, from the sign-off tool's variables."""
+    for name in ENVIRONMENT:
+        if not environment.get(name, "").strip():
+            raise PredictError(f"{name} is not set; the sign-off tool runs this command with it")
+    numbers = []
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        try:
+            value = float(environment[name])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise PredictError(f"{name} is '{environment[name]}', not a number")
+        numbers.append(value)
+    return environment["SIGNOFF_PROCESS"].strip(), *numbers
+
+
+def load(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PredictError(f"{path}: cannot read the design ({error.strerror})") from None
+    try:
+        design = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise PredictError(f"{path}: not valid JSON, {error}") from None
+    if not isinstance(design, dict):
+        raise PredictError(f"{path}: must hold a table")
+    return design
+
+
+def _number(entry, key, name, source):
+    value = entry.get(name) if isinstance(entry, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PredictError(f"{source}: key '{key}.{name}': must be a finite number")
+    return float(value)
+
+
+def operating_point(design, process, temp, vdd, source="design"):
+    """The engine's operating point at this corner, temperature and supply, which must stand once."""
+    points = design.get("operating_points")
+    if not isinstance(points, list) or not points:
+        raise PredictError(f"{source}: key 'operating_points': must be a non-empty array")
+    found = []
+    for index, entry in enumerate(points):
+        key = f"operating_points[{index}]"
+        corner = entry.get("corner") if isinstance(entry, dict) else None
+        if not isinstance(corner, str):
+            raise PredictError(f"{source}: key '{key}.corner': must be a string")
+        there = (_number(entry, key, "temp_c", source), _number(entry, key, "vdd_v", source))
+        if corner == process and abs(there[0] - temp) < SAME and abs(there[1] - vdd) < SAME:
+            found.append((key, entry))
+    where = f"{process}, {temp:g} C, {vdd:g} V"
+    if not found:
+        raise PredictError(f"{source}: key 'operating_points': no operating point at {where}")
+    if len(found) > 1:
+        raise PredictError(f"{source}: key 'operating_points': {found[0][0]} and {found[1][0]} both stand at {where}")
+    key, entry = found[0]
+    if _number(entry, key, "gm_us", source) <= 0:
+        raise PredictError(f"{source}: key '{key}.gm_us': must be greater than zero")
+    return entry
+
+
+def error_pct(predicted, measured):
+    """The prediction's error in % of the measured value."""
+    if not measured > 0:
+        raise PredictError(f"the measured gm of {REFERENCE} is {measured:g} uS, not above zero")
+    return 100.0 * (predicted - measured) / measured
+
+
+# deck
+
+def replica(kit, block):
+    """Sources that follow n1's terminals, and one kit finger of n1's size for each of its fingers."""
+    reference = block.device(REFERENCE)
+    nets = {terminal: f"{REPLICA}_{terminal}" for terminal in FOLLOWS}
+    lines = [f"E{REPLICA}_{terminal} {nets[terminal]} 0 xdut.{net} 0 1" for terminal, net in FOLLOWS.items()]
+    fingers = [circuit.Instance(f"{REPLICA}_{index}", reference.kind,
+                                (nets["drain"], nets["gate"], nets["source"], "0"), reference.w_um, reference.l_um)
+               for index in range(reference.fingers)]
+    lines += [line(kit, finger) for finger in fingers]
+    vectors = [f"@m.x{finger.name}.m{kit.DEVICES[MODELS[finger.kind]]}[gm]".lower() for finger in fingers]
+    return "\n".join(lines), vectors
+
+
+def sums(figures):
+    """Each figure, in uS, as the sum of its gm vectors at the end of the settling run."""
+    lines = []
+    for name, vectors in figures.items():
+        lines.append(f"let {name}_all = {' + '.join(vectors)}")
+        lines.append(f"let {name} = {benches.at_end(f'{name}_all')} * 1e6")
+        lines.append(f'echo "{name} = $&{name}"')
+    return "\n".join(lines)
+
+
+def deck(design, header, netlist, also=None):
+    """The bench deck. also adds figures of the same form, {name: gm vectors to sum}, for checks of the method."""
+    kit = load_kit(design["kit"])
+    block = circuit.describe(design)
+    replica_lines, vectors = replica(kit, block)
+    figures = {MEASURED: vectors, **(also or {})}
+    saved = [vector for wanted in figures.values() for vector in wanted]
+    return benches.fill(benches.template("predict"), top=design["top"], header=str(Path(header).resolve()),
+                        netlist=str(Path(netlist).resolve()), ports=benches.dut_ports(design),
+                        loads=benches.loads(kit, design), replica=replica_lines,
+                        seeds=benches.seed_parameters(design), running_state=benches.seeds(design),
+                        corner=benches.corner_check(design), select=benches.select(), saved=" ".join(saved),
+                        step=str(benches.STEP_NS), settle=str(benches.SETTLE_US),
+                        running=benches.running_state(design), figures=sums(figures))
+
+
+def measure(design, header, netlist, folder, also=None):
+    """{figure: value in uS} of one run in folder, the replica's gm under MEASURED."""
+    for name, path in (("header", header), ("netlist", netlist)):
+        if not Path(path).is_file():
+            raise PredictError(f"the {name} {path} does not exist")
+    figures = {MEASURED: None, **(also or {})}
+    found = ngspice.run(deck(design, header, netlist, also), folder, "predict", expected=tuple(figures))
+    for name in figures:
+        if len(found[name]) != 1:
+            raise PredictError(f"the run printed {name} {len(found[name])} times, expected once")
+    return {name: found[name][0] for name in figures}
+
+
+# command line
+
+def run(path, environment):
+    process, temp, vdd = condition(environment)
+    design = load(path)
+    point = operating_point(design, process, temp, vdd, path)
+    folder = Path(environment["SIGNOFF_DIR"])
+    try:
+        measured = measure(design, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], folder)[MEASURED]
+    except circuit.InputError as error:
+        where = f"{path}: key '{error.key}'" if error.key else str(path)
+        raise PredictError(f"{where}: {error.reason}") from None
+    except (KeyError, TypeError, AttributeError) as error:
+        raise PredictError(f"{path}: cannot read the circuit ({type(error).__name__} {error})") from None
+    predicted = point["gm_us"]
+    error = error_pct(predicted, measured)
+    (folder / "predict.log").write_text(
+        f"condition: {process}, {temp:g} C, {vdd:g} V\n"
+        f"predicted gm of {REFERENCE}: {predicted:.6g} uS (design.json operating point)\n"
+        f"measured gm of {REFERENCE}: {measured:.6g} uS (replica on vbn, vd1 and vr, predict.sp)\n"
+        f"error: {error:+.4f} % of the measured gm\n")
+    return error
+
+
+def main(arguments=None, environment=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1:
+        print("usage: python3 -m kongmbias.predict DESIGN.json", file=sys.stderr)
+        return 2
+    try:
+        error = run(arguments[0], os.environ if environment is None else environment)
+    except (PredictError, ngspice.SimulationError, circuit.InputError, KitError) as failure:
+        print(f"predict FAIL: {failure}", file=sys.stderr)
+        return 1
+    print(f"{FIGURE} = {error:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

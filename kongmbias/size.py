@@ -1,0 +1,750 @@
+"""Sizing of a configuration from its spec file, by the gm/ID tables.
+
+For each finger size of the tables we count the n1 fingers that give the target gm at the target I1, then try n2's
+finger counts, which set m*K and so the drop on R, and draw the resistor that carries I1 at tt and 27 C. We take the
+largest m*K whose g_mn1*R, solved with the cascodes at every corner and temperature, spreads within 3 %, since a
+larger drop on R makes I1 less sensitive to the offset of n1 and n2. The cascodes, cascode bias, start-up and taps
+follow from rules on those fingers, and the finished block is solved at every bench condition for design.json.
+"""
+
+import math
+import os
+from concurrent.futures import ProcessPoolExecutor
+from fractions import Fraction
+
+from kongmbias import circuit, design_file, gmid, loop
+from kongmbias.gmid import TableError, root
+from kongmbias.spec import number_text
+
+# search
+MIRROR_RATIOS = (Fraction(1, 2), Fraction(1, 4))
+LEAST_P1_FINGERS = 8
+MOST_FINGERS = 64
+UNIT_LENGTHS = (0.5, 1.0, 2.0, 4.0)
+# n2 runs at m*K times n1's current density, and past four it nears strong inversion, where g_mn1*R spreads fast
+LEAST_MK = 1.5
+LARGEST_MK = 4.0
+GM_TOLERANCE = 0.02
+CURRENT_TOLERANCE = 0.005
+SPREAD_LIMIT_PCT = 3.0
+# the reference current's band in the specification, every corner and temperature
+CURRENT_BAND = 0.3
+CENTRING_PASSES = 3
+# The band leaves I1 several per cent to either limit, so the centre need not be finer than this.
+CENTRING_TOLERANCE = 0.02
+# Full solutions at every corner and temperature cost seconds each, so the candidates tried are counted.
+MOST_TRIED = 8
+# n1 and n2 are first sized at these drain and source-body voltages, which the cascodes and R give roughly
+GUESS_VDS_V = 0.15
+GUESS_VR_V = 0.05
+RESISTOR_PASSES = 6
+
+# rules for the devices around the core
+CASCODE_LENGTH = 0.5
+# p1's VSG must leave room for the NMOS stack at 1.62 V and -40 C, so the PMOS mirror is no longer than this
+LONGEST_P_LENGTH = 1.0
+# cascode gates held while R is first drawn, as shares of VDD
+HELD_GATES = (0.5, 0.3)
+HEADROOM_TARGET_V = 0.1
+# diode sizes of the cascode bias tried for each, nearest their target VGS first
+DIODE_OPTIONS = 3
+PULLUP = (0.5, 20.0)
+# the kills must sink the pull-up's current with vst near ground at -40 C, where vbn gives them least drive
+KILL = (4.0, 0.5)
+KILL_FINGERS = 2
+INJECTOR = (1.0, 0.5)
+# the running core must hold its injectors off to this share of I1
+INJECTED_SHARE = 1e-3
+RESISTOR_WIDTH = 5.0
+LONGEST_SEGMENT = 8.0
+SHORTEST_SEGMENT = 1.0
+
+# supply budget and headroom
+BUDGET_LIMIT_UA = 60.0
+BUDGET_CONDITION = (125.0, 1.98)
+HEADROOM_CONDITIONS = (("ss", -40.0, 1.62), ("ss", 125.0, 1.62), ("sf", 125.0, 1.62))
+# the start-up kills have least drive and the pull-up most at this temperature and supply
+KILL_CONDITION = (-40.0, 1.98)
+
+TEMPERATURES = design_file.TEMPERATURES
+SUPPLIES = design_file.SUPPLIES
+TYPICAL = ("tt", 27.0)
+
+
+class SizingError(Exception):
+    """A spec that the tables show cannot be sized; it names the spec key at fault."""
+
+    def __init__(self, key, reason):
+        self.key = key
+        self.reason = reason
+        super().__init__(reason)
+
+
+def clean(kit, device, width, length):
+    """Whether a finger size reads a model bin that passes ngspice's parameter check at every corner."""
+    return (width, length) not in kit.DIRTY_BINS.get(device, ())
+
+
+# finger counts
+
+def even_whole(value):
+    return value.denominator == 1 and value.numerator % 2 == 0 and value > 0
+
+
+def exact(value):
+    return Fraction(repr(value)) if isinstance(value, float) else Fraction(value)
+
+
+def p1_fingers(spec, m):
+    """The fewest p1 fingers, at least eight, that give p2 and every nbias tap mirror an even count."""
+    needs = [(None, m)] + [(tap, exact(tap.ratio)) for tap in spec.taps if tap.kind == "nbias"]
+    for count in range(LEAST_P1_FINGERS, MOST_FINGERS + 1, 2):
+        if all(even_whole(share * count) for _, share in needs):
+            return count
+    for tap, share in needs[1:]:
+        if not any(even_whole(share * count) and even_whole(m * count)
+                   for count in range(LEAST_P1_FINGERS, MOST_FINGERS + 1, 2)):
+            raise SizingError(f"tap[{tap.index}].ratio",
+                              f"ratio {number_text(tap.ratio)} of p1 needs a whole, even finger count, and none of "
+                              f"{LEAST_P1_FINGERS} to {MOST_FINGERS} p1 fingers gives one with m = {m}")
+    raise SizingError("tap", f"no count of {LEAST_P1_FINGERS} to {MOST_FINGERS} p1 fingers serves every nbias tap "
+                             f"with m = {m}")
+
+
+def n2_counts(spec, m, n1):
+    """n2 finger counts that give every pbias tap mirror an even count and m*K at least LEAST_MK."""
+    taps = [tap for tap in spec.taps if tap.kind == "pbias"]
+    found = []
+    for count in range(2, n1 + 1, 2):
+        if m * n1 / count < LEAST_MK:
+            break
+        if m * n1 / count > LARGEST_MK:
+            continue
+        if all(even_whole(exact(tap.ratio) * count / m) for tap in taps):
+            found.append(count)
+    return found
+
+
+def receiver_fingers(tap, n1):
+    share = exact(tap.ratio) * n1
+    return int(share) if share.denominator == 1 else None
+
+
+def check_taps(spec, m):
+    """Refuses a tap whose ratio no whole finger count can make, before any table is read."""
+    p1_fingers(spec, m)
+    for tap in spec.taps:
+        if tap.kind == "pbias" and not any(even_whole(exact(tap.ratio) * count / m)
+                                           for count in range(2, MOST_FINGERS + 1, 2)):
+            raise SizingError(f"tap[{tap.index}].ratio",
+                              f"ratio {number_text(tap.ratio)} of n2's current needs a whole, even finger count, "
+                              f"and no count of 2 to {MOST_FINGERS} n2 fingers gives one with m = {m}")
+        if tap.kind == "nbias" and not any(receiver_fingers(tap, count) for count in range(2, MOST_FINGERS + 1, 2)):
+            raise SizingError(f"tap[{tap.index}].ratio",
+                              f"ratio {number_text(tap.ratio)} of n1 gives its receiver no whole finger count for "
+                              f"any count of 2 to {MOST_FINGERS} n1 fingers")
+
+
+def check_names(spec):
+    """Refuses a tap whose name folds onto a net or a device of the block, before any table is read."""
+    m = MIRROR_RATIOS[0]
+    count = 2 * math.lcm(m.denominator, *(exact(tap.ratio).denominator for tap in spec.taps))
+    candidate = Candidate(spec, (1.0, 1.0), count, count, m, (1.0, 1.0), count)
+    candidate.resistor = (2, 1.0)
+    for index, reason in circuit.clashes(candidate.design()):
+        raise SizingError(f"tap[{index}].name", reason)
+
+
+# n1 and n2 at tt and 27 C
+
+class Typical:
+    """The nfet and resistor tables at tt and 27 C, where the targets are set."""
+
+    def __init__(self, tables):
+        self.nfet = tables.get("nfet", TYPICAL[0])
+        self.pfet = tables.get("pfet", TYPICAL[0])
+        self.resistor = tables.get("xhigh_po", TYPICAL[0])
+
+    def n1_gm(self, width, length, fingers, current, vr=GUESS_VR_V):
+        vgs = self.nfet.vgs_for(current / fingers, width, length, TYPICAL[1], GUESS_VDS_V, vr)
+        return fingers * self.nfet.point(width, length, TYPICAL[1], vgs, GUESS_VDS_V, vr).gm
+
+    def n1_fingers(self, width, length, current, gm, receivers):
+        """The even count of fingers whose gm comes nearest to gm at current, within GM_TOLERANCE, or None."""
+        best = None
+        for count in range(2, MOST_FINGERS + 1, 2):
+            if not all(receiver_fingers(tap, count) for tap in receivers):
+                continue
+            try:
+                error = self.n1_gm(width, length, count, current) / gm - 1
+            except TableError:
+                continue
+            if best is None or abs(error) < abs(best[1]):
+                best = (count, error)
+        return best[0] if best and abs(best[1]) <= GM_TOLERANCE else None
+
+    def drop(self, width, length, n1, n2, m, current):
+        """The drop on R that closes the loop at current, with n1 and n2 at the guessed drain voltage."""
+        vbn = self.nfet.vgs_for(float(m) * current / n2, width, length, TYPICAL[1], GUESS_VDS_V, 0.0)
+
+        def update(vr):
+            return vbn - self.nfet.vgs_for(current / n1, width, length, TYPICAL[1], GUESS_VDS_V, vr)
+
+        return loop.fixed_point(update, GUESS_VR_V, 1e-7)
+
+    def resistor_length(self, drop, current):
+        """Segments and segment length of a string that drops `drop` at current, with the fewest even count of
+        segments no longer than LONGEST_SEGMENT."""
+        lengths = self.resistor.lengths
+        shortest, longest = max(SHORTEST_SEGMENT, lengths[0]), min(LONGEST_SEGMENT, lengths[-1])
+        for segments in range(2, 41, 2):
+            def error(length):
+                return segments * self.resistor.voltage_for(current, RESISTOR_WIDTH, length, TYPICAL[1]) - drop
+            if error(longest) < 0:
+                continue
+            if error(shortest) > 0:
+                break
+            return segments, round(root(error, shortest, longest, 1e-6) / 0.005) * 0.005
+        raise SizingError("reference.current_ua",
+                          f"no string of {RESISTOR_WIDTH:g} um xhigh_po segments {shortest:g} to {longest:g} um long "
+                          f"drops {drop * 1e3:.1f} mV at {current * 1e6:.3g} uA")
+
+
+# the design dictionary
+
+def device(name, kind, width, length, fingers, dummies=False):
+    return {"name": name, "kind": kind, "w_um": float(width), "l_um": float(length), "fingers": int(fingers),
+            "dummies": dummies}
+
+
+class Candidate:
+    """A choice of core: n and p finger sizes, counts, m and the resistor; writes the design dictionary."""
+
+    def __init__(self, spec, unit, n1, n2, m, p_unit, p1, cascodes=(CASCODE_LENGTH, CASCODE_LENGTH)):
+        self.spec = spec
+        self.unit = unit
+        # the nmos and pmos cascodes' lengths
+        self.cascodes = cascodes
+        self.n1, self.n2, self.m = n1, n2, m
+        self.p_unit, self.p1 = p_unit, p1
+        self.resistor = None
+        self.drop = None
+        self.corners = {}
+        self.diodes = {"vcn_diode": unit, "vcp_diode": p_unit}
+
+    @property
+    def mk(self):
+        return float(self.m) * self.n1 / self.n2
+
+    def text(self):
+        width, length = self.unit
+        return (f"n {width:g} x {length:g} um, n1 {self.n1} and n2 {self.n2} fingers, m {self.m}, "
+                f"mK {self.mk:.3g}")
+
+    def design(self):
+        spec, (n_width, n_length), (p_width, p_length) = self.spec, self.unit, self.p_unit
+        n_cascode, p_cascode = self.cascodes
+        p2 = int(self.m * self.p1)
+        devices = [
+            device("n1", "nmos", n_width, n_length, self.n1, True),
+            device("n2", "nmos", n_width, n_length, self.n2, True),
+            device("nc1", "nmos", n_width, n_cascode, self.n1, True),
+            device("nc2", "nmos", n_width, n_cascode, self.n2, True),
+            device("p1", "pmos", p_width, p_length, self.p1, True),
+            device("p2", "pmos", p_width, p_length, p2, True),
+            device("pc1", "pmos", p_width, p_cascode, self.p1, True),
+            device("pc2", "pmos", p_width, p_cascode, p2, True),
+            device("vcn_source", "pmos", p_width, p_length, 1),
+            device("vcn_source_cascode", "pmos", p_width, p_cascode, 1),
+            device("vcn_diode", "nmos", *self.diodes["vcn_diode"], 1),
+            device("vcp_sink", "nmos", n_width, n_length, 1),
+            device("vcp_sink_cascode", "nmos", n_width, n_cascode, 1),
+            device("vcp_diode", "pmos", *self.diodes["vcp_diode"], 1),
+            device("startup_pullup", "pmos", *PULLUP, 1),
+            device("startup_kill", "nmos", *KILL, KILL_FINGERS),
+            device("startup_kill_vcn", "nmos", *KILL, KILL_FINGERS),
+            device("startup_injector_vbp", "nmos", *INJECTOR, 1),
+            device("startup_injector_vcp", "nmos", *INJECTOR, 1),
+        ]
+        taps = []
+        for tap in spec.taps:
+            mirror, cascode = circuit.tap_devices(tap.name)
+            if tap.kind == "nbias":
+                fingers = int(exact(tap.ratio) * self.p1)
+                devices.append(device(mirror, "pmos", p_width, p_length, fingers, True))
+                devices.append(device(cascode, "pmos", p_width, p_cascode, fingers, True))
+                # the receiver keeps n1's finger and density, so that it keeps n1's gm*R
+                receiver = device(f"{tap.name}_receiver", "nmos", n_width, n_length, receiver_fingers(tap, self.n1))
+            else:
+                fingers = int(exact(tap.ratio) * self.n2 / self.m)
+                devices.append(device(mirror, "nmos", n_width, n_length, fingers, True))
+                devices.append(device(cascode, "nmos", n_width, n_cascode, fingers, True))
+                size = tap.receiver
+                receiver = device(f"{tap.name}_receiver", "pmos", size.w_um, size.l_um, size.fingers)
+            taps.append({"name": tap.name, "kind": tap.kind, "ratio": tap.ratio, "fingers": fingers,
+                         "mirror": mirror, "cascode": cascode, "receiver": receiver})
+        segments, length = self.resistor
+        return {
+            "name": spec.name, "top": spec.top, "kit": spec.kit, "vdd_v": spec.vdd_v,
+            "current_ua": spec.current_ua, "gm_us": spec.gm_us,
+            "m": float(self.m), "k": self.n1 / self.n2,
+            "devices": devices,
+            "resistor": {"name": "r", "w_um": RESISTOR_WIDTH, "l_um": length, "segments": segments},
+            "taps": taps,
+        }
+
+
+# solutions at many conditions, one process per worker
+
+_TABLES = {}
+
+
+def _solve_one(job):
+    folder, kit_name, design, corner, temp, vdd, whole = job
+    from kongmbias.kits import load_kit
+
+    if folder not in _TABLES:
+        _TABLES[folder] = gmid.Tables(folder, load_kit(kit_name))
+    try:
+        return loop.solve(_TABLES[folder], design, corner, temp, vdd, whole)
+    except loop.LoopError as error:
+        return error
+
+
+def solve_all(tables, design, conditions, whole, jobs):
+    """{(corner, temp, vdd): Solution} at each condition, or a LoopError where the loop has no running state."""
+    work = [(str(tables.folder), tables.kit.NAME, design, corner, temp, vdd, whole) for corner, temp, vdd in conditions]
+    if jobs <= 1:
+        found = [_solve_one(job) for job in work]
+    else:
+        with ProcessPoolExecutor(jobs) as pool:
+            found = list(pool.map(_solve_one, work, chunksize=max(1, len(work) // (4 * jobs))))
+    return dict(zip(conditions, found))
+
+
+def spread_pct(solutions, typical):
+    """(least, greatest) deviation of g_mn1*R from its typical value, in %."""
+    deviations = [100.0 * (solution.gmr / typical.gmr - 1) for solution in solutions]
+    return min(deviations), max(deviations)
+
+
+# the engine
+
+class Engine:
+    def __init__(self, spec, tables, jobs=None, log=print):
+        self.spec = spec
+        self.tables = tables
+        self.kit = tables.kit
+        self.jobs = jobs or max(1, len(os.sched_getaffinity(0)))
+        self.log = log
+        self.typical = Typical(tables)
+        self.current = spec.current_ua * 1e-6
+        self.gm = spec.gm_us * 1e-6
+        self.tried = []
+        self.refusals = []
+
+    def corner_vdd(self, corner):
+        return self.kit.CORNER_SUPPLIES[corner]
+
+    def candidates(self, m):
+        """Every core whose n1 meets the target gm."""
+        p1 = p1_fingers(self.spec, m)
+        receivers = [tap for tap in self.spec.taps if tap.kind == "nbias"]
+        sizes = gmid.sizes(self.tables.grid, "nfet")
+        found = []
+        for width, length in sizes:
+            if length not in UNIT_LENGTHS or not clean(self.kit, "nfet", width, length):
+                continue
+            n1 = self.typical.n1_fingers(width, length, self.current, self.gm, receivers)
+            if n1 is None:
+                continue
+            p_unit = (max(self.tables.grid.sizes["pfet"]["widths"]), min(length, LONGEST_P_LENGTH))
+            cascodes = (self.cascode_length("nfet", width), self.cascode_length("pfet", p_unit[0]))
+            if None in cascodes or not clean(self.kit, "pfet", *p_unit):
+                continue
+            found += [Candidate(self.spec, (width, length), n1, n2, m, p_unit, p1, cascodes)
+                      for n2 in n2_counts(self.spec, m, n1)]
+        # the largest m*K first, and of equal m*K the least gate area of n1, since the layout grows with it
+        found.sort(key=lambda candidate: (-candidate.mk, candidate.n1 * candidate.unit[0] * candidate.unit[1]))
+        return found
+
+    def cascode_length(self, device, width):
+        """The shortest table length, from CASCODE_LENGTH up, whose finger of this width reads a clean bin."""
+        for length in self.tables.grid.sizes[device]["lengths"]:
+            if length >= CASCODE_LENGTH and clean(self.kit, device, width, length):
+                return length
+        return None
+
+    def reachable(self):
+        """Refuses a gm and current that no finger size and count of the tables reaches."""
+        receivers = [tap for tap in self.spec.taps if tap.kind == "nbias"]
+        best = None
+        for width, length in gmid.sizes(self.tables.grid, "nfet"):
+            if length not in UNIT_LENGTHS or not clean(self.kit, "nfet", width, length):
+                continue
+            for count in range(2, MOST_FINGERS + 1, 2):
+                try:
+                    gm = self.typical.n1_gm(width, length, count, self.current)
+                except TableError:
+                    continue
+                if best is None or abs(gm / self.gm - 1) < abs(best[0] / self.gm - 1):
+                    best = (gm, width, length, count)
+        if best is None:
+            raise SizingError("reference.current_ua", f"{self.spec.current_ua:g} uA lies outside the gate range of "
+                                                      "every nfet_01v8 finger in the tables")
+        if abs(best[0] / self.gm - 1) > GM_TOLERANCE:
+            gm, width, length, count = best
+            raise SizingError("reference.gm_us",
+                              f"no length and finger count of nfet_01v8 gives {self.spec.gm_us:g} uS at "
+                              f"{self.spec.current_ua:g} uA; the nearest is {gm * 1e6:.1f} uS from {count} fingers "
+                              f"of {width:g} x {length:g} um")
+
+    # cascode bias
+
+    def bias_diodes(self, candidate, solution):
+        """Diode sizes that put vcn where n1 and n2 keep HEADROOM_TARGET_V over VDSAT at tt, 27 C, and vcp where
+        p1 and the vcp sink cascode keep equal headroom at the lowest supply."""
+        nodes, temp = solution.nodes, TYPICAL[1]
+        vdd = self.spec.vdd_v
+        nfet, pfet = self.typical.nfet, self.typical.pfet
+        (n_width, n_length), (p_width, p_length) = candidate.unit, candidate.p_unit
+        n_cascode, p_cascode = candidate.cascodes
+        current = solution.i1_a
+        vr, vbn, vbp = nodes["vr"], nodes["vbn"], nodes["vbp"]
+
+        # vcn: the drains of n1 and n2 HEADROOM_TARGET_V above their VDSAT, then their cascodes' VGS on top
+        n1 = nfet.point(n_width, n_length, temp, vbn - vr, nodes["vd1"] - vr, vr)
+        vd1 = vr + n1.vdsat + HEADROOM_TARGET_V
+        vcn = vd1 + nfet.vgs_for(current / candidate.n1, n_width, n_cascode, temp, vbp - vd1, vd1)
+        n2 = nfet.point(n_width, n_length, temp, vbn, nodes["vd2"], 0.0)
+        vd2 = n2.vdsat + HEADROOM_TARGET_V
+        current2 = solution.currents["p2"]
+        vcn = max(vcn, vd2 + nfet.vgs_for(current2 / candidate.n2, n_width, n_cascode, temp, vbn - vd2, vd2))
+
+        # vcp: p1's VSD and the vcp sink cascode's VDS share what the lowest supply leaves them. vcp follows VDD
+        # while p1's VSD does not, so a vcp set for p1 alone would squeeze that cascode at 1.62 V.
+        p1 = pfet.point(p_width, p_length, temp, vdd - vbp, vdd - nodes["sp1"], 0.0)
+        sp1_down = p1.vdsat + HEADROOM_TARGET_V
+        vsg_pc1 = pfet.vgs_for(current / candidate.p1, p_width, p_cascode, temp, vdd - sp1_down - vbp, sp1_down)
+        sink_cascode = nfet.point(n_width, n_cascode, temp,
+                                  nfet.vgs_for(current2 / candidate.n2, n_width, n_cascode, temp, 0.3, vd2),
+                                  0.3, vd2)
+        lowest = min(SUPPLIES)
+        vcp_down = (lowest - vd2 - sink_cascode.vdsat + vsg_pc1 + p1.vdsat) / 2
+        # branch currents: one p1 finger and one n2 finger
+        vcn_current = pfet.point(p_width, p_length, temp, vdd - vbp, sp1_down, 0.0).id
+        vcp_current = nfet.point(n_width, n_length, temp, vbn, nodes["vd2"], 0.0).id
+
+        def nearest(table, device_name, current, target):
+            found = []
+            for width, length in gmid.sizes(self.tables.grid, device_name):
+                if not clean(self.kit, device_name, width, length):
+                    continue
+                try:
+                    vgs = loop.fixed_point(lambda value: table.vgs_for(current, width, length, temp, value, 0.0),
+                                           target, 1e-6)
+                except (TableError, loop.LoopError):
+                    continue
+                found.append((abs(vgs - target), (width, length)))
+            return [size for _, size in sorted(found)[:DIODE_OPTIONS]]
+
+        options = {"vcn_diode": nearest(nfet, "nfet", vcn_current, vcn),
+                   "vcp_diode": nearest(pfet, "pfet", vcp_current, vcp_down)}
+        candidate.diodes = {name: sizes[0] for name, sizes in options.items()}
+        return options
+
+    def best_diodes(self, candidate, options):
+        """Of the diode sizes nearest their targets, the ones that leave the most headroom at the headroom
+        conditions, taking vcn's diode and then vcp's. The table's sizes come in steps, so the nearest VGS need not
+        track the cascodes over temperature best. Returns the solutions of the chosen pair."""
+        best = None
+        for name in ("vcn_diode", "vcp_diode"):
+            for size in options[name]:
+                trial = dict(candidate.diodes, **{name: size})
+                candidate.diodes = trial
+                heads = solve_all(self.tables, candidate.design(), HEADROOM_CONDITIONS, True, self.jobs)
+                if any(isinstance(solution, Exception) for solution in heads.values()):
+                    continue
+                least = worst_headroom(heads)[0]
+                if best is None or least > best[0]:
+                    best = (least, trial, heads)
+            if best is None:
+                raise SizingError("supply.vdd_v", f"no cascode bias of the tables' sizes gives {candidate.text()} "
+                                                  "a running state at the headroom conditions")
+            candidate.diodes = best[1]
+        return best[2]
+
+    # one candidate
+
+    def typical_solution(self, candidate, gates):
+        return loop.solve(self.tables, candidate.design(), *TYPICAL, self.spec.vdd_v, False, gates)
+
+    def fit_resistor(self, candidate, gates=None):
+        """Draws R so that I1 at tt and 27 C meets the target, correcting the guess with the solved loop."""
+        width, length = candidate.unit
+        drop = candidate.drop or self.typical.drop(width, length, candidate.n1, candidate.n2, candidate.m,
+                                                   self.current)
+        for _ in range(RESISTOR_PASSES):
+            candidate.resistor = self.typical.resistor_length(drop, self.current)
+            candidate.drop = drop
+            solution = self.typical_solution(candidate, gates)
+            if abs(solution.i1_a / self.current - 1) <= CURRENT_TOLERANCE:
+                return solution
+            # I1 goes nearly as 1/R
+            drop *= solution.i1_a / self.current
+        return solution
+
+    def try_candidate(self, candidate):
+        """(spread in %, typical solution) of a candidate, with its R and cascode bias drawn, or None."""
+        try:
+            vdd = self.spec.vdd_v
+            solution = self.fit_resistor(candidate, tuple(share * vdd for share in HELD_GATES))
+            options = self.bias_diodes(candidate, solution)
+            solution = self.fit_resistor(candidate)
+            heads = self.best_diodes(candidate, options)
+            solution = self.fit_resistor(candidate)
+        except (loop.LoopError, TableError, SizingError) as error:
+            self.log(f"size: {candidate.text()}: {error}")
+            return None
+        if abs(solution.i1_a / self.current - 1) > CURRENT_TOLERANCE or abs(solution.gm_s / self.gm - 1) > GM_TOLERANCE:
+            self.log(f"size: {candidate.text()}: I1 {solution.i1_a * 1e6:.3g} uA, gm {solution.gm_s * 1e6:.4g} uS "
+                     "at tt, 27 C miss the targets")
+            return None
+
+        # headroom and the start-up kills first, since they are the cheapest to miss
+        stress = [(corner, KILL_CONDITION[0], KILL_CONDITION[1]) for corner in self.kit.CORNERS]
+        killed = solve_all(self.tables, candidate.design(), stress, True, self.jobs)
+        failed = [f"{error}" for error in killed.values() if isinstance(error, Exception)]
+        if failed:
+            self.log(f"size: {candidate.text()}: {failed[0]}")
+            return None
+        try:
+            check_headroom(heads)
+        except SizingError as error:
+            self.log(f"size: {candidate.text()}: {error.reason}")
+            self.refusals.append(error)
+            return None
+
+        solutions = solve_all(self.tables, candidate.design(), self.corner_conditions(), False, self.jobs)
+        failed = [f"{error}" for error in solutions.values() if isinstance(error, Exception)]
+        if failed:
+            self.log(f"size: {candidate.text()}: {failed[0]}")
+            return None
+        spread = spread_pct(solutions.values(), solutions[(*TYPICAL, self.corner_vdd(TYPICAL[0]))])
+        self.log(f"size: {candidate.text()}: g_mn1*R {solution.gmr:.4f}, spread {spread[0]:+.2f} to "
+                 f"{spread[1]:+.2f} %")
+        self.tried.append((candidate.text(), spread))
+        candidate.corners = solutions
+        return spread, solution
+
+    # the finished block
+
+    def operating_points(self, design):
+        conditions = [(corner, temp, vdd) for corner in self.kit.CORNERS for temp in TEMPERATURES
+                      for vdd in SUPPLIES]
+        solutions = solve_all(self.tables, design, conditions, True, self.jobs)
+        for condition, solution in solutions.items():
+            if isinstance(solution, Exception):
+                raise SizingError("reference.current_ua", f"the sized block has no running state: {solution}")
+        return solutions
+
+    def search(self):
+        """(design, {condition: Solution}) of the first candidate, largest m*K first, that meets the spread, the
+        budget, the headroom and the injector check, with I1 at tt and 27 C on self.current."""
+        for m in MIRROR_RATIOS:
+            for candidate in self.candidates(m)[:MOST_TRIED]:
+                tried = self.try_candidate(candidate)
+                if not tried:
+                    continue
+                spread, _ = tried
+                if max(-spread[0], spread[1]) > SPREAD_LIMIT_PCT:
+                    continue
+                design = candidate.design()
+                try:
+                    solutions = self.operating_points(design)
+                    check_budget(supply_budget(solutions))
+                    check_headroom(solutions)
+                    check_injectors(solutions)
+                except SizingError as error:
+                    self.log(f"size: {candidate.text()}: {error.reason}")
+                    self.refusals.append(error)
+                    continue
+                return candidate, design, solutions
+        if self.refusals:
+            raise self.refusals[0]
+        best = min(self.tried, key=lambda item: max(-item[1][0], item[1][1]), default=None)
+        figure = f"; the best tried, {best[0]}, spreads {best[1][0]:+.2f} to {best[1][1]:+.2f} %" if best else ""
+        raise SizingError("reference.gm_us", f"no core meets the gm and current targets with a g_mn1*R spread within "
+                                             f"{SPREAD_LIMIT_PCT:g} %{figure}")
+
+    def size(self):
+        """(design, {condition: Solution}). The first candidate that solves at every corner, with R drawn for the
+        spec's current, shows how I1 moves over the corners and temperatures; the search then sizes for I1 at tt and
+        27 C in the middle of the specification's band, and again if its own block would centre elsewhere."""
+        for m in MIRROR_RATIOS:
+            check_taps(self.spec, m)
+        check_names(self.spec)
+        self.reachable()
+
+        nominal = self.current
+        self.current = self.centre(nominal, self.first_corners())
+        for _ in range(CENTRING_PASSES):
+            candidate, design, solutions = self.search()
+            centre = self.centre(nominal, candidate.corners)
+            if abs(centre / self.current - 1) <= CENTRING_TOLERANCE:
+                break
+            self.current = centre
+            self.tried, self.refusals = [], []
+        else:
+            raise SizingError("reference.current_ua", f"the centre of I1 did not settle in {CENTRING_PASSES} searches")
+        design["current_ua"] = round(self.current * 1e6, 4)
+        design["operating_points"] = [operating_point(solution) for solution in solutions.values()]
+        return design, solutions
+
+    def first_corners(self):
+        """The corner solutions of the first candidate that solves everywhere, with its nearest cascode bias."""
+        for candidate in self.candidates(MIRROR_RATIOS[0])[:MOST_TRIED]:
+            try:
+                solution = self.fit_resistor(candidate, tuple(share * self.spec.vdd_v for share in HELD_GATES))
+                self.bias_diodes(candidate, solution)
+                self.fit_resistor(candidate)
+            except (loop.LoopError, TableError, SizingError):
+                continue
+            solutions = solve_all(self.tables, candidate.design(), self.corner_conditions(), False, self.jobs)
+            if not any(isinstance(solution, Exception) for solution in solutions.values()):
+                return solutions
+        raise SizingError("reference.current_ua", f"none of the first {MOST_TRIED} candidates solves at every "
+                                                  "corner and temperature")
+
+    def corner_conditions(self):
+        return [(corner, temp, self.corner_vdd(corner)) for corner in self.kit.CORNERS for temp in TEMPERATURES]
+
+    def centre(self, nominal, corners):
+        typical = corners[(*TYPICAL, self.corner_vdd(TYPICAL[0]))]
+        centre = centred_current(nominal, corners.values(), typical)
+        self.log(f"size: I1 spans x{min_ratio(corners.values(), typical):.3f} to "
+                 f"x{max_ratio(corners.values(), typical):.3f} of its tt, 27 C value; centred, {centre * 1e6:.3f} uA "
+                 "there")
+        return centre
+
+
+def min_ratio(solutions, typical):
+    return min(solution.i1_a for solution in solutions) / typical.i1_a
+
+
+def max_ratio(solutions, typical):
+    return max(solution.i1_a for solution in solutions) / typical.i1_a
+
+
+def centred_current(nominal, solutions, typical):
+    """The I1 at tt and 27 C that puts the block's I1 over every corner and temperature in the middle of the band,
+    on a logarithmic scale, so that it has equal room to either limit."""
+    solutions = list(solutions)
+    low, high = min_ratio(solutions, typical), max_ratio(solutions, typical)
+    if high / low > (1 + CURRENT_BAND) / (1 - CURRENT_BAND):
+        raise SizingError("reference.current_ua",
+                          f"I1 spans x{low:.3f} to x{high:.3f} of its tt, 27 C value over the corners and "
+                          f"temperatures, wider than the band of +/-{100 * CURRENT_BAND:g} % holds")
+    return nominal * math.sqrt((1 - CURRENT_BAND) * (1 + CURRENT_BAND) / (low * high))
+
+
+# supply budget and headroom
+
+def supply_budget(solutions):
+    """(greatest supply current in A, the condition) at the budget's temperature and supply."""
+    temp, vdd = BUDGET_CONDITION
+    found = [(solution.supply_a, f"{corner}, {temp:g} C, {vdd:g} V")
+             for (corner, at_temp, at_vdd), solution in solutions.items() if (at_temp, at_vdd) == (temp, vdd)]
+    if not found:
+        raise SizingError("supply.vdd_v", f"no operating point at {temp:g} C and {vdd:g} V to budget")
+    return max(found)
+
+
+def check_budget(budget):
+    if budget[0] > BUDGET_LIMIT_UA * 1e-6:
+        raise SizingError("reference.current_ua",
+                          f"the supply budget is {budget[0] * 1e6:.1f} uA at {budget[1]}, over {BUDGET_LIMIT_UA:g} uA")
+
+
+def worst_headroom(solutions):
+    """(least VDS - VDSAT in V, device, condition) over the headroom conditions."""
+    found = []
+    for corner, temp, vdd in HEADROOM_CONDITIONS:
+        solution = solutions.get((corner, temp, vdd))
+        if solution is None:
+            raise SizingError("supply.vdd_v", f"no operating point at {corner}, {temp:g} C, {vdd:g} V for headroom")
+        if not solution.headroom:
+            raise SizingError("supply.vdd_v", f"the operating point at {corner}, {temp:g} C, {vdd:g} V holds no "
+                                              "headroom")
+        found += [(value, name, f"{corner}, {temp:g} C, {vdd:g} V") for name, value in solution.headroom.items()]
+    return min(found)
+
+
+def check_headroom(solutions):
+    value, name, condition = worst_headroom(solutions)
+    if value < 0:
+        raise SizingError("supply.vdd_v", f"{name} has {value * 1e3:.0f} mV of headroom (VDS - VDSAT) at {condition}")
+
+
+def check_injectors(solutions):
+    for (corner, temp, vdd), solution in solutions.items():
+        share = solution.leaks["injectors"] / solution.i1_a
+        if share > INJECTED_SHARE:
+            raise SizingError("reference.current_ua",
+                              f"the start-up injectors still draw {100 * share:.2g} % of I1 in the running state at "
+                              f"{corner}, {temp:g} C, {vdd:g} V")
+
+
+# design.json
+
+def operating_point(solution):
+    nodes = {net: round(float(value), 5) for net, value in solution.nodes.items()}
+    return {"corner": solution.corner, "temp_c": solution.temp, "vdd_v": solution.vdd,
+            "i1_ua": round(solution.i1_a * 1e6, 5), "gm_us": round(solution.gm_s * 1e6, 4),
+            "gmr": round(solution.gmr, 5), "supply_ua": round(solution.supply_a * 1e6, 4), "nodes": nodes}
+
+
+def report(design, solutions):
+    """The lines that `kon-gmbias size` prints: the core, the budget and the headroom."""
+    devices = {entry["name"]: entry for entry in design["devices"]}
+    lines = []
+    for name in ("n1", "n2", "p1", "p2", "nc1", "pc1", "vcn_diode", "vcp_diode"):
+        entry = devices[name]
+        lines.append(f"{name:10} {entry['fingers']:3d} x {entry['w_um']:g} / {entry['l_um']:g} um")
+    resistor = design["resistor"]
+    lines.append(f"r          {resistor['segments']:3d} x {resistor['w_um']:g} / {resistor['l_um']:g} um xhigh_po")
+    for tap in design["taps"]:
+        receiver = tap["receiver"]
+        lines.append(f"{tap['name']:10} {tap['fingers']:3d} fingers, receiver {receiver['fingers']} x "
+                     f"{receiver['w_um']:g} / {receiver['l_um']:g} um")
+    typical = solutions[(*TYPICAL, design["vdd_v"])] if (*TYPICAL, design["vdd_v"]) in solutions else None
+    if typical:
+        lines.append(f"tt, 27 C: I1 {typical.i1_a * 1e6:.3f} uA, g_mn1 {typical.gm_s * 1e6:.2f} uS, "
+                     f"g_mn1*R {typical.gmr:.4f}")
+
+    # supply budget
+    temp, vdd = BUDGET_CONDITION
+    lines.append(f"supply budget at {temp:g} C, {vdd:g} V (uA):")
+    lines.append(f"  {'corner':6} {'I1':>7} {'core':>7} {'bias':>7} {'start':>7} {'taps':>7} {'total':>7}")
+    for (corner, at_temp, at_vdd), solution in solutions.items():
+        if (at_temp, at_vdd) != (temp, vdd):
+            continue
+        currents = {name: value * 1e6 for name, value in solution.currents.items()}
+        core = currents["p1"] + currents["p2"]
+        bias = currents["vcn_branch"] + currents["vcp_branch"]
+        taps = sum(currents[tap["name"]] for tap in design["taps"])
+        lines.append(f"  {corner:6} {solution.i1_a * 1e6:7.2f} {core:7.2f} {bias:7.2f} {currents['startup']:7.2f} "
+                     f"{taps:7.2f} {solution.supply_a * 1e6:7.2f}")
+
+    # headroom
+    lines.append("headroom VDS - VDSAT (mV):")
+    names = list(next(iter(solutions.values())).headroom)
+    heads = [solutions[condition] for condition in HEADROOM_CONDITIONS]
+    lines.append(f"  {'device':20} " + " ".join(f"{f'{c} {t:g} C {v:g} V':>18}" for c, t, v in HEADROOM_CONDITIONS))
+    for name in names:
+        lines.append(f"  {name:20} " + " ".join(f"{solution.headroom[name] * 1e3:18.0f}" for solution in heads))
+    value, name, condition = worst_headroom(solutions)
+    lines.append(f"least headroom {value * 1e3:.0f} mV, {name} at {condition}")
+    budget = supply_budget(solutions)
+    lines.append(f"greatest supply current {budget[0] * 1e6:.1f} uA at {budget[1]}, limit {BUDGET_LIMIT_UA:g} uA")
+    return lines

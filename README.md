@@ -1,9 +1,9 @@
 # kon-gmbias
 
 kon-gmbias sizes, draws and verifies a beta-multiplier constant-gm bias generator with its distribution tree on
-SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it writes the netlist, the layout and the
-benches of one configuration, sets the loop solved from gm/ID tables beside ngspice in a sizing report, and
-`signoff` judges the extracted block against the specification over corners.
+SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it sizes the block from gm/ID tables, writes the
+netlist, the layout and the benches of one configuration, sets the loop solved from the tables beside ngspice in a
+sizing report, and `signoff` judges the extracted block against the specification over corners.
 
 ## The block
 
@@ -19,8 +19,9 @@ tree copies I1 to cascoded taps.
 | NBIAS0, NBIAS1 | output | source 0.5*I1 into a receiver's diode-connected NMOS |
 | PBIAS0, PBIAS1 | output | sink 0.5*I1 from a receiver's diode-connected PMOS |
 
-The general configuration (designs/general.toml) aims at I1 = 10 uA. Its first-cut sizes and the hand calculation
-behind them are in doc/first_cut.md.
+The general configuration (designs/general.toml) asks for I1 = 10 uA within +/-30 % and a gm of n1 of 184 uS, and
+gives the taps and the pbias receivers. The engine sizes everything else (doc/sizing.md). The hand-sized first block
+that came before it is in doc/first_cut.md.
 
 ## Set-up and use
 
@@ -30,9 +31,11 @@ Two commands do all the set-up on a machine of the project's kind:
     make test     # runs the tests, builds and signs off every configuration, runs our own checks on each,
                   # prints signoff/pending
 
-`make build-general` builds the views alone under build/general/, and `make update-views` copies the netlist and
-benches into views/general/ after a deliberate change. The command behind the steps is `kon-gmbias` (or
-`python3 -m kongmbias`): `design`, `netlist`, `benches` and `layout`. The last three read one description of the
+`make build-general` builds the views alone under build/general/, and `make update-views` copies design.json, the
+netlist and benches into views/general/ after a deliberate change. The command behind the steps is `kon-gmbias` (or
+`python3 -m kongmbias`): `size`, `netlist`, `benches` and `layout`. `size` chooses every device from the tables,
+prints the supply budget and the headroom, and writes design.json with the block's operating point at every corner,
+temperature and supply; a spec that cannot be sized stops it with one line naming the key. The last three read one description of the
 circuit (kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1, as the layout
 extracts.
 
@@ -52,8 +55,8 @@ with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, numpy, sympy a
 
 ## Sign-off
 
-`signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, RC extraction, the dc and
-startup benches on the extracted netlist at every corner, and that the committed views equal the built ones. Only a
+`signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, RC extraction, the dc,
+startup and predict benches on the extracted netlist at every corner, and that the committed views equal the built ones. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
 with its reason. That list also names every part of the plan that is not built yet.
 
@@ -61,7 +64,7 @@ with its reason. That list also names every part of the plan that is not built y
 
 | Document | Subject |
 |---|---|
-| doc/first_cut.md | first-cut sizes and their hand calculation |
-| doc/sizing.md | the sizing engine's theory, gm/ID tables, loop solution and report |
+| doc/sizing.md | the sizing engine: theory, gm/ID tables, operating point, sizing and report |
+| doc/first_cut.md | the hand-sized first block and its calculation |
 | doc/design_review.rst | the design-review findings and what covers each |
 | doc/ci.md | time of each CI stage |

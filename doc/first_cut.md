@@ -1,7 +1,9 @@
 # First-cut sizing of the general configuration
 
-These are the sizes in the `[first_cut]` table of designs/general.toml, from which kongmbias/first_cut.py derives
-every finger count. The sizing engine will replace them. The ratios and the supply budget come from the square-law
+These were the sizes of the first block, written in a `[first_cut]` table of designs/general.toml, from which a
+first-cut module derived every finger count. The sizing engine (doc/sizing.md) has replaced both, and the spec file
+no longer carries sizes. We keep the calculation for the runs that it names and as a check on the engine, which
+again chose m = 1/2 and K = 8. The ratios and the supply budget come from the square-law
 and weak-inversion results of "The Beta Multiplier" (first section), the headroom from single-device runs, and the
 cascode bias, start-up and resistor from schematic runs, each named below.
 

@@ -1,9 +1,10 @@
 # Sizing engine
 
-The engine closes the beta-multiplier loop through the resistor. Three layers are built so far: the theory, the
-gm/ID tables and the loop solved from the tables for the design's present sizes. `kon-gmbias report` sets the
-theory and the tables beside ngspice. The engine does not choose sizes yet, so the general configuration still runs
-on the first cut of doc/first_cut.md.
+The engine sizes the block from its spec file. It closes the beta-multiplier loop through the resistor with gm/ID
+tables, picks n1, n2, m and R so that n1 meets its target gm at a centred reference current, and then sizes the
+cascodes, the cascode bias, the start-up branch and the taps. It has three layers: the theory, the gm/ID tables and
+the block's operating point solved from the tables. `kon-gmbias size` (the first step of `make build-general`)
+writes design.json, and `kon-gmbias report` sets the theory and the tables beside ngspice on the sized block.
 
 ## Theory
 
@@ -21,8 +22,8 @@ The body forms are the EKV laws referred to the body, with the slope factor n of
 n = 1 they give back the document's results. For the zero-input-impedance stage (second and third sections) the
 theory gives r_in = (1 - Gamma)/g_mp1 and, under the square law, Gamma = sqrt(((W/L)n2/(W/L)n1)/((W/L)p2/(W/L)p1)).
 
-For the general configuration, m*K = 4, so the square law gives g_mn1*R = 2 and weak inversion gives ln(4)/n = 1.13
-with n = 1.224, the table's slope factor of n1 at tt and 27 C. ngspice reads 1.278, between the two, since n1 runs
+For the general configuration, m*K = 4, so the square law gives g_mn1*R = 2 and weak inversion gives ln(4)/n = 1.14
+with n = 1.220, the table's slope factor of n1 at tt and 27 C. ngspice reads 1.298, between the two, since n1 runs
 in moderate inversion. Both figures come from the report run named below.
 
 ## gm/ID tables
@@ -35,11 +36,16 @@ layout extracts, and all instances share the same terminals, so one gate sweep r
 |---|---|
 | corners | tt, ss, ff, sf, fs |
 | temperature | -40, 27 and 125 C |
-| VGS | 0 to 1.8 V in 25 mV steps |
-| VDS | 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2 and 1.8 V |
+| VGS | 0 to 2 V in 25 mV steps |
+| VDS | 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.6 and 2 V |
 | VSB | 0, 0.1, 0.2, 0.3, 0.4, 0.6 and 0.8 V |
-| nfet and pfet finger sizes | widths 0.5, 1, 2 and 4 um, lengths 0.15, 0.5, 1, 2, 4 and 8 um |
+| nfet finger sizes | widths 0.5, 1, 2 and 4 um, lengths 0.15, 0.5, 1, 2, 4 and 8 um |
+| pfet finger sizes | the same, and a length of 20 um for the start-up pull-up |
 | xhigh_po segments | widths 1, 2 and 5 um, lengths 1, 2, 4, 8 and 16 um, 0 to 0.6 V in 5 mV steps |
+
+The gate and drain ranges reach 2 V because the start-up pull-up sits at VSG = VDD, up to 1.98 V, and the drain list
+starts at 10 mV for the start-up kills, which run in deep triode. Below 10 mV the engine scales a finger's current
+in proportion to VDS, as a channel in deep triode conducts.
 
 A transistor table holds ID, gm, gds, gmbs, the threshold and the saturation voltage of one finger, and a pfet's as
 magnitudes. The resistor table holds a segment's current. Each table sits in build/gmid/sky130/DEVICE_CORNER.npz
@@ -52,14 +58,87 @@ by cubics through the four nearest grid points in VGS, VDS and VSB. A segment's 
 in length, since it is the body's, which grows with length, plus the two heads. Lengths and widths are never
 interpolated for transistors; a size outside the lists is refused.
 
-## Loop solution
+## Operating point
 
-kongmbias/loop.py solves the loop for the design's present sizes at one corner and temperature. For a trial I1
-the resistor table gives the drop vr on the string, n2's table the gate voltage vbn that carries m*I1, and the
-cascodes' tables the drains of n1 and n2 one cascode VGS below vcn. n1 then sits at VGS = vbn - vr, with VSB = vr
-since its body is on VSS, and the loop closes where n1's 32 fingers carry the trial I1. The cascode bias is not
-solved yet, so the loop takes vcn and the drain of nc1, vbp, from the design's running state at tt and 27 C. The
-vbn that the loop finds at tt and 27 C, 0.681 V, is the running state's own.
+kongmbias/loop.py solves the whole block at one corner, temperature and supply. For a trial I1 the resistor table
+gives the drop vr, p1 and its cascode give vbp, p2 mirrors I1 on vbp into n2 through both cascodes, and n2's table
+gives vbn. n1 then sits at VGS = vbn - vr, with VSB = vr since its body is on VSS, and the loop closes where n1's
+fingers carry the trial I1. Around the core the engine solves the cascode-bias branches for vcn and vcp, repeats the
+core with the new cascode gates until both move less than 10 uV, and then solves the start-up branch (vst between
+the pull-up and the two kills) and every tap with its receiver. A branch whose fixed point rings, as a mirror does
+when its cascode is in triode, is solved by bracketing its current instead.
+
+Each operating point holds every node, the current of every branch from VDD, the headroom VDS - VDSAT of every
+device that must stay saturated, and what the start-up injectors still draw. design.json stores 45 of them, at
+every corner, -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, and the benches seed their settling runs from the point of
+their own condition. tests/test_loop.py holds two of them against a schematic run of the sized block: nodes agree
+within 15 mV, the supply current within 3 % and each device's headroom within 20 mV of ngspice's |VDS| - |VDSAT|.
+
+## Sizing
+
+`kon-gmbias size designs/general.toml -o build/general/views/design.json` chooses the sizes in these steps.
+
+1. Finger counts. p1 gets the fewest fingers, at least 8, that give p2 (m times p1) and every nbias tap mirror an
+   even count, and n2's count must give every pbias tap mirror an even count. An nbias receiver gets n1's finger and
+   the tap ratio times n1's count, so that it keeps n1's density and with it n1's gm*R.
+2. n1. For each finger size of the tables with a length of 0.5 to 4 um, n1 gets the even count whose gm at the
+   target current comes nearest the spec's gm, within 2 %. n2's count then sets m*K, which we hold between 1.5 and
+   4, since n2 runs at m*K times n1's density and nears strong inversion past 4.
+3. Order. Candidates with the largest m*K come first, and of equal m*K the least gate area of n1. A larger m*K puts
+   a larger drop on R, which makes I1 less sensitive to the offset of n1 and n2, and the layout grows with n1.
+4. R and the cascode bias. The string has the fewest even count of 5 um wide segments no longer than 8 um. Its
+   length is fitted until the solved I1 at tt and 27 C is within 0.5 % of the target. The vcn diode is sized so
+   that n1 and n2 keep 100 mV over VDSAT at tt and 27 C, and the vcp diode so that p1 and the vcp sink cascode share
+   what 1.62 V leaves them. Of the three table sizes nearest each diode's target VGS, the engine keeps those that
+   leave the most headroom at the headroom conditions below.
+5. Checks. A candidate must keep every headroom above zero, let the start-up kills hold vst low at -40 C and 1.98 V
+   at every corner, and spread g_mn1*R within 3 % over the five corners and three temperatures. The first candidate
+   that passes is solved at all 45 conditions, and its supply budget and injectors are checked.
+6. Centring. I1 moves with temperature, so a block whose I1 sits on the target at tt and 27 C can leave the band of
+   +/-30 % at 125 C. The engine reads the candidate's own I1 over the corners and temperatures, moves the target at
+   tt and 27 C to the middle of the band on a logarithmic scale, and sizes again for that target. design.json's
+   current_ua is that centred I1.
+
+The cascodes use the finger width of the device below them at 0.5 um, or at the next table length where that
+finger's model bin fails ngspice's parameter check at some corner (the kit module lists those bins, and the engine
+never picks one). The PMOS mirror has 4 um fingers at n1's length up to 1 um, the start-up pull-up is 0.5 x 20 um,
+and each kill is two fingers of 4 x 0.5 um.
+
+A spec that cannot be sized is refused with one line naming the file and the key, and nothing is written:
+
+| Refusal | Key |
+|---|---|
+| a tap ratio that no whole, even finger count makes | tap[N].ratio |
+| a gm that no finger size and count reaches at the current, more than 2 % off | reference.gm_us |
+| a current outside every finger's gate range, or a drop that no string makes | reference.current_ua |
+| a supply budget over 60 uA at 125 C and 1.98 V, even with m = 1/4 | reference.current_ua |
+| a headroom below zero at the worst condition, in every candidate | supply.vdd_v |
+| an I1 span over the corners wider than the band holds | reference.current_ua |
+
+## The sized general configuration
+
+`make build-general` on designs/general.toml alone gave this design (the run of the working tree that made the
+committed views/general/design.json, the same as the CI run named in doc/ci.md).
+
+| Device | Fingers | Finger (W x L, um) |
+|---|---|---|
+| n1 | 64 | 0.5 x 1 |
+| n2 | 8 | 0.5 x 1 |
+| p1, p2 | 8, 4 | 4 x 1 |
+| nc1, nc2 | 64, 8 | 0.5 x 1 |
+| pc1, pc2 | 8, 4 | 4 x 0.5 |
+| vcn diode, vcp diode | 1, 1 | 0.5 x 4, 2 x 4 |
+| R | 4 segments | 5 x 4.3 xhigh_po |
+| NBIAS mirrors and receivers | 4 and 32 | 4 x 1 and 0.5 x 1 |
+| PBIAS mirrors | 8 | 0.5 x 1 |
+
+So m = 1/2 and K = 8, as in the first cut, with n1 now in 0.5 um fingers. The NMOS cascodes are 1 um long, since
+the 0.5 x 0.5 um finger reads a model bin that fails ngspice's parameter check at ff. At tt and 27 C the engine puts I1 at 9.18 uA, g_mn1 at 183.0 uS and
+g_mn1*R at 1.299. Its I1 spans x0.841 to x1.286 of that over the corners and temperatures, so the centre sits at
+9.2 uA rather than 10 uA. The greatest supply current is 44.4 uA at ss, 125 C and 1.98 V: 17.7 uA in the core,
+2.2 uA in the cascode bias, 0.8 uA in the start-up branch and 23.7 uA in the taps and their receivers. The least
+headroom is 22 mV, on the vcp sink at ss, -40 C and 1.62 V, and 23 mV on the PBIAS mirrors there, which mirror n2
+at its density. The saturation check reads 20.6 mV on the vcp sink at fs, -40 C and 1.62 V on the schematic.
 
 ## The report
 
@@ -73,28 +152,35 @@ from the table.
 A table prediction more than 10 % from ngspice is a miss. Every corner with a miss must stand in signoff/pending as
 kongmbias:report:general:CORNER, and no corner without one may, or the report fails.
 
-On the first-cut sizes, the `make report-general` stage of `bash .ci/run` in a fresh clone of commit c158a3a gave
-these figures, the same to the last digit as a run in the working tree before that commit. The table column misses
-nowhere; its largest error is +2.07 %, on I1 at ss and 125 C.
+On the sized block, the `make report-general` run of the working tree behind the committed design gave these
+figures. The table column misses nowhere; its largest error is -0.41 %, on I1 at ss and -40 C.
 
 | Corner | T (C) | g_mn1 table (uS) | g_mn1 ngspice (uS) | I1 table (uA) | I1 ngspice (uA) | gm*R table | gm*R ngspice | largest error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 179.70 | 180.15 | 7.911 | 7.951 | 1.2426 | 1.2457 | -0.50 |
-| tt | 27 | 184.57 | 184.66 | 9.430 | 9.441 | 1.2774 | 1.2780 | -0.12 |
-| tt | 125 | 187.91 | 187.52 | 11.569 | 11.511 | 1.2928 | 1.2902 | +0.51 |
-| ss | -40 | 181.32 | 180.71 | 8.059 | 8.036 | 1.2538 | 1.2496 | +0.34 |
-| ss | 27 | 185.89 | 185.34 | 9.654 | 9.586 | 1.2865 | 1.2827 | +0.70 |
-| ss | 125 | 190.75 | 188.53 | 11.946 | 11.703 | 1.3124 | 1.2971 | +2.07 |
-| ff | -40 | 178.78 | 179.67 | 7.798 | 7.877 | 1.2362 | 1.2424 | -1.01 |
-| ff | 27 | 183.42 | 184.05 | 9.253 | 9.314 | 1.2694 | 1.2738 | -0.66 |
-| ff | 125 | 186.18 | 186.63 | 11.305 | 11.344 | 1.2810 | 1.2840 | -0.34 |
-| sf | -40 | 179.49 | 180.24 | 7.889 | 7.956 | 1.2411 | 1.2463 | -0.84 |
-| sf | 27 | 184.17 | 184.73 | 9.389 | 9.444 | 1.2746 | 1.2785 | -0.59 |
-| sf | 125 | 187.16 | 187.55 | 11.471 | 11.507 | 1.2877 | 1.2904 | -0.31 |
-| fs | -40 | 180.45 | 180.09 | 7.962 | 7.949 | 1.2477 | 1.2453 | +0.20 |
-| fs | 27 | 185.53 | 184.62 | 9.539 | 9.441 | 1.2840 | 1.2777 | +1.04 |
-| fs | 125 | 189.66 | 187.52 | 11.755 | 11.519 | 1.3049 | 1.2901 | +2.05 |
+| tt | -40 | 181.27 | 181.52 | 7.737 | 7.764 | 1.2857 | 1.2875 | -0.35 |
+| tt | 27 | 182.98 | 182.85 | 9.179 | 9.187 | 1.2989 | 1.2980 | -0.09 |
+| tt | 125 | 183.95 | 183.95 | 11.605 | 11.612 | 1.2983 | 1.2983 | -0.06 |
+| ss | -40 | 182.75 | 182.95 | 7.754 | 7.786 | 1.2962 | 1.2976 | -0.41 |
+| ss | 27 | 183.90 | 183.78 | 9.285 | 9.282 | 1.3055 | 1.3046 | +0.07 |
+| ss | 125 | 184.65 | 184.73 | 11.814 | 11.823 | 1.3033 | 1.3039 | -0.08 |
+| ff | -40 | 179.75 | 179.99 | 7.712 | 7.732 | 1.2749 | 1.2766 | -0.26 |
+| ff | 27 | 181.94 | 181.87 | 9.087 | 9.105 | 1.2915 | 1.2910 | -0.19 |
+| ff | 125 | 183.10 | 183.18 | 11.417 | 11.434 | 1.2923 | 1.2929 | -0.15 |
+| sf | -40 | 181.15 | 181.41 | 7.723 | 7.753 | 1.2848 | 1.2866 | -0.40 |
+| sf | 27 | 182.83 | 182.73 | 9.169 | 9.172 | 1.2979 | 1.2971 | +0.06 |
+| sf | 125 | 183.70 | 183.78 | 11.575 | 11.585 | 1.2965 | 1.2971 | -0.08 |
+| fs | -40 | 181.47 | 181.71 | 7.761 | 7.783 | 1.2871 | 1.2888 | -0.28 |
+| fs | 27 | 183.20 | 183.04 | 9.198 | 9.209 | 1.3005 | 1.2993 | -0.13 |
+| fs | 125 | 184.17 | 184.18 | 11.635 | 11.646 | 1.2999 | 1.2999 | -0.09 |
 
-The square law puts g_mn1 at 289 to 291 uS and I1 at 3.3 to 7.8 uA, far from ngspice, as expected of a model
-without the slope factor in moderate inversion. Against tt and 27 C, g_mn1*R spreads -3.22 % to +2.74 % in the
-table column and -2.79 % to +1.50 % on the schematic, inside the specification's 4.89 %.
+Against tt and 27 C, g_mn1*R spreads -1.85 % (ff, -40 C) to +0.51 % (ss, 27 C) in the table column and -1.65 % to
++0.51 % on the schematic, inside the engine's 3 % and the specification's 4.89 %. The first cut had spread -2.79 %
+to +1.50 % on the schematic. The square law puts g_mn1 at 282 to 283 uS and I1 at 3.5 to 9.9 uA, far from ngspice,
+as expected of a model without the slope factor in moderate inversion.
+
+The gm_prediction row measures the same comparison on the extracted block. The predict bench, a command bench of
+the sign-off configuration (kongmbias/predict.py), runs the extracted netlist at each corner and temperature,
+settles it as the dc bench does, and reads n1's gm from a replica: 64 kit nfet_01v8 fingers of n1's size whose
+gate, drain and source are driven to vbn, vd1 and vr. On the schematic the replica's gm equals the sum of n1's own
+fingers' gm to every printed digit (tests/test_predict.py). The sign-off run of the sized block put the table's
+g_mn1 at -0.23 % (ss, -40 C) to +0.08 % of the extracted block's.
