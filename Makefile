@@ -39,8 +39,9 @@ $(addprefix finger-form-,$(CONFIGS)): finger-form-%:
 		--schematic build/$*/views/spice/$(TOPS_$*).spice \
 		--extracted build/signoff/$(TOPS_$*)/netlists/$(TOPS_$*).spice --folder build/$*/finger_form
 
-# every device that must be saturated, on the schematic at every corner, -40 to 125 C and 1.62 to 1.98 V
-$(addprefix saturation-,$(CONFIGS)): saturation-%: build-%
+# every device that must be saturated, on the schematic at every corner, -40 to 125 C and 1.62 to 1.98 V; it reads
+# the built views, since sizing again would take minutes
+$(addprefix saturation-,$(CONFIGS)): saturation-%:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.saturation build/$*/views/design.json build/$*/views/spice \
 		-o build/$*/saturation
 

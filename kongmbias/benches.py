@@ -7,13 +7,12 @@ models, `.temp` and `vdd`, so the seeds are parameter expressions of a corner ma
 and the supply. Figures are printed as 'name = number' in the units of the specification.
 """
 
-import math
 import re
 from importlib import resources
 from pathlib import Path
 
 from kongmbias import circuit, design_file, netlist
-from kongmbias.design_file import SUPPLIES, TEMPERATURES, DesignError
+from kongmbias.design_file import SUPPLIES, TEMPERATURES
 from kongmbias.kits import load_kit
 
 BENCHES = ("dc", "startup")
@@ -117,56 +116,6 @@ def seeded_nets(design):
     return [(net, f"v(xdut.{net})", ZERO_STATE[net]) for net in SEEDED]
 
 
-def _number(table, key, name):
-    if name not in table:
-        raise DesignError("design", f"{key}.{name}", "missing key")
-    value = table[name]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DesignError("design", f"{key}.{name}", "must be a finite number")
-    return float(value)
-
-
-def _on_grid(value, grid, key, unit):
-    for point in grid:
-        if math.isclose(value, point, abs_tol=1e-9):
-            return point
-    raise DesignError("design", key, f"{value:g} {unit} is off the grid of {', '.join(f'{p:g}' for p in grid)} {unit}")
-
-
-def operating_points(design):
-    """{(corner, temperature, supply): {net: volts}} of design["operating_points"], which must hold each corner of the
-    kit at each temperature and supply of the grid once, with every seeded net."""
-    corners = load_kit(design["kit"]).CORNERS
-    entries = design.get("operating_points")
-    if entries is None:
-        raise DesignError("design", "operating_points", "missing key")
-    if not isinstance(entries, list):
-        raise DesignError("design", "operating_points", "must be an array")
-    nets = [net for net, _, _ in seeded_nets(design)]
-    found = {}
-    for index, entry in enumerate(entries):
-        key = f"operating_points[{index}]"
-        if not isinstance(entry, dict):
-            raise DesignError("design", key, "must be a table")
-        corner = entry.get("corner")
-        if corner not in corners:
-            raise DesignError("design", f"{key}.corner", f"{corner!r} is not one of {', '.join(corners)}")
-        temp = _on_grid(_number(entry, key, "temp_c"), TEMPERATURES, f"{key}.temp_c", "C")
-        vdd = _on_grid(_number(entry, key, "vdd_v"), SUPPLIES, f"{key}.vdd_v", "V")
-        if (corner, temp, vdd) in found:
-            raise DesignError("design", key, f"a second point at {corner}, {temp:g} C, {vdd:g} V")
-        nodes = entry.get("nodes")
-        if not isinstance(nodes, dict):
-            raise DesignError("design", f"{key}.nodes", "missing key" if nodes is None else "must be a table")
-        found[(corner, temp, vdd)] = {net: _number(nodes, f"{key}.nodes", net) for net in nets}
-    for corner in corners:
-        for temp in TEMPERATURES:
-            for vdd in SUPPLIES:
-                if (corner, temp, vdd) not in found:
-                    raise DesignError("design", "operating_points", f"no point at {corner}, {temp:g} C, {vdd:g} V")
-    return found
-
-
 def weights(name, variable, grid):
     """.param lines of the quadratic Lagrange weights of `variable` over `grid`. ngspice works each weight's
     numerator and denominator with the same operations, so at a stored point a seed is that point's value to a few
@@ -189,7 +138,7 @@ def seed_parameters(design):
     and supply, and the source Vseed_corner whose value is the corner's place in the kit's list, or 0 when the
     models set the marker to no corner's value."""
     kit = load_kit(design["kit"])
-    points = operating_points(design)
+    points = design_file.operating_points(design)
     lines = [f".param {TEMPERATURE} = 27"]
     lines += weights("weight_temp", TEMPERATURE, TEMPERATURES)
     lines += weights("weight_vdd", "vdd", SUPPLIES)

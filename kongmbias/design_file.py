@@ -130,40 +130,54 @@ def check(design, source="design"):
         if name not in expected:
             raise reader.error(f"{key}.name", f"device {name} has no place in the circuit")
 
-    # operating points
+    operating_points(design, source)
+
+    for index, reason in clashes(design):
+        raise reader.error(f"taps[{index}].name", reason)
+    return design
+
+
+def _on_grid(reader, value, grid, key, unit):
+    for point in grid:
+        if math.isclose(value, point, abs_tol=1e-9):
+            return point
+    raise reader.error(key, f"{value:g} {unit} is off the grid of {', '.join(f'{point:g}' for point in grid)} {unit}")
+
+
+def operating_points(design, source="design"):
+    """{(corner, temperature, supply): nodes} of the design's operating points, which must hold every corner of the
+    kit at every temperature and supply of the grid once, each with the labelled nets and the tap outputs."""
+    reader = _Reader(source)
     points = reader.value(design, "", "operating_points", list)
     try:
         corners = load_kit(design["kit"]).CORNERS
     except KitError as error:
         raise reader.error("kit", str(error)) from None
-    nets = (*PROBES, *(tap["name"] for tap in taps))
-    found = {}
+    nets = (*PROBES, *(tap["name"] for tap in design["taps"]))
+    found, places = {}, {}
     for index, entry in enumerate(points):
         key = f"operating_points[{index}]"
         corner = reader.value(entry, key, "corner", str)
         if corner not in corners:
             raise reader.error(f"{key}.corner", f"'{corner}' is not a corner of kit {design['kit']}")
-        temp = reader.value(entry, key, "temp_c", float)
-        vdd = reader.value(entry, key, "vdd_v", float)
+        temp = _on_grid(reader, reader.value(entry, key, "temp_c", float), TEMPERATURES, f"{key}.temp_c", "C")
+        vdd = _on_grid(reader, reader.value(entry, key, "vdd_v", float), SUPPLIES, f"{key}.vdd_v", "V")
         for name in POINT_FIGURES:
             reader.positive(entry, key, name)
         nodes = reader.value(entry, key, "nodes", dict)
         for net in nets:
             reader.value(nodes, f"{key}.nodes", net, float)
-        condition = (corner, float(temp), float(vdd))
+        condition = (corner, temp, vdd)
         if condition in found:
             raise reader.error(key, f"a second point at {corner}, {temp:g} C, {vdd:g} V, also "
-                                    f"operating_points[{found[condition]}]")
-        found[condition] = index
+                                    f"operating_points[{places[condition]}]")
+        found[condition], places[condition] = nodes, index
     for corner in corners:
         for temp in TEMPERATURES:
             for vdd in SUPPLIES:
                 if (corner, temp, vdd) not in found:
                     raise reader.error("operating_points", f"no point at {corner}, {temp:g} C, {vdd:g} V")
-
-    for index, reason in clashes(design):
-        raise reader.error(f"taps[{index}].name", reason)
-    return design
+    return found
 
 
 def load(path):

@@ -58,7 +58,6 @@ class Solution:
     nodes: dict
     currents: dict = field(default_factory=dict)
     headroom: dict = field(default_factory=dict)
-    n1: object = None
     leaks: dict = field(default_factory=dict)
 
     @property
@@ -155,13 +154,6 @@ class Loop:
         device, table = self.size(name)
         return table.vgs_for(current / device["fingers"], device["w_um"], device["l_um"], self.temp,
                              max(vds, LEAST_VDS_V), vsb)
-
-    def vds(self, name, current, vgs, vsb):
-        """The VDS at which a device in triode carries current, such as a kill device."""
-        highest = 1.0
-        if self.current(name, vgs, highest, vsb) < current:
-            raise LoopError(f"{self.corner}, {self.temp:g} C: {name} cannot carry {current:.3g} A at VGS {vgs:.3g} V")
-        return root(lambda vds: math.log(self.current(name, vgs, vds, vsb) / current), 1e-6, highest, 1e-9)
 
     def body_range(self, name):
         return self.size(name)[1].header["vsb"][-1]
@@ -485,7 +477,7 @@ class Loop:
             currents.update(vcn_branch=branches["vcn_branch"], vcp_branch=branches["vcp_branch"])
         gm = point.gm * self.devices["n1"]["fingers"]
         solution = Solution(self.corner, self.temp, vdd, current, gm, nodes["vr"] / current, point.slope, nodes,
-                            currents, {}, point)
+                            currents)
         if not whole or gates:
             return solution
 

@@ -7,13 +7,12 @@ the voltages of vbn, vd1 and vr, because the extracted netlist renumbers n1's fi
 gm_error_pct, the prediction's error in % of the measured gm, and exits non-zero when it cannot measure.
 """
 
-import json
 import math
 import os
 import sys
 from pathlib import Path
 
-from kongmbias import benches, circuit, ngspice
+from kongmbias import benches, circuit, design_file, ngspice
 from kongmbias.kits import KitError, load_kit
 from kongmbias.netlist import MODELS, line
 
@@ -51,50 +50,14 @@ def condition(environment):
     return environment["SIGNOFF_PROCESS"].strip(), *numbers
 
 
-def load(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise PredictError(f"{path}: cannot read the design ({error.strerror})") from None
-    try:
-        design = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise PredictError(f"{path}: not valid JSON, {error}") from None
-    if not isinstance(design, dict):
-        raise PredictError(f"{path}: must hold a table")
-    return design
-
-
-def _number(entry, key, name, source):
-    value = entry.get(name) if isinstance(entry, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PredictError(f"{source}: key '{key}.{name}': must be a finite number")
-    return float(value)
-
-
-def operating_point(design, process, temp, vdd, source="design"):
-    """The engine's operating point at this corner, temperature and supply, which must stand once."""
-    points = design.get("operating_points")
-    if not isinstance(points, list) or not points:
-        raise PredictError(f"{source}: key 'operating_points': must be a non-empty array")
-    found = []
-    for index, entry in enumerate(points):
-        key = f"operating_points[{index}]"
-        corner = entry.get("corner") if isinstance(entry, dict) else None
-        if not isinstance(corner, str):
-            raise PredictError(f"{source}: key '{key}.corner': must be a string")
-        there = (_number(entry, key, "temp_c", source), _number(entry, key, "vdd_v", source))
-        if corner == process and abs(there[0] - temp) < SAME and abs(there[1] - vdd) < SAME:
-            found.append((key, entry))
-    where = f"{process}, {temp:g} C, {vdd:g} V"
-    if not found:
-        raise PredictError(f"{source}: key 'operating_points': no operating point at {where}")
-    if len(found) > 1:
-        raise PredictError(f"{source}: key 'operating_points': {found[0][0]} and {found[1][0]} both stand at {where}")
-    key, entry = found[0]
-    if _number(entry, key, "gm_us", source) <= 0:
-        raise PredictError(f"{source}: key '{key}.gm_us': must be greater than zero")
-    return entry
+def operating_point(design, process, temp, vdd):
+    """The engine's operating point at this corner, temperature and supply, from a design that design_file has
+    checked, so that each condition stands once."""
+    for entry in design["operating_points"]:
+        if (entry["corner"] == process and abs(entry["temp_c"] - temp) < SAME
+                and abs(entry["vdd_v"] - vdd) < SAME):
+            return entry
+    raise PredictError(f"design.json holds no operating point at {process}, {temp:g} C, {vdd:g} V")
 
 
 def error_pct(predicted, measured):
@@ -162,16 +125,10 @@ def measure(design, header, netlist, folder, also=None):
 
 def run(path, environment):
     process, temp, vdd = condition(environment)
-    design = load(path)
-    point = operating_point(design, process, temp, vdd, path)
+    design = design_file.load(path)
+    point = operating_point(design, process, temp, vdd)
     folder = Path(environment["SIGNOFF_DIR"])
-    try:
-        measured = measure(design, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], folder)[MEASURED]
-    except circuit.InputError as error:
-        where = f"{path}: key '{error.key}'" if error.key else str(path)
-        raise PredictError(f"{where}: {error.reason}") from None
-    except (KeyError, TypeError, AttributeError) as error:
-        raise PredictError(f"{path}: cannot read the circuit ({type(error).__name__} {error})") from None
+    measured = measure(design, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], folder)[MEASURED]
     predicted = point["gm_us"]
     error = error_pct(predicted, measured)
     (folder / "predict.log").write_text(

@@ -14,6 +14,7 @@ from fractions import Fraction
 
 from kongmbias import circuit, design_file, gmid, loop
 from kongmbias.gmid import TableError, root
+from kongmbias.kits import load_kit
 from kongmbias.spec import number_text
 
 # search
@@ -143,6 +144,21 @@ def check_taps(spec, m):
             raise SizingError(f"tap[{tap.index}].ratio",
                               f"ratio {number_text(tap.ratio)} of n1 gives its receiver no whole finger count for "
                               f"any count of 2 to {MOST_FINGERS} n1 fingers")
+
+
+def mirror_ratios(spec):
+    """The mirror ratios whose finger counts every tap can use; refuses a tap that none of them serves."""
+    usable, refusals = [], []
+    for m in MIRROR_RATIOS:
+        try:
+            check_taps(spec, m)
+        except SizingError as error:
+            refusals.append(error)
+        else:
+            usable.append(m)
+    if not usable:
+        raise refusals[0]
+    return usable
 
 
 def check_names(spec):
@@ -279,8 +295,8 @@ class Candidate:
                 fingers = int(exact(tap.ratio) * self.n2 / self.m)
                 devices.append(device(mirror, "nmos", n_width, n_length, fingers, True))
                 devices.append(device(cascode, "nmos", n_width, n_cascode, fingers, True))
-                size = tap.receiver
-                receiver = device(f"{tap.name}_receiver", "pmos", size.w_um, size.l_um, size.fingers)
+                given = tap.receiver
+                receiver = device(f"{tap.name}_receiver", "pmos", given.w_um, given.l_um, given.fingers)
             taps.append({"name": tap.name, "kind": tap.kind, "ratio": tap.ratio, "fingers": fingers,
                          "mirror": mirror, "cascode": cascode, "receiver": receiver})
         segments, length = self.resistor
@@ -301,8 +317,6 @@ _TABLES = {}
 
 def _solve_one(job):
     folder, kit_name, design, corner, temp, vdd, whole = job
-    from kongmbias.kits import load_kit
-
     if folder not in _TABLES:
         _TABLES[folder] = gmid.Tables(folder, load_kit(kit_name))
     try:
@@ -342,6 +356,7 @@ class Engine:
         self.gm = spec.gm_us * 1e-6
         self.tried = []
         self.refusals = []
+        self.ratios = list(MIRROR_RATIOS)
 
     def corner_vdd(self, corner):
         return self.kit.CORNER_SUPPLIES[corner]
@@ -551,7 +566,7 @@ class Engine:
     def search(self):
         """(design, {condition: Solution}) of the first candidate, largest m*K first, that meets the spread, the
         budget, the headroom and the injector check, with I1 at tt and 27 C on self.current."""
-        for m in MIRROR_RATIOS:
+        for m in self.ratios:
             for candidate in self.candidates(m)[:MOST_TRIED]:
                 tried = self.try_candidate(candidate)
                 if not tried:
@@ -581,8 +596,7 @@ class Engine:
         """(design, {condition: Solution}). The first candidate that solves at every corner, with R drawn for the
         spec's current, shows how I1 moves over the corners and temperatures; the search then sizes for I1 at tt and
         27 C in the middle of the specification's band, and again if its own block would centre elsewhere."""
-        for m in MIRROR_RATIOS:
-            check_taps(self.spec, m)
+        self.ratios = mirror_ratios(self.spec)
         check_names(self.spec)
         self.reachable()
 
@@ -603,7 +617,7 @@ class Engine:
 
     def first_corners(self):
         """The corner solutions of the first candidate that solves everywhere, with its nearest cascode bias."""
-        for candidate in self.candidates(MIRROR_RATIOS[0])[:MOST_TRIED]:
+        for candidate in self.candidates(self.ratios[0])[:MOST_TRIED]:
             try:
                 solution = self.fit_resistor(candidate, tuple(share * self.spec.vdd_v for share in HELD_GATES))
                 self.bias_diodes(candidate, solution)

@@ -182,13 +182,13 @@ def _entry(design, corner="tt", temp=27.0, vdd=1.8):
 
 
 @pytest.mark.parametrize("change, reason", [
-    (lambda d: d.pop("operating_points"), "key 'operating_points': must be a non-empty array"),
-    (lambda d: _entry(d).update(gm_us="184.6"), ".gm_us': must be a finite number"),
+    (lambda d: d.pop("operating_points"), "key 'operating_points': missing key"),
+    (lambda d: _entry(d).update(gm_us="184.6"), ".gm_us': must be a number"),
     (lambda d: _entry(d).update(gm_us=0), ".gm_us': must be greater than zero"),
-    (lambda d: _entry(d).pop("vdd_v"), ".vdd_v': must be a finite number"),
-    (lambda d: d["operating_points"].append(dict(_entry(d))), "both stand at tt, 27 C, 1.8 V"),
+    (lambda d: _entry(d).pop("vdd_v"), ".vdd_v': missing key"),
+    (lambda d: d["operating_points"].append(dict(_entry(d))), "a second point at tt, 27 C, 1.8 V"),
     (lambda d: _entry(d, "ss", -40.0, 1.62)["nodes"].pop("vbn"), "nodes.vbn': missing key"),
-    (lambda d: d["devices"].pop(0), "cannot read the circuit (KeyError 'n1')"),
+    (lambda d: d["devices"].pop(0), "key 'devices': device n1 is missing"),
 ])
 def test_garbled_operating_point_fails(design, tmp_path, change, reason):
     refused(command(broken(design, tmp_path, change), environment(tmp_path, CONDITIONS["tt_27"])), reason)

@@ -163,7 +163,7 @@ def test_missing_net():
 def test_garbled_value():
     def change(design):
         design["operating_points"][3]["nodes"]["vbn"] = "0.7"
-    assert fault(change) == "design: key 'operating_points[3].nodes.vbn': must be a finite number"
+    assert fault(change) == "design: key 'operating_points[3].nodes.vbn': must be a number"
 
 
 def test_condition_off_the_grid():
@@ -175,13 +175,14 @@ def test_condition_off_the_grid():
 def test_second_point_at_one_condition():
     def change(design):
         design["operating_points"].append(copy.deepcopy(design["operating_points"][5]))
-    assert fault(change) == "design: key 'operating_points[45]': a second point at tt, 27 C, 1.98 V"
+    assert fault(change) == ("design: key 'operating_points[45]': a second point at tt, 27 C, 1.98 V, "
+                            "also operating_points[5]")
 
 
 def test_unknown_corner_name():
     def change(design):
         design["operating_points"][2]["corner"] = "nokit"
-    assert fault(change) == ("design: key 'operating_points[2].corner': 'nokit' is not one of tt, ss, ff, sf, fs")
+    assert fault(change) == "design: key 'operating_points[2].corner': 'nokit' is not a corner of kit sky130"
 
 
 # every deck seeds alike

@@ -266,3 +266,20 @@ def test_committed_design_meets_its_targets(general):
     budget = max(point["supply_ua"] for point in general["operating_points"]
                  if (point["temp_c"], point["vdd_v"]) == size.BUDGET_CONDITION)
     assert budget <= size.BUDGET_LIMIT_UA
+
+
+# mirror ratios
+
+def test_a_ratio_that_one_m_cannot_serve_leaves_the_other(monkeypatch):
+    monkeypatch.setattr(size, "MIRROR_RATIOS", (HALF, Fraction(1, 8)))
+    monkeypatch.setattr(size, "MOST_FINGERS", 8)
+    # 8 p1 fingers give p2 one finger at m = 1/8, which is odd
+    assert size.mirror_ratios(load(ROOT / "designs" / "general.toml")) == [HALF]
+
+
+def test_a_ratio_that_no_m_serves_is_refused(case, monkeypatch):
+    monkeypatch.setattr(size, "MIRROR_RATIOS", (HALF, Fraction(1, 8)))
+    monkeypatch.setattr(size, "MOST_FINGERS", 8)
+    with pytest.raises(size.SizingError) as caught:
+        size.mirror_ratios(load(case(("tap[0].ratio", 0.375))))
+    assert caught.value.key == "tap[0].ratio"
