@@ -164,13 +164,22 @@ Findings while building the first block
        supply sweep from zero failed at every corner, and the transient settling of the extracted block at tt,
        27 C and 1.62 V jumped into such a state within 100 ns.
      - serious
-     - The benches settle by transient from an operating point held at the running seeds, and read the end. A run is
+     - The benches settle by transient from an operating point held at the seeds, and read the end. A run is
        void when a probed net ends more than 0.1 V outside the supply, when a tap carries less than a quarter of its
-       nominal current, or when it moved by more than 0.1 % over the last quarter. The segments are 5 x 4.19 um,
-       which pushes the negative region past about 31 V.
-     - tests/test_benches.py (each guard, just inside and just past its limit); the schematic runs of all 45 bench
-       conditions and the signoff run. A zero-seeded operating point with 5 um segments still landed outside the supply
-       at ff and -40 C and at ff and 125 C, so the benches keep the transient.
+       nominal current, or when it moved by more than 0.1 % over the last quarter. The segments are 5 um wide,
+       which pushes the negative region past about 31 V. The seeds are the engine's operating point of the run's
+       own corner, temperature and supply, held on vbn, vbp, vcn, vcp and vst only: holding vr, vd1 and the tap
+       outputs at zero current too sent the sized block's zero state at ss, -40 C and 1.98 V to vbp = -2.85 V.
+     - tests/test_benches.py (each guard, just inside and just past its limit), tests/test_seeds.py (each stored
+       point picked, the held nets); the schematic runs of all 45 bench conditions and the signoff run. A
+       zero-seeded operating point with 5 um segments still landed outside the supply at ff and -40 C and at ff and
+       125 C, so the benches keep the transient. With matched seeds the settle is 2 us, and the guard compares over
+       its last 0.5 us, so it no longer sees a drift slower than about 10 us. In 20 us settles of the first-cut
+       extracted block at every corner, -40 and 125 C and 1.62 and 1.98 V, and of the sized block's schematic, every
+       tap current at 1.5 us was within 2e-5 % of its value at 20 us. The benches run with reltol 1e-4: one
+       extraction of the sized block jumped into such a state in its ramp run at ff, 27 C and 1.98 V with the
+       default 1e-3 (vbp at -2.83 V and 485 uA in a tap from 5.6 us on). With 1e-4 that run and all 30 startup runs
+       of two extractions of the block ran clean, with the same t90 to six digits.
    * - P2
      - With trapezoidal integration the current through a sense source alternated between 4.4 and 5.0 uA while
        every node voltage held still to 1e-5 V.

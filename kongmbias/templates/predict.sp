@@ -12,8 +12,8 @@ Vdd VDD 0 {vdd}
 @seeds@
 .ic @running_state@
 
-* KLU is several times faster than the default solver on the extracted block's RC pieces
-.option method=gear klu
+* solver and tolerance as in the dc bench
+.option method=gear klu reltol=1e-4
 
 .control
 @corner@

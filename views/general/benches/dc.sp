@@ -99,8 +99,9 @@ Vseed_corner seed_corner 0 {1 * corner_tt + 2 * corner_ss + 3 * corner_ff + 4 * 
 .param seed_vst = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.00226 + weight_vdd1 * 0.00381 + weight_vdd2 * 0.00577) + weight_temp1 * (weight_vdd0 * 0.00237 + weight_vdd1 * 0.00372 + weight_vdd2 * 0.00535) + weight_temp2 * (weight_vdd0 * 0.00264 + weight_vdd1 * 0.00382 + weight_vdd2 * 0.0052)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.00181 + weight_vdd1 * 0.00303 + weight_vdd2 * 0.00459) + weight_temp1 * (weight_vdd0 * 0.00187 + weight_vdd1 * 0.00294 + weight_vdd2 * 0.00426) + weight_temp2 * (weight_vdd0 * 0.00208 + weight_vdd1 * 0.00304 + weight_vdd2 * 0.00417)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.00287 + weight_vdd1 * 0.00485 + weight_vdd2 * 0.00734) + weight_temp1 * (weight_vdd0 * 0.003 + weight_vdd1 * 0.00469 + weight_vdd2 * 0.00671) + weight_temp2 * (weight_vdd0 * 0.00332 + weight_vdd1 * 0.00476 + weight_vdd2 * 0.00644)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.00234 + weight_vdd1 * 0.00409 + weight_vdd2 * 0.00633) + weight_temp1 * (weight_vdd0 * 0.0024 + weight_vdd1 * 0.00387 + weight_vdd2 * 0.00567) + weight_temp2 * (weight_vdd0 * 0.00263 + weight_vdd1 * 0.00389 + weight_vdd2 * 0.00537)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.0022 + weight_vdd1 * 0.0036 + weight_vdd2 * 0.00533) + weight_temp1 * (weight_vdd0 * 0.00235 + weight_vdd1 * 0.0036 + weight_vdd2 * 0.00509) + weight_temp2 * (weight_vdd0 * 0.00265 + weight_vdd1 * 0.00377 + weight_vdd2 * 0.00507))}
 .ic v(xdut.vbn)={seed_vbn} v(xdut.vbp)={seed_vbp} v(xdut.vcn)={seed_vcn} v(xdut.vcp)={seed_vcp} v(xdut.vst)={seed_vst}
 
-* KLU is several times faster than the default solver on the extracted block's RC pieces
-.option method=gear klu
+* KLU is several times faster than the default solver on the extracted block's RC pieces. A tighter reltol keeps
+* the ramp's Newton steps from landing in the spurious state that the xhigh_po card's voltage term allows.
+.option method=gear klu reltol=1e-4
 
 .control
 let corner_place = @vseed_corner[dc]
