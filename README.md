@@ -1,9 +1,9 @@
 # kon-gmbias
 
 kon-gmbias sizes, draws and verifies a beta-multiplier constant-gm bias generator with its distribution tree on
-SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it sizes the block from gm/ID tables, writes the
-netlist, the layout and the benches of one configuration, sets the loop solved from the tables beside ngspice in a
-sizing report, and `signoff` judges the extracted block against the specification over corners.
+SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it sizes the block from gm/ID tables, writes
+the netlist, the layout and the benches of one configuration, sets the loop solved from the tables beside ngspice in
+a sizing report, and `signoff` judges the extracted block against the specification over corners.
 
 ## The block
 
@@ -35,9 +35,9 @@ Two commands do all the set-up on a machine of the project's kind:
 netlist and benches into views/general/ after a deliberate change. The command behind the steps is `kon-gmbias` (or
 `python3 -m kongmbias`): `size`, `netlist`, `benches` and `layout`. `size` chooses every device from the tables,
 prints the supply budget and the headroom, and writes design.json with the block's operating point at every corner,
-temperature and supply; a spec that cannot be sized stops it with one line naming the key. The last three read one description of the
-circuit (kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1, as the layout
-extracts.
+temperature and supply; a spec that cannot be sized stops it with one line naming the key. The last three read one
+description of the circuit (kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1,
+as the layout extracts.
 
 `kon-gmbias gmid` (`make gmid`) sweeps the kit's devices into gm/ID tables under build/gmid/ and reuses them while
 the kit's model files are unchanged. `kon-gmbias report` (`make report-general`) prints g_mn1, I1 and g_mn1*R from
@@ -56,9 +56,9 @@ with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, numpy, sympy a
 ## Sign-off
 
 `signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, RC extraction, the dc,
-startup and predict benches on the extracted netlist at every corner, and that the committed views equal the built ones. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
-with its reason. That list also names every part of the plan that is not built yet.
+startup and predict benches on the extracted netlist at every corner, and that the committed views equal the built
+ones. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, with its reason. That list also names every part of the plan that is not built yet.
 
 ## Documents
 

@@ -1,52 +1,73 @@
 # CI stages and their time
 
-.ci/run installs the Debian and Python packages, then runs `make test`: the tests, the gm/ID tables, the sizing
-report and a whole `signoff run` of every configuration, and then our two checks on each configuration, the
-finger-form comparison of the extracted block with its schematic and the saturation check. Only the general
-configuration exists so far.
+.ci/run installs the Debian and Python packages, then runs `make test`: the gm/ID tables, the tests, the sizing of
+every configuration from its spec file, the sizing report and a whole `signoff run`, and then our two checks on each
+configuration, the finger-form comparison of the extracted block with its schematic and the saturation check. Only
+the general configuration exists so far.
 
 ## Measured times
 
-The whole-run times come from `bash .ci/run` in a fresh clone of commit ea9bc01 with an empty HOME and the locked
+The whole-run times come from `bash .ci/run` in a fresh clone of commit 5abc696 with an empty HOME and the locked
 limits beside it, as CI has them, on this project's 8-core machine. The 2-core run bound every process to two cores
 with `taskset -c 0,1` on that machine, which stands in for a 2-core machine but shares its memory and caches. The
-stage times come from a second pass over the same clone, each stage started alone from an empty build/ and timed
-on its own, once on 8 cores and once under `taskset -c 0,1`.
+stage times come from a second pass over another clone of the same commit, each stage started alone from an empty
+build/ and timed on its own, once on 8 cores and once under `taskset -c 2,3` while the 2-core whole run held cores
+0 and 1.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| apt-get update, install of make, pip install of pytest, numpy, sympy and klayout (already present) | 4 s | 4 s |
-| pytest (422 tests and one listed miss) | 105 s | 123 s |
-| make build-general (design, netlist, benches, layout) | 2 s | 2 s |
-| make gmid (15 tables, one ngspice process each) | 23 s | 56 s |
-| make report-general (5 ngspice processes, 3 temperatures each) | 14 s | 21 s |
-| signoff run of gmbias_general (DRC, LVS, RC extraction, 15 dc and 30 startup runs) | 51 s | 165 s |
-| finger-form check (4 dc runs) | 13 s | 11 s |
-| saturation check (30 dc runs on the schematic) | 44 s | 73 s |
-| whole of .ci/run | 4 min 25 s | 6 min 50 s |
+| make gmid (15 tables, one ngspice process each) | 35 s | 115 s |
+| pytest (529 tests and one listed miss) | 166 s | 200 s |
+| kon-gmbias size (the engine, one process per core) | 91 s | 169 s |
+| netlist, benches and layout | 3 s | 3 s |
+| kon-gmbias report (5 ngspice processes, 3 temperatures each) | 44 s | 51 s |
+| signoff run of gmbias_general (DRC, LVS, RC extraction, 15 dc, 30 startup and 15 predict runs) | 115 s | 339 s |
+| finger-form check (4 dc runs) | 7 s | 5 s |
+| saturation check (30 dc runs on the schematic) | 20 s | 19 s |
+| whole of .ci/run | 7 min 24 s | 15 min 14 s |
 
-A second `make gmid` on built tables loads and reuses all 15 in 1.2 s. On an 8-core run the tables needed about
-114 s of processor time, 9 to 11 s for each transistor table and 3.5 to 4 s for each resistor table. About 4 s of
-each is the loading of the kit's library, and the rest of a transistor table is 210 gate sweeps (10 drain, 7 body
-and 3 temperature points) over 24 finger sizes at once. Run alone on 8 cores, the new tests of the tables, the loop,
-the report and the theory took about 40 s of the pytest time, since they build small tables and run a few
-schematic decks.
+The machine was not idle during the 8-core stage pass, so its stages add up to more than the whole run. On 2 cores
+the sign-off run is the largest stage, and its spec stage alone took 344 s in the whole run.
 
-## What moved the times
+## What moved the times in this step
 
-Every finger is its own kit instance and extraction is RC, so the extracted block holds about 6,000 wire
-resistors. With the benches as they were (default solver, 20 ns step) the spec stage of the sign-off run took 495 s
-on 8 cores shared with other runs, and the whole make took 55 core-minutes. On a dc run of that first RC-extracted
-layout at tt and 27 C, KLU with a 100 ns step read the same four reference currents to six digits as the default
-solver with a 20 ns step, in 4.9 s against 44 s on a loaded machine. A startup run of the extracted block at ff,
--40 C and 1.98 V took 18.6 s with KLU and a 50 ns step and 38.4 s with a 20 ns step. A 100 ns step voided one
-startup run on the schematic (doc/first_cut.md, section Start-up), so the benches step at 50 ns.
+The tables grew by a third: the gate sweep reaches 2 V, the drain list gained 10 mV, 25 mV, 1.6 V and 2 V, and
+pfet a 20 um length. The engine solves the whole block at many conditions of each candidate that it tries, in one
+process per core. For the general configuration that took 3 min 54 s of processor time and 60 s of wall time on 8
+cores in a run of the working tree before commit 5abc696, with the same design as its result.
 
-The guard tests of the settling run use the dc deck, not the three-transient startup deck, and run in parallel.
-That took tests/test_benches.py from 61.9 s to 31.5 s on a loaded 8-core machine, run back to back.
+Every bench now starts its settle from the engine's operating point of its own corner, temperature and supply, so
+the settle is 2 us instead of 20 us. On the first-cut extracted block, with the sign-off tool's header, run one at a
+time at five conditions, the median run took:
+
+| Deck | 20 us settle from the tt seeds | 2 us settle from matched seeds | Saved |
+|---|---|---|---|
+| dc | 2.48 s | 1.29 s | 1.19 s |
+| startup | 8.63 s | 7.43 s | 1.21 s |
+
+Our own ngspice runs (the report, the saturation and finger-form checks and the tests) used to load the models
+with `.lib`, which took about 3 s more per run than the sign-off tool's plain includes of the same files. They now
+include the corner's files directly. With both changes the saturation check took 20 s on 8 cores, against 44 s in
+the stage pass of commit ea9bc01.
+
+The benches also run at reltol 1e-4 instead of ngspice's 1e-3, because one extraction of the sized block jumped
+into a spurious state of the xhigh_po card in a ramp run (doc/design_review.rst, finding P1). That costs some of the
+time that the short settle saved: the spec stage of the sign-off run took 99 s in the whole 8-core run, against
+75 s in a run of the commit before on a busier machine.
+
+## Earlier findings
+
+Every finger is its own kit instance and extraction is RC, so the first extracted block held about 6,000 wire
+resistors. With the first benches (default solver, 20 ns step) the spec stage of the sign-off run took 495 s on 8
+cores shared with other runs. On a dc run of the first RC-extracted layout at tt and 27 C, KLU with a 100 ns step
+read the same four reference currents to six digits as the default solver with a 20 ns step, in 4.9 s against 44 s
+on a loaded machine. A 100 ns step voided one startup run on the schematic (doc/first_cut.md, section Start-up), so
+the benches step at 50 ns.
 
 ## Budget
 
-On 2 cores the whole run takes 6 min 50 s against the limit of 60 minutes. The tables and the report added about
-80 s there. The plan's remaining benches, the faults and the other two configurations will add most of the time,
+On 2 cores the whole run takes 15 min 14 s against the limit of 60 minutes, up from 6 min 50 s at commit ea9bc01.
+The tables, the sizing and the longer sign-off run (the predict bench and the tighter reltol) added about 8 minutes
+between them. The remaining benches (gmr, line and mc), the faults and the other two configurations will add most
+of the rest. Each configuration also brings its own sizing (169 s on 2 cores for the general one) and sign-off run,
 so the budget is measured again whenever a bench or a configuration is added.

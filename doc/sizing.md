@@ -117,8 +117,9 @@ A spec that cannot be sized is refused with one line naming the file and the key
 
 ## The sized general configuration
 
-`make build-general` on designs/general.toml alone gave this design (the run of the working tree that made the
-committed views/general/design.json, the same as the CI run named in doc/ci.md).
+`make build-general` on designs/general.toml alone gave this design, in the .ci/run of commit 5abc696 that doc/ci.md
+names, equal to the committed views/general/design.json. The figures below are what that run's `kon-gmbias size`
+printed.
 
 | Device | Fingers | Finger (W x L, um) |
 |---|---|---|
@@ -132,13 +133,14 @@ committed views/general/design.json, the same as the CI run named in doc/ci.md).
 | NBIAS mirrors and receivers | 4 and 32 | 4 x 1 and 0.5 x 1 |
 | PBIAS mirrors | 8 | 0.5 x 1 |
 
-So m = 1/2 and K = 8, as in the first cut, with n1 now in 0.5 um fingers. The NMOS cascodes are 1 um long, since
-the 0.5 x 0.5 um finger reads a model bin that fails ngspice's parameter check at ff. At tt and 27 C the engine puts I1 at 9.18 uA, g_mn1 at 183.0 uS and
-g_mn1*R at 1.299. Its I1 spans x0.841 to x1.286 of that over the corners and temperatures, so the centre sits at
-9.2 uA rather than 10 uA. The greatest supply current is 44.4 uA at ss, 125 C and 1.98 V: 17.7 uA in the core,
-2.2 uA in the cascode bias, 0.8 uA in the start-up branch and 23.7 uA in the taps and their receivers. The least
-headroom is 22 mV, on the vcp sink at ss, -40 C and 1.62 V, and 23 mV on the PBIAS mirrors there, which mirror n2
-at its density. The saturation check reads 20.6 mV on the vcp sink at fs, -40 C and 1.62 V on the schematic.
+So m = 1/2 and K = 8, as in the first cut, with n1 now in 0.5 um fingers. The NMOS cascodes are 1 um long, since the
+0.5 x 0.5 um finger reads a model bin that fails ngspice's parameter check at ff. At tt and 27 C the engine puts I1
+at 9.18 uA, g_mn1 at 183.0 uS and g_mn1*R at 1.299. Its I1 spans x0.841 to x1.286 of that over the corners and
+temperatures, so the centre sits at 9.2 uA rather than 10 uA. The greatest supply current is 44.4 uA at ss, 125 C
+and 1.98 V: 17.7 uA in the core, 2.2 uA in the cascode bias, 0.8 uA in the start-up branch and 23.7 uA in the taps
+and their receivers. The least headroom is 22 mV, on the vcp sink at ss, -40 C and 1.62 V, and 23 mV on the PBIAS
+mirrors there, which mirror n2 at its density. The saturation check of the same run read 20.6 mV on the vcp sink at
+fs, -40 C and 1.62 V on the schematic.
 
 ## The report
 
@@ -152,8 +154,9 @@ from the table.
 A table prediction more than 10 % from ngspice is a miss. Every corner with a miss must stand in signoff/pending as
 kongmbias:report:general:CORNER, and no corner without one may, or the report fails.
 
-On the sized block, the `make report-general` run of the working tree behind the committed design gave these
-figures. The table column misses nowhere; its largest error is -0.41 %, on I1 at ss and -40 C.
+On the sized block, the `make report-general` stage of the same .ci/run of commit 5abc696 gave these figures, the
+same to the last digit as a run in the working tree before that commit. The table column misses nowhere; its
+largest error is -0.41 %, on I1 at ss and -40 C.
 
 | Corner | T (C) | g_mn1 table (uS) | g_mn1 ngspice (uS) | I1 table (uA) | I1 ngspice (uA) | gm*R table | gm*R ngspice | largest error (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -182,5 +185,5 @@ The gm_prediction row measures the same comparison on the extracted block. The p
 the sign-off configuration (kongmbias/predict.py), runs the extracted netlist at each corner and temperature,
 settles it as the dc bench does, and reads n1's gm from a replica: 64 kit nfet_01v8 fingers of n1's size whose
 gate, drain and source are driven to vbn, vd1 and vr. On the schematic the replica's gm equals the sum of n1's own
-fingers' gm to every printed digit (tests/test_predict.py). The sign-off run of the sized block put the table's
-g_mn1 at -0.23 % (ss, -40 C) to +0.08 % of the extracted block's.
+fingers' gm to every printed digit (tests/test_predict.py). The sign-off run of that .ci/run put the table's g_mn1 at
+-0.23 % (ss, -40 C) to +0.08 % of the extracted block's.
