@@ -174,12 +174,13 @@ Findings while building the first block
        point picked, the held nets); the schematic runs of all 45 bench conditions and the signoff run. A
        zero-seeded operating point with 5 um segments still landed outside the supply at ff and -40 C and at ff and
        125 C, so the benches keep the transient. With matched seeds the settle is 2 us, and the guard compares over
-       its last 0.5 us, so it no longer sees a drift slower than about 10 us. In 20 us settles of the first-cut
-       extracted block at every corner, -40 and 125 C and 1.62 and 1.98 V, and of the sized block's schematic, every
-       tap current at 1.5 us was within 2e-5 % of its value at 20 us. The benches run with reltol 1e-4: one
-       extraction of the sized block jumped into such a state in its ramp run at ff, 27 C and 1.98 V with the
-       default 1e-3 (vbp at -2.83 V and 485 uA in a tap from 5.6 us on). With 1e-4 that run and all 30 startup runs
-       of two extractions of the block ran clean, with the same t90 to six digits.
+       its last 0.5 us, so it no longer sees a drift slower than about 10 us. In scratch runs before commit d4e4c8b,
+       20 us settles of the first-cut extracted block at every corner, -40 and 125 C and 1.62 and 1.98 V, and of the
+       sized block's schematic, every tap current at 1.5 us was within 2e-5 % of its value at 20 us. The benches run
+       with reltol 1e-4: in the .ci/run of commit 87368b4 the extraction of the sized block jumped into such a state
+       in its ramp run at ff, 27 C and 1.98 V with the default 1e-3 (vbp at -2.83 V and 485 uA in a tap from 5.6 us
+       on). With 1e-4 that run, and all 30 startup runs of that extraction and of the one from the .ci/run of
+       d4e4c8b, ran clean with the same t90 to six digits (scratch runs before commit 5abc696).
    * - P2
      - With trapezoidal integration the current through a sense source alternated between 4.4 and 5.0 uA while
        every node voltage held still to 1e-5 V.

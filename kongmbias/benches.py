@@ -34,7 +34,7 @@ TEMPERATURE = "bench_temp"
 # The loop's own nets are seeded, and the rest follow them in the held operating point. Holding vr, vd1 and the
 # tap outputs at zero current as well let ngspice settle a sized block's zero state at ss, -40 C, 1.98 V with vbp
 # at -2.85 V.
-SEEDED = ("vbn", "vbp", "vcn", "vcp", "vst")
+SEEDED = circuit.RUNNING_NETS
 # zero-current state: the nmos side and the start-up node at ground, the pmos side at the supply
 ZERO_STATE = {"vbn": "0", "vcn": "0", "vst": "0", "vbp": "vdd", "vcp": "vdd"}
 

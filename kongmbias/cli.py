@@ -32,8 +32,9 @@ def check(arguments):
 def write_size(arguments):
     spec = specs.load(arguments.spec)
     tables = gmid.Tables(arguments.tables, load_kit(spec.kit))
+    engine = size.Engine(spec, tables, arguments.jobs, log=lambda line: print(line, file=sys.stderr))
     try:
-        design, solutions = size.Engine(spec, tables, arguments.jobs, log=lambda line: print(line, file=sys.stderr)).size()
+        design, solutions = engine.size()
     except size.SizingError as error:
         raise spec.error(error.key, error.reason) from None
     except (gmid.TableError, loop.LoopError) as error:

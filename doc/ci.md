@@ -37,8 +37,8 @@ process per core. For the general configuration that took 3 min 54 s of processo
 cores in a run of the working tree before commit 5abc696, with the same design as its result.
 
 Every bench now starts its settle from the engine's operating point of its own corner, temperature and supply, so
-the settle is 2 us instead of 20 us. On the first-cut extracted block, with the sign-off tool's header, run one at a
-time at five conditions, the median run took:
+the settle is 2 us instead of 20 us. In scratch runs before commit d4e4c8b, on the first-cut extracted block with
+the sign-off tool's header, one at a time at five conditions, the median run took:
 
 | Deck | 20 us settle from the tt seeds | 2 us settle from matched seeds | Saved |
 |---|---|---|---|
