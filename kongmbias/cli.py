@@ -32,8 +32,8 @@ def check(arguments):
 def write_size(arguments):
     spec = specs.load(arguments.spec)
     tables = gmid.Tables(arguments.tables, load_kit(spec.kit))
-    engine = size.Engine(spec, tables, arguments.jobs, log=lambda line: print(line, file=sys.stderr))
     try:
+        engine = size.Engine(spec, tables, arguments.jobs, log=lambda line: print(line, file=sys.stderr))
         design, solutions = engine.size()
     except size.SizingError as error:
         raise spec.error(error.key, error.reason) from None

@@ -283,3 +283,28 @@ def test_a_ratio_that_no_m_serves_is_refused(case, monkeypatch):
     with pytest.raises(size.SizingError) as caught:
         size.mirror_ratios(load(case(("tap[0].ratio", 0.375))))
     assert caught.value.key == "tap[0].ratio"
+
+
+# missing and garbled tables
+
+def test_missing_tables_stop_the_engine_in_one_line(tmp_path, capsys):
+    output = tmp_path / "design.json"
+    status = cli.main(["size", str(ROOT / "designs" / "general.toml"), "--tables", str(tmp_path / "none"),
+                       "--jobs", "1", "-o", str(output)])
+    lines = capsys.readouterr().err.splitlines()
+    assert status == 1
+    assert len(lines) == 1 and "no table; run kon-gmbias gmid" in lines[0]
+    assert not output.exists()
+
+
+def test_garbled_table_stops_the_engine_in_one_line(tmp_path, capsys):
+    folder = tmp_path / "gmid" / "sky130"
+    folder.mkdir(parents=True)
+    (folder / "nfet_tt.npz").write_bytes(b"not a table")
+    output = tmp_path / "design.json"
+    status = cli.main(["size", str(ROOT / "designs" / "general.toml"), "--tables", str(tmp_path / "gmid"),
+                       "--jobs", "1", "-o", str(output)])
+    lines = capsys.readouterr().err.splitlines()
+    assert status == 1
+    assert len(lines) == 1 and "not a readable table" in lines[0]
+    assert not output.exists()
