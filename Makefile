@@ -21,7 +21,8 @@ gmid:
 # rules for phony targets
 $(addprefix build-,$(CONFIGS)): build-%: gmid
 	$(KON_GMBIAS) size designs/$*.toml --tables build/gmid -o build/$*/views/design.json
-	$(KON_GMBIAS) netlist build/$*/views/design.json -o build/$*/views/spice
+	$(KON_GMBIAS) schematic build/$*/views/design.json -o build/$*/views/xschem --spice build/$*/views/spice \
+		--svg build/$*/views/svg
 	$(KON_GMBIAS) benches build/$*/views/design.json -o build/$*/views/benches
 	$(KON_GMBIAS) layout build/$*/views/design.json -o build/$*/gds
 
@@ -58,8 +59,11 @@ test: pytest
 # after a deliberate change, the committed views follow the built ones
 update-views: $(addprefix build-,$(CONFIGS))
 	for config in $(CONFIGS); do \
-		mkdir -p views/$$config/spice views/$$config/benches; \
+		mkdir -p views/$$config/xschem views/$$config/spice views/$$config/benches doc/schematics/$$config; \
 		cp build/$$config/views/design.json views/$$config/design.json; \
+		cp build/$$config/views/xschem/*.sch build/$$config/views/xschem/*.sym build/$$config/views/xschem/xschemrc \
+			views/$$config/xschem/; \
 		cp build/$$config/views/spice/*.spice views/$$config/spice/; \
 		cp build/$$config/views/benches/*.sp views/$$config/benches/; \
+		cp build/$$config/views/svg/*.svg doc/schematics/$$config/; \
 	done

@@ -105,8 +105,8 @@ Findings of the design review
      - The sizing report's simulated column needs a netlist that came later.
      - minor
      - The report is a step after the schematic.
-     - ``make report-general`` after ``make build-general``, on the schematic netlist that ``kon-gmbias netlist``
-       writes; tests/test_report.py.
+     - ``make report-general`` after ``make build-general``, on xschem's netlist of the schematics;
+       tests/test_report.py.
 
 Second review
 -------------
@@ -269,8 +269,10 @@ its findings and the repairs that answer them.
        fixed the tap names.
      - serious
      - One circuit description (kongmbias/circuit.py) gives each cell's ports and devices, taps and bench loads
-       included. The netlist writer, the layout and the bench writer read it.
-     - tests/test_block.py (a renamed tap is drawn and labelled), LVS in the sign-off run, and
+       included. The schematic writer, the layout and the bench writer read it, and xschem's netlist of the
+       schematics must equal it instance by instance.
+     - tests/test_block.py (a renamed tap is drawn and labelled), LVS in the sign-off run,
+       tests/test_schematic.py (a netlist that departs from the description is refused), and
        tests/test_design_input.py, which holds the sign-off configuration's benches and may_fail against the
        design.
    * - B6
@@ -280,3 +282,28 @@ its findings and the repairs that answer them.
      - serious
      - Stated in the risks. The study, a trim or a compensation comes with the crossing runs.
      - Not built yet (kongmbias:study:resistor_tc, kongmbias:crossings).
+
+Review of the changed plan
+--------------------------
+
+The changed plan was read by one more reviewer. A finding gets its row here when the step that answers it is built,
+and the numbers are that review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P3
+     - xschem netlists a vector instance XN1[3:0] as XXN1[3] to XXN1[0], and ngspice reads the bracket as an
+       index, so ``@m`` cannot reach such a finger.
+     - serious
+     - The schematics give every finger a scalar instance of its own, named as in the circuit description
+       (n1_0 to n1_63), and no vector instance.
+     - tests/test_schematic.py reads each of n1's fingers through ``@m`` in xschem's netlist and sums their gm
+       and current within 0.5 % of n1's figures on the netlist written before xschem's (tests/cases/n1_gm.toml),
+       and refuses a bracket in any instance name.

@@ -1,8 +1,8 @@
 """The block's circuit, cell by cell, as every writer reads it.
 
 From a design dictionary (design.json) we give each cell its ports and devices, each device with its terminals,
-finger width and length and finger count, the taps and their bench loads included. The SPICE writer, the layout
-and the bench writer all read this description, so a connection is written here and nowhere else.
+finger width and length and finger count, the taps and their bench loads included. The schematic writer, the
+layout and the bench writer all read this description, so a connection is written here and nowhere else.
 """
 
 import re

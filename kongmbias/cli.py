@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from kongmbias import benches, circuit, design_file, gmid, loop, netlist, report, size
+from kongmbias import benches, circuit, design_file, gmid, loop, report, schematic, size
 from kongmbias import spec as specs
 from kongmbias.kits import KitError, load_kit
 
@@ -45,8 +45,15 @@ def write_size(arguments):
     return 0
 
 
-def write_netlist(arguments):
-    for path in netlist.write(design_file.load(arguments.design), arguments.output):
+def write_schematic(arguments):
+    design = design_file.load(arguments.design)
+    try:
+        written = schematic.write(design, arguments.output, arguments.spice)
+        if arguments.svg:
+            written += schematic.svg(design, arguments.output, arguments.svg)
+    except schematic.SchematicError as error:
+        raise CommandError(f"{arguments.design}: {error}") from None
+    for path in written:
         print(f"wrote {path}")
     return 0
 
@@ -87,9 +94,17 @@ def parser():
     command.add_argument("-o", "--output", required=True, help="design.json to write")
     command.set_defaults(run=write_size)
 
-    # netlist, benches and layout, each from design.json
-    for name, run, text in (("netlist", write_netlist, "write the SPICE netlist, one cell per file"),
-                            ("benches", write_benches, "write the bench decks"),
+    # schematic
+    command = commands.add_parser("schematic", help="draw the xschem schematics and symbols, and netlist them with "
+                                                    "xschem, one cell per file")
+    command.add_argument("design", help="design.json written by the size command")
+    command.add_argument("-o", "--output", required=True, help="folder of the schematics and symbols")
+    command.add_argument("--spice", required=True, help="folder of xschem's netlist")
+    command.add_argument("--svg", help="folder of an SVG picture of each schematic")
+    command.set_defaults(run=write_schematic)
+
+    # benches and layout, each from design.json
+    for name, run, text in (("benches", write_benches, "write the bench decks"),
                             ("layout", write_layout, "draw the layout into a GDS folder")):
         command = commands.add_parser(name, help=text)
         command.add_argument("design", help="design.json written by the size command")

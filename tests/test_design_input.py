@@ -14,18 +14,24 @@ from kongmbias.spec import load
 ROOT = Path(__file__).resolve().parents[1]
 GENERAL = ROOT / "designs" / "general.toml"
 CASES = ROOT / "tests" / "cases"
-VERBS = ("netlist", "benches", "layout")
+VERBS = ("schematic", "benches", "layout")
+
+
+def command_line(verb, path, tmp_path):
+    """A verb's command line, writing under tmp_path; the schematic verb writes its netlist to a second folder."""
+    spice = ["--spice", str(tmp_path / "spice")] if verb == "schematic" else []
+    return [verb, str(path), "-o", str(tmp_path / "out"), *spice]
 
 
 def refused(capsys, tmp_path, verb, path, reason):
     output = tmp_path / "out"
-    assert cli.main([verb, str(path), "-o", str(output)]) == 1
+    assert cli.main(command_line(verb, path, tmp_path)) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     lines = captured.err.splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"{path}: ")
     assert reason in lines[0]
-    assert not output.exists()
+    assert not output.exists() and not (tmp_path / "spice").exists()
 
 
 def point_index(design, corner, temp, vdd):
@@ -94,17 +100,16 @@ def test_design_without_a_key(capsys, tmp_path, general, verb, case, change, rea
         reason = reason(general)
     path = written(tmp_path, broken)
     if case == "kit":
-        output = tmp_path / "out"
-        assert cli.main([verb, str(path), "-o", str(output)]) == 1
+        assert cli.main(command_line(verb, path, tmp_path)) == 1
         assert reason in capsys.readouterr().err
-        assert not output.exists()
+        assert not (tmp_path / "out").exists()
     else:
         refused(capsys, tmp_path, verb, path, reason)
 
 
 @pytest.mark.parametrize("verb", VERBS)
 def test_good_design_writes(capsys, tmp_path, general, verb):
-    assert cli.main([verb, str(written(tmp_path, general)), "-o", str(tmp_path / "out")]) == 0
+    assert cli.main(command_line(verb, written(tmp_path, general), tmp_path)) == 0
     assert list((tmp_path / "out").iterdir())
 
 
@@ -160,7 +165,7 @@ def test_tap_name_that_clashes_is_refused_in_the_design(capsys, tmp_path, genera
         reason = f"key 'devices[{index}].name': duplicate device 'vcn_source_cascode'"
     else:
         reason = f"key 'taps[1].name': {reason}"
-    refused(capsys, tmp_path, "netlist", written(tmp_path, broken), reason)
+    refused(capsys, tmp_path, "schematic", written(tmp_path, broken), reason)
 
 
 def test_tap_name_like_another_net_but_free_loads(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, circuit, design_file, loop, netlist, ngspice, saturation
+from kongmbias import benches, circuit, design_file, loop, ngspice, saturation, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,7 +49,7 @@ def simulated(general_module, tmp_path_factory):
     """{condition: figures} of the schematic at each condition."""
     design = general_module
     folder = tmp_path_factory.mktemp("loop")
-    netlist.write(design, folder / "spice")
+    schematic.write(design, folder / "xschem", folder / "spice")
     cell = folder / "spice" / f"{design['top']}.spice"
     deck = probe_deck(design)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, circuit, netlist, predict
+from kongmbias import benches, circuit, predict, schematic
 from kongmbias.kits import load_kit, model_library
 
 ROOT = Path(__file__).parent.parent
@@ -34,8 +34,8 @@ def design():
 
 
 @pytest.fixture(scope="module", autouse=True)
-def schematic(design):
-    netlist.write(design, SCHEMATIC.parent)
+def schematic_netlist(design):
+    schematic.write(design, SCHEMATIC.parent / "xschem", SCHEMATIC.parent)
     return SCHEMATIC
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, cli, design_file, loop, netlist, ngspice, report
+from kongmbias import benches, cli, design_file, loop, ngspice, report, schematic
 from kongmbias.kits import load_kit
 
 PENDING = Path(__file__).parent / "cases" / "report_pending"
@@ -23,7 +23,7 @@ def block(general, tmp_path_factory):
     """design.json and the schematic netlist folder of the general design."""
     folder = tmp_path_factory.mktemp("block")
     path = design_file.write(general, folder / "design.json")
-    netlist.write(general, folder / "spice")
+    schematic.write(general, folder / "xschem", folder / "spice")
     return path, folder / "spice"
 
 

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from kongmbias import netlist, ngspice, saturation
+from kongmbias import ngspice, saturation, schematic
 from kongmbias.saturation import SaturationError, below_zero, least_margins
 
 NAMES = ["sat_n1", "sat_p1"]
@@ -141,7 +141,7 @@ def test_command_refuses_a_missing_netlist(tmp_path, capsys, general):
 def test_deck_runs_at_tt(tmp_path, general):
     """tt, 27 C and 1.8 V on the schematic netlist. p1's margin is read once more from its node voltages, since
     ngspice gives a pfet_01v8's vds and vdsat as positive numbers."""
-    cell = netlist.write(general, tmp_path / "spice")[-1]
+    cell = schematic.write(general, tmp_path / "xschem", tmp_path / "spice")[-1]
     assert cell.name == f"{general['top']}.spice"
     probe = "\n".join([
         "let drop = 1e3 * (v(vdd)[length(v(vdd)) - 1] - v(xdut.xcore.sp1)[length(v(xdut.xcore.sp1)) - 1])",

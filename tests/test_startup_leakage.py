@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from kongmbias import benches, netlist
+from kongmbias import benches, schematic
 from kongmbias.ngspice import SimulationError
 from tests.benchrun import run
 
@@ -30,7 +30,7 @@ def vbn_only_kill(path):
 
 
 def from_held_up_state(general, folder, vbn_only):
-    netlist.write(general, folder)
+    schematic.write(general, folder / "xschem", folder)
     if vbn_only:
         vbn_only_kill(folder / "gmbias_general_startup.spice")
     deck = benches.startup(general).replace("\n", "\n.option rshunt=1e9\n", 1)

@@ -24,6 +24,15 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po"
 DEVICES = {"nfet": NFET, "pfet": PFET, "xhigh_po": RESISTOR}
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
+# xschem: the kit's rc file, and the symbol and model attribute of each device kind. The 3-terminal MOS symbols take
+# the body as an attribute, so a finger needs no body wire.
+XSCHEM_RC = "sky130A/libs.tech/xschem/xschemrc"
+XSCHEM_SYMBOLS = {
+    "nmos": ("sky130_fd_pr/nfet3_01v8.sym", "nfet_01v8"),
+    "pmos": ("sky130_fd_pr/pfet3_01v8.sym", "pfet_01v8"),
+    "resistor": ("sky130_fd_pr/res_xhigh_po.sym", "res_xhigh_po"),
+}
+
 # drawing layers
 DIFFUSION = Layer(65, 20)
 TAP = Layer(65, 44)

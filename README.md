@@ -1,8 +1,8 @@
 # kon-gmbias
 
 kon-gmbias sizes, draws and verifies a beta-multiplier constant-gm bias generator with its distribution tree on
-SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it sizes the block from gm/ID tables, writes
-the netlist, the layout and the benches of one configuration, sets the loop solved from the tables beside ngspice in
+SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it sizes the block from gm/ID tables, draws
+the xschem schematics, the layout and the benches of one configuration, sets the loop solved from the tables beside ngspice in
 a sizing report, and `signoff` judges the extracted block against the specification over corners.
 
 ## The block
@@ -11,6 +11,8 @@ The reference NMOS n1 carries the resistor R in its source, n2 is diode-connecte
 I2 = m*I1 with m = 1/2. gm of n1 times R then depends on geometry alone. Low-voltage cascodes sit on both sides of
 the core, with their bias made on chip. A start-up circuit injects current until the core runs. The distribution
 tree copies I1 to cascoded taps.
+
+![Top cell of the general configuration](doc/schematics/general/gmbias_general.svg)
 
 | Port | Direction | Description |
 |---|---|---|
@@ -32,12 +34,19 @@ Two commands do all the set-up on a machine of the project's kind:
                   # prints signoff/pending
 
 `make build-general` builds the views alone under build/general/, and `make update-views` copies design.json, the
-netlist and benches into views/general/ after a deliberate change. The command behind the steps is `kon-gmbias` (or
-`python3 -m kongmbias`): `size`, `netlist`, `benches` and `layout`. `size` chooses every device from the tables,
-prints the supply budget and the headroom, and writes design.json with the block's operating point at every corner,
-temperature and supply; a spec that cannot be sized stops it with one line naming the key. The last three read one
-description of the circuit (kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1,
-as the layout extracts.
+schematics, the netlist and the benches into views/general/ and the schematic pictures into doc/schematics/general/
+after a deliberate change. The command behind the steps is `kon-gmbias` (or `python3 -m kongmbias`): `size`,
+`schematic`, `benches` and `layout`. `size` chooses every device from the tables, prints the supply budget and the
+headroom, and writes design.json with the block's operating point at every corner, temperature and supply; a spec
+that cannot be sized stops it with one line naming the key. The last three read one description of the circuit
+(kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1, as the layout extracts.
+
+`schematic` draws an xschem schematic and symbol of each cell: the core, the start-up, the tap tree and the top
+cell. Each finger is a kit symbol of its own with a scalar name (n1_0 to n1_63), so that ngspice's `@m` reaches it.
+xschem then writes the SPICE netlist of every cell in batch mode, and that netlist is the committed netlist, the
+LVS reference and the schematic that our own runs simulate. The step fails when xschem cannot find a symbol or when
+its netlist departs from the circuit description. To open the schematics, start xschem in views/general/xschem/,
+whose xschemrc sources the kit's and adds the folder's own symbols.
 
 `kon-gmbias gmid` (`make gmid`) sweeps the kit's devices into gm/ID tables under build/gmid/ and reuses them while
 the kit's model files are unchanged. `kon-gmbias report` (`make report-general`) prints g_mn1, I1 and g_mn1*R from
@@ -50,14 +59,15 @@ schematic and on the extracted netlist that signoff leaves under build/, at sf a
 tap's reference current differs by more than 0.5 %. `make saturation-general` runs the dc bench on the schematic at
 every corner, at -40, 27 and 125 C and at 1.62 and 1.98 V, and fails when a device that must be saturated is not.
 
-The project needs these tools, which the chip machine provides: `signoff`, ngspice 45, Magic, Netgen and KLayout,
-with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, numpy, sympy and pytest; .ci/run installs those.
+The project needs these tools, which the chip machine provides: `signoff`, xschem 3.4, ngspice 45, Magic, Netgen
+and KLayout, with the sky130A PDK under `$PDK_ROOT`. Python 3.11 with klayout, numpy, sympy and pytest; .ci/run
+installs those.
 
 ## Sign-off
 
 `signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, RC extraction, the dc,
-startup and predict benches on the extracted netlist at every corner, and that the committed views equal the built
-ones. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+startup and predict benches on the extracted netlist at every corner, and that the committed views (design.json,
+schematics and symbols, netlist, benches and the schematic pictures) equal the built ones. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, with its reason. That list also names every part of the plan that is not built yet.
 
 ## Documents

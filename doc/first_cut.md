@@ -7,8 +7,8 @@ again chose m = 1/2 and K = 8. The ratios and the supply budget come from the sq
 and weak-inversion results of "The Beta Multiplier" (first section), the headroom from single-device runs, and the
 cascode bias, start-up and resistor from schematic runs, each named below.
 
-A schematic run here means ngspice 45 on the netlist that `kon-gmbias netlist` writes, in which every finger is its
-own kit instance, with the tap receivers of the spec file as loads. The corners are tt, ss, ff, sf and fs of the
+A schematic run here means ngspice 45 on the per-finger netlist that `kon-gmbias netlist` wrote at the time (xschem
+writes it from the schematics now), in which every finger is its own kit instance, with the tap receivers of the spec file as loads. The corners are tt, ss, ff, sf and fs of the
 kit's sky130.lib.spice.
 
 ## Ratios
