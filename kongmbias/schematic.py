@@ -222,12 +222,19 @@ def series_row(sheet, kit, x, y, instances):
     sheet.label(x, y + SIDE_BUS_Y, instances[0].nets[2])
 
 
+# what each core device does, for the captions
+ROLES = {"p1": "PMOS mirror, diode", "p2": "PMOS mirror, output", "pc1": "PMOS cascode", "pc2": "PMOS cascode",
+         "nc1": "NMOS cascode", "nc2": "NMOS cascode", "n1": "reference NMOS", "n2": "NMOS diode"}
+
+
 def caption(device, run):
     size = f"{_size(device.w_um)} / {_size(device.l_um)} um"
     if "_dummy_" in run[0].name:
         return f"{device.name} end dummies, {len(run)} x {size}"
+    role = "resistor R" if device.kind == "resistor" else ROLES.get(device.name)
     unit = "segment" if device.kind == "resistor" else "finger"
-    return f"{device.name}: {len(run)} {unit}{'s' if len(run) > 1 else ''} of {size}"
+    name = f"{device.name}, {role}" if role else device.name
+    return f"{name}: {len(run)} {unit}{'s' if len(run) > 1 else ''} of {size}"
 
 
 def draw_device(sheet, kit, device, x, y):

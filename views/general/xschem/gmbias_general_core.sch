@@ -14,7 +14,7 @@ C {iopin.sym} 0 -20 0 0 {name=p6 lab=vcp}
 C {iopin.sym} 0 20 0 0 {name=p7 lab=vr}
 C {iopin.sym} 0 60 0 0 {name=p8 lab=vd1}
 T {branch of n1: mirror diode, cascodes, n1 and R} 220 -80 0 0 0.45 0.45 {}
-T {p1: 8 fingers of 4 / 1 um} 220 0 0 0 0.35 0.35 {}
+T {p1, PMOS mirror, diode: 8 fingers of 4 / 1 um} 220 0 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 400 70 0 0 {name=p1_0 model=pfet_01v8 W=4 L=1 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8.sym} 460 70 0 0 {name=p1_1 model=pfet_01v8 W=4 L=1 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8.sym} 520 70 0 0 {name=p1_2 model=pfet_01v8 W=4 L=1 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
@@ -64,7 +64,7 @@ N 340 310 440 310 {}
 C {lab_pin.sym} 340 220 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 340 280 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 340 310 0 0 {name=l14 lab=VDD}
-T {pc1: 8 fingers of 4 / 0.5 um} 220 400 0 0 0.35 0.35 {}
+T {pc1, PMOS cascode: 8 fingers of 4 / 0.5 um} 220 400 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 400 470 0 0 {name=pc1_0 model=pfet_01v8 W=4 L=0.5 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8.sym} 460 470 0 0 {name=pc1_1 model=pfet_01v8 W=4 L=0.5 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8.sym} 520 470 0 0 {name=pc1_2 model=pfet_01v8 W=4 L=0.5 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
@@ -114,7 +114,7 @@ N 340 710 440 710 {}
 C {lab_pin.sym} 340 620 0 0 {name=l18 lab=sp1}
 C {lab_pin.sym} 340 680 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 340 710 0 0 {name=l20 lab=VDD}
-T {nc1: 64 fingers of 0.5 / 1 um} 220 800 0 0 0.35 0.35 {}
+T {nc1, NMOS cascode: 64 fingers of 0.5 / 1 um} 220 800 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 400 870 0 0 {name=nc1_0 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet3_01v8.sym} 460 870 0 0 {name=nc1_1 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet3_01v8.sym} 520 870 0 0 {name=nc1_2 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
@@ -400,7 +400,7 @@ N 340 1530 440 1530 {}
 C {lab_pin.sym} 340 1440 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 340 1500 0 0 {name=l34 lab=vd1}
 C {lab_pin.sym} 340 1530 0 0 {name=l35 lab=VSS}
-T {n1: 64 fingers of 0.5 / 1 um} 220 1620 0 0 0.35 0.35 {}
+T {n1, reference NMOS: 64 fingers of 0.5 / 1 um} 220 1620 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 400 1690 0 0 {name=n1_0 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet3_01v8.sym} 460 1690 0 0 {name=n1_1 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet3_01v8.sym} 520 1690 0 0 {name=n1_2 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
@@ -686,7 +686,7 @@ N 340 2350 440 2350 {}
 C {lab_pin.sym} 340 2260 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 340 2320 0 0 {name=l49 lab=vr}
 C {lab_pin.sym} 340 2350 0 0 {name=l50 lab=VSS}
-T {r: 4 segments of 5 / 4.3 um} 220 2440 0 0 0.35 0.35 {}
+T {r, resistor R: 4 segments of 5 / 4.3 um} 220 2440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 400 2510 2 1 {name=r_0 model=res_xhigh_po W=5 L=4.3 mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/res_xhigh_po.sym} 460 2510 2 1 {name=r_1 model=res_xhigh_po W=5 L=4.3 mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/res_xhigh_po.sym} 520 2510 2 1 {name=r_2 model=res_xhigh_po W=5 L=4.3 mult=1 spiceprefix=X hide_texts=true}
@@ -727,7 +727,7 @@ C {lab_pin.sym} 340 2660 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 340 2720 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 340 2750 0 0 {name=l59 lab=VSS}
 T {branch of n2: mirror output, cascodes and the diode n2} 1560 -80 0 0 0.45 0.45 {}
-T {p2: 4 fingers of 4 / 1 um} 1560 0 0 0 0.35 0.35 {}
+T {p2, PMOS mirror, output: 4 fingers of 4 / 1 um} 1560 0 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1740 70 0 0 {name=p2_0 model=pfet_01v8 W=4 L=1 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8.sym} 1800 70 0 0 {name=p2_1 model=pfet_01v8 W=4 L=1 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8.sym} 1860 70 0 0 {name=p2_2 model=pfet_01v8 W=4 L=1 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
@@ -761,7 +761,7 @@ N 1680 310 1780 310 {}
 C {lab_pin.sym} 1680 220 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 1680 280 0 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 1680 310 0 0 {name=l65 lab=VDD}
-T {pc2: 4 fingers of 4 / 0.5 um} 1560 400 0 0 0.35 0.35 {}
+T {pc2, PMOS cascode: 4 fingers of 4 / 0.5 um} 1560 400 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1740 470 0 0 {name=pc2_0 model=pfet_01v8 W=4 L=0.5 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8.sym} 1800 470 0 0 {name=pc2_1 model=pfet_01v8 W=4 L=0.5 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8.sym} 1860 470 0 0 {name=pc2_2 model=pfet_01v8 W=4 L=0.5 nf=1 body=VDD mult=1 spiceprefix=X hide_texts=true}
@@ -795,7 +795,7 @@ N 1680 710 1780 710 {}
 C {lab_pin.sym} 1680 620 0 0 {name=l69 lab=sp2}
 C {lab_pin.sym} 1680 680 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 1680 710 0 0 {name=l71 lab=VDD}
-T {nc2: 8 fingers of 0.5 / 1 um} 1560 800 0 0 0.35 0.35 {}
+T {nc2, NMOS cascode: 8 fingers of 0.5 / 1 um} 1560 800 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1740 870 0 0 {name=nc2_0 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet3_01v8.sym} 1800 870 0 0 {name=nc2_1 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet3_01v8.sym} 1860 870 0 0 {name=nc2_2 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
@@ -845,7 +845,7 @@ N 1680 1110 1780 1110 {}
 C {lab_pin.sym} 1680 1020 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1680 1080 0 0 {name=l76 lab=vd2}
 C {lab_pin.sym} 1680 1110 0 0 {name=l77 lab=VSS}
-T {n2: 8 fingers of 0.5 / 1 um} 1560 1200 0 0 0.35 0.35 {}
+T {n2, NMOS diode: 8 fingers of 0.5 / 1 um} 1560 1200 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1740 1270 0 0 {name=n2_0 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet3_01v8.sym} 1800 1270 0 0 {name=n2_1 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet3_01v8.sym} 1860 1270 0 0 {name=n2_2 model=nfet_01v8 W=0.5 L=1 nf=1 body=VSS mult=1 spiceprefix=X hide_texts=true}
