@@ -29,7 +29,16 @@ build/ and timed on its own, once on 8 cores and once under `taskset -c 2,3` whi
 The machine was not idle during the 8-core stage pass, so its stages add up to more than the whole run. On 2 cores
 the sign-off run is the largest stage, and its spec stage alone took 344 s in the whole run.
 
-## What moved the times in this step
+## The schematic step
+
+`kon-gmbias schematic` draws the four cells and runs xschem once to netlist them and once for each picture. It took
+1.7 s for the general configuration on this machine, so the build stage stays at a few seconds. `bash .ci/run` on a
+fresh clone of commit 6e24e96 with an empty HOME and the locked limits beside it exited 0 in 4 min 53 s on 8 cores,
+with 559 tests passed and one listed miss, and in 9 min 14 s under `taskset -c 0,1`, where the spec stage of the
+sign-off run took 202 s. That 2-core run was faster than the 15 min 14 s of commit 5abc696 above, which ran on a
+busier machine, so the two figures say little about each other.
+
+## What moved the times in the step of the engine
 
 The tables grew by a third: the gate sweep reaches 2 V, the drain list gained 10 mV, 25 mV, 1.6 V and 2 V, and
 pfet a 20 um length. The engine solves the whole block at many conditions of each candidate that it tries, in one
@@ -66,8 +75,9 @@ the benches step at 50 ns.
 
 ## Budget
 
-On 2 cores the whole run takes 15 min 14 s against the limit of 60 minutes, up from 6 min 50 s at commit ea9bc01.
-The tables, the sizing and the longer sign-off run (the predict bench and the tighter reltol) added about 8 minutes
-between them. The remaining benches (gmr, line and mc), the faults and the other two configurations will add most
+On 2 cores the whole run took 15 min 14 s at commit 5abc696, against the limit of 60 minutes, up from 6 min 50 s
+at commit ea9bc01. The tables, the sizing and the longer sign-off run (the predict bench and the tighter reltol)
+added about 8 minutes between them. At commit 6e24e96, with the schematic step, it took 9 min 14 s on a quieter
+machine. The remaining benches (gmr, line and mc), the faults and the other two configurations will add most
 of the rest. Each configuration also brings its own sizing (169 s on 2 cores for the general one) and sign-off run,
 so the budget is measured again whenever a bench or a configuration is added.
