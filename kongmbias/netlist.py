@@ -6,13 +6,13 @@ The block's own netlist is xschem's, written from the schematics (kongmbias/sche
 MODELS = {"nmos": "nfet", "pmos": "pfet", "resistor": "xhigh_po"}
 
 
-def _size(value):
+def size_text(value):
     return f"{value:.6g}"
 
 
 def line(kit, instance):
     model = kit.DEVICES[MODELS[instance.kind]]
-    size = f"w={_size(instance.w_um)} l={_size(instance.l_um)}"
+    size = f"w={size_text(instance.w_um)} l={size_text(instance.l_um)}"
     if instance.kind != "resistor":
         size += " nf=1"
     return f"X{instance.name} {' '.join(instance.nets)} {model} {size}"

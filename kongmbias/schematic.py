@@ -16,7 +16,7 @@ from pathlib import Path
 
 from kongmbias import circuit, design_file
 from kongmbias.kits import load_kit
-from kongmbias.netlist import MODELS
+from kongmbias.netlist import MODELS, size_text
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
 HEADER = f"{VERSION}\nG {{}}\nK {{}}\nV {{}}\nS {{}}\nE {{}}\n"
@@ -133,13 +133,9 @@ def text_width(words, size):
 
 # devices
 
-def _size(value):
-    return f"{value:.6g}"
-
-
 def attributes(kit, instance):
     symbol, model = kit.XSCHEM_SYMBOLS[instance.kind]
-    found = {"name": instance.name, "model": model, "W": _size(instance.w_um), "L": _size(instance.l_um)}
+    found = {"name": instance.name, "model": model, "W": size_text(instance.w_um), "L": size_text(instance.l_um)}
     if instance.kind != "resistor":
         found |= {"nf": "1", "body": instance.nets[3]}
     return symbol, found | {"mult": "1", "spiceprefix": "X", "hide_texts": "true"}
@@ -162,11 +158,11 @@ def groups(device):
     """The device's instances in runs that share their nets; a resistor string's segments form one run."""
     found = []
     for instance in circuit.instances(device):
-        series = device.kind == "resistor" and "_dummy_" not in instance.name
-        if found and (found[-1][0] == "series" if series else found[-1][1][-1].nets == instance.nets):
+        kind = "series" if device.kind == "resistor" and "_dummy_" not in instance.name else "parallel"
+        if found and found[-1][0] == kind and (kind == "series" or found[-1][1][-1].nets == instance.nets):
             found[-1][1].append(instance)
         else:
-            found.append(("series" if series else "parallel", [instance]))
+            found.append((kind, [instance]))
     return found
 
 
@@ -228,7 +224,7 @@ ROLES = {"p1": "PMOS mirror, diode", "p2": "PMOS mirror, output", "pc1": "PMOS c
 
 
 def caption(device, run):
-    size = f"{_size(device.w_um)} / {_size(device.l_um)} um"
+    size = f"{size_text(device.w_um)} / {size_text(device.l_um)} um"
     if "_dummy_" in run[0].name:
         return f"{device.name} end dummies, {len(run)} x {size}"
     role = "resistor R" if device.kind == "resistor" else ROLES.get(device.name)
@@ -559,7 +555,7 @@ def differences(kit, block, texts):
             sizes = (values.get("W"), values.get("L"), values.get("nf", "1"), values.get("m"))
             if nets != instance.nets or model != kit.DEVICES[MODELS[instance.kind]]:
                 faults.append(f"{name}: {key[1:]} sits on {' '.join(nets)} as {model}")
-            elif sizes != (_size(instance.w_um), _size(instance.l_um), "1", "1"):
+            elif sizes != (size_text(instance.w_um), size_text(instance.l_um), "1", "1"):
                 faults.append(f"{name}: {key[1:]} has W, L, nf and m of {sizes}")
 
     header, found = read_cell(texts[block.top])
