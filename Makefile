@@ -5,8 +5,12 @@ KON_GMBIAS = PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias
 CONFIGS = general
 TOPS_general = gmbias_general
 
-.PHONY: all test update-views pytest gmid $(CONFIGS) $(addprefix build-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS)) \
-	$(addprefix report-,$(CONFIGS)) $(addprefix finger-form-,$(CONFIGS)) $(addprefix saturation-,$(CONFIGS))
+RUNS ?= 1000
+
+.PHONY: all test update-views pytest gmid record mc $(CONFIGS) $(addprefix build-,$(CONFIGS)) \
+	$(addprefix views-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS)) $(addprefix report-,$(CONFIGS)) \
+	$(addprefix finger-form-,$(CONFIGS)) $(addprefix saturation-,$(CONFIGS)) $(addprefix record-,$(CONFIGS)) \
+	$(addprefix mc-,$(CONFIGS))
 
 # the main job on the general configuration
 general: report-general signoff-general
@@ -21,10 +25,15 @@ gmid:
 # rules for phony targets
 $(addprefix build-,$(CONFIGS)): build-%: gmid
 	$(KON_GMBIAS) size designs/$*.toml --tables build/gmid -o build/$*/views/design.json
+	$(MAKE) views-$*
+
+# the views that follow from design.json; the benches come last, since they need the record, which is made from
+# the schematic and the layout
+$(addprefix views-,$(CONFIGS)): views-%:
 	$(KON_GMBIAS) schematic build/$*/views/design.json -o build/$*/views/xschem --spice build/$*/views/spice \
 		--svg build/$*/views/svg
-	$(KON_GMBIAS) benches build/$*/views/design.json -o build/$*/views/benches
 	$(KON_GMBIAS) layout build/$*/views/design.json -o build/$*/gds
+	$(KON_GMBIAS) benches build/$*/views/design.json --record designs/$*.record.toml -o build/$*/views/benches
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: build-%
 	signoff run signoff/$(TOPS_$*).toml
@@ -45,6 +54,24 @@ $(addprefix finger-form-,$(CONFIGS)): finger-form-%:
 $(addprefix saturation-,$(CONFIGS)): saturation-%:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.saturation build/$*/views/design.json build/$*/views/spice \
 		-o build/$*/saturation
+
+# g_mn1*R and the tap currents of the built block, extracted, at tt and 27 C, into the committed record. Only this
+# target writes the record, after a deliberate change of the design; it reads the views of make build-NAME.
+record: $(addprefix record-,$(CONFIGS))
+
+$(addprefix record-,$(CONFIGS)): record-%:
+	signoff extract signoff/$(TOPS_$*).toml
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.record build/$*/views/design.json \
+		--extracted build/extracted/$(TOPS_$*).spice --folder build/$*/record -o designs/$*.record.toml
+
+# the mc bench with RUNS samples on the extracted block, outside CI, and its report under doc/mc. signoff sim exits
+# 1 when a row is missed, which the report then shows; any other failure stops here.
+mc: $(addprefix mc-,$(CONFIGS))
+
+$(addprefix mc-,$(CONFIGS)): mc-%:
+	signoff sim signoff/$(TOPS_$*).toml mc --samples $(RUNS) --out build/$*/mc || test $$? -eq 1
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.mc build/$*/mc --design build/$*/views/design.json \
+		--limits signoff/$(TOPS_$*).limits.toml --runs $(RUNS) -o doc/mc/$*
 
 # the tests of the engine read the gm/ID tables
 pytest: gmid

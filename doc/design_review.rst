@@ -130,8 +130,11 @@ Second review
        ratio. A 0.42 x 2 um receiver moved +13.2 % at -40 C and -15.2 % at 125 C against 27 C. A receiver of n1's
        finger and density moved -3.2 % and +0.9 %, with n1 itself at -2.6 % and +0.9 %. The receiver sizes of the
        spec file followed the rule. kon-gmbias size now derives each nbias receiver from n1 (32 fingers of 0.5 x
-       1 um for ratio 0.5 of n1's 64, tests/test_size.py); the receiver's gm*R waits for the gmr bench
-       (kongmbias:sizing:receivers).
+       1 um for ratio 0.5 of n1's 64, tests/test_size.py). The gmr bench prints each receiver's gm times R over
+       its tap ratio as receiver_gmr. On the schematic at tt, tests/test_bench_figures.py holds it within 1 % of
+       n1's gm*R at -40, 27 and 125 C (+0.58, +0.30 and -0.15 %). In the signoff run of the working tree before
+       commit of this row, on the extracted block, it lay within -0.46 to +0.76 % of n1's at every corner and
+       temperature. The datasheet that prints the receiver's size is not built yet (kongmbias:sizing:receivers).
    * - 2
      - The resistor study ran only the dc and line benches, so a gm*R shift of about -1.8 to +2.6 % with the card's
        coefficients would go unseen.
@@ -307,3 +310,43 @@ and the numbers are that review's own.
      - tests/test_schematic.py reads each of n1's fingers through ``@m`` in xschem's netlist and sums their gm
        and current within 0.5 % of n1's figures on the netlist written before xschem's (tests/cases/n1_gm.toml),
        and refuses a bracket in any instance name.
+   * - P1
+     - The no_startup faults would be voided by the settle guards of the startup bench.
+     - wrong
+     - None needed. The guards void a run only for its running state, and the zero-state and ramp runs print
+       their figures however dead they end.
+     - The faults no_startup and no_startup_ramp of the sign-off. With the injectors deleted from the schematic
+       and the layout, signoff read zero_state_pct from 0.00013 to 0.0026 % at all 30 conditions and t90_us as
+       the run's 40 us at all 30, so the supply ramp does not start the core on its own.
+   * - P4
+     - About 450 ngspice runs per configuration with the faults could take 50 to 58 minutes on 2 cores.
+     - serious
+     - Every bench settles for 2 us from the engine's operating point of its own condition, and each fault
+       simulates only the row that it must fail.
+     - doc/ci.md, measured with every bench and the three faults of this step.
+
+Findings while building the benches
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Under the kit's mismatch the tap currents spread more than the iref band allows. In the mc bench of the
+       sign-off (40 samples at tt, 27 C) PBIAS0 read 6.86 uA in one sample. ``make mc RUNS=1000`` put 13 of 4000
+       tap values outside 7 to 13 uA, all on the PBIAS taps, with sigma/mean 6.3 % on each NBIAS tap and 10.7 and
+       10.8 % on the PBIAS taps (doc/mc/general.md). The four taps move together, with correlations of 0.85 to
+       0.90 between any two, so most of the spread is I1 itself. The PBIAS taps add the mismatch of n2 against
+       their own mirrors, all of 8 fingers of 0.5 x 1 um.
+     - serious
+     - Not fixed in this step. The engine sizes for the gm and current targets and the spread over corners, but
+       not for mismatch. It has to give n2 and the PBIAS mirrors more area, with n1 following through K, and
+       check the sigma of I1 against the band.
+     - The mc bench in every signoff run; gmbias_general:spec:iref_mismatch and the two stretch rows stand in
+       signoff/pending with their figures.

@@ -15,7 +15,7 @@ from kongmbias import circuit, design_file, netlist
 from kongmbias.design_file import SUPPLIES, TEMPERATURES
 from kongmbias.kits import load_kit
 
-BENCHES = ("dc", "startup")
+BENCHES = ("dc", "gmr", "line", "mc", "startup")
 RUN_LENGTH_US = 40
 # From seeds as far as 0.3 V off, the tap currents come within 1e-6 of their end values by 0.75 us, so the
 # guard's early point at 1.5 us has a wide margin. Up to 2.5 us the run costs the same 50 steps.
@@ -23,6 +23,8 @@ SETTLE_US = 2
 STEP_NS = 50
 SETTLED = 0.75
 SETTLE_TOLERANCE = 1e-3
+RELTOL = 1e-4
+GMR_RELTOL = 1e-6
 MARGIN_V = 0.1
 PROBES = circuit.PROBES
 PLACEHOLDER = re.compile(r"@[a-z_]+@")
@@ -35,6 +37,12 @@ TEMPERATURE = "bench_temp"
 # tap outputs at zero current as well let ngspice settle a sized block's zero state at ss, -40 C, 1.98 V with vbp
 # at -2.85 V.
 SEEDED = circuit.RUNNING_NETS
+# the replica of n1, and the labelled net of n1 that each of its terminals follows
+REFERENCE = "n1"
+REPLICA = "replica"
+FOLLOWS = {"drain": "vd1", "gate": "vbn", "source": "vr"}
+# figure of the taps of one kind against the first tap of that kind
+TAP_RATIOS = {"nbias": "ntap_ratio", "pbias": "ptap_ratio"}
 # zero-current state: the nmos side and the start-up node at ground, the pmos side at the supply
 ZERO_STATE = {"vbn": "0", "vcn": "0", "vst": "0", "vbp": "vdd", "vcp": "vdd"}
 
@@ -87,24 +95,26 @@ def plausible(run):
     return "\n".join(lines)
 
 
-def running_state(design):
-    """Each tap's current at the end of the settling run, held to be alive and settled, or the run is void."""
+def running_state(design, suffix=""):
+    """Each tap's current at the end of the settling run, held to be alive and settled, or the run is void. The
+    currents stay as run_<tap><suffix>, a vector in the run's plot and a variable for later runs."""
     lines = [plausible("running")]
     for tap in design["taps"]:
         name = tap["name"].lower()
         current = f"i(vsense_{name})"
+        held = f"run_{name}{suffix}"
         lines += [
-            f"let run_{name} = {at_end(current)}",
-            f"meas tran early_{name} find {current} at={SETTLED * SETTLE_US:g}u",
-            f"if run_{name} < {floor(design, tap):.6g}",
+            f"let {held} = {at_end(current)}",
+            f"meas tran early_{name}{suffix} find {current} at={SETTLED * SETTLE_US:g}u",
+            f"if {held} < {floor(design, tap):.6g}",
             f'  echo "void: running state dead at {tap["name"]}"',
             "  quit 1",
             "end",
-            f"if abs(run_{name} - early_{name}) > {SETTLE_TOLERANCE} * run_{name}",
+            f"if abs({held} - early_{name}{suffix}) > {SETTLE_TOLERANCE} * {held}",
             f'  echo "void: running state not settled at {tap["name"]}"',
             "  quit 1",
             "end",
-            f'set run_{name} = "$&run_{name}"',
+            f'set {held} = "$&{held}"',
         ]
     return "\n".join(lines)
 
@@ -189,17 +199,145 @@ def select(variable="temp"):
     return f"if $?{variable}\n  alterparam {TEMPERATURE} = ${variable}\nend\nreset"
 
 
-def dc(design):
+def settled(design, bench, title, figures):
+    """A deck that settles the running state of the run's condition and prints figures from it."""
     kit = load_kit(design["kit"])
+    return fill(template("settle"), bench=bench, title=title, top=design["top"], ports=dut_ports(design),
+                loads=loads(kit, design), seeds=seed_parameters(design), running_state=seeds(design),
+                corner=corner_check(design), select=select(), step=str(STEP_NS), settle=str(SETTLE_US),
+                running=running_state(design), figures="\n".join(figures))
+
+
+def dc(design):
     figures = []
     for tap in design["taps"]:
         name = tap["name"].lower()
         figures.append(f"let iref_{name} = run_{name} / {tap['ratio']:.6g} * 1e6")
         figures.append(f'echo "iref_ua = $&iref_{name}"')
-    return fill(template("dc"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
+    return settled(design, "dc", "reference current delivered at each tap, divided by its ratio", figures)
+
+
+def mc(design):
+    """Each tap's current over its ratio, and each tap against the first tap of its kind, under the kit's mismatch
+    as the sign-off tool draws it for the run's seed."""
+    figures, first = [], {}
+    for tap in design["taps"]:
+        name = tap["name"].lower()
+        figures.append(f"let itap_{name} = run_{name} / {tap['ratio']:.6g} * 1e6")
+        figures.append(f'echo "itap_norm_ua = $&itap_{name}"')
+    for tap in design["taps"]:
+        name = tap["name"].lower()
+        if tap["kind"] not in first:
+            first[tap["kind"]] = name
+            continue
+        figure = TAP_RATIOS[tap["kind"]]
+        figures.append(f"let {figure}_{name} = itap_{first[tap['kind']]} / itap_{name}")
+        figures.append(f'echo "{figure} = $&{figure}_{name}"')
+    return settled(design, "mc", "reference current at each tap under mismatch, and the taps of one kind against each "
+                           "other", figures)
+
+
+# replica of n1
+
+def replica(kit, block):
+    """Sources that follow n1's terminals, and one kit finger of n1's size for each of its fingers; returns the
+    lines and the fingers' instance names."""
+    reference = block.device(REFERENCE)
+    nets = {terminal: f"{REPLICA}_{terminal}" for terminal in FOLLOWS}
+    lines = [f"E{REPLICA}_{terminal} {nets[terminal]} 0 xdut.{net} 0 1" for terminal, net in FOLLOWS.items()]
+    fingers = [circuit.Instance(f"{REPLICA}_{index}", reference.kind,
+                                (nets["drain"], nets["gate"], nets["source"], "0"), reference.w_um, reference.l_um)
+               for index in range(reference.fingers)]
+    lines += [netlist.line(kit, finger) for finger in fingers]
+    return "\n".join(lines), [finger.name for finger in fingers]
+
+
+def device_vectors(kit, names, quantity, kind="nmos"):
+    """The @m vectors of one quantity of kit instances, such as gm or id."""
+    model = kit.DEVICES[netlist.MODELS[kind]]
+    return [f"@m.x{name}.m{model}[{quantity}]".lower() for name in names]
+
+
+def total(name, vectors):
+    """Control lines that sum vectors and keep the sum's value at the end of the run under name."""
+    return [f"let {name}_all = {' + '.join(vectors)}", f"let {name} = {at_end(f'{name}_all')}"]
+
+
+def replica_deck(design, bench, title, figures, saved, reason, includes="", reltol=RELTOL):
+    kit = load_kit(design["kit"])
+    block = circuit.describe(design)
+    replica_lines, _ = replica(kit, block)
+    return fill(template("replica"), bench=bench, title=title, includes=includes, top=design["top"],
+                ports=dut_ports(design), loads=loads(kit, design), replica=replica_lines, seeds=seed_parameters(design),
+                running_state=seeds(design), reason=reason, reltol=f"{reltol:g}", corner=corner_check(design),
+                select=select(), saved=" ".join(saved), step=str(STEP_NS), settle=str(SETTLE_US),
+                running=running_state(design), figures="\n".join(figures))
+
+
+def gmr(design, recorded, also=None):
+    """g_mn1*R from the replica, (gm/ID) * V(vr), with I1 the replica's current, and each nbias receiver's gm times R
+    over its tap ratio, R being V(vr) over I1. recorded None leaves out gmr_dev_pct, for the run that makes the
+    record. also adds figures {name: vectors}, summed and printed as they are, for checks of the method."""
+    kit = load_kit(design["kit"])
+    block = circuit.describe(design)
+    _, names = replica(kit, block)
+    gm, current = device_vectors(kit, names, "gm"), device_vectors(kit, names, "id")
+    saved = gm + current
+    figures = [*total("replica_gm", gm), *total("replica_id", current),
+               alive("replica_id", 0.25 * design["current_ua"] * 1e-6),
+               f"let vr_end = {at_end('v(xdut.vr)')}",
+               "let gmr = replica_gm / replica_id * vr_end",
+               "let i1_ua = replica_id * 1e6",
+               'echo "gmr = $&gmr"',
+               'echo "i1_ua = $&i1_ua"']
+    if recorded is not None:
+        figures += [f"let gmr_dev_pct = 100 * (gmr / {recorded!r} - 1)", 'echo "gmr_dev_pct = $&gmr_dev_pct"']
+    for tap in block.taps:
+        if tap.kind != "nbias":
+            continue
+        name = tap.name.lower()
+        vectors = device_vectors(kit, [instance.name for instance in circuit.instances(tap.receiver)], "gm")
+        saved += vectors
+        figures += [*total(f"receiver_gm_{name}", vectors),
+                    f"let receiver_gmr_{name} = receiver_gm_{name} * vr_end / replica_id / {tap.ratio:.6g}",
+                    f'echo "receiver_gmr = $&receiver_gmr_{name}"']
+    for name, vectors in (also or {}).items():
+        saved += vectors
+        figures += [*total(name, vectors), f'echo "{name} = $&{name}"']
+    return replica_deck(design, "gmr", "g_mn1*R from a replica of n1 on the labelled nets, and g*R of each nbias "
+                                       "receiver", figures, saved,
+                        "solver as in the dc bench, with a reltol that keeps the solver's error far inside the "
+                        "0.1 % band of the record", reltol=GMR_RELTOL)
+
+
+def alive(name, least):
+    """Voids the run when a current is below the least that a live core gives."""
+    return "\n".join([f"if {name} < {least:.6g}",
+                      f'  echo "void: {name} below {least:.6g} A, so the core is dead or the replica off its nets"',
+                      "  quit 1",
+                      "end"])
+
+
+def line(design):
+    """Each tap's current and the supply current settled at every supply of the grid, and each tap's sensitivity,
+    the change over the whole span in % of its current at the middle supply, per volt."""
+    lines = []
+    for index, supply in enumerate(SUPPLIES):
+        lines += [f"* supply {supply:g} V", f"alterparam vdd = {supply:g}", select(),
+                  f"tran {STEP_NS}n {SETTLE_US}u", running_state(design, f"_{index}"),
+                  f"let idd_{index} = -{at_end('i(vdd)')} * 1e6", f'echo "idd_ua = $&idd_{index}"', ""]
+    low, middle, high = 0, len(SUPPLIES) // 2, len(SUPPLIES) - 1
+    span = SUPPLIES[high] - SUPPLIES[low]
+    lines.append("* sensitivities")
+    for tap in design["taps"]:
+        name = tap["name"].lower()
+        lines += [f"let sens_{name} = 100 * abs($run_{name}_{high} - $run_{name}_{low}) / "
+                  f"($run_{name}_{middle} * {span:.6g})",
+                  f'echo "tap_sens_pct_per_v = $&sens_{name}"']
+    kit = load_kit(design["kit"])
+    return fill(template("line"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
                 seeds=seed_parameters(design), running_state=seeds(design), corner=corner_check(design),
-                select=select(), step=str(STEP_NS), settle=str(SETTLE_US), running=running_state(design),
-                figures="\n".join(figures))
+                supplies=", ".join(f"{supply:g}" for supply in SUPPLIES), points="\n".join(lines))
 
 
 def states(design):
@@ -235,9 +373,11 @@ def may_fail(design):
     return [f"t90_{tap['name'].lower()}" for tap in design["taps"]]
 
 
-def write(design, folder):
+def write(design, folder, recorded):
+    """Every bench deck; the gmr deck measures against the recorded g_mn1*R."""
     design_file.check(design)
-    texts = {name: maker(design) for name, maker in (("dc", dc), ("startup", startup))}
+    texts = {"dc": dc(design), "gmr": gmr(design, recorded), "line": line(design), "mc": mc(design),
+             "startup": startup(design)}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from kongmbias import benches, circuit, design_file, gmid, loop, report, schematic, size
+from kongmbias import benches, circuit, design_file, gmid, loop, record, report, schematic, size
 from kongmbias import spec as specs
 from kongmbias.kits import KitError, load_kit
 
@@ -59,7 +59,12 @@ def write_schematic(arguments):
 
 
 def write_benches(arguments):
-    for path in benches.write(design_file.load(arguments.design), arguments.output):
+    design = design_file.load(arguments.design)
+    try:
+        recorded = record.read(arguments.record, design).gmr
+    except record.RecordError as error:
+        raise CommandError(str(error)) from None
+    for path in benches.write(design, arguments.output, recorded):
         print(f"wrote {path}")
     return 0
 
@@ -103,13 +108,19 @@ def parser():
     command.add_argument("--svg", help="folder of an SVG picture of each schematic")
     command.set_defaults(run=write_schematic)
 
-    # benches and layout, each from design.json
-    for name, run, text in (("benches", write_benches, "write the bench decks"),
-                            ("layout", write_layout, "draw the layout into a GDS folder")):
-        command = commands.add_parser(name, help=text)
-        command.add_argument("design", help="design.json written by the size command")
-        command.add_argument("-o", "--output", required=True, help="folder to write")
-        command.set_defaults(run=run)
+    # benches
+    command = commands.add_parser("benches", help="write the bench decks")
+    command.add_argument("design", help="design.json written by the size command")
+    command.add_argument("--record", required=True, help="record file of the configuration, such as "
+                                                         "designs/general.record.toml")
+    command.add_argument("-o", "--output", required=True, help="folder to write")
+    command.set_defaults(run=write_benches)
+
+    # layout
+    command = commands.add_parser("layout", help="draw the layout into a GDS folder")
+    command.add_argument("design", help="design.json written by the size command")
+    command.add_argument("-o", "--output", required=True, help="folder to write")
+    command.set_defaults(run=write_layout)
 
     # gmid
     command = commands.add_parser("gmid", help="build the gm/ID tables of the kit's devices, or reuse them",

@@ -13,13 +13,9 @@ import sys
 from pathlib import Path
 
 from kongmbias import benches, circuit, design_file, ngspice
+from kongmbias.benches import REFERENCE
 from kongmbias.kits import KitError, load_kit
-from kongmbias.netlist import MODELS, line
 
-REFERENCE = "n1"
-REPLICA = "replica"
-# replica terminal and the labelled net of n1 that it follows
-FOLLOWS = {"drain": "vd1", "gate": "vbn", "source": "vr"}
 FIGURE = "gm_error_pct"
 MEASURED = "replica_gm_us"
 # a condition matches an operating point within this many degrees or volts
@@ -69,43 +65,20 @@ def error_pct(predicted, measured):
 
 # deck
 
-def replica(kit, block):
-    """Sources that follow n1's terminals, and one kit finger of n1's size for each of its fingers."""
-    reference = block.device(REFERENCE)
-    nets = {terminal: f"{REPLICA}_{terminal}" for terminal in FOLLOWS}
-    lines = [f"E{REPLICA}_{terminal} {nets[terminal]} 0 xdut.{net} 0 1" for terminal, net in FOLLOWS.items()]
-    fingers = [circuit.Instance(f"{REPLICA}_{index}", reference.kind,
-                                (nets["drain"], nets["gate"], nets["source"], "0"), reference.w_um, reference.l_um)
-               for index in range(reference.fingers)]
-    lines += [line(kit, finger) for finger in fingers]
-    vectors = [f"@m.x{finger.name}.m{kit.DEVICES[MODELS[finger.kind]]}[gm]".lower() for finger in fingers]
-    return "\n".join(lines), vectors
-
-
-def sums(figures):
-    """Each figure, in uS, as the sum of its gm vectors at the end of the settling run."""
-    lines = []
-    for name, vectors in figures.items():
-        lines.append(f"let {name}_all = {' + '.join(vectors)}")
-        lines.append(f"let {name} = {benches.at_end(f'{name}_all')} * 1e6")
-        lines.append(f'echo "{name} = $&{name}"')
-    return "\n".join(lines)
-
-
 def deck(design, header, netlist, also=None):
     """The bench deck. also adds figures of the same form, {name: gm vectors to sum}, for checks of the method."""
     kit = load_kit(design["kit"])
-    block = circuit.describe(design)
-    replica_lines, vectors = replica(kit, block)
-    figures = {MEASURED: vectors, **(also or {})}
+    _, names = benches.replica(kit, circuit.describe(design))
+    figures = {MEASURED: benches.device_vectors(kit, names, "gm"), **(also or {})}
+    lines = []
+    for name, vectors in figures.items():
+        lines += benches.total(name, vectors)
+        lines += [f"let {name} = {name} * 1e6", f'echo "{name} = $&{name}"']
     saved = [vector for wanted in figures.values() for vector in wanted]
-    return benches.fill(benches.template("predict"), top=design["top"], header=str(Path(header).resolve()),
-                        netlist=str(Path(netlist).resolve()), ports=benches.dut_ports(design),
-                        loads=benches.loads(kit, design), replica=replica_lines,
-                        seeds=benches.seed_parameters(design), running_state=benches.seeds(design),
-                        corner=benches.corner_check(design), select=benches.select(), saved=" ".join(saved),
-                        step=str(benches.STEP_NS), settle=str(benches.SETTLE_US),
-                        running=benches.running_state(design), figures=sums(figures))
+    includes = f'.include "{Path(header).resolve()}"\n.include "{Path(netlist).resolve()}"'
+    return benches.replica_deck(design, "predict", "gm of n1 read from a replica on the labelled nets once the "
+                                                   "running state has settled", lines, saved,
+                                "solver and tolerance as in the dc bench", includes=includes)
 
 
 def measure(design, header, netlist, folder, also=None):

@@ -15,12 +15,14 @@ ROOT = Path(__file__).resolve().parents[1]
 GENERAL = ROOT / "designs" / "general.toml"
 CASES = ROOT / "tests" / "cases"
 VERBS = ("schematic", "benches", "layout")
+RECORD = ROOT / "designs" / "general.record.toml"
 
 
-def command_line(verb, path, tmp_path):
-    """A verb's command line, writing under tmp_path; the schematic verb writes its netlist to a second folder."""
-    spice = ["--spice", str(tmp_path / "spice")] if verb == "schematic" else []
-    return [verb, str(path), "-o", str(tmp_path / "out"), *spice]
+def command_line(verb, path, tmp_path, record=RECORD):
+    """A verb's command line, writing under tmp_path; the schematic verb writes its netlist to a second folder, and
+    the benches verb reads the record."""
+    extra = {"schematic": ["--spice", str(tmp_path / "spice")], "benches": ["--record", str(record)]}
+    return [verb, str(path), "-o", str(tmp_path / "out"), *extra.get(verb, [])]
 
 
 def refused(capsys, tmp_path, verb, path, reason):

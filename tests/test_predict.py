@@ -131,12 +131,12 @@ def test_measured_gm_at_or_below_zero_fails(measured):
 
 def test_replica_is_n1_finger_by_finger(design):
     text = predict.deck(design, DESIGN, SCHEMATIC)
-    fingers = [line.split() for line in text.splitlines() if line.startswith(f"X{predict.REPLICA}_")]
+    fingers = [line.split() for line in text.splitlines() if line.startswith(f"X{benches.REPLICA}_")]
     assert len(fingers) == 32
     assert all(words[1:5] == ["replica_drain", "replica_gate", "replica_source", "0"]
                and words[6:8] == ["w=1", "l=1"] for words in fingers)
     for terminal, net in (("gate", "vbn"), ("drain", "vd1"), ("source", "vr")):
-        assert f"E{predict.REPLICA}_{terminal} {predict.REPLICA}_{terminal} 0 xdut.{net} 0 1" in text
+        assert f"E{benches.REPLICA}_{terminal} {benches.REPLICA}_{terminal} 0 xdut.{net} 0 1" in text
     assert text.index("save all @m.xreplica_0.") < text.index("\ntran ")
 
 

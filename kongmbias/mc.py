@@ -1,0 +1,456 @@
+"""Statistics of the mc bench under the kit's mismatch, from the folder that `signoff sim ... mc --out OUT` leaves.
+
+Every sample is one ngspice run with a fixed seed, in a folder OUT/spec/mc/<corner>_sample_<N> that holds run.sp and
+run.log. We read itap_norm_ua of each tap and the ratio figures of each tap kind from every run.log, in the design's
+tap order, and write a Markdown report with signoff's own verdict table and an SVG of histograms. An input that
+cannot be read stops the command with one line before anything is written.
+"""
+
+import argparse
+import math
+import re
+import shlex
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from xml.sax.saxutils import escape
+
+from kongmbias import design_file, ngspice
+from kongmbias.benches import TAP_RATIOS
+from kongmbias.circuit import InputError
+from kongmbias.kits import KitError
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = "mc"
+TAP_FIGURE = "itap_norm_ua"
+SAMPLE = re.compile(r"^[a-z]+_sample_(\d+)$")
+SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.I | re.M)
+CONDITION = re.compile(r"^\* run at (.+)$")
+
+# histogram layout, in SVG pixels
+PANEL_WIDTH = 440
+PANEL_HEIGHT = 250
+COLUMNS = 2
+BINS = 40
+HEADER = 40
+
+
+class McError(Exception):
+    """An input that cannot be read; the message names the file and the reason in one line."""
+
+
+@dataclass(frozen=True)
+class Band:
+    row: str
+    least: float
+    greatest: float
+    unit: str
+
+    def holds(self, value):
+        return self.least <= value <= self.greatest
+
+    def text(self):
+        return f"{self.least:g} to {self.greatest:g} {self.unit}".rstrip()
+
+
+@dataclass(frozen=True)
+class Sample:
+    number: int
+    seed: int
+    condition: str
+    figures: dict
+
+
+@dataclass(frozen=True)
+class Spread:
+    mean: float
+    sigma: float
+    least: float
+    least_sample: int
+    greatest: float
+    greatest_sample: int
+
+    @property
+    def sigma_over_mean(self):
+        return self.sigma / self.mean
+
+
+# design, band and verdicts
+
+def ratio_figures(design):
+    """{figure: (first tap, [other taps])} of each tap kind with more than one tap, in the bench's order."""
+    kinds = {}
+    for tap in design["taps"]:
+        kinds.setdefault(tap["kind"], []).append(tap["name"])
+    return {TAP_RATIOS[kind]: (names[0], names[1:]) for kind, names in kinds.items() if len(names) > 1}
+
+
+def expected_counts(design):
+    counts = {TAP_FIGURE: len(design["taps"])}
+    counts.update({figure: len(others) for figure, (_, others) in ratio_figures(design).items()})
+    return counts
+
+
+def load_band(path):
+    """The specification's band of the tap currents under mismatch, which the histograms shade."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise McError(f"{path}: cannot read the limits ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise McError(f"{path}: not valid TOML, {error}") from None
+    for row in data.get("spec", []):
+        if row.get("figure") != f"{BENCH}.{TAP_FIGURE}" or row.get("statistic"):
+            continue
+        least, greatest = row.get("min"), row.get("max")
+        if all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in (least, greatest)):
+            return Band(str(row.get("name")), float(least), float(greatest), str(row.get("unit", "")))
+    raise McError(f"{path}: no row holds {BENCH}.{TAP_FIGURE} between a min and a max in every sample")
+
+
+def read_verdicts(path):
+    """signoff's own table of the rows that it judged in the run."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise McError(f"{path}: cannot read signoff's table of the run ({error.strerror})") from None
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise McError(f"{path}: holds no table of rows")
+    return lines
+
+
+# samples
+
+def read_log(path, counts):
+    """{figure: [values]} of one run.log, each expected figure printed as often as the design needs."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise McError(f"{path}: cannot read the run log ({error.strerror})") from None
+    found = {}
+    for line in text.splitlines():
+        try:
+            pair = ngspice.figure(line)
+        except ValueError as error:
+            raise McError(f"{path}: {error}") from None
+        if pair:
+            found.setdefault(pair[0], []).append(pair[1])
+    for name, count in counts.items():
+        printed = len(found.get(name, []))
+        if printed != count:
+            raise McError(f"{path}: {name} printed {printed} times, the design's taps need {count}")
+    return found
+
+
+def read_deck(path):
+    """The seed and the condition of one run, from the deck that signoff wrote for it."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise McError(f"{path}: cannot read the run's deck ({error.strerror})") from None
+    seeds = SEED.findall(text)
+    if len(seeds) != 1:
+        raise McError(f"{path}: sets the seed {len(seeds)} times, expected once")
+    condition = CONDITION.match(text.splitlines()[0] if text else "")
+    if not condition:
+        raise McError(f"{path}: its title line names no condition")
+    return int(seeds[0]), condition[1]
+
+
+def read_samples(folder, runs, counts):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise McError(f"{folder}: no such folder of samples")
+    numbered = []
+    for entry in sorted(folder.iterdir()):
+        found = SAMPLE.match(entry.name)
+        if not found or not entry.is_dir():
+            raise McError(f"{entry}: not a sample folder of signoff")
+        numbered.append((int(found[1]), entry))
+    if len(numbered) != runs:
+        raise McError(f"{folder}: holds {len(numbered)} samples, --runs asks for {runs}")
+    numbered.sort()
+    if [number for number, _ in numbered] != list(range(1, runs + 1)):
+        raise McError(f"{folder}: the samples are not numbered 1 to {runs}")
+    samples = []
+    for number, entry in numbered:
+        seed, condition = read_deck(entry / "run.sp")
+        samples.append(Sample(number, seed, condition, read_log(entry / "run.log", counts)))
+    return samples
+
+
+# statistics
+
+def spread(values, numbers):
+    """Mean, sample sigma (n - 1), and the least and greatest value with their sample; ties go to the first."""
+    least = min(range(len(values)), key=values.__getitem__)
+    greatest = max(range(len(values)), key=values.__getitem__)
+    return Spread(statistics.fmean(values), statistics.stdev(values), values[least], numbers[least],
+                  values[greatest], numbers[greatest])
+
+
+def tap_values(design, samples):
+    """{tap: ([values], [sample numbers])}, the n-th itap_norm_ua of a run being the n-th tap of the design."""
+    taps = {}
+    for index, tap in enumerate(design["taps"]):
+        taps[tap["name"]] = ([sample.figures[TAP_FIGURE][index] for sample in samples],
+                             [sample.number for sample in samples])
+    return taps
+
+
+def figure_values(samples, figure):
+    values, numbers = [], []
+    for sample in samples:
+        values += sample.figures.get(figure, [])
+        numbers += [sample.number] * len(sample.figures.get(figure, []))
+    return values, numbers
+
+
+# report
+
+def spans(numbers):
+    """Numbers written as runs, such as "1 to 40" or "1 to 3, 7"."""
+    parts, start = [], None
+    for index, number in enumerate(numbers):
+        if start is None:
+            start = number
+        if index + 1 == len(numbers) or numbers[index + 1] != number + 1:
+            parts.append(f"{start}" if start == number else f"{start} to {number}")
+            start = None
+    return ", ".join(parts)
+
+
+def names(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def report(design, samples, verdicts, command, folder, commit, picture):
+    top, count = design["top"], len(samples)
+    conditions = list(dict.fromkeys(sample.condition for sample in samples))
+    taps = tap_values(design, samples)
+    ratios = ratio_figures(design)
+    lines = [
+        f"# Mismatch of {top}",
+        "",
+        f"This report covers {top}, the {design['name']} configuration, under the kit's mismatch. signoff ran the "
+        f"{BENCH} bench {count} times at {'; '.join(conditions)}, one ngspice run per sample with a fixed seed. "
+        f"Each run prints every tap's current divided by its ratio as {TAP_FIGURE}, and the first tap of each kind "
+        "against every other tap of that kind as a ratio figure.",
+        "",
+        "## Run",
+        "",
+        "| Item | Value |",
+        "|---|---|",
+        f"| Command | `{command}` |",
+        f"| Samples | {count}, in {folder} |",
+        f"| Seeds | {spans([sample.seed for sample in samples])} |",
+        f"| Condition | {'; '.join(conditions)} |",
+        f"| Commit | {commit} |",
+        "",
+        "## Verdict",
+        "",
+        "signoff judged the rows of the mc bench over these samples as follows; the stretch rows gate nothing.",
+        "",
+        *verdicts,
+        "",
+        "## Tap currents",
+        "",
+        f"Sigma is the sample standard deviation over the {count} samples, with n - 1 in the denominator.",
+        "",
+        "| Tap | Mean (uA) | Sigma (uA) | Sigma/mean | Least (uA) | Sample | Greatest (uA) | Sample |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, (values, numbers) in taps.items():
+        tap = spread(values, numbers)
+        lines.append(f"| {name} | {tap.mean:.4g} | {tap.sigma:.4g} | {tap.sigma_over_mean:.4g} | {tap.least:g} | "
+                     f"{tap.least_sample} | {tap.greatest:g} | {tap.greatest_sample} |")
+    if ratios:
+        lines += ["", "## Tap ratios", "", "| Figure | Taps | Mean | Sigma | Sigma/mean |", "|---|---|---|---|---|"]
+        for figure, (first, others) in ratios.items():
+            ratio = spread(*figure_values(samples, figure))
+            lines.append(f"| {figure} | {first} over {names(others)} | {ratio.mean:.4g} | {ratio.sigma:.4g} | "
+                         f"{ratio.sigma_over_mean:.4g} |")
+    lines += [
+        "",
+        "## Histograms",
+        "",
+        "Each tap's panel shades the band of the specification and stacks the values outside it in red. The tap "
+        "panels share one axis.",
+        "",
+        f"![Histograms of {TAP_FIGURE} at each tap and of the tap ratios]({picture})",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# histograms
+
+def tick_step(span, count=5):
+    raw = span / count
+    power = 10 ** math.floor(math.log10(raw))
+    return next(factor * power for factor in (1, 2, 5, 10) if factor * power >= raw * (1 - 1e-9))
+
+
+def tick_values(lo, hi, step):
+    return [index * step for index in range(math.ceil(lo / step - 1e-9), math.floor(hi / step + 1e-9) + 1)]
+
+
+def axis(values, band=None):
+    lo, hi = min(values), max(values)
+    if band:
+        lo, hi = min(lo, band.least), max(hi, band.greatest)
+    span = (hi - lo) or (abs(hi) or 1.0) * 0.02
+    return lo - 0.05 * span, hi + 0.05 * span
+
+
+def panel(left_edge, top_edge, title, unit, values, span, band=None):
+    lo, hi = span
+    left, right = left_edge + 56, left_edge + PANEL_WIDTH - 18
+    top, bottom = top_edge + 34, top_edge + PANEL_HEIGHT - 46
+    width = (hi - lo) / BINS
+    inside, outside = [0] * BINS, [0] * BINS
+    for value in values:
+        bins = outside if band and not band.holds(value) else inside
+        bins[min(int((value - lo) / width), BINS - 1)] += 1
+    counts = [low + high for low, high in zip(inside, outside)]
+    count_step = max(1, tick_step(max(counts)))
+    ceiling = math.ceil(max(counts) / count_step) * count_step
+
+    def x(value):
+        return left + (value - lo) / (hi - lo) * (right - left)
+
+    def y(count):
+        return bottom - count / ceiling * (bottom - top)
+
+    parts = [f'<text x="{left_edge + 12}" y="{top_edge + 20}" font-size="13" font-weight="bold">{escape(title)}'
+             '</text>']
+
+    # band
+    if band:
+        parts.append(f'<rect x="{x(band.least):.1f}" y="{top}" width="{x(band.greatest) - x(band.least):.1f}" '
+                     f'height="{bottom - top}" fill="#e4f1e4"/>')
+        for edge in (band.least, band.greatest):
+            parts.append(f'<line x1="{x(edge):.1f}" y1="{top}" x2="{x(edge):.1f}" y2="{bottom}" stroke="#3a8a3a" '
+                         'stroke-dasharray="5,3"/>')
+
+    # count grid and axis
+    for count in tick_values(0, ceiling, count_step):
+        parts.append(f'<line x1="{left}" y1="{y(count):.1f}" x2="{right}" y2="{y(count):.1f}" stroke="#dddddd"/>')
+        parts.append(f'<text x="{left - 6}" y="{y(count) + 4:.1f}" text-anchor="end">{count:g}</text>')
+
+    # bars, with the values outside the band stacked in red
+    for index in range(BINS):
+        for base, count, colour in ((0, inside[index], "#4a6fa5"), (inside[index], outside[index], "#c0392b")):
+            if count:
+                parts.append(f'<rect x="{x(lo + index * width):.1f}" y="{y(base + count):.1f}" '
+                             f'width="{x(lo + width) - x(lo):.1f}" height="{y(base) - y(base + count):.1f}" '
+                             f'fill="{colour}" stroke="#ffffff" stroke-width="0.5"/>')
+
+    # value axis
+    step = tick_step(hi - lo)
+    decimals = max(0, -math.floor(math.log10(step)))
+    parts.append(f'<line x1="{left}" y1="{bottom}" x2="{right}" y2="{bottom}" stroke="#333333"/>')
+    parts.append(f'<line x1="{left}" y1="{top}" x2="{left}" y2="{bottom}" stroke="#333333"/>')
+    for value in tick_values(lo, hi, step):
+        parts.append(f'<line x1="{x(value):.1f}" y1="{bottom}" x2="{x(value):.1f}" y2="{bottom + 4}" '
+                     'stroke="#333333"/>')
+        parts.append(f'<text x="{x(value):.1f}" y="{bottom + 17}" text-anchor="middle">{value:.{decimals}f}</text>')
+    parts.append(f'<text x="{(left + right) / 2:.1f}" y="{bottom + 36}" text-anchor="middle">{escape(unit)}</text>')
+    parts.append(f'<text x="{left_edge + 14}" y="{(top + bottom) / 2:.1f}" text-anchor="middle" '
+                 f'transform="rotate(-90 {left_edge + 14} {(top + bottom) / 2:.1f})">samples</text>')
+    return parts
+
+
+def picture(design, samples, band):
+    taps = tap_values(design, samples)
+    tap_axis = axis([value for values, _ in taps.values() for value in values], band)
+    panels = []
+    for name, (values, _) in taps.items():
+        panels.append((f"{name}, band {band.text()}",
+                       f"{TAP_FIGURE} ({band.unit})", values, tap_axis, band))
+    for figure, (first, others) in ratio_figures(design).items():
+        values, numbers = figure_values(samples, figure)
+        ratio = spread(values, numbers)
+        panels.append((f"{figure}, {first} over {names(others)}, sigma/mean {ratio.sigma_over_mean:.4g}",
+                       figure, values, axis(values), None))
+
+    rows = math.ceil(len(panels) / COLUMNS)
+    width, height = COLUMNS * PANEL_WIDTH, HEADER + rows * PANEL_HEIGHT
+    conditions = "; ".join(dict.fromkeys(sample.condition for sample in samples))
+    parts = [
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+        f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="11" fill="#222222">',
+        f'<rect width="{width}" height="{height}" fill="#ffffff"/>',
+        f'<text x="12" y="26" font-size="15" font-weight="bold">{escape(design["top"])} under mismatch, '
+        f'{len(samples)} samples at {escape(conditions)}</text>',
+    ]
+    for index, (title, unit, values, span, shaded) in enumerate(panels):
+        column, row = index % COLUMNS, index // COLUMNS
+        parts += panel(column * PANEL_WIDTH, HEADER + row * PANEL_HEIGHT, title, unit, values, span, shaded)
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+# command
+
+def commit():
+    """git describe of the project; a run whose commit cannot be named stops."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise McError(f"{ROOT}: cannot run git ({error.strerror})") from None
+    name = done.stdout.strip()
+    if done.returncode or not name:
+        reason = (done.stderr.strip().splitlines() or ["no output"])[0]
+        raise McError(f"{ROOT}: git describe names no commit ({reason})")
+    return name
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m kongmbias.mc",
+                                     description="Report the mc bench's samples under mismatch.")
+    parser.add_argument("folder", help="the folder that signoff sim wrote with --out")
+    parser.add_argument("--design", required=True, help="design.json written by kon-gmbias size")
+    parser.add_argument("--limits", required=True, help="the specification's limits file")
+    parser.add_argument("--runs", required=True, type=int, help="number of samples that signoff ran")
+    parser.add_argument("-o", "--output", required=True, help="stem of the report; .md and .svg are added")
+    options = parser.parse_args(argv)
+    command = f"{Path(sys.executable).name} -m kongmbias.mc {shlex.join(argv)}"
+    stem = Path(options.output)
+
+    try:
+        if options.runs < 2:
+            raise McError(f"--runs {options.runs}: a sigma needs at least 2 samples")
+        try:
+            design = design_file.load(options.design)
+        except KitError as error:
+            raise McError(f"{options.design}: {error}") from None
+        band = load_band(options.limits)
+        folder = Path(options.folder)
+        samples = read_samples(folder / "spec" / BENCH, options.runs, expected_counts(design))
+        verdicts = read_verdicts(folder / "spec" / "table.md")
+        name = commit()
+        text = report(design, samples, verdicts, command, folder, name, f"{stem.name}.svg")
+        drawing = picture(design, samples, band)
+        stem.parent.mkdir(parents=True, exist_ok=True)
+        Path(f"{stem}.md").write_text(text)
+        Path(f"{stem}.svg").write_text(drawing)
+    except (McError, InputError) as error:
+        print(f"mc: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"mc: {error.filename}: cannot write the report ({error.strerror})", file=sys.stderr)
+        return 1
+    print(f"wrote {stem}.md and {stem}.svg from {len(samples)} samples")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

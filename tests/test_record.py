@@ -1,0 +1,146 @@
+"""The record file: what make record writes, what the benches read from it, and the records that they refuse."""
+
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from kongmbias import benches, cli, record
+from tests.test_bench_figures import HELD, supplied
+from tests.test_seeds import bench_design
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "designs" / "general.record.toml"
+GOOD = {"top": "gmbias_general", "commit": "abc1234", "corner": "tt", "temp_c": 27, "vdd_v": 1.8,
+        "gmr": 1.30566, "i1_ua": 9.19254,
+        "tap_ua": {"NBIAS0": 4.59, "NBIAS1": 4.6, "PBIAS0": 4.61, "PBIAS1": 4.605}}
+
+
+def toml(data):
+    lines = []
+    for key, value in data.items():
+        if isinstance(value, dict):
+            continue
+        lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {str(value).lower()}")
+    for key, value in data.items():
+        if isinstance(value, dict):
+            lines += ["", f"[{key}]", *(f"{name} = {number}" for name, number in value.items())]
+    return "\n".join(lines) + "\n"
+
+
+def written(tmp_path, data):
+    path = tmp_path / "general.record.toml"
+    path.write_text(toml(data))
+    return path
+
+
+def changed(**entries):
+    data = copy.deepcopy(GOOD)
+    for key, value in entries.items():
+        if value is None:
+            del data[key]
+        else:
+            data[key] = value
+    return data
+
+
+def test_good_record_reads(tmp_path, general):
+    found = record.read(written(tmp_path, GOOD), general)
+    assert (found.gmr, found.i1_ua, found.tap_ua["PBIAS1"]) == (1.30566, 9.19254, 4.605)
+
+
+def test_written_record_reads_back(tmp_path, general):
+    found = record.read(written(tmp_path, GOOD), general)
+    path = tmp_path / "again.toml"
+    path.write_text(record.text(general, found))
+    assert record.read(path, general) == found
+
+
+def test_committed_record_belongs_to_the_committed_design(general):
+    assert record.read(RECORD, general).top == general["top"]
+
+
+BAD = [
+    ("other_top", changed(top="gmbias_adc"), "key 'top'"),
+    ("other_corner", changed(corner="ss"), "key 'corner'"),
+    ("other_temperature", changed(temp_c=26), "key 'temp_c' must be 27"),
+    ("other_supply", changed(vdd_v=1.62), "the design's supply is 1.8 V"),
+    ("no_commit", changed(commit=None), "key 'commit'"),
+    ("no_gmr", changed(gmr=None), "key 'gmr' must be a number above zero"),
+    ("zero_gmr", changed(gmr=0), "key 'gmr' must be a number above zero"),
+    ("negative_gmr", changed(gmr=-1.3), "key 'gmr' must be a number above zero"),
+    ("text_gmr", changed(gmr="1.3"), "key 'gmr' must be a number above zero"),
+    ("boolean_current", changed(i1_ua=True), "key 'i1_ua' must be a number above zero"),
+    ("missing_tap", changed(tap_ua={"NBIAS0": 4.59, "NBIAS1": 4.6, "PBIAS0": 4.61}), "the design has"),
+    ("extra_tap", changed(tap_ua={**GOOD["tap_ua"], "NBIAS2": 4.6}), "the design has"),
+    ("negative_tap", changed(tap_ua={**GOOD["tap_ua"], "PBIAS0": -4.6}), "key 'PBIAS0'"),
+]
+
+
+@pytest.mark.parametrize("case, data, reason", BAD, ids=[row[0] for row in BAD])
+def test_bad_record_is_refused(tmp_path, general, case, data, reason):
+    with pytest.raises(record.RecordError, match=re.escape(reason)):
+        record.read(written(tmp_path, data), general)
+
+
+def test_missing_record_names_the_target(tmp_path, general):
+    with pytest.raises(record.RecordError, match="make record-general writes it"):
+        record.read(tmp_path / "none.toml", general)
+
+
+def test_garbled_record_is_refused(tmp_path, general):
+    path = tmp_path / "garbled.toml"
+    path.write_text("top = gmbias_general\ngmr = = 1.3\n")
+    with pytest.raises(record.RecordError, match="not valid TOML"):
+        record.read(path, general)
+
+
+# the benches command
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_benches_command_refuses_a_bad_record_in_one_line(capsys, tmp_path, case):
+    path = tmp_path / "record.toml"
+    if case == "garbled":
+        path.write_text("gmr = = 1\n")
+    output = tmp_path / "out"
+    design = ROOT / "views" / "general" / "design.json"
+    assert cli.main(["benches", str(design), "--record", str(path), "-o", str(output)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and len(captured.err.splitlines()) == 1
+    assert captured.err.startswith(f"{path}: ")
+    assert not output.exists()
+
+
+def test_gmr_deck_holds_the_recorded_value(tmp_path, general):
+    benches.write(general, tmp_path, 1.23456)
+    assert "let gmr_dev_pct = 100 * (gmr / 1.23456 - 1)" in (tmp_path / "gmr.sp").read_text()
+
+
+# measuring
+
+def test_record_of_a_stand_in(tmp_path):
+    """On a block whose taps carry 5 uA each and whose n1 nets are held, the record holds the dc currents and the
+    gmr deck's figures."""
+    design = bench_design()
+    text = supplied({name: 0 for name in ("NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")}, 1e6)
+    for net, volts in HELD.items():
+        text = text.replace(f"R{net} {net} VSS 1meg", f"V{net} {net}_drive VSS {volts}\nR{net} {net}_drive {net} 1")
+    cell = tmp_path / "stand_in.spice"
+    cell.write_text(text)
+    found = record.measure(design, cell, tmp_path / "runs")
+    assert found.tap_ua == pytest.approx({name: 5.0 for name in found.tap_ua}, abs=1e-4)
+    gmr = (tmp_path / "runs" / "gmr" / "bench.out").read_text()
+    assert f"gmr = {found.gmr:g}" in gmr and f"i1_ua = {found.i1_ua:g}" in gmr
+    path = tmp_path / "record.toml"
+    path.write_text(record.text(design, found))
+    assert record.read(path, design) == found
+
+
+def test_missing_netlist_fails_and_writes_nothing(capsys, tmp_path):
+    output = tmp_path / "record.toml"
+    design = ROOT / "views" / "general" / "design.json"
+    code = record.main([str(design), "--extracted", str(tmp_path / "none.spice"), "--folder", str(tmp_path / "runs"),
+                        "-o", str(output)])
+    assert code == 1 and not output.exists()
+    assert "does not exist" in capsys.readouterr().err

@@ -2,8 +2,9 @@
 
 kon-gmbias sizes, draws and verifies a beta-multiplier constant-gm bias generator with its distribution tree on
 SKY130 (nfet_01v8, pfet_01v8 and res_xhigh_po). From a small spec file it sizes the block from gm/ID tables, draws
-the xschem schematics, the layout and the benches of one configuration, sets the loop solved from the tables beside ngspice in
-a sizing report, and `signoff` judges the extracted block against the specification over corners.
+the xschem schematics, the layout and the benches of one configuration, sets the loop solved from the tables beside
+ngspice in a sizing report, and `signoff` judges the extracted block against the specification over corners and
+mismatch.
 
 ## The block
 
@@ -33,9 +34,9 @@ Two commands do all the set-up on a machine of the project's kind:
     make test     # runs the tests, builds and signs off every configuration, runs our own checks on each,
                   # prints signoff/pending
 
-`make build-general` builds the views alone under build/general/, and `make update-views` copies design.json, the
-schematics, the netlist and the benches into views/general/ and the schematic pictures into doc/schematics/general/
-after a deliberate change. The command behind the steps is `kon-gmbias` (or `python3 -m kongmbias`): `size`,
+`make build-general` builds the views alone under build/general/, `make views-general` draws them again from the
+built design.json without sizing, and `make update-views` copies design.json, the schematics, the netlist and the
+benches into views/general/ and the schematic pictures into doc/schematics/general/ after a deliberate change. The command behind the steps is `kon-gmbias` (or `python3 -m kongmbias`): `size`,
 `schematic`, `benches` and `layout`. `size` chooses every device from the tables, prints the supply budget and the
 headroom, and writes design.json with the block's operating point at every corner, temperature and supply; a spec
 that cannot be sized stops it with one line naming the key. The last three read one description of the circuit
@@ -54,6 +55,36 @@ the square law, from the loop solved on the tables and from ngspice on the schem
 27 and 125 C, and fails when a corner where the tables miss ngspice by more than 10 % is not in signoff/pending.
 doc/sizing.md describes both.
 
+## Benches and the record
+
+Every bench is an ngspice deck written by `kon-gmbias benches` into views/general/benches/. Each settles the
+running state of its own corner, temperature and supply by a short transient from the engine's operating point,
+and voids the run when a probed net ends outside the supply or a tap is dead or still moving. The tap loads are
+diode-connected kit devices sized like the receivers, fed from the bench's VDD.
+
+| Bench | What it measures | Figures |
+|---|---|---|
+| dc | each tap's current over its ratio | iref_ua |
+| gmr | g_mn1*R from a replica of n1 held at the voltages of vbn, vd1 and vr, with reltol 1e-6 | gmr, gmr_dev_pct against the record, i1_ua, receiver_gmr of each nbias receiver |
+| line | the running state at 1.62, 1.8 and 1.98 V | tap_sens_pct_per_v of each tap, idd_ua at each supply |
+| mc | the dc figures under the kit's mismatch, 40 samples with fixed seeds | itap_norm_ua, ntap_ratio, ptap_ratio |
+| startup | the zero-current state and a 10 us supply ramp, both against the running state | zero_state_pct, t90_us |
+| predict | the engine's gm of n1 against the replica (a command, not a deck) | gm_error_pct |
+
+The replica is a kit nfet_01v8 of n1's finger form, because the extracted netlist renumbers n1's fingers. On the
+schematic, where `@m` reaches n1 itself, a test holds the replica's gm*R and current within 0.5 % of n1's.
+receiver_gmr is a receiver's gm times R (the drop on the string over I1) divided by its tap ratio, so a receiver
+that keeps n1's constant gm reads n1's gmr.
+
+The gmr bench measures every run against the recorded g_mn1*R in designs/general.record.toml. `make record`
+(`make record-general`) extracts the built block with `signoff extract`, runs the gmr and dc decks on it at tt,
+27 C and 1.8 V and writes the record with the tap currents and the commit of its inputs. Only that target writes
+the record, and only after a deliberate change of the design, because a fault that moves gm*R is caught against a
+value that the build did not make. `make mc RUNS=1000` runs the mc bench with more samples outside CI and writes a
+histogram and sigma/mean to doc/mc/.
+
+## Our own checks
+
 `make test` runs two checks of our own after sign-off. `make finger-form-general` runs the dc bench on the
 schematic and on the extracted netlist that signoff leaves under build/, at sf and fs and -40 C, and fails when a
 tap's reference current differs by more than 0.5 %. `make saturation-general` runs the dc bench on the schematic at
@@ -65,9 +96,19 @@ installs those.
 
 ## Sign-off
 
-`signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, RC extraction, the dc,
-startup and predict benches on the extracted netlist at every corner, and that the committed views (design.json,
-schematics and symbols, netlist, benches and the schematic pictures) equal the built ones. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff run signoff/gmbias_general.toml` judges the block: the locked limits, DRC, LVS, RC extraction, every bench
+above on the extracted netlist at every corner and temperature, and that the committed views (design.json,
+schematics and symbols, netlist, benches and the schematic pictures) equal the built ones. It also plants three
+faults in a copy of the project, each from a patch in tests/faults/ that acts on the sized design, and each must
+fail one row:
+
+| Fault | What the patch does | Must fail |
+|---|---|---|
+| pmos_ratio_one | p2 gets p1's finger count, so m = 1 while K, R and every other count stay | gmr_spread |
+| no_startup | the two start-up injectors deleted from the schematic and the layout | zero_state |
+| no_startup_ramp | the same patch | startup_time |
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, with its reason. That list also names every part of the plan that is not built yet.
 
 ## Documents
@@ -78,3 +119,4 @@ signoff/pending, with its reason. That list also names every part of the plan th
 | doc/first_cut.md | the hand-sized first block and its calculation |
 | doc/design_review.rst | the design-review findings and what covers each |
 | doc/ci.md | time of each CI stage |
+| doc/mc/general.md | the mc bench with 1000 samples |
