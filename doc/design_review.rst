@@ -132,9 +132,9 @@ Second review
        spec file followed the rule. kon-gmbias size now derives each nbias receiver from n1 (32 fingers of 0.5 x
        1 um for ratio 0.5 of n1's 64, tests/test_size.py). The gmr bench prints each receiver's gm times R over
        its tap ratio as receiver_gmr. On the schematic at tt, tests/test_bench_figures.py holds it within 1 % of
-       n1's gm*R at -40, 27 and 125 C (+0.58, +0.30 and -0.15 %). In the signoff run of the working tree before
-       commit of this row, on the extracted block, it lay within -0.46 to +0.76 % of n1's at every corner and
-       temperature. The datasheet that prints the receiver's size is not built yet (kongmbias:sizing:receivers).
+       n1's gm*R at -40, 27 and 125 C (+0.58, +0.30 and -0.15 %). In the signoff run of the .ci/run of commit
+       61d5fc5, on the extracted block, it lay within -0.46 to +0.76 % of n1's at every corner and temperature. The
+       datasheet that prints the receiver's size is not built yet (kongmbias:sizing:receivers).
    * - 2
      - The resistor study ran only the dc and line benches, so a gm*R shift of about -1.8 to +2.6 % with the card's
        coefficients would go unseen.
@@ -217,7 +217,8 @@ its findings and the repairs that answer them.
    * - B1
      - A kit device written with nf > 1 does not read the current of the same fingers written one per instance,
        except at tt. One nfet_01v8 finger of 1 x 1 um at 27 C, VGS 0.62 V and VDS 0.5 V, in an nf=32 instance
-       against an nf=1 instance: ss +9.65 %, ff -7.99 %, sf -13.27 %, fs +18.80 % and tt equal (tests/test_finger_form.py, ngspice 45). The extracted layout holds one nf=1 device per finger, so the
+       against an nf=1 instance: ss +9.65 %, ff -7.99 %, sf -13.27 %, fs +18.80 % and tt equal
+       (tests/test_finger_form.py, ngspice 45). The extracted layout holds one nf=1 device per finger, so the
        schematic put n1's gm*R at sf and -40 C at -5.9 % while the extracted block read -2.5 %.
      - serious
      - Every finger is its own kit instance with nf=1, in the netlist, the bench loads and the gm/ID tables.
@@ -234,8 +235,8 @@ its findings and the repairs that answer them.
        ``vr`` and star tracks are 2 um wide.
      - The sign-off run with RC extraction and ``make finger-form-general``. In the
        first RC build, with the star track joined at the far end of the block and 0.26 um rails, the check read
-       NBIAS1 1.21 % below the schematic at fs and PBIAS0 0.89 % above it at sf, -40 C. With the star point beside the VSS pin and the wide tracks, the
-       finger-form check reads -0.26 % at worst (NBIAS0 at sf and fs).
+       NBIAS1 1.21 % below the schematic at fs and PBIAS0 0.89 % above it at sf, -40 C. With the star point beside
+       the VSS pin and the wide tracks, the finger-form check reads -0.26 % at worst (NBIAS0 at sf and fs).
    * - B3
      - The ``vcp`` sink cascode left saturation at 125 C and 1.62 V at ss and sf (VDS 0.105 V against a VDSAT
        of 0.125 V at ss).
@@ -316,14 +317,16 @@ and the numbers are that review's own.
      - None needed. The guards void a run only for its running state, and the zero-state and ramp runs print
        their figures however dead they end.
      - The faults no_startup and no_startup_ramp of the sign-off. With the injectors deleted from the schematic
-       and the layout, signoff read zero_state_pct from 0.00013 to 0.0026 % at all 30 conditions and t90_us as
-       the run's 40 us at all 30, so the supply ramp does not start the core on its own.
+       and the layout, signoff read, in the .ci/run of commit 61d5fc5, zero_state_pct from 0.00013 to 0.0026 % at
+       all 30 conditions and t90_us as the run's 40 us at all 30, so the supply ramp does not start the core on its
+       own.
    * - P4
      - About 450 ngspice runs per configuration with the faults could take 50 to 58 minutes on 2 cores.
      - serious
      - Every bench settles for 2 us from the engine's operating point of its own condition, and each fault
        simulates only the row that it must fail.
-     - doc/ci.md, measured with every bench and the three faults of this step.
+     - doc/ci.md. With every bench and the three faults, a signoff run holds 205 ngspice runs, and the whole
+       .ci/run of commit 61d5fc5 took 16 min 34 s on 2 cores.
 
 Findings while building the benches
 -----------------------------------
@@ -339,11 +342,11 @@ Findings while building the benches
      - Covered by
    * - M1
      - Under the kit's mismatch the tap currents spread more than the iref band allows. In the mc bench of the
-       sign-off (40 samples at tt, 27 C) PBIAS0 read 6.86 uA in one sample. ``make mc RUNS=1000`` put 13 of 4000
-       tap values outside 7 to 13 uA, all on the PBIAS taps, with sigma/mean 6.3 % on each NBIAS tap and 10.7 and
-       10.8 % on the PBIAS taps (doc/mc/general.md). The four taps move together, with correlations of 0.85 to
-       0.90 between any two, so most of the spread is I1 itself. The PBIAS taps add the mismatch of n2 against
-       their own mirrors, all of 8 fingers of 0.5 x 1 um.
+       sign-off (40 samples at tt, 27 C, the .ci/run of commit 61d5fc5) PBIAS0 read 6.86 uA in one sample. ``make mc
+       RUNS=1000`` put 13 of 4000 tap values outside 7 to 13 uA, all on the PBIAS taps, with sigma/mean 6.3 % on
+       each NBIAS tap and 10.7 and 10.8 % on the PBIAS taps (doc/mc/general.md). The four taps move together, with
+       correlations of 0.85 to 0.90 between any two, so most of the spread is I1 itself. The PBIAS taps add the
+       mismatch of n2 against their own mirrors, all of 8 fingers of 0.5 x 1 um.
      - serious
      - Not fixed in this step. The engine sizes for the gm and current targets and the spread over corners, but
        not for mismatch. It has to give n2 and the PBIAS mirrors more area, with n1 following through K, and

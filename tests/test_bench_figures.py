@@ -146,6 +146,30 @@ def test_gmr_without_a_record_prints_no_deviation(first_cut):
     assert 'echo "gmr = ' in deck and "gmr_dev_pct" not in deck
 
 
+@pytest.fixture(scope="module")
+def floors(first_cut, stand_ins, tmp_path_factory):
+    """The gmr deck of designs whose least live current, a quarter of I1, lies 1 % above and 1 % below the
+    replica's current, with every tap well above its own floor."""
+    root = tmp_path_factory.mktemp("floors")
+    replica_ua = figures(stand_ins["gmr_1"])["i1_ua"][0]
+    found = {}
+    for name, factor in (("above", 1.01), ("below", 0.99)):
+        design = dict(first_cut, current_ua=4 * replica_ua * factor)
+        level = 0.5 * design["current_ua"] * 1e-6 / NOMINAL
+        text = held(HELD).replace("(start == 0 ? 1 :", f"(start == 0 ? {level:.6g} :")
+        found[name] = outcome(benches.gmr(design, 1.0), text, root / name)
+    return found
+
+
+def test_replica_just_below_the_floor_voids_the_run(floors):
+    assert isinstance(floors["above"], SimulationError)
+    assert "void: replica_id below" in str(floors["above"])
+
+
+def test_replica_just_above_the_floor_runs(floors):
+    assert len(figures(floors["below"])["gmr"]) == 1
+
+
 def test_dead_replica_voids_the_gmr_run(stand_ins):
     assert isinstance(stand_ins["gmr_dead"], SimulationError)
     assert "void: replica_id below" in str(stand_ins["gmr_dead"])

@@ -111,6 +111,26 @@ fail one row:
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, with its reason. That list also names every part of the plan that is not built yet.
 
+## Results
+
+The sign-off of the .ci/run of commit 61d5fc5 measured every row of the specification on the extracted block. The
+limits are the specification's, and signoff/pending gives the reason for each row that is not met.
+
+| Row | Measured | Worst at | Status |
+|---|---|---|---|
+| gmr_spread | -1.46 to +0.36 % | ff, -40 C | met |
+| gmr_reference | +0.0003 % | tt, 27 C | met |
+| iref | 7.74 to 11.84 uA | ff, -40 C | met |
+| iref_mismatch | 6.86 to 11.67 uA over 40 samples | PBIAS0, sample 22 | not met |
+| startup_time | 5.22 to 7.96 us | sf, -40 C, 1.62 V | met |
+| zero_state | 99.9999 to 100 % | ff, -40 C, 1.62 V | met |
+| line_sensitivity | 0.57 to 2.66 %/V | ss, -40 C | met |
+| supply_current | 28.8 to 44.5 uA | ss, 125 C | met |
+| gm_prediction | -0.23 to +0.08 % | ss, -40 C | met |
+| area | 11359 um2 | | met |
+| tap_mismatch_n (stretch) | sigma/mean 0.0285 | | not met |
+| tap_mismatch_p (stretch) | sigma/mean 0.0554 | | not met |
+
 ## Documents
 
 | Document | Subject |

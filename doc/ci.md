@@ -5,7 +5,44 @@ every configuration from its spec file, the sizing report and a whole `signoff r
 configuration, the finger-form comparison of the extracted block with its schematic and the saturation check. Only
 the general configuration exists so far.
 
-## Measured times
+## With every bench and the faults
+
+Since commit 61d5fc5 the sign-off runs every bench of the specification on the RC-extracted block with one kit
+instance per finger, and plants three faults. A whole `signoff run` holds these ngspice runs:
+
+| Part | Runs |
+|---|---|
+| dc, gmr and predict, at 5 corners and 3 temperatures | 15 each |
+| line, three settled supplies in each run | 15 |
+| startup, three transients in each run, at 2 supplies too | 30 |
+| mc, 40 samples at tt | 40 |
+| fault pmos_ratio_one (gmr_spread alone) | 15 |
+| faults no_startup and no_startup_ramp (zero_state and startup_time alone) | 30 each |
+
+That is 130 runs for the rows and 75 for the faults, and each fault also draws and extracts its own copy of the
+block. `bash .ci/run` on a fresh clone of commit 61d5fc5, with an empty HOME and the locked limits beside it, gave:
+
+| Stage | 8 cores | 2 cores |
+|---|---|---|
+| pytest (618 tests and one listed miss) | 122 s | 136 s |
+| spec check of the signoff run | 81 s | 286 s |
+| faults check of the signoff run | 153 s | 343 s |
+| whole of .ci/run | 8 min 3 s | 16 min 34 s |
+
+The 2-core run bound every process to two cores with `taskset -c 0,1` on this project's 8-core machine, while other
+simulations ran on the remaining cores. On 2 cores the sign-off took about 10.5 minutes of the 16.6, and the faults
+alone cost more than all the rows.
+
+The general configuration alone thus stays under half of the 60-minute limit on 2 cores. The tables and the tests
+are shared, about 4.5 minutes of the 2-core run, and each configuration brings its own sizing, report, sign-off and
+checks, about 12 minutes. Three configurations would therefore reach about 41 minutes on 2 cores, and the
+sensor-bias and adc-bias blocks, with other finger counts, may take longer. Before the next configuration is added
+we measure again. If the estimate then comes near the limit, the first cut is in the startup bench, whose zero-state
+and ramp transients run 40 us each in 30 runs of the rows and 60 runs of the faults. The slowest start-up measured so
+far is 7.96 us against the 20 us limit, so a shorter run that still ends past 20 us would keep a dead start a miss.
+We have not tried that cut yet.
+
+## Stage times of commit 5abc696
 
 The whole-run times come from `bash .ci/run` in a fresh clone of commit 5abc696 with an empty HOME and the locked
 limits beside it, as CI has them, on this project's 8-core machine. The 2-core run bound every process to two cores
@@ -75,9 +112,7 @@ the benches step at 50 ns.
 
 ## Budget
 
-On 2 cores the whole run took 15 min 14 s at commit 5abc696, against the limit of 60 minutes, up from 6 min 50 s
-at commit ea9bc01. The tables, the sizing and the longer sign-off run (the predict bench and the tighter reltol)
-added about 8 minutes between them. At commit 6e24e96, with the schematic step, it took 9 min 14 s on a quieter
-machine. The remaining benches (gmr, line and mc), the faults and the other two configurations will add most
-of the rest. Each configuration also brings its own sizing (169 s on 2 cores for the general one) and sign-off run,
-so the budget is measured again whenever a bench or a configuration is added.
+On 2 cores the whole run took 16 min 34 s at commit 61d5fc5, with every bench and three faults, against the limit of
+60 minutes. It took 15 min 14 s at commit 5abc696 on a busier machine and 9 min 14 s at commit 6e24e96, before the
+gmr, line and mc benches and the faults. The budget is measured again whenever a bench, a fault or a configuration
+is added.

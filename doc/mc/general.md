@@ -10,7 +10,7 @@ This report covers gmbias_general, the general configuration, under the kit's mi
 | Samples | 1000, in build/general/mc |
 | Seeds | 1 to 1000 |
 | Condition | tt, 1.8 V, 27 C |
-| Commit | e37dc87-dirty |
+| Commit | 61d5fc5 |
 
 ## Verdict
 
