@@ -23,8 +23,8 @@ SETTLE_US = 2
 STEP_NS = 50
 SETTLED = 0.75
 SETTLE_TOLERANCE = 1e-3
-RELTOL = 1e-4
-GMR_RELTOL = 1e-6
+RELTOL = "1e-4"
+GMR_RELTOL = "1e-6"
 MARGIN_V = 0.1
 PROBES = circuit.PROBES
 PLACEHOLDER = re.compile(r"@[a-z_]+@")
@@ -204,8 +204,8 @@ def settled(design, bench, title, figures):
     kit = load_kit(design["kit"])
     return fill(template("settle"), bench=bench, title=title, top=design["top"], ports=dut_ports(design),
                 loads=loads(kit, design), seeds=seed_parameters(design), running_state=seeds(design),
-                corner=corner_check(design), select=select(), step=str(STEP_NS), settle=str(SETTLE_US),
-                running=running_state(design), figures="\n".join(figures))
+                reltol=RELTOL, corner=corner_check(design), select=select(), step=str(STEP_NS),
+                settle=str(SETTLE_US), running=running_state(design), figures="\n".join(figures))
 
 
 def dc(design):
@@ -269,7 +269,7 @@ def replica_deck(design, bench, title, figures, saved, reason, includes="", relt
     replica_lines, _ = replica(kit, block)
     return fill(template("replica"), bench=bench, title=title, includes=includes, top=design["top"],
                 ports=dut_ports(design), loads=loads(kit, design), replica=replica_lines, seeds=seed_parameters(design),
-                running_state=seeds(design), reason=reason, reltol=f"{reltol:g}", corner=corner_check(design),
+                running_state=seeds(design), reason=reason, reltol=reltol, corner=corner_check(design),
                 select=select(), saved=" ".join(saved), step=str(STEP_NS), settle=str(SETTLE_US),
                 running=running_state(design), figures="\n".join(figures))
 
@@ -336,8 +336,8 @@ def line(design):
                   f'echo "tap_sens_pct_per_v = $&sens_{name}"']
     kit = load_kit(design["kit"])
     return fill(template("line"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
-                seeds=seed_parameters(design), running_state=seeds(design), corner=corner_check(design),
-                supplies=", ".join(f"{supply:g}" for supply in SUPPLIES), points="\n".join(lines))
+                seeds=seed_parameters(design), running_state=seeds(design), reltol=RELTOL,
+                corner=corner_check(design), supplies=", ".join(f"{supply:g}" for supply in SUPPLIES), points="\n".join(lines))
 
 
 def states(design):
@@ -363,8 +363,8 @@ def startup(design):
         ramp.append(f"if t90_{name} > t90\n  let t90 = t90_{name}\nend")
     ramp += ["let t90_us = t90 * 1e6", 'echo "t90_us = $&t90_us"']
     return fill(template("startup"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
-                seeds=seed_parameters(design), states=states(design), corner=corner_check(design), select=select(),
-                step=str(STEP_NS), settle=str(SETTLE_US), length=str(RUN_LENGTH_US),
+                seeds=seed_parameters(design), states=states(design), reltol=RELTOL, corner=corner_check(design),
+                select=select(), step=str(STEP_NS), settle=str(SETTLE_US), length=str(RUN_LENGTH_US),
                 running=running_state(design), zero="\n".join(zero), ramp="\n".join(ramp))
 
 

@@ -11,19 +11,17 @@ import math
 import re
 import shlex
 import statistics
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from xml.sax.saxutils import escape
 
-from kongmbias import design_file, ngspice
+from kongmbias import design_file, ngspice, record
 from kongmbias.benches import TAP_RATIOS
 from kongmbias.circuit import InputError
 from kongmbias.kits import KitError
 
-ROOT = Path(__file__).resolve().parents[1]
 BENCH = "mc"
 TAP_FIGURE = "itap_norm_ua"
 SAMPLE = re.compile(r"^[a-z]+_sample_(\d+)$")
@@ -133,14 +131,10 @@ def read_log(path, counts):
         text = path.read_text()
     except OSError as error:
         raise McError(f"{path}: cannot read the run log ({error.strerror})") from None
-    found = {}
-    for line in text.splitlines():
-        try:
-            pair = ngspice.figure(line)
-        except ValueError as error:
-            raise McError(f"{path}: {error}") from None
-        if pair:
-            found.setdefault(pair[0], []).append(pair[1])
+    try:
+        found = ngspice.printed(text)
+    except ValueError as error:
+        raise McError(f"{path}: {error}") from None
     for name, count in counts.items():
         printed = len(found.get(name, []))
         if printed != count:
@@ -399,19 +393,6 @@ def picture(design, samples, band):
 
 # command
 
-def commit():
-    """git describe of the project; a run whose commit cannot be named stops."""
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise McError(f"{ROOT}: cannot run git ({error.strerror})") from None
-    name = done.stdout.strip()
-    if done.returncode or not name:
-        reason = (done.stderr.strip().splitlines() or ["no output"])[0]
-        raise McError(f"{ROOT}: git describe names no commit ({reason})")
-    return name
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m kongmbias.mc",
@@ -436,13 +417,13 @@ def main(argv=None):
         folder = Path(options.folder)
         samples = read_samples(folder / "spec" / BENCH, options.runs, expected_counts(design))
         verdicts = read_verdicts(folder / "spec" / "table.md")
-        name = commit()
+        name = record.commit()
         text = report(design, samples, verdicts, command, folder, name, f"{stem.name}.svg")
         drawing = picture(design, samples, band)
         stem.parent.mkdir(parents=True, exist_ok=True)
         Path(f"{stem}.md").write_text(text)
         Path(f"{stem}.svg").write_text(drawing)
-    except (McError, InputError) as error:
+    except (McError, InputError, record.RecordError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
     except OSError as error:

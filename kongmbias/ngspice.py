@@ -57,6 +57,17 @@ def figure(line):
     return assignment[1], float(value[1])
 
 
+def printed(text):
+    """{name: [values]} of every 'name = number' line of a run's output, in the order printed; a garbled value
+    raises ValueError."""
+    figures = {}
+    for line in text.splitlines():
+        found = figure(line)
+        if found:
+            figures.setdefault(found[0], []).append(found[1])
+    return figures
+
+
 def run(deck, folder, name="deck", expected=(), tolerated=()):
     """Run one deck in `folder` and return {name: [values]}, each figure's values in the order printed."""
     if not shutil.which("ngspice"):
@@ -80,14 +91,10 @@ def run(deck, folder, name="deck", expected=(), tolerated=()):
             raise SimulationError(f"ngspice on {path}: {line.strip()[:160]}")
 
     # figures
-    figures = {}
-    for line in output.splitlines():
-        try:
-            found = figure(line)
-        except ValueError as error:
-            raise SimulationError(f"ngspice on {path}: {error}") from None
-        if found:
-            figures.setdefault(found[0], []).append(found[1])
+    try:
+        figures = printed(output)
+    except ValueError as error:
+        raise SimulationError(f"ngspice on {path}: {error}") from None
     missing = [wanted for wanted in expected if wanted not in figures]
     if missing:
         raise SimulationError(f"ngspice on {path} printed no {', '.join(missing)}")

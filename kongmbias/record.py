@@ -15,6 +15,7 @@ from pathlib import Path
 from kongmbias import benches, circuit, design_file, ngspice
 from kongmbias.kits import KitError
 
+ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt"
 TEMP = 27
 
@@ -103,10 +104,17 @@ def text(design, record):
 
 
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if done.returncode or not done.stdout.strip():
-        raise RecordError(f"cannot name the commit of the inputs: {done.stderr.strip() or 'git printed nothing'}")
-    return done.stdout.strip()
+    """git describe of the project, which names the inputs of a record or a report; a run whose commit cannot be
+    named stops."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise RecordError(f"{ROOT}: cannot run git ({error.strerror})") from None
+    name = done.stdout.strip()
+    if done.returncode or not name:
+        reason = (done.stderr.strip().splitlines() or ["no output"])[0]
+        raise RecordError(f"{ROOT}: git describe names no commit ({reason})")
+    return name
 
 
 # measuring

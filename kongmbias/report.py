@@ -80,8 +80,9 @@ def deck(design):
     ]
     return benches.fill(benches.template("report"), top=design["top"], ports=benches.dut_ports(design),
                         loads=benches.loads(kit, design), seeds=benches.seed_parameters(design),
-                        running_state=benches.seeds(design), corner=benches.corner_check(design),
-                        select=benches.select("temperature"), step=str(benches.STEP_NS),
+                        running_state=benches.seeds(design), reltol=benches.RELTOL,
+                        corner=benches.corner_check(design), select=benches.select("temperature"),
+                        step=str(benches.STEP_NS),
                         settle=str(benches.SETTLE_US), temperatures=" ".join(f"{temp:g}" for temp in TEMPERATURES),
                         running=benches.running_state(design), figures="\n".join(figures))
 

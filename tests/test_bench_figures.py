@@ -41,9 +41,10 @@ def outcome(deck, text, folder, **condition):
         return error
 
 
-def held(nets):
-    """The stand-in with nets held at given voltages, each through 1 ohm, which KLU needs under an .ic."""
-    text = stand_in(taps())
+def held(nets, text=None):
+    """A stand-in, by default the one of equal taps, with nets held at given voltages, each through 1 ohm, which
+    KLU needs under an .ic."""
+    text = stand_in(taps()) if text is None else text
     for net, volts in nets.items():
         text = text.replace(f"R{net} {net} VSS 1meg", f"V{net} {net}_drive VSS {volts}\nR{net} {net}_drive {net} 1")
     return text

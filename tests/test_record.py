@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from kongmbias import benches, cli, record
-from tests.test_bench_figures import HELD, supplied
+from tests.test_bench_figures import HELD, held, supplied
 from tests.test_seeds import bench_design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -123,9 +123,7 @@ def test_record_of_a_stand_in(tmp_path):
     """On a block whose taps carry 5 uA each and whose n1 nets are held, the record holds the dc currents and the
     gmr deck's figures."""
     design = bench_design()
-    text = supplied({name: 0 for name in ("NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")}, 1e6)
-    for net, volts in HELD.items():
-        text = text.replace(f"R{net} {net} VSS 1meg", f"V{net} {net}_drive VSS {volts}\nR{net} {net}_drive {net} 1")
+    text = held(HELD, supplied({name: 0 for name in ("NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")}, 1e6))
     cell = tmp_path / "stand_in.spice"
     cell.write_text(text)
     found = record.measure(design, cell, tmp_path / "runs")

@@ -8,7 +8,7 @@ Vdd VDD 0 {vdd}
 .ic @running_state@
 
 * solver and tolerance as in the dc bench
-.option method=gear klu reltol=1e-4
+.option method=gear klu reltol=@reltol@
 
 .control
 @corner@

@@ -7,7 +7,7 @@ Vdd VDD 0 {vdd}
 @seeds@
 .ic @running_state@
 
-.option method=gear klu reltol=1e-4
+.option method=gear klu reltol=@reltol@
 
 .control
 @corner@

@@ -10,7 +10,7 @@ Vdd VDD 0 dc {vdd} pwl(0 {start == 2 ? 0 : vdd} 10u {vdd})
 
 * KLU is several times faster than the default solver on the extracted block's RC pieces. A tighter reltol keeps
 * the ramp's Newton steps from landing in the spurious state that the xhigh_po card's voltage term allows.
-.option method=gear klu reltol=1e-4
+.option method=gear klu reltol=@reltol@
 
 .control
 @corner@

@@ -64,6 +64,10 @@ def main():
     write("no_seed", [GOOD, GOOD], decks={2: f"* run at {CONDITION}\n.temp 27\n"})
     write("gap", [GOOD, GOOD], numbers=[1, 3])
     write("no_table", [GOOD, GOOD], table=None)
+
+    # limits files that give no band
+    (HERE / "garbled_limits.toml").write_text('[[spec]]\nname = "iref_mismatch"\nfigure = mc.itap_norm_ua\n')
+    (HERE / "no_band.toml").write_text('[[spec]]\nname = "iref_mismatch"\nfigure = "mc.itap_norm_ua"\nmin = 7\n')
     write("empty_table", [GOOD, GOOD], table="\n")
 
 

@@ -170,7 +170,7 @@ Vseed_corner seed_corner 0 {1 * corner_tt + 2 * corner_ss + 3 * corner_ff + 4 * 
 .ic v(xdut.vbn)={seed_vbn} v(xdut.vbp)={seed_vbp} v(xdut.vcn)={seed_vcn} v(xdut.vcp)={seed_vcp} v(xdut.vst)={seed_vst}
 
 * solver as in the dc bench, with a reltol that keeps the solver's error far inside the 0.1 % band of the record
-.option method=gear klu reltol=1e-06
+.option method=gear klu reltol=1e-6
 
 .control
 let corner_place = @vseed_corner[dc]

@@ -1,0 +1,3 @@
+[[spec]]
+name = "iref_mismatch"
+figure = mc.itap_norm_ua

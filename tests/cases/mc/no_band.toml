@@ -1,0 +1,4 @@
+[[spec]]
+name = "iref_mismatch"
+figure = "mc.itap_norm_ua"
+min = 7
