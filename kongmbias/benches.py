@@ -4,16 +4,16 @@ Every deck instantiates the top cell as Xdut, feeds it from {vdd} and loads each
 device sized like the spec file's receiver, through a 0 V source that reads the tap's current. The running state is
 seeded from the engine's operating point of the run's own condition: the sign-off tool tells a deck only the corner's
 models, `.temp` and `vdd`, so the seeds are parameter expressions of a corner marker of the models, the temperature
-and the supply. Figures are printed as 'name = number' in the units of the specification.
+and the supply. Figures are printed as 'name = number' in the units of the specification. A deck is written from a
+loaded Design, whose kit, block and operating points it reads as they are.
 """
 
 import re
 from importlib import resources
 from pathlib import Path
 
-from kongmbias import circuit, design_file, netlist
+from kongmbias import circuit, netlist
 from kongmbias.design_file import SUPPLIES, TEMPERATURES
-from kongmbias.kits import load_kit
 
 BENCHES = ("dc", "gmr", "line", "mc", "startup")
 RUN_LENGTH_US = 40
@@ -60,17 +60,17 @@ def fill(text, **parts):
     return text
 
 
-def loads(kit, design):
+def loads(design):
     """A 0 V sense source and a diode-connected receiver, finger by finger, on every tap."""
     lines = []
-    for tap in circuit.describe(design).taps:
+    for tap in design.block.taps:
         lines.append(f"Vsense_{tap.name} {' '.join(tap.sense)} 0")
-        lines += [netlist.line(kit, instance) for instance in circuit.instances(tap.receiver)]
+        lines += [netlist.line(design.kit, instance) for instance in circuit.instances(tap.receiver)]
     return "\n".join(lines)
 
 
 def dut_ports(design):
-    return " ".join("0" if port == "VSS" else port for port in circuit.describe(design).ports)
+    return " ".join("0" if port == "VSS" else port for port in design.block.ports)
 
 
 def at_end(vector):
@@ -79,7 +79,7 @@ def at_end(vector):
 
 def floor(design, tap):
     """Least running current that a live core gives, in A: a quarter of the tap's nominal current."""
-    return 0.25 * tap["ratio"] * design["current_ua"] * 1e-6
+    return 0.25 * tap["ratio"] * design.current_ua * 1e-6
 
 
 def plausible(run):
@@ -99,7 +99,7 @@ def running_state(design, suffix=""):
     """Each tap's current at the end of the settling run, held to be alive and settled, or the run is void. The
     currents stay as run_<tap><suffix>, a vector in the run's plot and a variable for later runs."""
     lines = [plausible("running")]
-    for tap in design["taps"]:
+    for tap in design.taps:
         name = tap["name"].lower()
         current = f"i(vsense_{name})"
         held = f"run_{name}{suffix}"
@@ -147,8 +147,7 @@ def seed_parameters(design):
     """The deck lines that make seed_NET of each seeded net the operating point of the run's own corner, temperature
     and supply, and the source Vseed_corner whose value is the corner's place in the kit's list, or 0 when the
     models set the marker to no corner's value."""
-    kit = load_kit(design["kit"])
-    points = design_file.operating_points(design)
+    kit, points = design.kit, design.points
     lines = [f".param {TEMPERATURE} = 27"]
     lines += weights("weight_temp", TEMPERATURE, TEMPERATURES)
     lines += weights("weight_vdd", "vdd", SUPPLIES)
@@ -182,7 +181,7 @@ def seeds(design):
 
 def corner_check(design):
     """Control lines that void the run at once when the models' marker names no corner of the kit."""
-    kit = load_kit(design["kit"])
+    kit = design.kit
     return "\n".join([
         "let corner_place = @vseed_corner[dc]",
         "if corner_place < 0.5",
@@ -201,16 +200,15 @@ def select(variable="temp"):
 
 def settled(design, bench, title, figures):
     """A deck that settles the running state of the run's condition and prints figures from it."""
-    kit = load_kit(design["kit"])
-    return fill(template("settle"), bench=bench, title=title, top=design["top"], ports=dut_ports(design),
-                loads=loads(kit, design), seeds=seed_parameters(design), running_state=seeds(design),
+    return fill(template("settle"), bench=bench, title=title, top=design.top, ports=dut_ports(design),
+                loads=loads(design), seeds=seed_parameters(design), running_state=seeds(design),
                 reltol=RELTOL, corner=corner_check(design), select=select(), step=str(STEP_NS),
                 settle=str(SETTLE_US), running=running_state(design), figures="\n".join(figures))
 
 
 def dc(design):
     figures = []
-    for tap in design["taps"]:
+    for tap in design.taps:
         name = tap["name"].lower()
         figures.append(f"let iref_{name} = run_{name} / {tap['ratio']:.6g} * 1e6")
         figures.append(f'echo "iref_ua = $&iref_{name}"')
@@ -221,11 +219,11 @@ def mc(design):
     """Each tap's current over its ratio, and each tap against the first tap of its kind, under the kit's mismatch
     as the sign-off tool draws it for the run's seed."""
     figures, first = [], {}
-    for tap in design["taps"]:
+    for tap in design.taps:
         name = tap["name"].lower()
         figures.append(f"let itap_{name} = run_{name} / {tap['ratio']:.6g} * 1e6")
         figures.append(f'echo "itap_norm_ua = $&itap_{name}"')
-    for tap in design["taps"]:
+    for tap in design.taps:
         name = tap["name"].lower()
         if tap["kind"] not in first:
             first[tap["kind"]] = name
@@ -264,11 +262,9 @@ def total(name, vectors):
 
 
 def replica_deck(design, bench, title, figures, saved, reason, includes="", reltol=RELTOL):
-    kit = load_kit(design["kit"])
-    block = circuit.describe(design)
-    replica_lines, _ = replica(kit, block)
-    return fill(template("replica"), bench=bench, title=title, includes=includes, top=design["top"],
-                ports=dut_ports(design), loads=loads(kit, design), replica=replica_lines, seeds=seed_parameters(design),
+    replica_lines, _ = replica(design.kit, design.block)
+    return fill(template("replica"), bench=bench, title=title, includes=includes, top=design.top,
+                ports=dut_ports(design), loads=loads(design), replica=replica_lines, seeds=seed_parameters(design),
                 running_state=seeds(design), reason=reason, reltol=reltol, corner=corner_check(design),
                 select=select(), saved=" ".join(saved), step=str(STEP_NS), settle=str(SETTLE_US),
                 running=running_state(design), figures="\n".join(figures))
@@ -278,13 +274,12 @@ def gmr(design, recorded, also=None):
     """g_mn1*R from the replica, (gm/ID) * V(vr), with I1 the replica's current, and each nbias receiver's gm times R
     over its tap ratio, R being V(vr) over I1. recorded None leaves out gmr_dev_pct, for the run that makes the
     record. also adds figures {name: vectors}, summed and printed as they are, for checks of the method."""
-    kit = load_kit(design["kit"])
-    block = circuit.describe(design)
+    kit, block = design.kit, design.block
     _, names = replica(kit, block)
     gm, current = device_vectors(kit, names, "gm"), device_vectors(kit, names, "id")
     saved = gm + current
     figures = [*total("replica_gm", gm), *total("replica_id", current),
-               alive("replica_id", 0.25 * design["current_ua"] * 1e-6),
+               alive("replica_id", 0.25 * design.current_ua * 1e-6),
                f"let vr_end = {at_end('v(xdut.vr)')}",
                "let gmr = replica_gm / replica_id * vr_end",
                "let i1_ua = replica_id * 1e6",
@@ -329,13 +324,12 @@ def line(design):
     low, middle, high = 0, len(SUPPLIES) // 2, len(SUPPLIES) - 1
     span = SUPPLIES[high] - SUPPLIES[low]
     lines.append("* sensitivities")
-    for tap in design["taps"]:
+    for tap in design.taps:
         name = tap["name"].lower()
         lines += [f"let sens_{name} = 100 * abs($run_{name}_{high} - $run_{name}_{low}) / "
                   f"($run_{name}_{middle} * {span:.6g})",
                   f'echo "tap_sens_pct_per_v = $&sens_{name}"']
-    kit = load_kit(design["kit"])
-    return fill(template("line"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
+    return fill(template("line"), top=design.top, ports=dut_ports(design), loads=loads(design),
                 seeds=seed_parameters(design), running_state=seeds(design), reltol=RELTOL,
                 corner=corner_check(design), supplies=", ".join(f"{supply:g}" for supply in SUPPLIES), points="\n".join(lines))
 
@@ -348,9 +342,8 @@ def states(design):
 
 def startup(design):
     """Zero state and start-up time; a tap that never reaches 90 % reads as the run's length."""
-    kit = load_kit(design["kit"])
     zero, ramp = [plausible("zero-state")], []
-    for tap in design["taps"]:
+    for tap in design.taps:
         name = tap["name"].lower()
         zero += [f"let zero_{name} = 100 * {at_end(f'i(vsense_{name})')} / $run_{name}",
                  f'echo "zero_state_pct = $&zero_{name}"']
@@ -358,11 +351,11 @@ def startup(design):
                  f"meas tran t90_{name} when i(vsense_{name})={{0.9 * $run_{name}}} rise=1"]
     ramp.append(plausible("ramp"))
     ramp.append("let t90 = 0")
-    for tap in design["taps"]:
+    for tap in design.taps:
         name = tap["name"].lower()
         ramp.append(f"if t90_{name} > t90\n  let t90 = t90_{name}\nend")
     ramp += ["let t90_us = t90 * 1e6", 'echo "t90_us = $&t90_us"']
-    return fill(template("startup"), top=design["top"], ports=dut_ports(design), loads=loads(kit, design),
+    return fill(template("startup"), top=design.top, ports=dut_ports(design), loads=loads(design),
                 seeds=seed_parameters(design), states=states(design), reltol=RELTOL, corner=corner_check(design),
                 select=select(), step=str(STEP_NS), settle=str(SETTLE_US), length=str(RUN_LENGTH_US),
                 running=running_state(design), zero="\n".join(zero), ramp="\n".join(ramp))
@@ -370,12 +363,11 @@ def startup(design):
 
 def may_fail(design):
     """The crossing measures of the startup bench, which fail by design when a tap never starts."""
-    return [f"t90_{tap['name'].lower()}" for tap in design["taps"]]
+    return [f"t90_{tap['name'].lower()}" for tap in design.taps]
 
 
 def write(design, folder, recorded):
     """Every bench deck; the gmr deck measures against the recorded g_mn1*R."""
-    design_file.check(design)
     texts = {"dc": dc(design), "gmr": gmr(design, recorded), "line": line(design), "mc": mc(design),
              "startup": startup(design)}
     folder = Path(folder)

@@ -6,7 +6,7 @@ layout and the bench writer all read this description, so a connection is writte
 """
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 MOS_KINDS = ("nmos", "pmos")
 TAP_KINDS = ("nbias", "pbias")
@@ -243,16 +243,28 @@ def tap_devices(name):
     return f"{name}_mirror", f"{name}_cascode"
 
 
-def clashes(design):
-    """(tap index, reason) for each tap whose name folds onto a net or a device of the block or its bench.
+def _without_tap(block, tap):
+    """The block with one tap's mirror, cascode and bench load taken out, for the nets and devices that the rest of
+    the block holds; the ports stay as they are."""
+    own = (tap.mirror, tap.cascode)
+    cells = tuple(replace(cell, devices=tuple(device for device in cell.devices
+                                              if not any(device is mine for mine in own)))
+                  for cell in block.cells)
+    return replace(block, cells=cells, taps=tuple(other for other in block.taps if other is not tap))
+
+
+def clashes(design, block=None):
+    """(tap index, reason) for each tap whose name folds onto a net or a device of the block or its bench. block is
+    the design's description, when the caller has made it already.
 
     SPICE ignores case, and the layout joins every net of one name, so a tap called vst or Vbn, or one named like
     another tap's inner net, would short two nets.
     """
+    block = describe(design) if block is None else block
     found = []
-    for index, entry in enumerate(design["taps"]):
-        name = entry["name"]
-        others = describe(dict(design, taps=[tap for tap in design["taps"] if tap is not entry]))
+    for index, tap in enumerate(block.taps):
+        name = tap.name
+        others = _without_tap(block, tap)
         devices = {device.name.lower() for device in others.devices}
         if name.lower() in others.nets:
             found.append((index, f"'{name}' is a net of the block"))

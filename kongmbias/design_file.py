@@ -1,13 +1,19 @@
-"""design.json, the sized design that every step after sizing reads: writing it, and reading it with a check of
-every key, so that a bad file stops with one line naming the file, the key and the reason."""
+"""design.json, the sized design that every step after sizing reads.
+
+Writing checks the dictionary that the sizing engine made. Reading checks every key, so that a bad file stops with
+one line naming the file, the key and the reason, and returns a Design. A Design carries the checked dictionary
+with its kit, its circuit description and its operating points, each made once, and the writers, benches, checks
+and report read those instead of making them again.
+"""
 
 import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
-from kongmbias.circuit import (CASCODE_BIAS, CORE, MOS_KINDS, NAME_PATTERN, PROBES, STARTUP, TAP_KINDS, InputError,
-                               clashes, tap_devices)
-from kongmbias.kits import KitError, load_kit
+from kongmbias.circuit import (CASCODE_BIAS, CORE, MOS_KINDS, NAME_PATTERN, PROBES, STARTUP, TAP_KINDS, Block,
+                               InputError, clashes, describe, tap_devices)
+from kongmbias.kits import KitError, Rules, load_kit
 
 
 class DesignError(InputError):
@@ -61,9 +67,64 @@ class _Reader:
         self.value(table, key, "dummies", bool)
 
 
+@dataclass(frozen=True)
+class Design:
+    """A checked design with its kit's rules, its block and its operating points {(corner, temperature, supply):
+    nodes}. data is the dictionary as design.json holds it; the writers only read it."""
+
+    data: dict
+    kit: Rules
+    block: Block
+    points: dict
+    source: str
+
+    @property
+    def name(self):
+        return self.data["name"]
+
+    @property
+    def top(self):
+        return self.data["top"]
+
+    @property
+    def vdd_v(self):
+        return self.data["vdd_v"]
+
+    @property
+    def current_ua(self):
+        return self.data["current_ua"]
+
+    @property
+    def taps(self):
+        """The tap entries of design.json, in order."""
+        return self.data["taps"]
+
+    def __repr__(self):
+        return f"Design({self.name!r} from {self.source})"
+
+
 def check(design, source="design"):
-    """Every key that the writers read, with its type, and the devices that the circuit needs."""
+    """Every key that the writers read, with its type, and the devices that the circuit needs; returns the design
+    dictionary as it was given."""
+    loaded(design, source)
+    return design
+
+
+def loaded(data, source="design"):
+    """The Design of a design dictionary, checked as check() does; the kit is loaded and the block described here
+    and nowhere after."""
     reader = _Reader(source)
+    _check_keys(reader, data)
+    kit = _kit(reader, data)
+    points = operating_points(data, source, kit)
+    block = describe(data)
+    for index, reason in clashes(data, block):
+        raise reader.error(f"taps[{index}].name", reason)
+    return Design(data, kit, block, points, str(source))
+
+
+def _check_keys(reader, design):
+    """The keys and devices of a design, short of its operating points."""
     if not isinstance(design, dict):
         raise reader.error(None, "must hold a table")
     for name in ("name", "top", "kit"):
@@ -130,11 +191,12 @@ def check(design, source="design"):
         if name not in expected:
             raise reader.error(f"{key}.name", f"device {name} has no place in the circuit")
 
-    operating_points(design, source)
 
-    for index, reason in clashes(design):
-        raise reader.error(f"taps[{index}].name", reason)
-    return design
+def _kit(reader, design):
+    try:
+        return load_kit(design["kit"])
+    except KitError as error:
+        raise reader.error("kit", str(error)) from None
 
 
 def _on_grid(reader, value, grid, key, unit):
@@ -144,15 +206,13 @@ def _on_grid(reader, value, grid, key, unit):
     raise reader.error(key, f"{value:g} {unit} is off the grid of {', '.join(f'{point:g}' for point in grid)} {unit}")
 
 
-def operating_points(design, source="design"):
+def operating_points(design, source="design", kit=None):
     """{(corner, temperature, supply): nodes} of the design's operating points, which must hold every corner of the
-    kit at every temperature and supply of the grid once, each with the labelled nets and the tap outputs."""
+    kit at every temperature and supply of the grid once, each with the labelled nets and the tap outputs. kit is
+    the design's kit when the caller has loaded it already."""
     reader = _Reader(source)
     points = reader.value(design, "", "operating_points", list)
-    try:
-        corners = load_kit(design["kit"]).CORNERS
-    except KitError as error:
-        raise reader.error("kit", str(error)) from None
+    corners = (_kit(reader, design) if kit is None else kit).CORNERS
     nets = (*PROBES, *(tap["name"] for tap in design["taps"]))
     found, places = {}, {}
     for index, entry in enumerate(points):
@@ -181,7 +241,7 @@ def operating_points(design, source="design"):
 
 
 def load(path):
-    """design.json, checked."""
+    """The Design of a design.json."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -190,7 +250,7 @@ def load(path):
         design = json.loads(text)
     except json.JSONDecodeError as error:
         raise DesignError(path, None, f"not valid JSON, {error}") from None
-    return check(design, path)
+    return loaded(design, path)
 
 
 def write(design, path):
@@ -207,10 +267,9 @@ def write(design, path):
 
 
 def load_with_netlist(path, spice):
-    """design.json, checked, with its kit loaded, and the path of its top cell's netlist in the folder spice."""
+    """The Design of a design.json and the path of its top cell's netlist in the folder spice."""
     design = load(path)
-    load_kit(design["kit"])
-    cell = Path(spice) / f"{design['top']}.spice"
+    cell = Path(spice) / f"{design.top}.spice"
     if not cell.is_file():
         raise DesignError(cell, None, "the top cell's netlist does not exist")
     return design, cell

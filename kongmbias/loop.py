@@ -42,6 +42,10 @@ class LoopError(Exception):
     pass
 
 
+class KillError(LoopError):
+    """Start-up kills too weak to hold vst below vcn in the running state."""
+
+
 class Starved(LoopError):
     """A cascode whose gate cannot pass the current asked of it."""
 
@@ -403,7 +407,7 @@ class Loop:
 
         highest = min(vdd - LEAST_VDS_V, vcn, self.body_range("startup_kill_vcn"))
         if not balance(highest) > 0:
-            raise LoopError(f"{self.corner}, {self.temp:g} C: the start-up kills cannot sink the pull-up's current "
+            raise KillError(f"{self.corner}, {self.temp:g} C: the start-up kills cannot sink the pull-up's current "
                             f"with vst below vcn")
         vst = root(balance, LEAST_VDS_V * TRACE, highest, CASCODE_TOLERANCE_V)
         return vst, kill_node(vst), self.current("startup_pullup", vdd, vdd - vst, 0.0)

@@ -81,13 +81,13 @@ class Spread:
 def ratio_figures(design):
     """{figure: (first tap, [other taps])} of each tap kind with more than one tap, in the bench's order."""
     kinds = {}
-    for tap in design["taps"]:
+    for tap in design.taps:
         kinds.setdefault(tap["kind"], []).append(tap["name"])
     return {TAP_RATIOS[kind]: (names[0], names[1:]) for kind, names in kinds.items() if len(names) > 1}
 
 
 def expected_counts(design):
-    counts = {TAP_FIGURE: len(design["taps"])}
+    counts = {TAP_FIGURE: len(design.taps)}
     counts.update({figure: len(others) for figure, (_, others) in ratio_figures(design).items()})
     return counts
 
@@ -192,7 +192,7 @@ def spread(values, numbers):
 def tap_values(design, samples):
     """{tap: ([values], [sample numbers])}, the n-th itap_norm_ua of a run being the n-th tap of the design."""
     taps = {}
-    for index, tap in enumerate(design["taps"]):
+    for index, tap in enumerate(design.taps):
         taps[tap["name"]] = ([sample.figures[TAP_FIGURE][index] for sample in samples],
                              [sample.number for sample in samples])
     return taps
@@ -226,14 +226,14 @@ def names(items):
 
 
 def report(design, samples, verdicts, command, folder, commit, picture):
-    top, count = design["top"], len(samples)
+    top, count = design.top, len(samples)
     conditions = list(dict.fromkeys(sample.condition for sample in samples))
     taps = tap_values(design, samples)
     ratios = ratio_figures(design)
     lines = [
         f"# Mismatch of {top}",
         "",
-        f"This report covers {top}, the {design['name']} configuration, under the kit's mismatch. signoff ran the "
+        f"This report covers {top}, the {design.name} configuration, under the kit's mismatch. signoff ran the "
         f"{BENCH} bench {count} times at {'; '.join(conditions)}, one ngspice run per sample with a fixed seed. "
         f"Each run prints every tap's current divided by its ratio as {TAP_FIGURE}, and the first tap of each kind "
         "against every other tap of that kind as a ratio figure.",
@@ -381,7 +381,7 @@ def picture(design, samples, band):
         f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
         f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="11" fill="#222222">',
         f'<rect width="{width}" height="{height}" fill="#ffffff"/>',
-        f'<text x="12" y="26" font-size="15" font-weight="bold">{escape(design["top"])} under mismatch, '
+        f'<text x="12" y="26" font-size="15" font-weight="bold">{escape(design.top)} under mismatch, '
         f'{len(samples)} samples at {escape(conditions)}</text>',
     ]
     for index, (title, unit, values, span, shaded) in enumerate(panels):

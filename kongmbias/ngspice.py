@@ -119,17 +119,19 @@ def corner_section(library, corner):
     return section
 
 
-def bench(deck, cells, folder, corner, vdd, temp, tolerated=(), expected=(), kit="sky130"):
+def bench(deck, cells, folder, corner, vdd, temp, tolerated=(), expected=(), kit=None):
     """Run a bench deck the way the sign-off tool feeds it: the kit's models at `corner`, the supply, the
     temperature and the cells ahead of the deck's own lines. A deck that sets its own temperatures takes temp None.
-    The run is written to `folder` as bench.sp and bench.out."""
+    kit is the loaded kit of the design, sky130 when None. The run is written to `folder` as bench.sp and
+    bench.out."""
     for cell in cells:
         if not Path(cell).is_file():
             raise SimulationError(f"cell netlist {cell} does not exist")
+    kit = load_kit("sky130") if kit is None else kit
     lines = deck.splitlines()
     header = [
         lines[0],
-        *corner_section(model_library(load_kit(kit)), corner),
+        *corner_section(model_library(kit), corner),
         f".param vdd={vdd}",
         *([f".temp {temp}"] if temp is not None else []),
         *(f".include {Path(cell).resolve()}" for cell in cells),

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from kongmbias import benches, circuit, design_file, ngspice
 from kongmbias.benches import REFERENCE
-from kongmbias.kits import KitError, load_kit
+from kongmbias.kits import KitError
 
 FIGURE = "gm_error_pct"
 MEASURED = "replica_gm_us"
@@ -49,7 +49,7 @@ def condition(environment):
 def operating_point(design, process, temp, vdd):
     """The engine's operating point at this corner, temperature and supply, from a design that design_file has
     checked, so that each condition stands once."""
-    for entry in design["operating_points"]:
+    for entry in design.data["operating_points"]:
         if (entry["corner"] == process and abs(entry["temp_c"] - temp) < SAME
                 and abs(entry["vdd_v"] - vdd) < SAME):
             return entry
@@ -67,8 +67,8 @@ def error_pct(predicted, measured):
 
 def deck(design, header, netlist, also=None):
     """The bench deck. also adds figures of the same form, {name: gm vectors to sum}, for checks of the method."""
-    kit = load_kit(design["kit"])
-    _, names = benches.replica(kit, circuit.describe(design))
+    kit = design.kit
+    _, names = benches.replica(kit, design.block)
     figures = {MEASURED: benches.device_vectors(kit, names, "gm"), **(also or {})}
     lines = []
     for name, vectors in figures.items():

@@ -49,7 +49,7 @@ def read(path, design):
     try:
         text = path.read_text()
     except OSError as error:
-        raise RecordError(f"{path}: cannot read the record ({error.strerror}); make record-{design['name']} "
+        raise RecordError(f"{path}: cannot read the record ({error.strerror}); make record-{design.name} "
                           "writes it") from None
     try:
         data = tomllib.loads(text)
@@ -57,14 +57,14 @@ def read(path, design):
         raise RecordError(f"{path}: not valid TOML, {error}") from None
 
     # condition
-    for key, wanted in (("top", design["top"]), ("corner", CORNER)):
+    for key, wanted in (("top", design.top), ("corner", CORNER)):
         if data.get(key) != wanted:
             raise RecordError(f"{path}: key '{key}' is {data.get(key)!r}, the design needs {wanted!r}")
     if _positive(data, "temp_c", path) != TEMP:
         raise RecordError(f"{path}: key 'temp_c' must be {TEMP}")
     vdd = _positive(data, "vdd_v", path)
-    if not math.isclose(vdd, design["vdd_v"], abs_tol=1e-9):
-        raise RecordError(f"{path}: key 'vdd_v' is {vdd:g} V, the design's supply is {design['vdd_v']:g} V")
+    if not math.isclose(vdd, design.vdd_v, abs_tol=1e-9):
+        raise RecordError(f"{path}: key 'vdd_v' is {vdd:g} V, the design's supply is {design.vdd_v:g} V")
     commit = data.get("commit")
     if not isinstance(commit, str) or not commit:
         raise RecordError(f"{path}: key 'commit' must name the commit of the inputs")
@@ -73,7 +73,7 @@ def read(path, design):
     taps = data.get("tap_ua")
     if not isinstance(taps, dict):
         raise RecordError(f"{path}: key 'tap_ua' must be a table of the tap currents")
-    names = [tap["name"] for tap in design["taps"]]
+    names = [tap["name"] for tap in design.taps]
     if sorted(taps) != sorted(names):
         raise RecordError(f"{path}: key 'tap_ua' holds {', '.join(sorted(taps)) or 'no tap'}, the design has "
                           f"{', '.join(sorted(names))}")
@@ -84,7 +84,7 @@ def read(path, design):
 # writing
 
 def text(design, record):
-    name = design["name"]
+    name = design.name
     lines = [
         f"# Record of the {name} configuration, written by make record-{name} from its extracted block at {CORNER},",
         f"# {TEMP} C and the nominal supply. The build never writes it. The gmr bench measures every run against gmr,",
@@ -131,15 +131,16 @@ def measure(design, extracted, folder):
     if not Path(extracted).is_file():
         raise RecordError(f"the extracted netlist {extracted} does not exist")
     folder = Path(folder)
-    vdd = design["vdd_v"]
+    vdd = design.vdd_v
     gmr = ngspice.bench(benches.gmr(design, None), [extracted], folder / "gmr", CORNER, vdd, TEMP,
-                        expected=("gmr", "i1_ua"))
-    dc = ngspice.bench(benches.dc(design), [extracted], folder / "dc", CORNER, vdd, TEMP, expected=("iref_ua",))
-    taps = circuit.describe(design).taps
+                        expected=("gmr", "i1_ua"), kit=design.kit)
+    dc = ngspice.bench(benches.dc(design), [extracted], folder / "dc", CORNER, vdd, TEMP, expected=("iref_ua",),
+                       kit=design.kit)
+    taps = design.block.taps
     if len(dc["iref_ua"]) != len(taps):
         raise RecordError(f"the dc run printed {len(dc['iref_ua'])} reference currents for {len(taps)} taps")
     currents = {tap.name: value * tap.ratio for tap, value in zip(taps, dc["iref_ua"])}
-    return Record(design["top"], commit(), vdd, once(gmr, "gmr", folder / "gmr"),
+    return Record(design.top, commit(), vdd, once(gmr, "gmr", folder / "gmr"),
                   once(gmr, "i1_ua", folder / "gmr"), currents)
 
 

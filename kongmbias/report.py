@@ -16,7 +16,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from kongmbias import benches, circuit, design_file, gmid, loop, ngspice, theory
-from kongmbias.kits import KitError, load_kit
+from kongmbias.kits import KitError
 from kongmbias.netlist import MODELS
 
 # the simulated column runs at the tables' temperatures, where the loop can be solved
@@ -60,17 +60,16 @@ class Row:
 
 # simulated column
 
-def finger_sum(kit, design, device, quantity):
-    model = kit.DEVICES[MODELS["nmos"]]
-    count = next(entry["fingers"] for entry in design["devices"] if entry["name"] == device)
+def finger_sum(design, device, quantity):
+    model = design.kit.DEVICES[MODELS["nmos"]]
+    count = design.block.device(device).fingers
     return " + ".join(f"@m.xdut.xcore.x{device}_{index}.m{model}[{quantity}]".lower() for index in range(count))
 
 
 def deck(design):
-    kit = load_kit(design["kit"])
     figures = [
-        f"let report_gm = {finger_sum(kit, design, 'n1', 'gm')}",
-        f"let report_id = {finger_sum(kit, design, 'n1', 'id')}",
+        f"let report_gm = {finger_sum(design, 'n1', 'gm')}",
+        f"let report_id = {finger_sum(design, 'n1', 'id')}",
         f"let report_vr = {benches.at_end('v(xdut.vr)')}",
         "let report_gm_us = report_gm * 1e6",
         "let report_i1_ua = report_id * 1e6",
@@ -78,8 +77,8 @@ def deck(design):
         'echo "i1_ua = $&report_i1_ua"',
         'echo "vr_v = $&report_vr"',
     ]
-    return benches.fill(benches.template("report"), top=design["top"], ports=benches.dut_ports(design),
-                        loads=benches.loads(kit, design), seeds=benches.seed_parameters(design),
+    return benches.fill(benches.template("report"), top=design.top, ports=benches.dut_ports(design),
+                        loads=benches.loads(design), seeds=benches.seed_parameters(design),
                         running_state=benches.seeds(design), reltol=benches.RELTOL,
                         corner=benches.corner_check(design), select=benches.select("temperature"),
                         step=str(benches.STEP_NS),
@@ -89,8 +88,8 @@ def deck(design):
 
 def simulate(design, cell, corner, folder):
     """{temperature: Figures} of one corner's run of the schematic."""
-    found = ngspice.bench(deck(design), [cell], Path(folder) / corner, corner, f"{design['vdd_v']:g}", None,
-                          expected=FIGURES, kit=design["kit"])
+    found = ngspice.bench(deck(design), [cell], Path(folder) / corner, corner, f"{design.vdd_v:g}", None,
+                          expected=FIGURES, kit=design.kit)
     return figures_of(found, corner)
 
 
@@ -111,18 +110,18 @@ def figures_of(found, corner):
 
 def kn1(tables, design, corner, temp):
     """Kn of the whole n1, mu*Cox*W/L, read off n1's finger in the table as 2*ID/overdrive^2 at VSB = 0."""
-    n1 = next(entry for entry in design["devices"] if entry["name"] == "n1")
+    n1 = design.block.device("n1")
     table = tables.get("nfet", corner)
-    threshold = table.point(n1["w_um"], n1["l_um"], temp, KP_VDS_V, KP_VDS_V, 0.0).vth
-    on = table.point(n1["w_um"], n1["l_um"], temp, threshold + OVERDRIVE_V, KP_VDS_V, 0.0)
-    return 2 * on.id * n1["fingers"] / OVERDRIVE_V ** 2
+    threshold = table.point(n1.w_um, n1.l_um, temp, KP_VDS_V, KP_VDS_V, 0.0).vth
+    on = table.point(n1.w_um, n1.l_um, temp, threshold + OVERDRIVE_V, KP_VDS_V, 0.0)
+    return 2 * on.id * n1.fingers / OVERDRIVE_V ** 2
 
 
 # rows
 
 def row(tables, design, corner, temp, simulated):
-    solution = loop.solve(tables, design, corner, temp)
-    m, k = loop.ratios(design)
+    solution = loop.solve(tables, design.data, corner, temp)
+    m, k = loop.ratios(design.data)
     kn = kn1(tables, design, corner, temp)
     try:
         i1, gm, gmr = theory.square_law(m, k, solution.r_ohm, kn)
@@ -173,9 +172,9 @@ def _cell(value, scale, digits):
 
 
 def markdown(design, rows, found, commands):
-    m, k = loop.ratios(design)
+    m, k = loop.ratios(design.data)
     lines = [
-        f"# Sizing report of {design['top']}",
+        f"# Sizing report of {design.top}",
         "",
         f"Written by kon-gmbias report from design.json. The core has m = {m:g} and K = {k:g}. Each row gives "
         "g_mn1, I1 and g_mn1*R from the square law of \"The Beta Multiplier\" (first section), from the loop solved "
@@ -202,8 +201,7 @@ def markdown(design, rows, found, commands):
         lines.append("| " + " | ".join(cells) + " |")
 
     lines += ["", "## Misses", ""]
-    corners = load_kit(design["kit"]).CORNERS
-    for corner in corners:
+    for corner in design.kit.CORNERS:
         listed = found.get(corner, [])
         text = ", ".join(f"{NAMES[figure]} {error:+.2f} % at {temp:g} C" for temp, figure, error in listed)
         lines.append(f"- {corner}: {text if listed else 'none'}")
@@ -235,7 +233,7 @@ def parser():
 
 
 def run(design, cell, tables, folder, jobs):
-    corners = load_kit(design["kit"]).CORNERS
+    corners = design.kit.CORNERS
 
     # every table the loop reads, before any ngspice run
     for corner in corners:
@@ -258,9 +256,9 @@ def main(arguments):
         return 1
 
     folder = Path(arguments.output)
-    tables = gmid.Tables(arguments.tables, load_kit(design["kit"]))
+    tables = gmid.Tables(arguments.tables, design.kit)
     try:
-        listed = pending_keys(arguments.pending, design["name"])
+        listed = pending_keys(arguments.pending, design.name)
         rows = run(design, cell, tables, folder, arguments.jobs)
         found = misses(rows)
     except (ReportError, gmid.TableError, loop.LoopError, ngspice.SimulationError) as error:
@@ -276,7 +274,7 @@ def main(arguments):
     for line in summary(design, rows):
         print(line)
 
-    faults = listing_faults(found, listed, design["name"])
+    faults = listing_faults(found, listed, design.name)
     for line in faults:
         print(f"report: {line}", file=sys.stderr)
     count = sum(len(entries) for entries in found.values())

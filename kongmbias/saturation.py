@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kongmbias import benches, circuit, design_file, ngspice
-from kongmbias.kits import KitError, load_kit
+from kongmbias.kits import KitError
 from kongmbias.netlist import MODELS
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -47,10 +47,9 @@ def conditions():
 def devices(design):
     """(cell, device) of the core, its cascode bias and every tap's mirror and cascode, in netlist order."""
     wanted = {*circuit.CORE, *circuit.CASCODE_BIAS}
-    for tap in design["taps"]:
-        wanted.update(circuit.tap_devices(tap["name"]))
-    block = circuit.describe(design)
-    return [(cell.name, device) for cell in block.cells for device in cell.devices if device.name in wanted]
+    for tap in design.block.taps:
+        wanted.update(circuit.tap_devices(tap.name))
+    return [(cell.name, device) for cell in design.block.cells for device in cell.devices if device.name in wanted]
 
 
 def figure(device):
@@ -63,7 +62,7 @@ def figures(design):
 
 def deck(design):
     """The dc bench of the design with the saturation margins printed after its own figures."""
-    kit = load_kit(design["kit"])
+    kit = design.kit
     lines = []
     for cell, device in devices(design):
         # sky130 wraps each transistor in a subcircuit whose BSIM4 instance is M<model>
@@ -81,7 +80,7 @@ def deck(design):
 def run(design, cell, condition, folder):
     """One condition in its own folder, fed as the sign-off tool feeds a bench; returns its figures."""
     return ngspice.bench(deck(design), [cell], Path(folder) / condition.name, condition.corner, f"{condition.vdd:g}",
-                         condition.temp, expected=figures(design), kit=design["kit"])
+                         condition.temp, expected=figures(design), kit=design.kit)
 
 
 def least_margins(runs, names):

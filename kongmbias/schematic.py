@@ -14,8 +14,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from kongmbias import circuit, design_file
-from kongmbias.kits import load_kit
+from kongmbias import circuit
 from kongmbias.netlist import MODELS, size_text
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
@@ -420,8 +419,7 @@ def top_sheet(block):
 
 def draw(design, folder):
     """Writes every cell's .sch and .sym into folder; returns the paths, the top schematic last."""
-    kit = load_kit(design["kit"])
-    block = circuit.describe(design_file.check(design))
+    kit, block = design.kit, design.block
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
@@ -479,16 +477,14 @@ def xschem(kit, folder, arguments, tcl="", allowed=()):
 
 def load(design, folder, name):
     """Loads one schematic or symbol in xschem; fails on a symbol that it cannot find or any other complaint."""
-    kit = load_kit(design["kit"])
     if not (Path(folder) / name).is_file():
         raise SchematicError(f"{Path(folder) / name} does not exist")
-    return xschem(kit, folder, [name])
+    return xschem(design.kit, folder, [name])
 
 
 def netlist(design, folder, output):
     """xschem's netlist of every cell, one file each, written from the top schematic in folder into output."""
-    kit = load_kit(design["kit"])
-    block = circuit.describe(design_file.check(design))
+    kit, block = design.kit, design.block
     output = Path(output).resolve()
     output.mkdir(parents=True, exist_ok=True)
     names = [cell.subckt for cell in block.cells] + [block.top]
@@ -569,8 +565,7 @@ def differences(kit, block, texts):
 
 def svg(design, folder, output):
     """An SVG picture of every schematic, written by xschem."""
-    kit = load_kit(design["kit"])
-    block = circuit.describe(design_file.check(design))
+    kit, block = design.kit, design.block
     output = Path(output).resolve()
     output.mkdir(parents=True, exist_ok=True)
     written = []

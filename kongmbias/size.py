@@ -52,7 +52,8 @@ DIODE_OPTIONS = 3
 PULLUP = (0.5, 20.0)
 # the kills must sink the pull-up's current with vst near ground at -40 C, where vbn gives them least drive
 KILL = (4.0, 0.5)
-KILL_FINGERS = 2
+# A wide n2 in weak inversion puts vbn low, so the kills get more fingers where two cannot hold vst down.
+KILL_FINGERS = (2, 4, 8, 16, 32)
 INJECTOR = (1.0, 0.5)
 # the running core must hold its injectors off to this share of I1
 INJECTED_SHARE = 1e-3
@@ -247,6 +248,7 @@ class Candidate:
         self.drop = None
         self.corners = {}
         self.diodes = {"vcn_diode": unit, "vcp_diode": p_unit}
+        self.kill_fingers = KILL_FINGERS[0]
 
     @property
     def mk(self):
@@ -277,8 +279,8 @@ class Candidate:
             device("vcp_sink_cascode", "nmos", n_width, n_cascode, 1),
             device("vcp_diode", "pmos", *self.diodes["vcp_diode"], 1),
             device("startup_pullup", "pmos", *PULLUP, 1),
-            device("startup_kill", "nmos", *KILL, KILL_FINGERS),
-            device("startup_kill_vcn", "nmos", *KILL, KILL_FINGERS),
+            device("startup_kill", "nmos", *KILL, self.kill_fingers),
+            device("startup_kill_vcn", "nmos", *KILL, self.kill_fingers),
             device("startup_injector_vbp", "nmos", *INJECTOR, 1),
             device("startup_injector_vcp", "nmos", *INJECTOR, 1),
         ]
@@ -336,10 +338,38 @@ def solve_all(tables, design, conditions, whole, jobs):
     return dict(zip(conditions, found))
 
 
+def where(condition):
+    corner, temp, vdd = condition
+    return f"{corner}, {temp:g} C, {vdd:g} V"
+
+
 def spread_pct(solutions, typical):
-    """(least, greatest) deviation of g_mn1*R from its typical value, in %."""
-    deviations = [100.0 * (solution.gmr / typical.gmr - 1) for solution in solutions]
+    """((least, condition), (greatest, condition)) of g_mn1*R's deviation from its typical value, in %, over every
+    {condition: Solution} given."""
+    if not solutions:
+        raise SizingError("reference.gm_us", "no operating point to spread g_mn1*R over")
+    deviations = [(100.0 * (solution.gmr / typical.gmr - 1), where(condition))
+                  for condition, solution in solutions.items()]
     return min(deviations), max(deviations)
+
+
+def spread_width(spread):
+    (least, _), (greatest, _) = spread
+    return max(-least, greatest)
+
+
+def spread_text(spread):
+    (least, low), (greatest, high) = spread
+    return f"{least:+.2f} % at {low} to {greatest:+.2f} % at {high}"
+
+
+def check_spread(solutions, vdd):
+    typical = solutions.get((*TYPICAL, vdd))
+    if typical is None:
+        raise SizingError("reference.gm_us", f"no operating point at {where((*TYPICAL, vdd))} to spread from")
+    spread = spread_pct(solutions, typical)
+    if spread_width(spread) > SPREAD_LIMIT_PCT:
+        raise SizingError("reference.gm_us", f"g_mn1*R spreads {spread_text(spread)}, past {SPREAD_LIMIT_PCT:g} %")
 
 
 # the engine
@@ -356,13 +386,16 @@ class Engine:
         self.gm = spec.gm_us * 1e-6
         self.tried = []
         self.refusals = []
+        self.over_budget = []
+        self.failures = []
         self.ratios = list(MIRROR_RATIOS)
 
     def corner_vdd(self, corner):
         return self.kit.CORNER_SUPPLIES[corner]
 
-    def candidates(self, m):
-        """Every core whose n1 meets the target gm."""
+    def candidates(self, m, gm=None):
+        """Every core whose n1 meets the target gm, or gm where given."""
+        gm = gm or self.gm
         p1 = p1_fingers(self.spec, m)
         receivers = [tap for tap in self.spec.taps if tap.kind == "nbias"]
         sizes = gmid.sizes(self.tables.grid, "nfet")
@@ -370,7 +403,7 @@ class Engine:
         for width, length in sizes:
             if length not in UNIT_LENGTHS or not clean(self.kit, "nfet", width, length):
                 continue
-            n1 = self.typical.n1_fingers(width, length, self.current, self.gm, receivers)
+            n1 = self.typical.n1_fingers(width, length, self.current, gm, receivers)
             if n1 is None:
                 continue
             p_unit = (max(self.tables.grid.sizes["pfet"]["widths"]), min(length, LONGEST_P_LENGTH))
@@ -390,29 +423,55 @@ class Engine:
                 return length
         return None
 
-    def reachable(self):
-        """Refuses a gm and current that no finger size and count of the tables reaches."""
-        receivers = [tap for tap in self.spec.taps if tap.kind == "nbias"]
+    def n1_options(self):
+        """(width, length, count) of every n1 that the tables can size."""
+        return [(width, length, count) for width, length in gmid.sizes(self.tables.grid, "nfet")
+                if length in UNIT_LENGTHS and clean(self.kit, "nfet", width, length)
+                for count in range(2, MOST_FINGERS + 1, 2)]
+
+    def nearest(self, current):
+        """(gm, width, length, count) of the n1 whose gm at current comes nearest the target."""
         best = None
-        for width, length in gmid.sizes(self.tables.grid, "nfet"):
-            if length not in UNIT_LENGTHS or not clean(self.kit, "nfet", width, length):
+        for width, length, count in self.n1_options():
+            try:
+                gm = self.typical.n1_gm(width, length, count, current)
+            except TableError:
                 continue
-            for count in range(2, MOST_FINGERS + 1, 2):
-                try:
-                    gm = self.typical.n1_gm(width, length, count, self.current)
-                except TableError:
-                    continue
-                if best is None or abs(gm / self.gm - 1) < abs(best[0] / self.gm - 1):
-                    best = (gm, width, length, count)
+            if best is None or abs(gm / self.gm - 1) < abs(best[0] / self.gm - 1):
+                best = (gm, width, length, count)
         if best is None:
-            raise SizingError("reference.current_ua", f"{self.spec.current_ua:g} uA lies outside the gate range of "
+            raise SizingError("reference.current_ua", f"{current * 1e6:.4g} uA lies outside the gate range of "
                                                       "every nfet_01v8 finger in the tables")
-        if abs(best[0] / self.gm - 1) > GM_TOLERANCE:
-            gm, width, length, count = best
+        return best
+
+    def reachable(self, current=None, where=""):
+        """Refuses a gm that no finger size and count of the tables reaches at current, by default the spec's."""
+        current = current or self.current
+        gm, width, length, count = self.nearest(current)
+        if abs(gm / self.gm - 1) > GM_TOLERANCE:
             raise SizingError("reference.gm_us",
                               f"no length and finger count of nfet_01v8 gives {self.spec.gm_us:g} uS at "
-                              f"{self.spec.current_ua:g} uA; the nearest is {gm * 1e6:.1f} uS from {count} fingers "
-                              f"of {width:g} x {length:g} um")
+                              f"{current * 1e6:.4g} uA{where}; the nearest there is {gm * 1e6:.1f} uS from {count} "
+                              f"fingers of {width:g} x {length:g} um")
+
+    def reachable_in_band(self):
+        """Refuses a gm that no n1 reaches at any current of the band around the spec's current, where centring
+        may move I1 at tt and 27 C. The gm of one n1 grows with its current, so the band's ends bound it."""
+        low, high = (self.current * (1 - CURRENT_BAND), self.current * (1 + CURRENT_BAND))
+        for width, length, count in self.n1_options():
+            try:
+                least = self.typical.n1_gm(width, length, count, low)
+                greatest = self.typical.n1_gm(width, length, count, high)
+            except TableError:
+                continue
+            if least * (1 - GM_TOLERANCE) <= self.gm <= greatest * (1 + GM_TOLERANCE):
+                return
+        nearest = min((self.nearest(current) for current in (low, high)), key=lambda best: abs(best[0] / self.gm - 1))
+        gm, width, length, count = nearest
+        raise SizingError("reference.gm_us",
+                          f"no length and finger count of nfet_01v8 gives {self.spec.gm_us:g} uS anywhere in I1's "
+                          f"band of {low * 1e6:.4g} to {high * 1e6:.4g} uA; the nearest is {gm * 1e6:.1f} uS from "
+                          f"{count} fingers of {width:g} x {length:g} um")
 
     # cascode bias
 
@@ -491,6 +550,34 @@ class Engine:
 
     # one candidate
 
+    def size_kills(self, candidate):
+        """Gives the kills the fewest fingers that hold vst down at the kill condition and at the budget's
+        temperature and supply, at every corner, and returns the solutions at the budget's. None where no count
+        does, or where the block fails there for another reason."""
+        stress = [(corner, *KILL_CONDITION) for corner in self.kit.CORNERS]
+        budget = [(corner, *BUDGET_CONDITION) for corner in self.kit.CORNERS]
+        for count in KILL_FINGERS:
+            candidate.kill_fingers = count
+            solutions = solve_all(self.tables, candidate.design(), stress + budget, True, self.jobs)
+            failed = [error for error in solutions.values() if isinstance(error, Exception)]
+            if not failed:
+                return {condition: solutions[condition] for condition in budget}
+            if not all(isinstance(error, loop.KillError) for error in failed):
+                break
+        return self.fail(candidate, failed[0])
+
+    def within_budget(self, candidate, solutions):
+        """Whether the supply current at the budget's temperature and supply stays within the limit at every
+        corner. The supply current peaks there, and five solutions cost little beside the corner solutions that
+        follow, so a current over the budget is refused before them."""
+        budget = supply_budget(solutions)
+        if budget[0] > BUDGET_LIMIT_UA * 1e-6:
+            self.log(f"size: {candidate.text()}: the supply budget is {budget[0] * 1e6:.1f} uA at {budget[1]}, "
+                     f"over {BUDGET_LIMIT_UA:g} uA")
+            self.over_budget.append((budget[0], candidate.text(), budget[1]))
+            return False
+        return True
+
     def typical_solution(self, candidate, gates):
         return loop.solve(self.tables, candidate.design(), *TYPICAL, self.spec.vdd_v, False, gates)
 
@@ -509,6 +596,12 @@ class Engine:
             drop *= solution.i1_a / self.current
         return solution
 
+    def fail(self, candidate, reason):
+        """Logs why a candidate fails and keeps the reason for a refusal; returns None."""
+        self.log(f"size: {candidate.text()}: {reason}")
+        self.failures.append(f"{candidate.text()}, fails: {reason}")
+        return None
+
     def try_candidate(self, candidate):
         """(spread in %, typical solution) of a candidate, with its R and cascode bias drawn, or None."""
         try:
@@ -516,23 +609,23 @@ class Engine:
             solution = self.fit_resistor(candidate, tuple(share * vdd for share in HELD_GATES))
             options = self.bias_diodes(candidate, solution)
             solution = self.fit_resistor(candidate)
+            budget = self.size_kills(candidate)
+            if budget is None or not self.within_budget(candidate, budget):
+                return None
             heads = self.best_diodes(candidate, options)
             solution = self.fit_resistor(candidate)
         except (loop.LoopError, TableError, SizingError) as error:
-            self.log(f"size: {candidate.text()}: {error}")
-            return None
+            return self.fail(candidate, error)
         if abs(solution.i1_a / self.current - 1) > CURRENT_TOLERANCE or abs(solution.gm_s / self.gm - 1) > GM_TOLERANCE:
-            self.log(f"size: {candidate.text()}: I1 {solution.i1_a * 1e6:.3g} uA, gm {solution.gm_s * 1e6:.4g} uS "
-                     "at tt, 27 C miss the targets")
-            return None
+            return self.fail(candidate, f"I1 {solution.i1_a * 1e6:.3g} uA, gm {solution.gm_s * 1e6:.4g} uS at tt, "
+                                        "27 C miss the targets")
 
         # headroom and the start-up kills first, since they are the cheapest to miss
         stress = [(corner, KILL_CONDITION[0], KILL_CONDITION[1]) for corner in self.kit.CORNERS]
         killed = solve_all(self.tables, candidate.design(), stress, True, self.jobs)
-        failed = [f"{error}" for error in killed.values() if isinstance(error, Exception)]
+        failed = [error for error in killed.values() if isinstance(error, Exception)]
         if failed:
-            self.log(f"size: {candidate.text()}: {failed[0]}")
-            return None
+            return self.fail(candidate, failed[0])
         try:
             check_headroom(heads)
         except SizingError as error:
@@ -541,13 +634,11 @@ class Engine:
             return None
 
         solutions = solve_all(self.tables, candidate.design(), self.corner_conditions(), False, self.jobs)
-        failed = [f"{error}" for error in solutions.values() if isinstance(error, Exception)]
+        failed = [error for error in solutions.values() if isinstance(error, Exception)]
         if failed:
-            self.log(f"size: {candidate.text()}: {failed[0]}")
-            return None
-        spread = spread_pct(solutions.values(), solutions[(*TYPICAL, self.corner_vdd(TYPICAL[0]))])
-        self.log(f"size: {candidate.text()}: g_mn1*R {solution.gmr:.4f}, spread {spread[0]:+.2f} to "
-                 f"{spread[1]:+.2f} %")
+            return self.fail(candidate, failed[0])
+        spread = spread_pct(solutions, solutions[(*TYPICAL, self.corner_vdd(TYPICAL[0]))])
+        self.log(f"size: {candidate.text()}: g_mn1*R {solution.gmr:.4f}, spread {spread_text(spread)}")
         self.tried.append((candidate.text(), spread))
         candidate.corners = solutions
         return spread, solution
@@ -566,29 +657,46 @@ class Engine:
     def search(self):
         """(design, {condition: Solution}) of the first candidate, largest m*K first, that meets the spread, the
         budget, the headroom and the injector check, with I1 at tt and 27 C on self.current."""
+        count = 0
         for m in self.ratios:
             for candidate in self.candidates(m)[:MOST_TRIED]:
+                count += 1
                 tried = self.try_candidate(candidate)
                 if not tried:
                     continue
                 spread, _ = tried
-                if max(-spread[0], spread[1]) > SPREAD_LIMIT_PCT:
+                if spread_width(spread) > SPREAD_LIMIT_PCT:
                     continue
                 design = candidate.design()
                 try:
                     solutions = self.operating_points(design)
-                    check_budget(supply_budget(solutions))
+                    budget = supply_budget(solutions)
+                    if budget[0] > BUDGET_LIMIT_UA * 1e-6:
+                        self.log(f"size: {candidate.text()}: the supply budget is {budget[0] * 1e6:.1f} uA at "
+                                 f"{budget[1]}, over {BUDGET_LIMIT_UA:g} uA")
+                        self.over_budget.append((budget[0], candidate.text(), budget[1]))
+                        continue
                     check_headroom(solutions)
                     check_injectors(solutions)
+                    check_spread(solutions, design["vdd_v"])
                 except SizingError as error:
                     self.log(f"size: {candidate.text()}: {error.reason}")
                     self.refusals.append(error)
                     continue
                 return candidate, design, solutions
+        # a current over the budget fails whatever else is changed, so it is named first
+        if self.over_budget:
+            value, text, condition = min(self.over_budget)
+            raise SizingError("reference.current_ua",
+                              f"the supply budget is over {BUDGET_LIMIT_UA:g} uA in {len(self.over_budget)} of the "
+                              f"{count} candidates tried; the least is {value * 1e6:.1f} uA at {condition}, with {text}")
         if self.refusals:
             raise self.refusals[0]
-        best = min(self.tried, key=lambda item: max(-item[1][0], item[1][1]), default=None)
-        figure = f"; the best tried, {best[0]}, spreads {best[1][0]:+.2f} to {best[1][1]:+.2f} %" if best else ""
+        if not self.tried and self.failures:
+            raise SizingError("reference.gm_us", f"no core for {self.spec.gm_us:g} uS at {self.current * 1e6:.4g} uA "
+                                                 f"solves; the first, {self.failures[0]}")
+        best = min(self.tried, key=lambda item: spread_width(item[1]), default=None)
+        figure = f"; the best tried, {best[0]}, spreads {spread_text(best[1])}" if best else ""
         raise SizingError("reference.gm_us", f"no core meets the gm and current targets with a g_mn1*R spread within "
                                              f"{SPREAD_LIMIT_PCT:g} %{figure}")
 
@@ -598,26 +706,32 @@ class Engine:
         27 C in the middle of the specification's band, and again if its own block would centre elsewhere."""
         self.ratios = mirror_ratios(self.spec)
         check_names(self.spec)
-        self.reachable()
-
         nominal = self.current
-        self.current = self.centre(nominal, self.first_corners())
+        nearest = self.nearest(nominal)[0]
+        self.reachable_in_band()
+
+        # The first candidate only shows how I1 moves, so where the target gm lies out of reach at the spec's
+        # current, it takes the nearest gm there.
+        first_gm = self.gm if abs(nearest / self.gm - 1) <= GM_TOLERANCE else nearest
+        self.current = self.centre(nominal, self.first_corners(first_gm))
         for _ in range(CENTRING_PASSES):
+            self.reachable(self.current, ", the tt, 27 C current that centres I1 in its band")
             candidate, design, solutions = self.search()
             centre = self.centre(nominal, candidate.corners)
             if abs(centre / self.current - 1) <= CENTRING_TOLERANCE:
                 break
             self.current = centre
-            self.tried, self.refusals = [], []
+            self.tried, self.refusals, self.over_budget, self.failures = [], [], [], []
         else:
             raise SizingError("reference.current_ua", f"the centre of I1 did not settle in {CENTRING_PASSES} searches")
         design["current_ua"] = round(self.current * 1e6, 4)
         design["operating_points"] = [operating_point(solution) for solution in solutions.values()]
         return design, solutions
 
-    def first_corners(self):
-        """The corner solutions of the first candidate that solves everywhere, with its nearest cascode bias."""
-        for candidate in self.candidates(self.ratios[0])[:MOST_TRIED]:
+    def first_corners(self, gm):
+        """The corner solutions of the first candidate for gm that solves everywhere, with its nearest cascode
+        bias."""
+        for candidate in self.candidates(self.ratios[0], gm)[:MOST_TRIED]:
             try:
                 solution = self.fit_resistor(candidate, tuple(share * self.spec.vdd_v for share in HELD_GATES))
                 self.bias_diodes(candidate, solution)
@@ -665,13 +779,10 @@ def centred_current(nominal, solutions, typical):
 # supply budget and headroom
 
 def supply_budget(solutions):
-    """(greatest supply current in A, the condition) at the budget's temperature and supply."""
-    temp, vdd = BUDGET_CONDITION
-    found = [(solution.supply_a, f"{corner}, {temp:g} C, {vdd:g} V")
-             for (corner, at_temp, at_vdd), solution in solutions.items() if (at_temp, at_vdd) == (temp, vdd)]
-    if not found:
-        raise SizingError("supply.vdd_v", f"no operating point at {temp:g} C and {vdd:g} V to budget")
-    return max(found)
+    """(greatest supply current in A, its condition) over every {condition: Solution} given."""
+    if not solutions:
+        raise SizingError("supply.vdd_v", "no operating point to budget")
+    return max((solution.supply_a, where(condition)) for condition, solution in solutions.items())
 
 
 def check_budget(budget):
@@ -681,16 +792,14 @@ def check_budget(budget):
 
 
 def worst_headroom(solutions):
-    """(least VDS - VDSAT in V, device, condition) over the headroom conditions."""
+    """(least VDS - VDSAT in V, device, condition) over every {condition: Solution} given."""
+    if not solutions:
+        raise SizingError("supply.vdd_v", "no operating point for headroom")
     found = []
-    for corner, temp, vdd in HEADROOM_CONDITIONS:
-        solution = solutions.get((corner, temp, vdd))
-        if solution is None:
-            raise SizingError("supply.vdd_v", f"no operating point at {corner}, {temp:g} C, {vdd:g} V for headroom")
+    for condition, solution in solutions.items():
         if not solution.headroom:
-            raise SizingError("supply.vdd_v", f"the operating point at {corner}, {temp:g} C, {vdd:g} V holds no "
-                                              "headroom")
-        found += [(value, name, f"{corner}, {temp:g} C, {vdd:g} V") for name, value in solution.headroom.items()]
+            raise SizingError("supply.vdd_v", f"the operating point at {where(condition)} holds no headroom")
+        found += [(value, name, where(condition)) for name, value in solution.headroom.items()]
     return min(found)
 
 
@@ -722,7 +831,7 @@ def report(design, solutions):
     """The lines that `kon-gmbias size` prints: the core, the budget and the headroom."""
     devices = {entry["name"]: entry for entry in design["devices"]}
     lines = []
-    for name in ("n1", "n2", "p1", "p2", "nc1", "pc1", "vcn_diode", "vcp_diode"):
+    for name in ("n1", "n2", "p1", "p2", "nc1", "pc1", "vcn_diode", "vcp_diode", "startup_kill"):
         entry = devices[name]
         lines.append(f"{name:10} {entry['fingers']:3d} x {entry['w_um']:g} / {entry['l_um']:g} um")
     resistor = design["resistor"]
@@ -750,15 +859,27 @@ def report(design, solutions):
         lines.append(f"  {corner:6} {solution.i1_a * 1e6:7.2f} {core:7.2f} {bias:7.2f} {currents['startup']:7.2f} "
                      f"{taps:7.2f} {solution.supply_a * 1e6:7.2f}")
 
-    # headroom
-    lines.append("headroom VDS - VDSAT (mV):")
-    names = list(next(iter(solutions.values())).headroom)
-    heads = [solutions[condition] for condition in HEADROOM_CONDITIONS]
-    lines.append(f"  {'device':20} " + " ".join(f"{f'{c} {t:g} C {v:g} V':>18}" for c, t, v in HEADROOM_CONDITIONS))
-    for name in names:
-        lines.append(f"  {name:20} " + " ".join(f"{solution.headroom[name] * 1e3:18.0f}" for solution in heads))
+    # headroom, each device at its own worst condition
+    lines.append(f"least headroom VDS - VDSAT of each device over the {len(solutions)} operating points:")
+    for name in next(iter(solutions.values())).headroom:
+        value, place = min((solution.headroom[name], where(condition)) for condition, solution in solutions.items())
+        lines.append(f"  {name:20} {value * 1e3:5.0f} mV at {place}")
+
+    return lines + worst_lines(solutions, design["vdd_v"])
+
+
+def worst_lines(solutions, vdd):
+    """The least headroom, the g_mn1*R spread and the greatest supply current over every {condition: Solution}
+    given, each with the condition where it lies."""
+    count = len(solutions)
     value, name, condition = worst_headroom(solutions)
-    lines.append(f"least headroom {value * 1e3:.0f} mV, {name} at {condition}")
+    lines = [f"least headroom {value * 1e3:.0f} mV, {name} at {condition}, over the {count} operating points"]
+    typical = solutions.get((*TYPICAL, vdd))
+    if typical is None:
+        raise SizingError("reference.gm_us", f"no operating point at {where((*TYPICAL, vdd))} to spread from")
+    lines.append(f"g_mn1*R spreads {spread_text(spread_pct(solutions, typical))} of its value at "
+                 f"{where((*TYPICAL, vdd))}, over the {count} operating points")
     budget = supply_budget(solutions)
-    lines.append(f"greatest supply current {budget[0] * 1e6:.1f} uA at {budget[1]}, limit {BUDGET_LIMIT_UA:g} uA")
+    lines.append(f"greatest supply current {budget[0] * 1e6:.1f} uA at {budget[1]}, over the {count} operating "
+                 f"points, limit {BUDGET_LIMIT_UA:g} uA")
     return lines

@@ -18,15 +18,16 @@ def tables(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def general():
-    """The committed general design, loaded once for the session.
+    """The committed general design, loaded once for the session as a Design.
 
-    Every test shares the one dictionary, so a test that changes it works on copy.deepcopy(general). We compare it
-    with a copy at the end of the session, and a test that changed it anyway shows up as an error there.
+    Every test shares its one dictionary, so a test that changes the design works on copy.deepcopy(general.data)
+    and loads that with design_file.loaded. We compare the dictionary with a copy at the end of the session, and a
+    test that changed it anyway shows up as an error there.
     """
     design = design_file.load(ROOT / "views" / "general" / "design.json")
-    kept = copy.deepcopy(design)
+    kept = copy.deepcopy(design.data)
     yield design
-    assert design == kept, "a test changed the shared general design; change a deep copy of it instead"
+    assert design.data == kept, "a test changed the shared general design; change a deep copy of it instead"
 
 
 @pytest.fixture(scope="session")

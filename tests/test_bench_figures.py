@@ -6,8 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, circuit, record
-from kongmbias.kits import load_kit
+from kongmbias import benches, design_file, record
 from kongmbias.ngspice import SimulationError
 from tests.benchrun import run
 from tests.test_benches import NOMINAL, stand_in, taps
@@ -70,8 +69,7 @@ def levels(values):
 def single_fingers(design):
     """A deck of one replica finger at the held voltages and of one nbias receiver carrying the stand-in's tap
     current, each read by operating point, as a second simulation of the gmr deck's figures."""
-    kit = load_kit(design["kit"])
-    block = circuit.describe(design)
+    kit, block = design.kit, design.block
     reference = block.device(benches.REFERENCE)
     receiver = next(tap for tap in block.taps if tap.kind == "nbias").receiver
     model = kit.DEVICES["nfet"]
@@ -130,7 +128,7 @@ def test_receiver_gmr_is_its_gm_times_r_over_the_ratio(stand_ins, first_cut):
     fingers, receiver_fingers = stand_ins["fingers"]
     found = figures(stand_ins["gmr_1"])
     resistance = HELD["vr"] / (fingers * single["finger_id"][0])
-    ratios = [tap["ratio"] for tap in first_cut["taps"] if tap["kind"] == "nbias"]
+    ratios = [tap["ratio"] for tap in first_cut.taps if tap["kind"] == "nbias"]
     expected = [receiver_fingers * single["receiver_gm"][0] * resistance / ratio for ratio in ratios]
     assert found["receiver_gmr"] == pytest.approx(expected, rel=1e-3)
 
@@ -155,8 +153,8 @@ def floors(first_cut, stand_ins, tmp_path_factory):
     replica_ua = figures(stand_ins["gmr_1"])["i1_ua"][0]
     found = {}
     for name, factor in (("above", 1.01), ("below", 0.99)):
-        design = dict(first_cut, current_ua=4 * replica_ua * factor)
-        level = 0.5 * design["current_ua"] * 1e-6 / NOMINAL
+        design = design_file.loaded(dict(first_cut.data, current_ua=4 * replica_ua * factor))
+        level = 0.5 * design.current_ua * 1e-6 / NOMINAL
         text = held(HELD).replace("(start == 0 ? 1 :", f"(start == 0 ? {level:.6g} :")
         found[name] = outcome(benches.gmr(design, 1.0), text, root / name)
     return found
@@ -205,9 +203,8 @@ def test_mc_divides_each_tap_by_its_ratio(stand_ins):
 # the committed schematic
 
 def n1_vectors(design, quantity):
-    kit = load_kit(design["kit"])
-    count = circuit.describe(design).device(benches.REFERENCE).fingers
-    return [f"@m.xdut.xcore.x{benches.REFERENCE}_{index}.m{kit.DEVICES['nfet']}[{quantity}]"
+    count = design.block.device(benches.REFERENCE).fingers
+    return [f"@m.xdut.xcore.x{benches.REFERENCE}_{index}.m{design.kit.DEVICES['nfet']}[{quantity}]"
             for index in range(count)]
 
 

@@ -6,8 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from kongmbias import benches, ngspice, report
-from kongmbias.kits import load_kit
+from kongmbias import benches, design_file, ngspice, report
 from kongmbias.ngspice import SimulationError
 from tests.benchrun import run
 from tests.test_seeds import bench_design, stored
@@ -198,7 +197,7 @@ def first_values(design):
 
 def without_kit(general, marker, folder):
     """The dc deck on the stand-in under a header that sets the corner marker in place of the kit's models."""
-    kit = load_kit(general["kit"])
+    kit = general.kit
     deck = benches.dc(general).replace("Xdut", ".param start = 0\nXdut", 1).splitlines()
     header = [f".param {kit.CORNER_PARAMETER} = {marker:g}", ".param vdd=1.8", ".temp 27", STUBS, stand_in(taps())]
     try:
@@ -229,8 +228,9 @@ def test_dc_deck_starts_from_the_point_of_its_condition(general, tmp_path):
 
 def test_report_deck_seeds_and_runs_each_temperature(general, tmp_path):
     """The report deck sets the temperature after the reset that brings the seeds, since the reset drops it."""
-    design = copy.deepcopy(general)
-    next(device for device in design["devices"] if device["name"] == "n1")["fingers"] = 1
+    data = copy.deepcopy(general.data)
+    next(device for device in data["devices"] if device["name"] == "n1")["fingers"] = 1
+    design = design_file.loaded(data)
     deck = report.deck(design).replace("Xdut", ".param start = 0\nXdut", 1)
     deck = deck.replace('echo "vr_v = $&report_vr"', 'echo "vr_v = $&report_vr"\n' + first_values(design))
     core = [".subckt core_stand_in vd1 vbn vr", "Xn1_0 vd1 vbn vr 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1", ".ends"]

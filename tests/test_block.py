@@ -35,7 +35,7 @@ def test_every_port_and_probe_is_labelled_once_on_metal(drawn, design):
     _, top, _ = drawn
     texts = [text for conductor in kit.LABEL for text in labels(top, kit.LABEL[conductor])]
     names = [text.text_string for text in texts]
-    for net in circuit.describe(design).ports + circuit.PROBES:
+    for net in design.block.ports + circuit.PROBES:
         assert names.count(net) == 1, net
     for conductor, layer in kit.LABEL.items():
         metal = region(top, kit.CONDUCTOR[conductor])
@@ -46,7 +46,7 @@ def test_every_port_and_probe_is_labelled_once_on_metal(drawn, design):
 def test_ports_are_pins_at_the_left_edge(drawn, design):
     _, top, _ = drawn
     pins = region(top, kit.PIN["metal2"])
-    assert pins.count() == len(circuit.describe(design).ports)
+    assert pins.count() == len(design.block.ports)
     assert {pin.bbox().left for pin in pins.each()} == {top.bbox().left}
 
 
@@ -68,20 +68,20 @@ def test_placement_lists_every_device(tmp_path, design):
     paths = block.write(design, tmp_path)
     assert [path.name for path in paths] == ["gmbias_general.gds", "gmbias_general.placement.json"]
     record = json.loads(paths[1].read_text())
-    assert sorted(device["name"] for device in record["devices"]) == sorted(d["name"] for d in design["devices"])
+    devices = design.data["devices"]
+    assert sorted(device["name"] for device in record["devices"]) == sorted(d["name"] for d in devices)
     fingers = {device["name"]: device["fingers"] for device in record["devices"]}
-    assert all(fingers[device["name"]] == device["fingers"] for device in design["devices"])
-    assert len(record["resistor"]["segments"]) == design["resistor"]["segments"] + 2
+    assert all(fingers[device["name"]] == device["fingers"] for device in devices)
+    assert len(record["resistor"]["segments"]) == design.data["resistor"]["segments"] + 2
     assert record["area_um2"] < 15000
 
 
-def test_no_taps_fails_in_one_line(tmp_path, design):
-    broken = copy.deepcopy(design)
+def test_no_taps_fails_in_one_line(design):
+    broken = copy.deepcopy(design.data)
     broken["taps"] = []
     with pytest.raises(design_file.DesignError, match="key 'taps': needs at least one tap") as error:
-        block.write(broken, tmp_path)
+        design_file.loaded(broken)
     assert "\n" not in str(error.value)
-    assert not list(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("change, reason", [
@@ -96,14 +96,13 @@ def test_no_taps_fails_in_one_line(tmp_path, design):
     (lambda d: d["resistor"].update(segments=1), "key 'resistor.segments': a string needs an even number"),
     (lambda d: d["resistor"].update(segments=3), "key 'resistor.segments': a string needs an even number"),
 ])
-def test_inconsistent_design_fails_in_one_line(tmp_path, design, change, reason):
-    broken = copy.deepcopy(design)
+def test_inconsistent_design_fails_in_one_line(design, change, reason):
+    broken = copy.deepcopy(design.data)
     change(broken)
-    reason = reason.format(count=len(design["devices"]))
+    reason = reason.format(count=len(design.data["devices"]))
     with pytest.raises(design_file.DesignError, match=re.escape(reason)) as error:
-        block.write(broken, tmp_path)
+        design_file.loaded(broken)
     assert "\n" not in str(error.value)
-    assert not list(tmp_path.iterdir())
 
 
 def test_missing_kit_rule_fails_in_one_line(tmp_path, design, monkeypatch):
@@ -115,7 +114,7 @@ def test_missing_kit_rule_fails_in_one_line(tmp_path, design, monkeypatch):
 
 
 def test_floorplan_places_every_device_once(design):
-    described = circuit.describe(design)
+    described = design.block
     upper, lower = block.floorplan(described)
     placed = [name for _, names in upper + lower for name in names]
     assert sorted(placed) == sorted(device.name for device in described.devices if device.kind != "resistor")
@@ -123,14 +122,14 @@ def test_floorplan_places_every_device_once(design):
 
 
 def test_floorplan_follows_the_tap_names(design):
-    renamed = copy.deepcopy(design)
+    renamed = copy.deepcopy(design.data)
     for device in renamed["devices"]:
         device["name"] = device["name"].replace("NBIAS1", "NBIAS_FAST")
     tap = renamed["taps"][1]
     tap.update(name="NBIAS_FAST", mirror="NBIAS_FAST_mirror", cascode="NBIAS_FAST_cascode")
     for point in renamed["operating_points"]:
         point["nodes"]["NBIAS_FAST"] = point["nodes"].pop("NBIAS1")
-    layout, top, record = block.build(renamed)
+    layout, top, record = block.build(design_file.loaded(renamed))
     assert "NBIAS_FAST_mirror" in {device["name"] for device in record["devices"]}
     names = [text.text_string for text in labels(top, kit.LABEL["metal2"])]
     assert "NBIAS_FAST" in names and "NBIAS1" not in names
@@ -139,10 +138,10 @@ def test_floorplan_follows_the_tap_names(design):
 def test_floorplan_that_leaves_a_device_out_fails(design, monkeypatch):
     monkeypatch.setattr(block, "PMOS_CORE", ("p1", "p2", "pc2"))
     with pytest.raises(ValueError, match=r"the floorplan places \['pc1'\] wrongly"):
-        block.floorplan(circuit.describe(design))
+        block.floorplan(design.block)
 
 
 def test_floorplan_that_places_a_device_twice_fails(design, monkeypatch):
     monkeypatch.setattr(block, "NMOS_CORE", ("n2", "n1", "nc1", "nc2", "n1"))
     with pytest.raises(ValueError, match=r"the floorplan places \['n1'\] wrongly"):
-        block.floorplan(circuit.describe(design))
+        block.floorplan(design.block)

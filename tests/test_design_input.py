@@ -1,14 +1,18 @@
-"""Bad design.json and bad tap names, through the command line and the spec reader."""
+"""Bad design.json and bad tap names, through the command line and the spec reader, and the one check of a
+loaded design."""
 
+import collections
 import copy
 import json
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, cli, design_file, size
+from kongmbias import benches, circuit, cli, design_file, kits, ngspice, report, schematic, size
+from kongmbias.layout import block
 from kongmbias.spec import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,10 +100,10 @@ MISSING = [
 @pytest.mark.parametrize("verb", VERBS)
 @pytest.mark.parametrize("case, change, reason", MISSING, ids=[row[0] for row in MISSING])
 def test_design_without_a_key(capsys, tmp_path, general, verb, case, change, reason):
-    broken = copy.deepcopy(general)
+    broken = copy.deepcopy(general.data)
     change(broken)
     if callable(reason):
-        reason = reason(general)
+        reason = reason(general.data)
     path = written(tmp_path, broken)
     if case == "kit":
         assert cli.main(command_line(verb, path, tmp_path)) == 1
@@ -111,7 +115,7 @@ def test_design_without_a_key(capsys, tmp_path, general, verb, case, change, rea
 
 @pytest.mark.parametrize("verb", VERBS)
 def test_good_design_writes(capsys, tmp_path, general, verb):
-    assert cli.main(command_line(verb, written(tmp_path, general), tmp_path)) == 0
+    assert cli.main(command_line(verb, written(tmp_path, general.data), tmp_path)) == 0
     assert list((tmp_path / "out").iterdir())
 
 
@@ -156,14 +160,14 @@ def test_size_command_refuses_a_clashing_tap_name_in_one_line(capsys, tmp_path, 
 
 @pytest.mark.parametrize("name, reason", CLASHES)
 def test_tap_name_that_clashes_is_refused_in_the_design(capsys, tmp_path, general, name, reason):
-    broken = copy.deepcopy(general)
+    broken = copy.deepcopy(general.data)
     for device in broken["devices"]:
         device["name"] = re.sub("^NBIAS1_", f"{name}_", device["name"])
     broken["taps"][1].update(name=name, mirror=f"{name}_mirror", cascode=f"{name}_cascode")
     for point in broken["operating_points"]:
         point["nodes"][name] = point["nodes"].pop("NBIAS1")
     if name == "vcn_source":
-        index = [device["name"] for device in general["devices"]].index("NBIAS1_cascode")
+        index = [device["name"] for device in general.data["devices"]].index("NBIAS1_cascode")
         reason = f"key 'devices[{index}].name': duplicate device 'vcn_source_cascode'"
     else:
         reason = f"key 'taps[1].name': {reason}"
@@ -181,21 +185,21 @@ def test_tap_name_like_another_net_but_free_loads(tmp_path):
 # writing design.json
 
 def test_design_round_trip(tmp_path, general):
-    path = design_file.write(general, tmp_path / "views" / "design.json")
-    assert design_file.load(path) == general
+    path = design_file.write(general.data, tmp_path / "views" / "design.json")
+    assert design_file.load(path).data == general.data
 
 
 def test_design_that_cannot_be_written(tmp_path, general):
     blocker = tmp_path / "views"
     blocker.write_text("a file where the folder should be")
     with pytest.raises(design_file.DesignError) as error:
-        design_file.write(general, blocker / "design.json")
+        design_file.write(general.data, blocker / "design.json")
     assert str(error.value).startswith(f"{blocker / 'design.json'}: cannot write the design")
     assert "\n" not in str(error.value)
 
 
 def test_bad_design_is_not_written(tmp_path, general):
-    broken = copy.deepcopy(general)
+    broken = copy.deepcopy(general.data)
     del broken["operating_points"][0]["nodes"]["vcn"]
     with pytest.raises(design_file.DesignError, match=re.escape("key 'operating_points[0].nodes.vcn': missing key")):
         design_file.write(broken, tmp_path / "design.json")
@@ -217,8 +221,61 @@ def test_signoff_configuration_follows_the_design(general):
     # benches that run a command of ours on the extracted block
     for bench in configuration["bench"]:
         if "deck" not in bench:
-            assert bench["command"] and bench["cell"] == general["top"], bench["name"]
+            assert bench["command"] and bench["cell"] == general.top, bench["name"]
 
-    assert configuration["library"]["cells"] == [general["top"]]
+    assert configuration["library"]["cells"] == [general.top]
     assert {"committed": "views/general/design.json", "built": "build/general/views/design.json"} in \
         configuration["rebuilt"]
+
+
+# one check of a loaded design
+
+COUNTED = {"load_kit": kits.load_kit, "describe": circuit.describe, "check": design_file.check,
+           "loaded": design_file.loaded, "operating_points": design_file.operating_points}
+
+
+@pytest.fixture
+def calls(monkeypatch):
+    """{name: calls} of the functions in COUNTED, under every name that a kongmbias module holds them by."""
+    counts = collections.Counter()
+
+    def counted(name, function):
+        def wrapper(*args, **kwargs):
+            counts[name] += 1
+            return function(*args, **kwargs)
+        return wrapper
+
+    for module in list(sys.modules.values()):
+        if not getattr(module, "__name__", "").startswith("kongmbias"):
+            continue
+        for attribute, value in list(vars(module).items()):
+            for name, function in COUNTED.items():
+                if value is function:
+                    monkeypatch.setattr(module, attribute, counted(name, function))
+    return counts
+
+
+def test_a_loaded_design_is_checked_and_described_once(calls, tmp_path, monkeypatch):
+    # load checks through loaded, and check() runs the same for a bare dictionary, so it is not called here
+    design = design_file.load(ROOT / "views" / "general" / "design.json")
+    assert calls == {"loaded": 1, "load_kit": 1, "operating_points": 1, "describe": 1}
+    calls.clear()
+
+    benches.write(design, tmp_path / "benches", 1.3)
+    schematic.write(design, tmp_path / "xschem", tmp_path / "spice")
+    block.write(design, tmp_path / "gds")
+
+    # the report's deck and its bench call, with ngspice's printout stood in for
+    printout = {"gm_us": [180.0] * 3, "i1_ua": [9.0] * 3, "vr_v": [0.06] * 3}
+    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: printout)
+    report.simulate(design, tmp_path / "spice" / f"{design.top}.spice", "tt", tmp_path / "report")
+    assert calls == {}
+
+
+def test_check_returns_the_dictionary_that_loaded_wraps(general):
+    data = copy.deepcopy(general.data)
+    assert design_file.check(data) is data
+    design = design_file.loaded(data, "copy")
+    assert design.data is data and design.source == "copy"
+    assert design.points == general.points and design.block == general.block
+    assert (design.name, design.top, design.kit.NAME) == ("general", "gmbias_general", "sky130")

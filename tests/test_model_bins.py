@@ -23,8 +23,8 @@ COMPLAINT = re.compile(r"^.*(?:checking parameters|fatal|warning|error|aborted|c
 
 
 def geometries(general):
-    found = {(device["kind"], device["w_um"], device["l_um"]) for device in general["devices"]}
-    found |= {(tap["receiver"]["kind"], tap["receiver"]["w_um"], tap["receiver"]["l_um"]) for tap in general["taps"]}
+    found = {(device["kind"], device["w_um"], device["l_um"]) for device in general.data["devices"]}
+    found |= {(tap["receiver"]["kind"], tap["receiver"]["w_um"], tap["receiver"]["l_um"]) for tap in general.taps}
     return sorted(found)
 
 

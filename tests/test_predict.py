@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, circuit, predict, schematic
+from kongmbias import benches, design_file, predict, schematic
 from kongmbias.kits import load_kit, model_library
 
 ROOT = Path(__file__).parent.parent
@@ -30,7 +30,7 @@ CONDITIONS = {
 
 @pytest.fixture(scope="module")
 def design():
-    return json.loads(DESIGN.read_text())
+    return design_file.load(DESIGN)
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -69,9 +69,8 @@ def refused(done, reason):
 
 
 def n1_fingers(design):
-    kit = load_kit(design["kit"])
-    count = circuit.describe(design).device(predict.REFERENCE).fingers
-    return [f"@m.xdut.xcore.x{predict.REFERENCE}_{index}.m{kit.DEVICES['nfet']}[gm]" for index in range(count)]
+    count = design.block.device(predict.REFERENCE).fingers
+    return [f"@m.xdut.xcore.x{predict.REFERENCE}_{index}.m{design.kit.DEVICES['nfet']}[gm]" for index in range(count)]
 
 
 # runs on the schematic, where @m reaches n1's own fingers
@@ -169,7 +168,7 @@ def test_missing_design_fails(tmp_path):
 
 
 def broken(design, tmp_path, change):
-    changed = json.loads(json.dumps(design))
+    changed = json.loads(json.dumps(design.data))
     change(changed)
     path = tmp_path / "design.json"
     path.write_text(json.dumps(changed))
@@ -201,11 +200,11 @@ def test_missing_netlist_fails(tmp_path):
 
 def stand_in(design):
     """A block with the top cell's ports, its labelled nets and its taps held at ground: a dead core."""
-    ports = " ".join(circuit.describe(design).ports)
-    lines = [f".subckt {design['top']} {ports}"]
+    ports = " ".join(design.block.ports)
+    lines = [f".subckt {design.top} {ports}"]
     lines += [f"R{net} {net} VSS 1meg" for net in benches.PROBES]
-    lines += [f"R{tap['name']} {tap['name']} VSS 1meg" for tap in design["taps"]]
-    lines.append(f".ends {design['top']}")
+    lines += [f"R{tap['name']} {tap['name']} VSS 1meg" for tap in design.taps]
+    lines.append(f".ends {design.top}")
     return "\n".join(lines) + "\n"
 
 

@@ -58,7 +58,7 @@ def test_written_record_reads_back(tmp_path, general):
 
 
 def test_committed_record_belongs_to_the_committed_design(general):
-    assert record.read(RECORD, general).top == general["top"]
+    assert record.read(RECORD, general).top == general.top
 
 
 BAD = [

@@ -10,7 +10,6 @@ from pathlib import Path
 import pytest
 
 from kongmbias import benches, cli, design_file, loop, ngspice, report, schematic
-from kongmbias.kits import load_kit
 
 PENDING = Path(__file__).parent / "cases" / "report_pending"
 PROBES = ("probe_id", "probe_gm", "probe_vr")
@@ -22,7 +21,7 @@ SIMULATED = report.Figures(gm_s=184.66e-6, i1_a=9.441e-6, gmr=1.278)
 def block(general, tmp_path_factory):
     """design.json and the schematic netlist folder of the general design."""
     folder = tmp_path_factory.mktemp("block")
-    path = design_file.write(general, folder / "design.json")
+    path = design_file.write(general.data, folder / "design.json")
     schematic.write(general, folder / "xschem", folder / "spice")
     return path, folder / "spice"
 
@@ -35,8 +34,8 @@ def row(corner="tt", temp=27.0, **errors_pct):
                       slope=1.22)
 
 
-def device(design, name):
-    return next(entry for entry in design["devices"] if entry["name"] == name)
+def device(data, name):
+    return next(entry for entry in data["devices"] if entry["name"] == name)
 
 
 # square-law column
@@ -47,8 +46,9 @@ def test_kn1_by_hand(tables, general):
     VT = 0.6154 V read at VGS = VDS = 0.9 V and VSB = 0, and ID = 12.084 uA at VGS = VT + 0.3 V = 0.9154 V, so
     Kn1 = 2 * 12.084 uA * 32 / 0.3^2 = 8593 uA/V^2.
     """
-    design = copy.deepcopy(general)
-    device(design, "n1").update(w_um=1.0, l_um=1.0, fingers=32)
+    data = copy.deepcopy(general.data)
+    device(data, "n1").update(w_um=1.0, l_um=1.0, fingers=32)
+    design = design_file.loaded(data)
     table = tables.get("nfet", "tt")
     threshold = table.point(1.0, 1.0, 27.0, 0.9, 0.9, 0.0).vth
     on = table.point(1.0, 1.0, 27.0, threshold + 0.3, 0.9, 0.0)
@@ -70,7 +70,7 @@ def test_square_law_column_by_hand(full_tables, general, typical):
     entry = typical
 
     # Kn1 from two table points of n1's finger
-    n1 = device(general, "n1")
+    n1 = device(general.data, "n1")
     table = full_tables.get("nfet", "tt")
     threshold = table.point(n1["w_um"], n1["l_um"], 27.0, 0.9, 0.9, 0.0).vth
     on = table.point(n1["w_um"], n1["l_um"], 27.0, threshold + 0.3, 0.9, 0.0)
@@ -78,8 +78,8 @@ def test_square_law_column_by_hand(full_tables, general, typical):
     assert entry.kn1 == pytest.approx(kn1, rel=1e-9)
 
     # the loop at the design's m*K
-    assert loop.ratios(general) == pytest.approx((general["m"], general["k"]), rel=1e-12)
-    root = math.sqrt(general["m"] * general["k"])
+    assert loop.ratios(general.data) == pytest.approx((general.data["m"], general.data["k"]), rel=1e-12)
+    root = math.sqrt(general.data["m"] * general.data["k"])
     gm = 2 / entry.r_ohm * (root - 1)
     assert entry.square.gm_s == pytest.approx(gm, rel=1e-9)
     assert entry.square.i1_a == pytest.approx(gm ** 2 / (2 * kn1), rel=1e-9)
@@ -90,8 +90,8 @@ def test_square_law_column_by_hand(full_tables, general, typical):
 def test_table_column_is_the_designed_operating_point(general, typical):
     """The table column at tt, 27 C and the design's supply is the point that the engine wrote into design.json."""
     entry = typical
-    point = next(point for point in general["operating_points"]
-                 if (point["corner"], point["temp_c"], point["vdd_v"]) == ("tt", 27.0, general["vdd_v"]))
+    point = next(point for point in general.data["operating_points"]
+                 if (point["corner"], point["temp_c"], point["vdd_v"]) == ("tt", 27.0, general.vdd_v))
     assert entry.table.i1_a == pytest.approx(point["i1_ua"] * 1e-6, rel=1e-4)
     assert entry.table.gm_s == pytest.approx(point["gm_us"] * 1e-6, rel=1e-4)
     assert entry.table.gmr == pytest.approx(point["gmr"], rel=1e-4)
@@ -104,9 +104,9 @@ def test_table_column_is_the_designed_operating_point(general, typical):
 def simulated(general, block, tmp_path_factory):
     """(the report's run at tt, the dc bench's n1 figures at .temp 125) from two ngspice processes side by side."""
     folder = tmp_path_factory.mktemp("simulated")
-    cell = block[1] / f"{general['top']}.spice"
-    model = load_kit(general["kit"]).DEVICES["nfet"]
-    count = next(device["fingers"] for device in general["devices"] if device["name"] == "n1")
+    cell = block[1] / f"{general.top}.spice"
+    model = general.kit.DEVICES["nfet"]
+    count = general.block.device("n1").fingers
 
     def total(quantity):
         return " + ".join(f"@m.xdut.xcore.xn1_{index}.m{model}[{quantity}]" for index in range(count))

@@ -64,7 +64,7 @@ def test_no_runs_fail():
 def test_deck_prints_every_device_that_must_be_saturated(general):
     text = saturation.deck(general)
     names = saturation.figures(general)
-    assert len(names) == 14 + 2 * len(general["taps"])
+    assert len(names) == 14 + 2 * len(general.taps)
     for name in names:
         assert text.count(f'echo "{name} = $&{name}"') == 1
     assert "@m.xdut.xcore.xvcp_sink_cascode_0.msky130_fd_pr__nfet_01v8[vdsat]" in text
@@ -83,10 +83,10 @@ def test_thirty_conditions_in_a_fixed_order():
 
 def written_design(tmp_path, general):
     path = tmp_path / "design.json"
-    path.write_text(json.dumps(general))
+    path.write_text(json.dumps(general.data))
     spice = tmp_path / "spice"
     spice.mkdir()
-    (spice / f"{general['top']}.spice").write_text("* stand-in\n")
+    (spice / f"{general.top}.spice").write_text("* stand-in\n")
     return path, spice
 
 
@@ -142,7 +142,7 @@ def test_deck_runs_at_tt(tmp_path, general):
     """tt, 27 C and 1.8 V on the schematic netlist. p1's margin is read once more from its node voltages, since
     ngspice gives a pfet_01v8's vds and vdsat as positive numbers."""
     cell = schematic.write(general, tmp_path / "xschem", tmp_path / "spice")[-1]
-    assert cell.name == f"{general['top']}.spice"
+    assert cell.name == f"{general.top}.spice"
     probe = "\n".join([
         "let drop = 1e3 * (v(vdd)[length(v(vdd)) - 1] - v(xdut.xcore.sp1)[length(v(xdut.xcore.sp1)) - 1])",
         "let vdsat_p1 = 1e3 * @m.xdut.xcore.xp1_0.msky130_fd_pr__pfet_01v8[vdsat]",

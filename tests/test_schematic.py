@@ -8,9 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import circuit, cli, report, schematic
+from kongmbias import circuit, cli, design_file, report, schematic
 from kongmbias.design_file import DesignError
-from kongmbias.kits import KitError, load_kit
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ["gmbias_general", "gmbias_general_core", "gmbias_general_startup", "gmbias_general_tree"]
@@ -94,28 +93,26 @@ def test_missing_xschem_fails(general, drawn, tmp_path, monkeypatch):
 
 
 def test_a_device_left_out_of_the_drawing_fails(general):
-    block = circuit.describe(general)
+    block = general.block
     core = next(cell for cell in block.cells if cell.name == "core")
     stray = circuit.Device("stray", "nmos", ("vbn", "vbn", "VSS", "VSS"), 1, 1, 1, False, "core")
     with pytest.raises(schematic.SchematicError, match="placed other than once: stray"):
         schematic.columns(block, circuit.Cell(core.name, core.subckt, core.ports, (*core.devices, stray)))
 
 
-def test_unknown_kit_fails(general, tmp_path):
-    with pytest.raises(KitError, match="nokit"):
-        schematic.draw(general | {"kit": "nokit"}, tmp_path)
+def test_unknown_kit_fails(general):
+    with pytest.raises(DesignError, match="key 'kit': kit nokit is not installed"):
+        design_file.loaded(general.data | {"kit": "nokit"})
 
 
-def test_a_design_without_a_key_fails(general, tmp_path):
-    broken = {key: value for key, value in general.items() if key != "devices"}
+def test_a_design_without_a_key_fails(general):
+    broken = {key: value for key, value in general.data.items() if key != "devices"}
     with pytest.raises(DesignError, match="devices"):
-        schematic.draw(broken, tmp_path)
+        design_file.loaded(broken)
 
 
 def test_command_fails_in_one_line_without_xschem(general, tmp_path, monkeypatch, capsys):
-    from kongmbias import design_file
-
-    path = design_file.write(general, tmp_path / "design.json")
+    path = design_file.write(general.data, tmp_path / "design.json")
     monkeypatch.setenv("PATH", str(tmp_path))
     assert cli.main(["schematic", str(path), "-o", str(tmp_path / "xschem"), "--spice", str(tmp_path / "spice")]) == 1
     assert capsys.readouterr().err.splitlines() == [f"{path}: xschem is not on PATH"]
@@ -160,7 +157,7 @@ def test_no_multiplier_on_our_subcircuits_and_one_on_kit_devices(texts):
 
 
 def test_netlist_holds_the_description(general, texts):
-    assert schematic.differences(load_kit("sky130"), circuit.describe(general), texts) == []
+    assert schematic.differences(general.kit, general.block, texts) == []
 
 
 PLANTED = [
@@ -182,7 +179,7 @@ PLANTED = [
 def test_a_netlist_that_departs_from_the_description_is_named(general, texts, cell, old, new, said):
     assert old in texts[cell]
     changed = dict(texts, **{cell: texts[cell].replace(old, new, 1)})
-    faults = schematic.differences(load_kit("sky130"), circuit.describe(general), changed)
+    faults = schematic.differences(general.kit, general.block, changed)
     assert len(faults) >= 1 and said in faults[0], faults
 
 
@@ -190,13 +187,13 @@ def test_an_extra_instance_is_named(general, texts):
     cell = "gmbias_general_startup"
     changed = dict(texts, **{cell: texts[cell].replace(".ends", "Xstray vst vst VSS VSS sky130_fd_pr__nfet_01v8 "
                                                                 "L=1 W=1 nf=1 m=1\n.ends")})
-    faults = schematic.differences(load_kit("sky130"), circuit.describe(general), changed)
+    faults = schematic.differences(general.kit, general.block, changed)
     assert faults == [f"{cell}: stray is not in the description"]
 
 
 def test_every_finger_is_its_own_scalar_instance(general, texts):
     names = {words[0][1:] for words in instances(texts)}
-    for device in general["devices"]:
+    for device in general.data["devices"]:
         assert {f"{device['name']}_{index}" for index in range(device["fingers"])} <= names
         assert f"{device['name']}_{device['fingers']}" not in names
     assert not [name for name in names if "[" in name]
@@ -204,7 +201,7 @@ def test_every_finger_is_its_own_scalar_instance(general, texts):
 
 def test_resistor_string_runs_from_vr_to_vss(general, texts):
     segments = [words for words in instances(texts) if re.fullmatch(r"Xr_\d+", words[0])]
-    assert len(segments) == general["resistor"]["segments"]
+    assert len(segments) == general.data["resistor"]["segments"]
     assert segments[0][1] == "vr" and segments[-1][2] == "VSS"
     assert all(first[2] == second[1] for first, second in zip(segments, segments[1:]))
 
@@ -232,9 +229,9 @@ def test_the_top_symbol_drops_into_another_schematic(general, drawn, tmp_path):
     lines = [schematic.HEADER.rstrip("\n"), "C {gmbias_general.sym} 0 0 0 0 {name=xbias}"]
     lines += [f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{index} lab={net}}}"
               for index, (net, (x, y)) in enumerate(schematic.symbol([], ["NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1"],
-                                                                     circuit.describe(general).ports, "").places.items())]
+                                                                     general.block.ports, "").places.items())]
     (folder / "bench.sch").write_text("\n".join(lines) + "\n")
-    schematic.xschem(load_kit("sky130"), folder, ["-n", "-s", "-o", str(tmp_path / "spice"), "bench.sch"],
+    schematic.xschem(general.kit, folder, ["-n", "-s", "-o", str(tmp_path / "spice"), "bench.sch"],
                      allowed=[f"Warning: open net: {net}" for net in schematic.OPEN_PROBES])
     text = (tmp_path / "spice" / "bench.spice").read_text()
     assert re.search(r"^xbias VDD VSS NBIAS0 NBIAS1 PBIAS0 PBIAS1 gmbias_general$", text, re.M)

@@ -8,17 +8,22 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import benches, ngspice, saturation
+from kongmbias import benches, design_file, ngspice, saturation
 from kongmbias.design_file import SUPPLIES, TEMPERATURES, DesignError
 from kongmbias.kits import load_kit, model_library
 
 DESIGN = Path(__file__).parent / "cases" / "bench_design.json"
 
 
-def bench_design():
+def bench_data():
     """The general configuration's first cut with the 45 operating points that the dc bench settled on its
-    schematic netlist, rounded to 0.1 mV."""
+    schematic netlist, rounded to 0.1 mV, as a dictionary to change."""
     return json.loads(DESIGN.read_text())
+
+
+def bench_design():
+    """The first cut, loaded."""
+    return design_file.loaded(bench_data(), DESIGN)
 
 
 @pytest.fixture(scope="module")
@@ -84,8 +89,7 @@ def grid(kit):
 
 def stored(design, corner, temp, vdd):
     """The seeded nets of the operating point at one condition."""
-    nodes = next(entry["nodes"] for entry in design["operating_points"]
-                 if (entry["corner"], entry["temp_c"], entry["vdd_v"]) == (corner, temp, vdd))
+    nodes = design.points[(corner, temp, vdd)]
     return {net: nodes[net] for net in benches.SEEDED}
 
 
@@ -114,10 +118,11 @@ def test_quadratic_in_temperature_and_supply_is_followed_between_points(kit, tmp
     def shape(place, temp, vdd):
         return 0.4 + 0.01 * place + 1e-3 * temp - 2e-6 * temp ** 2 + 0.2 * vdd - 0.05 * vdd ** 2 + 1e-4 * temp * vdd
 
-    design = bench_design()
-    for entry in design["operating_points"]:
+    data = bench_data()
+    for entry in data["operating_points"]:
         value = shape(kit.CORNERS.index(entry["corner"]), entry["temp_c"], entry["vdd_v"])
         entry["nodes"] = {name: round(value, 6) for name in entry["nodes"]}
+    design = design_file.loaded(data)
     between = [(-10.0, 1.7), (76.0, 1.89), (100.0, 1.65)]
     conditions = [(kit.CORNER_VALUES[corner], temp, vdd) for corner in ("ss", "fs") for temp, vdd in between]
     found = picks(kit, design, conditions, tmp_path)
@@ -129,10 +134,10 @@ def test_quadratic_in_temperature_and_supply_is_followed_between_points(kit, tmp
 # bad operating points
 
 def fault(change):
-    design = bench_design()
-    change(design)
+    data = bench_data()
+    change(data)
     with pytest.raises(DesignError) as caught:
-        benches.dc(design)
+        design_file.loaded(data)
     assert "\n" not in str(caught.value)
     return str(caught.value)
 

@@ -1,6 +1,8 @@
-"""Tests of the sizing engine: finger counts, refusals, the supply budget and the headroom."""
+"""Tests of the sizing engine: finger counts, refusals, the supply budget, the headroom and the spread."""
 
 import json
+import os
+import re
 from fractions import Fraction
 from pathlib import Path
 
@@ -57,9 +59,9 @@ def test_receiver_fingers_follow_n1():
 
 
 def test_designed_receivers_keep_n1s_finger(general):
-    devices = {device["name"]: device for device in general["devices"]}
+    devices = {device["name"]: device for device in general.data["devices"]}
     n1 = devices["n1"]
-    for tap in general["taps"]:
+    for tap in general.data["taps"]:
         receiver = tap["receiver"]
         if tap["kind"] == "nbias":
             assert (receiver["w_um"], receiver["l_um"]) == (n1["w_um"], n1["l_um"])
@@ -110,29 +112,33 @@ def test_pbias_ratio_of_no_whole_count_is_refused(case, tmp_path, capsys):
 def test_unreachable_gm_is_refused(case, full_tables, tmp_path, capsys):
     # 1000 uS at 10 uA is a gm/ID of 100, past the weak-inversion limit of about 1/(n*UT)
     path = case(("reference.gm_us", 1000.0))
-    refused(path, "reference.gm_us", "no length and finger count of nfet_01v8 gives 1000 uS", tmp_path, capsys)
+    refused(path, "reference.gm_us", "no length and finger count of nfet_01v8 gives 1000 uS anywhere in I1's band "
+                                     "of 7 to 13 uA", tmp_path, capsys)
 
 
-@pytest.mark.parametrize("past, refused", [(1.001, True), (0.999, False)])
-def test_gm_just_past_the_tolerance_of_the_strongest_n1(full_tables, past, refused):
-    spec = load(ROOT / "designs" / "general.toml")
-    engine = size.Engine(spec, full_tables, jobs=1, log=lambda line: None)
+def strongest_n1(engine, current):
+    """The greatest gm of any n1 that the engine may size, at current, in S."""
     found = []
-    for width, length in size.gmid.sizes(full_tables.grid, "nfet"):
-        for count in range(2, size.MOST_FINGERS + 1, 2):
-            if length in size.UNIT_LENGTHS:
-                try:
-                    found.append(engine.typical.n1_gm(width, length, count, engine.current))
-                except size.TableError:
-                    pass
-    strongest = max(found)
-    engine.gm = strongest * (1 + size.GM_TOLERANCE) * past
+    for width, length, count in engine.n1_options():
+        try:
+            found.append(engine.typical.n1_gm(width, length, count, current))
+        except size.TableError:
+            pass
+    return max(found)
+
+
+@pytest.mark.parametrize("check, at", [("reachable", 1.0), ("reachable_in_band", 1 + size.CURRENT_BAND)])
+@pytest.mark.parametrize("past, refused", [(1.001, True), (0.999, False)])
+def test_gm_just_past_the_tolerance_of_the_strongest_n1(full_tables, check, at, past, refused):
+    # at the spec's current, and at the top of the band for the check before centring
+    engine = size.Engine(load(ROOT / "designs" / "general.toml"), full_tables, jobs=1, log=lambda line: None)
+    engine.gm = strongest_n1(engine, engine.current * at) * (1 + size.GM_TOLERANCE) * past
     if refused:
         with pytest.raises(size.SizingError) as caught:
-            engine.reachable()
+            getattr(engine, check)()
         assert caught.value.key == "reference.gm_us"
     else:
-        engine.reachable()
+        getattr(engine, check)()
 
 
 def test_unreachable_current_is_refused(case, full_tables, tmp_path, capsys):
@@ -157,10 +163,16 @@ def test_resistor_string_drops_what_is_asked(full_tables):
 
 # supply budget
 
-def solution(corner, temp, vdd, supply_ua, headroom=None, injected=0.0):
+def solution(corner, temp, vdd, supply_ua, headroom=None, injected=0.0, gmr=1.3):
     currents = {"p1": supply_ua * 1e-6}
-    return loop.Solution(corner, temp, vdd, 10e-6, 184e-6, 7000.0, 1.2, {}, currents, headroom or {},
+    return loop.Solution(corner, temp, vdd, 10e-6, 184e-6, gmr / 184e-6, 1.2, {}, currents, headroom or {},
                          leaks={"injectors": injected})
+
+
+def points(*entries):
+    """{condition: Solution} of (corner, temp, vdd, supply in uA, headroom, gmr) entries, in the order given."""
+    return {(corner, temp, vdd): solution(corner, temp, vdd, supply, dict(headroom), gmr=gmr)
+            for corner, temp, vdd, supply, headroom, gmr in entries}
 
 
 def budget_points(values):
@@ -174,10 +186,10 @@ def test_budget_picks_the_greatest_corner_in_either_order(values):
     assert condition == "ss, 125 C, 1.98 V"
 
 
-def test_budget_reads_only_125_c_and_1_98_v():
-    points = budget_points([("tt", 40.0)])
-    points[("ff", 27.0, 1.98)] = solution("ff", 27.0, 1.98, 80.0)
-    assert size.supply_budget(points)[0] == pytest.approx(40e-6)
+@pytest.mark.parametrize("order", [1, -1])
+def test_budget_reads_every_condition_given(order):
+    entries = [("ss", 125.0, 1.98, 44.0, {}, 1.2), ("ff", 27.0, 1.62, 45.0, {}, 1.2)][::order]
+    assert size.supply_budget(points(*entries)) == (pytest.approx(45e-6), "ff, 27 C, 1.62 V")
 
 
 def test_budget_just_past_60_ua_is_refused():
@@ -191,9 +203,9 @@ def test_budget_at_60_ua_passes():
     size.check_budget(size.supply_budget(budget_points([("ss", 59.99)])))
 
 
-def test_budget_without_its_condition_fails():
-    with pytest.raises(size.SizingError):
-        size.supply_budget({("tt", 27.0, 1.8): solution("tt", 27.0, 1.8, 30.0)})
+def test_budget_of_no_point_fails():
+    with pytest.raises(size.SizingError, match="no operating point to budget"):
+        size.supply_budget({})
 
 
 # headroom
@@ -211,6 +223,14 @@ def test_headroom_picks_the_least_in_either_order(first, second, where):
     assert (value, name, condition) == (0.03, "n2", where)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_reads_every_condition_given(order):
+    # the least need not lie at a condition that the candidates' screen solves
+    entries = [("ss", -40.0, 1.62, 30.0, {"vcp_sink": 0.053}, 1.2),
+               ("fs", -40.0, 1.62, 30.0, {"vcp_sink": 0.043}, 1.2)][::order]
+    assert size.worst_headroom(points(*entries)) == (0.043, "vcp_sink", "fs, -40 C, 1.62 V")
+
+
 def test_headroom_just_below_zero_is_refused():
     with pytest.raises(size.SizingError) as caught:
         size.check_headroom(headroom_points(-0.001, 0.05))
@@ -222,11 +242,9 @@ def test_headroom_just_above_zero_passes():
     size.check_headroom(headroom_points(0.001, 0.05))
 
 
-def test_headroom_without_its_condition_fails():
-    points = headroom_points(0.1, 0.1)
-    del points[size.HEADROOM_CONDITIONS[1]]
-    with pytest.raises(size.SizingError, match="no operating point at ss, 125 C, 1.62 V"):
-        size.worst_headroom(points)
+def test_headroom_of_no_point_fails():
+    with pytest.raises(size.SizingError, match="no operating point for headroom"):
+        size.worst_headroom({})
 
 
 def test_headroom_of_a_point_without_figures_fails():
@@ -234,6 +252,53 @@ def test_headroom_of_a_point_without_figures_fails():
     points[size.HEADROOM_CONDITIONS[1]].headroom.clear()
     with pytest.raises(size.SizingError, match="holds no headroom"):
         size.worst_headroom(points)
+
+
+# g_mn1*R spread
+
+TYPICAL_POINT = ("tt", 27.0, 1.8, 30.0, {"vcp_sink": 0.2, "n2": 0.2}, 1.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_names_the_least_and_the_greatest_in_either_order(order):
+    entries = [("ff", -40.0, 1.62, 30.0, {}, 1.3 * 0.979), ("ss", 27.0, 1.98, 30.0, {}, 1.3 * 1.006)][::order]
+    solutions = points(TYPICAL_POINT, *entries)
+    (least, low), (greatest, high) = size.spread_pct(solutions, solutions[("tt", 27.0, 1.8)])
+    assert (least, low) == (pytest.approx(-2.1), "ff, -40 C, 1.62 V")
+    assert (greatest, high) == (pytest.approx(0.6), "ss, 27 C, 1.98 V")
+
+
+@pytest.mark.parametrize("factor", [1.0301, 0.9699])
+def test_spread_just_past_3_percent_is_refused(factor):
+    with pytest.raises(size.SizingError) as caught:
+        size.check_spread(points(TYPICAL_POINT, ("fs", 125.0, 1.62, 30.0, {}, 1.3 * factor)), 1.8)
+    assert caught.value.key == "reference.gm_us"
+    assert "at fs, 125 C, 1.62 V" in caught.value.reason
+
+
+@pytest.mark.parametrize("factor", [1.0299, 0.9701])
+def test_spread_just_inside_3_percent_passes(factor):
+    size.check_spread(points(TYPICAL_POINT, ("fs", 125.0, 1.62, 30.0, {}, 1.3 * factor)), 1.8)
+
+
+def test_spread_without_the_typical_point_fails():
+    with pytest.raises(size.SizingError, match="no operating point at tt, 27 C, 1.8 V"):
+        size.check_spread(points(("fs", 125.0, 1.62, 30.0, {}, 1.3)), 1.8)
+
+
+# the printed worst cases
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_lines_cover_every_condition_and_name_it(order):
+    entries = [("ss", -40.0, 1.62, 44.0, {"vcp_sink": 0.053, "n2": 0.06}, 1.3 * 0.98),
+               ("fs", -40.0, 1.62, 45.0, {"vcp_sink": 0.043, "n2": 0.07}, 1.3 * 1.004)][::order]
+    lines = size.worst_lines(points(TYPICAL_POINT, *entries), 1.8)
+    assert lines == [
+        "least headroom 43 mV, vcp_sink at fs, -40 C, 1.62 V, over the 3 operating points",
+        "g_mn1*R spreads -2.00 % at ss, -40 C, 1.62 V to +0.40 % at fs, -40 C, 1.62 V of its value at tt, 27 C, "
+        "1.8 V, over the 3 operating points",
+        "greatest supply current 45.0 uA at fs, -40 C, 1.62 V, over the 3 operating points, limit 60 uA",
+    ]
 
 
 # injectors
@@ -251,19 +316,19 @@ def test_injectors_within_their_share_pass():
 # the sized block in design.json
 
 def test_committed_design_holds_every_condition(general):
-    conditions = {(point["corner"], point["temp_c"], point["vdd_v"]) for point in general["operating_points"]}
-    assert len(conditions) == len(general["operating_points"]) == 45
+    conditions = {(point["corner"], point["temp_c"], point["vdd_v"]) for point in general.data["operating_points"]}
+    assert len(conditions) == len(general.data["operating_points"]) == 45
 
 
 def test_committed_design_meets_its_targets(general):
-    typical = next(point for point in general["operating_points"]
+    typical = next(point for point in general.data["operating_points"]
                    if (point["corner"], point["temp_c"], point["vdd_v"]) == ("tt", 27.0, 1.8))
-    assert typical["i1_ua"] == pytest.approx(general["current_ua"], rel=size.CURRENT_TOLERANCE)
-    assert typical["gm_us"] == pytest.approx(general["gm_us"], rel=size.GM_TOLERANCE)
-    spread = [100 * (point["gmr"] / typical["gmr"] - 1) for point in general["operating_points"]
+    assert typical["i1_ua"] == pytest.approx(general.data["current_ua"], rel=size.CURRENT_TOLERANCE)
+    assert typical["gm_us"] == pytest.approx(general.data["gm_us"], rel=size.GM_TOLERANCE)
+    spread = [100 * (point["gmr"] / typical["gmr"] - 1) for point in general.data["operating_points"]
               if point["vdd_v"] == {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.8, "fs": 1.8}[point["corner"]]]
     assert max(abs(value) for value in spread) <= size.SPREAD_LIMIT_PCT
-    budget = max(point["supply_ua"] for point in general["operating_points"]
+    budget = max(point["supply_ua"] for point in general.data["operating_points"]
                  if (point["temp_c"], point["vdd_v"]) == size.BUDGET_CONDITION)
     assert budget <= size.BUDGET_LIMIT_UA
 
@@ -308,3 +373,121 @@ def test_garbled_table_stops_the_engine_in_one_line(tmp_path, capsys):
     assert status == 1
     assert len(lines) == 1 and "not a readable table" in lines[0]
     assert not output.exists()
+
+
+# whole engine runs on the spec files of tests/cases/sizing
+
+CASES = ROOT / "tests" / "cases" / "sizing"
+
+
+def size_command(path, tmp_path, capsys):
+    """(exit status, printed lines, the engine's log lines, other error lines, design.json) of kon-gmbias size."""
+    output = tmp_path / "design.json"
+    status = cli.main(["size", str(path), "--tables", str(ROOT / "build" / "gmid"),
+                       "--jobs", str(len(os.sched_getaffinity(0))), "-o", str(output)])
+    printed = capsys.readouterr()
+    errors = printed.err.splitlines()
+    log = [line for line in errors if line.startswith("size: ")]
+    return status, printed.out.splitlines(), log, [line for line in errors if line not in log], output
+
+
+def centred_current(log):
+    return [float(found[1]) for found in re.finditer(r"centred, ([\d.]+) uA there", "\n".join(log))]
+
+
+def typical_point(design):
+    return next(point for point in design["operating_points"]
+                if (point["corner"], point["temp_c"], point["vdd_v"]) == ("tt", 27.0, design["vdd_v"]))
+
+
+def test_current_over_the_budget_is_refused_within_the_counted_candidates(full_tables, tmp_path, capsys,
+                                                                          monkeypatch):
+    # Two candidates of each mirror ratio keep the run short; the engine's own count takes minutes on this file.
+    monkeypatch.setattr(size, "MOST_TRIED", 2)
+    path = CASES / "over_budget.toml"
+    status, _, log, errors, output = size_command(path, tmp_path, capsys)
+    budgets = [float(found[1]) for found in re.finditer(r"the supply budget is ([\d.]+) uA at", "\n".join(log))]
+    assert status == 1 and not output.exists()
+    assert len(budgets) == 4
+    assert errors == [f"{path}: key 'reference.current_ua': the supply budget is over 60 uA in 4 of the 4 candidates "
+                      f"tried; the least is {min(budgets):.1f} uA at " + errors[0].split(" uA at ", 1)[1]]
+
+
+def test_current_just_inside_the_budget_is_sized(full_tables, tmp_path, capsys):
+    status, printed, _, errors, output = size_command(CASES / "budget_edge.toml", tmp_path, capsys)
+    assert (status, errors) == (0, [])
+    design = json.loads(output.read_text())
+    greatest = max(point["supply_ua"] for point in design["operating_points"])
+    assert 0.97 * size.BUDGET_LIMIT_UA < greatest <= size.BUDGET_LIMIT_UA
+    assert any(line.startswith(f"greatest supply current {greatest:.1f} uA at ") for line in printed)
+
+
+@pytest.mark.parametrize("name, gm", [("gm_236", 236), ("gm_244", 244)])
+def test_gm_past_what_the_centred_current_reaches_is_refused_there(full_tables, name, gm, tmp_path, capsys):
+    path = CASES / f"{name}.toml"
+    status, _, log, errors, output = size_command(path, tmp_path, capsys)
+    assert status == 1 and not output.exists() and len(errors) == 1
+    found = re.fullmatch(rf"{re.escape(str(path))}: key 'reference.gm_us': no length and finger count of nfet_01v8 "
+                         rf"gives {gm} uS at ([\d.]+) uA, the tt, 27 C current that centres I1 in its band; the "
+                         rf"nearest there is ([\d.]+) uS from \d+ fingers of [\d.]+ x [\d.]+ um", errors[0])
+    assert found, errors[0]
+    current, nearest = float(found[1]), float(found[2])
+    assert current == pytest.approx(centred_current(log)[-1], abs=0.001)
+
+    # reached at the spec's 10 uA, out of reach at the centred current, whose strongest n1 the line names
+    engine = size.Engine(load(path), full_tables, jobs=1, log=lambda line: None)
+    strongest = strongest_n1(engine, current * 1e-6)
+    assert nearest == pytest.approx(strongest * 1e6, abs=0.05)
+    assert strongest * (1 + size.GM_TOLERANCE) < gm * 1e-6 <= strongest_n1(engine, 10e-6) * (1 + size.GM_TOLERANCE)
+
+
+def test_gm_just_inside_what_the_centred_current_reaches_is_sized(full_tables, tmp_path, capsys):
+    path = CASES / "gm_222.toml"
+    status, _, log, errors, output = size_command(path, tmp_path, capsys)
+    assert (status, errors) == (0, [])
+    design = json.loads(output.read_text())
+    engine = size.Engine(load(path), full_tables, jobs=1, log=lambda line: None)
+    strongest = strongest_n1(engine, design["current_ua"] * 1e-6)
+    assert abs(222e-6 / strongest - 1) < 0.01
+    assert typical_point(design)["gm_us"] == pytest.approx(222.0, rel=size.GM_TOLERANCE)
+
+    # n1 and n2 of 4 um fingers in weak inversion put vbn low, and two kill fingers cannot hold vst down there
+    kills = {device["name"]: device["fingers"] for device in design["devices"] if "kill" in device["name"]}
+    assert kills == {"startup_kill": 4, "startup_kill_vcn": 4}
+
+
+# the search's refusal order, with stand-in candidates
+
+class StandIn:
+    def __init__(self, name):
+        self.name = name
+
+    def text(self):
+        return self.name
+
+
+@pytest.mark.parametrize("budgets", [(61.5, 60.2, 63.0), (63.0, 60.2, 61.5)])
+def test_search_names_the_least_budget_in_any_order(full_tables, monkeypatch, budgets):
+    engine = size.Engine(load(ROOT / "designs" / "general.toml"), full_tables, jobs=1, log=lambda line: None)
+    candidates = [StandIn(f"candidate {value}") for value in budgets]
+
+    def over(candidate):
+        value = float(candidate.name.split()[-1])
+        engine.over_budget.append((value * 1e-6, candidate.text(), "ss, 125 C, 1.98 V"))
+
+    monkeypatch.setattr(engine, "candidates", lambda m: candidates if m == size.MIRROR_RATIOS[0] else [])
+    monkeypatch.setattr(engine, "try_candidate", over)
+    with pytest.raises(size.SizingError) as caught:
+        engine.search()
+    assert caught.value.key == "reference.current_ua"
+    assert caught.value.reason == ("the supply budget is over 60 uA in 3 of the 3 candidates tried; the least is "
+                                   "60.2 uA at ss, 125 C, 1.98 V, with candidate 60.2")
+
+
+def test_search_names_why_no_candidate_solves(full_tables, monkeypatch):
+    engine = size.Engine(load(ROOT / "designs" / "general.toml"), full_tables, jobs=1, log=lambda line: None)
+    monkeypatch.setattr(engine, "candidates", lambda m: [StandIn("first"), StandIn("second")])
+    monkeypatch.setattr(engine, "try_candidate", lambda candidate: engine.fail(candidate, f"{candidate.name} fails"))
+    with pytest.raises(size.SizingError) as caught:
+        engine.search()
+    assert caught.value.reason == "no core for 184 uS at 10 uA solves; the first, first, fails: first fails"

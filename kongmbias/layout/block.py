@@ -12,8 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kongmbias import circuit, design_file
-from kongmbias.kits import load_kit
+from kongmbias import circuit
 from kongmbias.layout import primitives
 
 KINDS = {"nmos": "nfet", "pmos": "pfet"}
@@ -324,9 +323,8 @@ def _place(cell, groups, kit, y, mirror):
 
 def build(design):
     """Draws the block into a new layout and returns the layout, its top cell and the placement record."""
-    block = circuit.describe(design_file.check(design))
+    kit, block = design.kit, design.block
     upper_plan, lower_plan = floorplan(block)
-    kit = load_kit(design["kit"])
     top_name = block.top
     layout = db.Layout()
     layout.dbu = primitives.DATABASE_UNIT
@@ -360,7 +358,7 @@ def build(design):
         _draw(top, kit.LABEL["metal2"], db.Text(net, db.Trans(track.center())))
 
     # placement record
-    record = {"top": top_name, "devices": [], "resistor": {"name": design["resistor"]["name"], "segments": []}}
+    record = {"top": top_name, "devices": [], "resistor": {"name": design.data["resistor"]["name"], "segments": []}}
     for group, trans in lower + upper:
         for name, fingers, box in group.devices:
             centre = box.transformed(trans).center()

@@ -1,0 +1,34 @@
+# The general configuration at 10.0 uA and 244 uS, which the tables reach at 10 uA but not at the current that centring gives.
+
+name = "gm_244"
+top = "gmbias_gm_244"
+kit = "sky130"
+
+[supply]
+vdd_v = 1.8
+
+[reference]
+current_ua = 10.0
+gm_us = 244.0
+
+[[tap]]
+name = "NBIAS0"
+kind = "nbias"
+ratio = 0.5
+
+[[tap]]
+name = "NBIAS1"
+kind = "nbias"
+ratio = 0.5
+
+[[tap]]
+name = "PBIAS0"
+kind = "pbias"
+ratio = 0.5
+receiver = { w_um = 4.0, l_um = 1.0, fingers = 4 }
+
+[[tap]]
+name = "PBIAS1"
+kind = "pbias"
+ratio = 0.5
+receiver = { w_um = 4.0, l_um = 1.0, fingers = 4 }

@@ -41,6 +41,9 @@ benches into views/general/ and the schematic pictures into doc/schematics/gener
 headroom, and writes design.json with the block's operating point at every corner, temperature and supply; a spec
 that cannot be sized stops it with one line naming the key. The last three read one description of the circuit
 (kongmbias/circuit.py), and every finger of a device is its own kit instance with nf=1, as the layout extracts.
+Every command after `size` reads design.json once into a Design (kongmbias/design_file.py), which holds the checked
+design with its kit, its circuit description and its operating points, and the writers, benches, checks and report
+all work from it.
 
 `schematic` draws an xschem schematic and symbol of each cell: the core, the start-up, the tap tree and the top
 cell. Each finger is a kit symbol of its own with a scalar name (n1_0 to n1_63), so that ngspice's `@m` reaches it.
