@@ -444,14 +444,14 @@ class Engine:
                                                       "every nfet_01v8 finger in the tables")
         return best
 
-    def reachable(self, current=None, where=""):
+    def reachable(self, current=None, note=""):
         """Refuses a gm that no finger size and count of the tables reaches at current, by default the spec's."""
         current = current or self.current
         gm, width, length, count = self.nearest(current)
         if abs(gm / self.gm - 1) > GM_TOLERANCE:
             raise SizingError("reference.gm_us",
                               f"no length and finger count of nfet_01v8 gives {self.spec.gm_us:g} uS at "
-                              f"{current * 1e6:.4g} uA{where}; the nearest there is {gm * 1e6:.1f} uS from {count} "
+                              f"{current * 1e6:.4g} uA{note}; the nearest there is {gm * 1e6:.1f} uS from {count} "
                               f"fingers of {width:g} x {length:g} um")
 
     def reachable_in_band(self):
@@ -567,13 +567,14 @@ class Engine:
         return self.fail(candidate, failed[0])
 
     def within_budget(self, candidate, solutions):
-        """Whether the supply current at the budget's temperature and supply stays within the limit at every
-        corner. The supply current peaks there, and five solutions cost little beside the corner solutions that
-        follow, so a current over the budget is refused before them."""
+        """Whether the greatest supply current of the solutions stays within the limit; keeps it where it does not.
+        Each candidate is first checked at 125 C and 1.98 V, where the supply current peaks, so that a current over
+        the budget is refused before the costly solutions."""
         budget = supply_budget(solutions)
-        if budget[0] > BUDGET_LIMIT_UA * 1e-6:
-            self.log(f"size: {candidate.text()}: the supply budget is {budget[0] * 1e6:.1f} uA at {budget[1]}, "
-                     f"over {BUDGET_LIMIT_UA:g} uA")
+        try:
+            check_budget(budget)
+        except SizingError as error:
+            self.log(f"size: {candidate.text()}: {error.reason}")
             self.over_budget.append((budget[0], candidate.text(), budget[1]))
             return False
         return True
@@ -670,11 +671,7 @@ class Engine:
                 design = candidate.design()
                 try:
                     solutions = self.operating_points(design)
-                    budget = supply_budget(solutions)
-                    if budget[0] > BUDGET_LIMIT_UA * 1e-6:
-                        self.log(f"size: {candidate.text()}: the supply budget is {budget[0] * 1e6:.1f} uA at "
-                                 f"{budget[1]}, over {BUDGET_LIMIT_UA:g} uA")
-                        self.over_budget.append((budget[0], candidate.text(), budget[1]))
+                    if not self.within_budget(candidate, solutions):
                         continue
                     check_headroom(solutions)
                     check_injectors(solutions)
