@@ -353,3 +353,67 @@ Findings while building the benches
        check the sigma of I1 against the band.
      - The mc bench in every signoff run; gmbias_general:spec:iref_mismatch and the two stretch rows stand in
        signoff/pending with their figures.
+
+Review of the engine-sized block
+--------------------------------
+
+The engine-sized block of commit 30fb653 was measured from a fresh clone, and the engine was probed with 32 spec
+files. The numbers are that review's own, except where a row names a run of ours. E1 belongs to the resistor study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E2
+     - 15 uA with gm 260 uS and the four taps of the general configuration: after 15 minutes on 8 cores the
+       engine had solved 13 candidates, all at 61.8 to 69.1 uA against the 60 uA budget, and printed no verdict.
+     - serious
+     - Each candidate's supply current at 125 C and 1.98 V is solved at every corner as soon as its resistor and
+       cascode bias are drawn, before the headroom and corner solutions. The search ends after its counted
+       candidates with one line that names the least supply current it found.
+     - tests/test_size.py runs tests/cases/sizing/over_budget.toml through the command line with two
+       candidates of each mirror ratio, and tests/cases/sizing/budget_edge.toml (13.2 uA, 240 uS), which is
+       sized with its greatest supply current just under 60 uA. Stand-in candidates in both orders check that
+       the least is named. With the engine's own count, ``kon-gmbias size`` on over_budget.toml at commit
+       5c5ebdd (4 processes) refused it in 247 s. Its first centring pass sized a block at 13.74 uA (m = 1/4, n1
+       38 and n2 4 fingers of 1 x 1 um) whose own centre lay 2.3 % higher, and at 14.05 uA all 16 candidates of
+       the second pass drew more than 60 uA, the least 61.1 uA. The engine thus refuses a spec for which one
+       pass had found a block within the budget, and does not fall back to it.
+   * - E3
+     - 10 uA with gm 236 or 244 uS passed the reach check, which allows up to 239.6 uS at 10 uA, and was then
+       refused for its g_mn1*R spread without a candidate tried. Centring moves I1 to about 9.2 uA, where the
+       tables give at most about 221 uS.
+     - serious
+     - Before any candidate, the gm must be reachable somewhere in I1's band. Once the centre is known, it must
+       be reachable at the centred current, and the refusal names that current and the gm reachable there. A
+       search in which no candidate solves names the reason of the first.
+     - tests/test_size.py runs tests/cases/sizing/gm_236.toml and gm_244.toml, refused at the centred current
+       with the strongest n1 there, and gm_222.toml, which is sized. That one also showed that two kill
+       fingers could not hold vst down with n1 and n2 of 4 um fingers, so the engine now gives the kills more
+       fingers where needed (four there, two in the general configuration).
+   * - E4
+     - For 5 uA the printed least headroom was 53 mV at ss, -40 C and 1.62 V, while the 45 stored points held
+       43 mV at fs, -40 C and 1.62 V. The spread line covered 15 conditions.
+     - minor
+     - The printed headroom, spread and supply lines take the worst over every condition that design.json
+       stores and name it. The whole block is checked at all 45 conditions. doc/sizing.md says which subsets the
+       candidates' screen uses and why.
+     - tests/test_size.py gives the worst-case functions and the printed lines two conditions in both orders,
+       with the least headroom at fs, -40 C and 1.62 V.
+   * - E5
+     - design.json travelled as a plain dictionary, and on the way from ``kon-gmbias report`` to its ngspice runs
+       the kit was loaded six times.
+     - minor
+     - ``design_file.load`` returns a Design that holds the checked dictionary with its kit, its circuit
+       description and its operating points, each made once. The writers, the benches, the checks and the report
+       take the Design and make none of them again.
+     - tests/test_design_input.py counts the calls while the general design is loaded and then goes through the
+       bench, schematic and layout writers and the report's deck: one kit load, one description and one reading of
+       the operating points, all at the load. The same count on commit 766fc9b found 30 kit loads on the report
+       command's path. Every committed view rebuilt byte for byte in the rebuilt check of the .ci/run of commit
+       5c5ebdd.

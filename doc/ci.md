@@ -5,6 +5,26 @@ every configuration from its spec file, the sizing report and a whole `signoff r
 configuration, the finger-form comparison of the extracted block with its schematic and the saturation check. Only
 the general configuration exists so far.
 
+## With the engine's whole runs in the tests
+
+Since commit 504b632 the tests run the whole sizing engine on five spec files of tests/cases/sizing: two that it
+sizes, one refused for its supply current after four counted candidates, and two refused at the centred current.
+`bash .ci/run` on fresh clones, with an empty HOME and the locked limits beside it, gave:
+
+| Stage | 504b632, 8 cores | 5c5ebdd, 2 cores |
+|---|---|---|
+| pytest (646 tests and one listed miss) | 233 s | 391 s |
+| spec check of the signoff run | 74 s | 287 s |
+| faults check of the signoff run | 142 s | 349 s |
+| whole of .ci/run | 9 min 39 s | 21 min 18 s |
+
+Commit 5c5ebdd only rearranges the budget check of 504b632. The 2-core run bound every process to cores 0 and 1 with
+`taskset -c 0,1`, while one more sizing run held cores 4 to 7 for its first four minutes. On 2 cores the tests now
+take 255 s more than in the run of commit 61d5fc5 below, and they are shared by every configuration. The shared part
+(tables and tests) thus grows from about 4.5 to about 8.5 minutes, and the general configuration's own part is about
+13 minutes. Three configurations would therefore reach about 47 minutes on 2 cores, against 41 before, so the cut
+named below becomes more pressing before the next configuration is added.
+
 ## With every bench and the faults
 
 Since commit 61d5fc5 the sign-off runs every bench of the specification on the RC-extracted block with one kit

@@ -91,35 +91,61 @@ within 15 mV, the supply current within 3 % and each device's headroom within 20
    that n1 and n2 keep 100 mV over VDSAT at tt and 27 C, and the vcp diode so that p1 and the vcp sink cascode share
    what 1.62 V leaves them. Of the three table sizes nearest each diode's target VGS, the engine keeps those that
    leave the most headroom at the headroom conditions below.
-5. Checks. A candidate must keep every headroom above zero, let the start-up kills hold vst low at -40 C and 1.98 V
-   at every corner, and spread g_mn1*R within 3 % over the five corners and three temperatures. The first candidate
-   that passes is solved at all 45 conditions, and its supply budget and injectors are checked.
-6. Centring. I1 moves with temperature, so a block whose I1 sits on the target at tt and 27 C can leave the band of
+5. Kills and budget. As soon as R and the nearest cascode bias are drawn, the start-up kills get the fewest
+   fingers, from 2 and doubling up to 32, that hold vst below vcn at -40 C and 1.98 V and at 125 C and 1.98 V, at
+   every corner. A wide n2 in weak inversion puts vbn low, and two kill fingers cannot sink the pull-up's current
+   there. The supply current at 125 C and 1.98 V, where it peaks, must then stay within 60 uA at every corner.
+6. Screen. A candidate must keep every headroom above zero at the three headroom conditions (ss at -40 C and at
+   125 C, and sf at 125 C, all at 1.62 V), let the start-up kills hold vst low at -40 C and 1.98 V at every corner,
+   and spread g_mn1*R within 3 % over the five corners and three temperatures, each corner at its own supply.
+7. The whole block. The first candidate that passes the screen is solved at all 45 conditions of design.json, and
+   its supply current, headroom, g_mn1*R spread and injectors are checked again at every one of them.
+8. Centring. I1 moves with temperature, so a block whose I1 sits on the target at tt and 27 C can leave the band of
    +/-30 % at 125 C. The engine reads the candidate's own I1 over the corners and temperatures, moves the target at
    tt and 27 C to the middle of the band on a logarithmic scale, and sizes again for that target. design.json's
-   current_ua is that centred I1.
+   current_ua is that centred I1, and the gm target must be reached at that current.
 
 The cascodes use the finger width of the device below them at 0.5 um, or at the next table length where that
 finger's model bin fails ngspice's parameter check at some corner (the kit module lists those bins, and the engine
 never picks one). The PMOS mirror has 4 um fingers at n1's length up to 1 um, the start-up pull-up is 0.5 x 20 um,
-and each kill is two fingers of 4 x 0.5 um.
+and each kill is made of 4 x 0.5 um fingers.
+
+The screen uses subsets of the 45 conditions because each candidate is solved many times over: the diode choice
+alone solves six trial pairs at the headroom conditions. The engine solves all 45 only for the candidate that it is
+about to take. A subset need not hold the worst case. In the review of the engine-sized block ("Findings on the
+block and the engine", E4 of the design review), a 5 uA block had its least headroom at fs, -40 C and 1.62 V, 10 mV
+below the least at the headroom conditions, and its g_mn1*R spread was wider over all 45 points than over the 15 of
+the screen. The checks of step 7 catch such a block, and the search then goes on to the next candidate.
+
+The search is bounded by a count: at most 8 candidates of each mirror ratio in each centring pass. Where every
+candidate that reaches the budget check draws more than 60 uA, the engine refuses the spec with the least supply
+current it found. The reach of n1 is checked twice. Before any candidate is solved, the gm must be reachable at some
+current of the band, 0.7 to 1.3 times the spec's current, since centring keeps I1 at tt and 27 C inside it. Once the
+centre is known, the gm must be reachable at the centred current.
 
 A spec that cannot be sized is refused with one line naming the file and the key, and nothing is written:
 
 | Refusal | Key |
 |---|---|
 | a tap ratio that no whole, even finger count makes | tap[N].ratio |
-| a gm that no finger size and count reaches at the current, more than 2 % off | reference.gm_us |
+| a gm that no finger size and count reaches anywhere in the band, more than 2 % off | reference.gm_us |
+| a gm that no finger size and count reaches at the centred current, with the gm reachable there | reference.gm_us |
 | a current outside every finger's gate range, or a drop that no string makes | reference.current_ua |
-| a supply budget over 60 uA at 125 C and 1.98 V, even with m = 1/4 | reference.current_ua |
+| a supply current over 60 uA in the candidates tried, with the least of them | reference.current_ua |
 | a headroom below zero at the worst condition, in every candidate | supply.vdd_v |
+| no candidate that solves, with the reason of the first | reference.gm_us |
 | an I1 span over the corners wider than the band holds | reference.current_ua |
+
+The spec files in tests/cases/sizing each run the whole engine in tests/test_size.py: one over the budget, one just
+inside it, two gm targets that 10 uA reaches but the centred current does not, and one just inside what the centred
+current reaches.
 
 ## The sized general configuration
 
 `make build-general` on designs/general.toml alone gave this design, in the .ci/run of commit 5abc696 that doc/ci.md
-names, equal to the committed views/general/design.json. The figures below are what that run's `kon-gmbias size`
-printed.
+names, equal to the committed views/general/design.json. The engine of commit 5c5ebdd, which checks the whole block
+at every stored condition, gives the same design.json byte for byte. The figures below are what `kon-gmbias size`
+printed in the .ci/run of commit 5c5ebdd.
 
 | Device | Fingers | Finger (W x L, um) |
 |---|---|---|
@@ -138,9 +164,12 @@ So m = 1/2 and K = 8, as in the first cut, with n1 now in 0.5 um fingers. The NM
 at 9.18 uA, g_mn1 at 183.0 uS and g_mn1*R at 1.299. Its I1 spans x0.841 to x1.286 of that over the corners and
 temperatures, so the centre sits at 9.2 uA rather than 10 uA. The greatest supply current is 44.4 uA at ss, 125 C
 and 1.98 V: 17.7 uA in the core, 2.2 uA in the cascode bias, 0.8 uA in the start-up branch and 23.7 uA in the taps
-and their receivers. The least headroom is 22 mV, on the vcp sink at ss, -40 C and 1.62 V, and 23 mV on the PBIAS
-mirrors there, which mirror n2 at its density. The saturation check of the same run read 20.6 mV on the vcp sink at
-fs, -40 C and 1.62 V on the schematic.
+and their receivers. Over the 45 operating points the least headroom is 21 mV, on the vcp sink at fs, -40 C and
+1.62 V, and 22 mV on the PBIAS mirrors there, which mirror n2 at its density. The run of commit 5abc696 printed
+22 mV at ss, -40 C and 1.62 V as the least, since it looked only at the three headroom conditions of the screen, and
+its saturation check read 20.6 mV on the vcp sink at fs, -40 C and 1.62 V on the schematic. g_mn1*R spreads -2.09 %
+(ff, -40 C, 1.62 V) to +0.58 % (ss, 27 C, 1.98 V) over the 45 points, and -1.65 % to +0.42 % over the 15 of the
+screen.
 
 ## The report
 
