@@ -7,7 +7,7 @@ TOPS_general = gmbias_general
 
 RUNS ?= 1000
 
-.PHONY: all test update-views pytest gmid record mc $(CONFIGS) $(addprefix build-,$(CONFIGS)) \
+.PHONY: all test update-views pytest gmid mismatch record mc $(CONFIGS) $(addprefix build-,$(CONFIGS)) \
 	$(addprefix views-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS)) $(addprefix report-,$(CONFIGS)) \
 	$(addprefix finger-form-,$(CONFIGS)) $(addprefix saturation-,$(CONFIGS)) $(addprefix record-,$(CONFIGS)) \
 	$(addprefix mc-,$(CONFIGS))
@@ -21,9 +21,14 @@ all: $(addprefix report-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
 gmid:
 	$(KON_GMBIAS) gmid -o build/gmid
 
+# the kit's mismatch coefficients of every form of the tables, with a Monte Carlo check of a few forms; rebuilt only
+# when the models of the kit's mismatch section change
+mismatch:
+	$(KON_GMBIAS) mismatch -o build/gmid --jobs 2
+
 # every view of a configuration, from its spec file and the tables; static patterns, since make skips implicit
 # rules for phony targets
-$(addprefix build-,$(CONFIGS)): build-%: gmid
+$(addprefix build-,$(CONFIGS)): build-%: gmid mismatch
 	$(KON_GMBIAS) size designs/$*.toml --tables build/gmid -o build/$*/views/design.json
 	$(MAKE) views-$*
 
@@ -61,7 +66,7 @@ record: $(addprefix record-,$(CONFIGS))
 
 $(addprefix record-,$(CONFIGS)): record-%:
 	signoff extract signoff/$(TOPS_$*).toml
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.record build/$*/views/design.json \
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.record build/$*/views/design.json --spec designs/$*.toml \
 		--extracted build/extracted/$(TOPS_$*).spice --folder build/$*/record -o designs/$*.record.toml
 
 # the mc bench with RUNS samples on the extracted block, outside CI, and its report under doc/mc. signoff sim exits
@@ -71,10 +76,10 @@ mc: $(addprefix mc-,$(CONFIGS))
 $(addprefix mc-,$(CONFIGS)): mc-%:
 	signoff sim signoff/$(TOPS_$*).toml mc --samples $(RUNS) --out build/$*/mc || test $$? -eq 1
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.mc build/$*/mc --design build/$*/views/design.json \
-		--limits signoff/$(TOPS_$*).limits.toml --runs $(RUNS) -o doc/mc/$*
+		--spec designs/$*.toml --limits signoff/$(TOPS_$*).limits.toml --runs $(RUNS) -o doc/mc/$*
 
-# the tests of the engine read the gm/ID tables
-pytest: gmid
+# the tests of the engine read the gm/ID tables and the mismatch coefficients
+pytest: gmid mismatch
 	$(PYTHON) -m pytest -q tests
 
 test: pytest

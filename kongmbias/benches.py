@@ -216,8 +216,11 @@ def dc(design):
 
 
 def mc(design):
-    """Each tap's current over its ratio, and each tap against the first tap of its kind, under the kit's mismatch
-    as the sign-off tool draws it for the run's seed."""
+    """Each tap's current over its ratio, each tap against the first tap of its kind, and I1 from a replica of n1,
+    under the kit's mismatch as the sign-off tool draws it for the run's seed. The replica's fingers draw their own
+    mismatch, so its I1 carries their offset besides n1's loop."""
+    _, names = replica(design.kit, design.block)
+    current = device_vectors(design.kit, names, "id")
     figures, first = [], {}
     for tap in design.taps:
         name = tap["name"].lower()
@@ -231,8 +234,11 @@ def mc(design):
         figure = TAP_RATIOS[tap["kind"]]
         figures.append(f"let {figure}_{name} = itap_{first[tap['kind']]} / itap_{name}")
         figures.append(f'echo "{figure} = $&{figure}_{name}"')
-    return settled(design, "mc", "reference current at each tap under mismatch, and the taps of one kind against each "
-                           "other", figures)
+    figures += [*total("replica_id", current), alive("replica_id", 0.25 * design.current_ua * 1e-6),
+                "let i1_ua = replica_id * 1e6", 'echo "i1_ua = $&i1_ua"']
+    return replica_deck(design, "mc", "reference current at each tap under mismatch, the taps of one kind against "
+                                      "each other, and I1 from a replica of n1", figures, current,
+                        "solver and tolerance as in the dc bench")
 
 
 # replica of n1

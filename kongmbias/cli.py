@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from kongmbias import benches, circuit, design_file, gmid, loop, record, report, schematic, size
+from kongmbias import benches, circuit, design_file, gmid, loop, mismatch, record, report, schematic, sigma, size
 from kongmbias import spec as specs
 from kongmbias.kits import KitError, load_kit
 
@@ -34,12 +34,16 @@ def write_size(arguments):
     tables = gmid.Tables(arguments.tables, load_kit(spec.kit))
     try:
         engine = size.Engine(spec, tables, arguments.jobs, log=lambda line: print(line, file=sys.stderr))
+        mismatch.load(tables.folder, tables.kit)
         design, solutions = engine.size()
+        predictions = sigma.predict_all(tables, design, list(solutions), arguments.jobs)
     except size.SizingError as error:
         raise spec.error(error.key, error.reason) from None
-    except (gmid.TableError, loop.LoopError) as error:
+    except (gmid.TableError, loop.LoopError, mismatch.MismatchError, sigma.PredictionError) as error:
         raise CommandError(f"{arguments.spec}: {error}") from None
-    for line in size.report(design, solutions):
+    for point in design["operating_points"]:
+        point["sigma_pct"] = predictions[(point["corner"], point["temp_c"], point["vdd_v"])].sigmas()
+    for line in size.report(design, solutions) + sigma.lines(predictions, design, (*size.TYPICAL, design["vdd_v"])):
         print(line)
     print(f"wrote {design_file.write(design, arguments.output)}")
     return 0
@@ -126,6 +130,11 @@ def parser():
     command = commands.add_parser("gmid", help="build the gm/ID tables of the kit's devices, or reuse them",
                                   parents=[gmid.parser()], add_help=False)
     command.set_defaults(run=gmid.main)
+
+    # mismatch
+    command = commands.add_parser("mismatch", help="build the kit's mismatch coefficients of every table form, or "
+                                                   "reuse them", parents=[mismatch.parser()], add_help=False)
+    command.set_defaults(run=mismatch.main)
 
     # report
     command = commands.add_parser("report", help="square law, tables and ngspice side by side, per corner",

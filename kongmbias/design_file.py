@@ -14,6 +14,7 @@ from pathlib import Path
 from kongmbias.circuit import (CASCODE_BIAS, CORE, MOS_KINDS, NAME_PATTERN, PROBES, STARTUP, TAP_KINDS, Block,
                                InputError, clashes, describe, tap_devices)
 from kongmbias.kits import KitError, Rules, load_kit
+from kongmbias.sigma import figure_names
 
 
 class DesignError(InputError):
@@ -99,6 +100,15 @@ class Design:
         """The tap entries of design.json, in order."""
         return self.data["taps"]
 
+    def sigma_pct(self, condition):
+        """{figure: sigma/mean in %} that the engine predicted at a stored condition; the design must hold it."""
+        point = next(entry for entry in self.data["operating_points"]
+                     if (entry["corner"], entry["temp_c"], entry["vdd_v"]) == condition)
+        if "sigma_pct" not in point:
+            raise DesignError(self.source, "operating_points", f"no mismatch prediction at {condition[0]}, "
+                                                               f"{condition[1]:g} C, {condition[2]:g} V")
+        return point["sigma_pct"]
+
     def __repr__(self):
         return f"Design({self.name!r} from {self.source})"
 
@@ -116,10 +126,10 @@ def loaded(data, source="design"):
     reader = _Reader(source)
     _check_keys(reader, data)
     kit = _kit(reader, data)
-    points = operating_points(data, source, kit)
     block = describe(data)
     for index, reason in clashes(data, block):
         raise reader.error(f"taps[{index}].name", reason)
+    points = operating_points(data, source, kit)
     return Design(data, kit, block, points, str(source))
 
 
@@ -227,6 +237,15 @@ def operating_points(design, source="design", kit=None):
         nodes = reader.value(entry, key, "nodes", dict)
         for net in nets:
             reader.value(nodes, f"{key}.nodes", net, float)
+
+        # the mismatch prediction, where the engine wrote one
+        if "sigma_pct" in entry:
+            figures = reader.value(entry, key, "sigma_pct", dict)
+            names = figure_names(design)
+            if sorted(figures) != sorted(names):
+                raise reader.error(f"{key}.sigma_pct", f"must hold {', '.join(names)}")
+            for name in names:
+                reader.positive(figures, f"{key}.sigma_pct", name)
         condition = (corner, temp, vdd)
         if condition in found:
             raise reader.error(key, f"a second point at {corner}, {temp:g} C, {vdd:g} V, also "

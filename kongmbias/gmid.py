@@ -589,14 +589,22 @@ def parser():
     return command
 
 
-def main(arguments):
+def command_kit(arguments):
+    """The kit of a table command, or None once the reason is printed; --jobs must be one or more where given."""
     try:
         kit = load_kit(arguments.kit)
     except KitError as error:
         print(error, file=sys.stderr)
-        return 1
+        return None
     if arguments.jobs is not None and arguments.jobs < 1:
         print(f"--jobs {arguments.jobs}: needs at least one process", file=sys.stderr)
+        return None
+    return kit
+
+
+def main(arguments):
+    kit = command_kit(arguments)
+    if kit is None:
         return 1
     try:
         build_all(kit, arguments.output, jobs=arguments.jobs, log=lambda line: print(line, flush=True))

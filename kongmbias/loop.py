@@ -127,6 +127,11 @@ class Loop:
         self.receivers = {tap["name"]: tap["receiver"] for tap in design["taps"]}
         self.tables = {device: tables.get(device, corner) for device in DEVICES}
         self.m, self.k = ratios(design)
+        # threshold shifts of single devices in V, as magnitudes, and a relative change of the string's resistance;
+        # the mismatch prediction sets them
+        self.offsets = {}
+        self.resistor_shift = 0.0
+        self.gate_tolerance = NODE_TOLERANCE_V
         # last answers of the inner solutions, where the next one starts
         self.warm = {}
         # cascode gates, refined by solve()
@@ -143,6 +148,7 @@ class Loop:
         """The figures of one finger of a device, with its current below the table's least VDS scaled as a
         deep-triode channel conducts, in proportion to VDS."""
         device, table = self.size(name)
+        vgs -= self.offsets.get(name, 0.0)
         if vds >= LEAST_VDS_V:
             return table.point(device["w_um"], device["l_um"], self.temp, vgs, vds, vsb)
         if vds <= 0:
@@ -156,8 +162,8 @@ class Loop:
 
     def vgs(self, name, current, vds, vsb):
         device, table = self.size(name)
-        return table.vgs_for(current / device["fingers"], device["w_um"], device["l_um"], self.temp,
-                             max(vds, LEAST_VDS_V), vsb)
+        return self.offsets.get(name, 0.0) + table.vgs_for(current / device["fingers"], device["w_um"],
+                                                           device["l_um"], self.temp, max(vds, LEAST_VDS_V), vsb)
 
     def body_range(self, name):
         return self.size(name)[1].header["vsb"][-1]
@@ -293,7 +299,7 @@ class Loop:
     def drop(self, current):
         resistor = self.design["resistor"]
         segment = self.tables["xhigh_po"].voltage_for(current, resistor["w_um"], resistor["l_um"], self.temp)
-        return resistor["segments"] * segment
+        return resistor["segments"] * segment * (1 + self.resistor_shift)
 
     def mismatch(self, log_current):
         def balance():
@@ -467,7 +473,7 @@ class Loop:
                 _, _, _, nodes = self.core(current)
                 self.vcn, branches["vcn_mid"], branches["vcn_branch"] = self.vcn_branch(nodes["vbp"])
                 self.vcp, branches["vcp_mid"], branches["vcp_branch"] = self.vcp_branch(nodes["vbn"], self.vcn)
-                if max(abs(self.vcn - last[0]), abs(self.vcp - last[1])) < NODE_TOLERANCE_V:
+                if max(abs(self.vcn - last[0]), abs(self.vcp - last[1])) < self.gate_tolerance:
                     break
             else:
                 raise LoopError(f"{self.corner}, {self.temp:g} C, {vdd:g} V: the cascode gates did not settle")
@@ -495,6 +501,19 @@ class Loop:
             nodes[tap["name"]] = output
         solution.headroom.update(self.headrooms(nodes))
         return solution
+
+    def pass_at(self, gates):
+        """One pass of the block with the cascode gates held at (vcn, vcp): I1, every tap's current, the gates that
+        the cascode-bias branches then give, as solve() repeats it until they stop moving, and the nodes."""
+        self.vcn, self.vcp = gates
+        current = self.running_current()
+        _, _, _, nodes = self.core(current)
+        nodes.update(vcn=gates[0], vcp=gates[1], i1=current)
+        vcn = self.vcn_branch(nodes["vbp"])[0]
+        vcp = self.vcp_branch(nodes["vbn"], vcn)[0]
+        self.vcn, self.vcp = gates
+        taps = {tap["name"]: self.tap(tap, nodes)[0] for tap in self.design["taps"]}
+        return current, taps, (vcn, vcp), nodes
 
     def headrooms(self, nodes):
         """VDS - VDSAT of every device that must stay saturated, in V, with a PMOS's voltages taken from VDD."""

@@ -1,9 +1,11 @@
-"""Statistics of the mc bench under the kit's mismatch, from the folder that `signoff sim ... mc --out OUT` leaves.
+"""Statistics of the mc bench under the kit's mismatch, from the folder that `signoff sim ... mc --out OUT` leaves or
+its folder of samples.
 
 Every sample is one ngspice run with a fixed seed, in a folder OUT/spec/mc/<corner>_sample_<N> that holds run.sp and
-run.log. We read itap_norm_ua of each tap and the ratio figures of each tap kind from every run.log, in the design's
-tap order, and write a Markdown report with signoff's own verdict table and an SVG of histograms. An input that
-cannot be read stops the command with one line before anything is written.
+run.log. We read itap_norm_ua of each tap, the ratio figures of each tap kind and I1 from the replica from every
+run.log, in the design's tap order, and write a Markdown report with signoff's own verdict table, the sigmas against
+the engine's prediction and an SVG of histograms. An input that cannot be read stops the command with one line
+before anything is written.
 """
 
 import argparse
@@ -21,12 +23,17 @@ from kongmbias import design_file, ngspice, record
 from kongmbias.benches import TAP_RATIOS
 from kongmbias.circuit import InputError
 from kongmbias.kits import KitError
+from kongmbias.sigma import I1, I1_REPLICA
 
 BENCH = "mc"
 TAP_FIGURE = "itap_norm_ua"
+REPLICA_FIGURE = "i1_ua"
+# a measured sigma within this share of the engine's prediction agrees with it
+AGREEMENT = 0.15
 SAMPLE = re.compile(r"^[a-z]+_sample_(\d+)$")
 SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.I | re.M)
 CONDITION = re.compile(r"^\* run at (.+)$")
+CONDITION_PARTS = re.compile(r"^(\w+), ([-+\d.]+) V, ([-+\d.]+) C$")
 
 # histogram layout, in SVG pixels
 PANEL_WIDTH = 440
@@ -87,13 +94,13 @@ def ratio_figures(design):
 
 
 def expected_counts(design):
-    counts = {TAP_FIGURE: len(design.taps)}
+    counts = {TAP_FIGURE: len(design.taps), REPLICA_FIGURE: 1}
     counts.update({figure: len(others) for figure, (_, others) in ratio_figures(design).items()})
     return counts
 
 
-def load_band(path):
-    """The specification's band of the tap currents under mismatch, which the histograms shade."""
+def limit_rows(path):
+    """The [[spec]] tables of a limits file."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -101,7 +108,15 @@ def load_band(path):
         raise McError(f"{path}: cannot read the limits ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise McError(f"{path}: not valid TOML, {error}") from None
-    for row in data.get("spec", []):
+    entries = data.get("spec", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise McError(f"{path}: spec must be an array of tables")
+    return entries
+
+
+def load_band(path):
+    """The specification's band of the tap currents under mismatch, which the histograms shade."""
+    for row in limit_rows(path):
         if row.get("figure") != f"{BENCH}.{TAP_FIGURE}" or row.get("statistic"):
             continue
         least, greatest = row.get("min"), row.get("max")
@@ -111,16 +126,68 @@ def load_band(path):
     raise McError(f"{path}: no row holds {BENCH}.{TAP_FIGURE} between a min and a max in every sample")
 
 
-def read_verdicts(path):
-    """signoff's own table of the rows that it judged in the run."""
+def bench_rows(path):
+    """The about text of each row of the limits file on a figure of the mc bench, which signoff's table shows in
+    its Row column."""
+    rows = []
+    for entry in limit_rows(path):
+        figure = entry.get("figure")
+        if not isinstance(figure, str) or not figure.startswith(f"{BENCH}."):
+            continue
+        about = entry.get("about")
+        if not isinstance(about, str) or not about.strip():
+            raise McError(f"{path}: the {BENCH} row {entry.get('name')!r} has no about text to find it by in "
+                          "signoff's table")
+        rows.append(about.strip())
+    if not rows:
+        raise McError(f"{path}: holds no row on a figure of the {BENCH} bench")
+    return rows
+
+
+def read_verdicts(path, rows):
+    """signoff's own table of the run, cut to its header and the rows of the mc bench, which it names by their about
+    text. After a whole signoff run the table holds every row of the specification."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise McError(f"{path}: cannot read signoff's table of the run ({error.strerror})") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+    lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    heads = [line for _, line in lines[:2]]
+    if len(heads) < 2 or not heads[0].startswith("| Row |") or not re.fullmatch(r"\|(\s*:?-+:?\s*\|)+", heads[1]):
         raise McError(f"{path}: holds no table of rows")
-    return lines
+
+    # rows of the bench, in the table's order
+    kept, found = heads, {}
+    for number, line in lines[2:]:
+        if not (line.startswith("|") and line.endswith("|") and line.count("|") >= 3):
+            raise McError(f"{path}: line {number} is not a row of the table")
+        row = line.split("|")[1].strip()
+        if row in rows:
+            if row in found:
+                raise McError(f"{path}: holds the row '{row}' on lines {found[row]} and {number}")
+            found[row] = number
+            kept.append(line)
+    if not found:
+        raise McError(f"{path}: holds none of the {len(rows)} rows of the {BENCH} bench")
+    missing = [row for row in rows if row not in found]
+    if missing:
+        raise McError(f"{path}: lacks the {BENCH} row '{missing[0]}'")
+    return kept
+
+
+def run_folders(folder):
+    """(folder of samples, signoff's table) of the folder that signoff sim wrote with --out, or of its spec/mc
+    folder, whose entries are the sample folders and beside which the table lies."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise McError(f"{folder}: no such folder")
+    if (folder / "spec" / BENCH).is_dir():
+        return folder / "spec" / BENCH, folder / "spec" / "table.md"
+    if any(SAMPLE.match(entry.name) and entry.is_dir() for entry in folder.iterdir()):
+        # absolute, since the parent of a folder given as "." is itself
+        return folder, folder.absolute().parent / "table.md"
+    raise McError(f"{folder}: neither the folder that signoff sim wrote with --out nor its spec/{BENCH} folder of "
+                  "samples")
 
 
 # samples
@@ -225,6 +292,89 @@ def names(items):
     return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
+# the engine's prediction
+
+@dataclass(frozen=True)
+class Comparison:
+    figure: str
+    predicted_pct: float
+    measured_pct: float
+
+    @property
+    def error(self):
+        return self.measured_pct / self.predicted_pct - 1
+
+    @property
+    def agrees(self):
+        return abs(self.error) <= AGREEMENT
+
+
+def condition_of(samples):
+    """(corner, temperature, supply) of the samples, which must share one."""
+    texts = list(dict.fromkeys(sample.condition for sample in samples))
+    if len(texts) != 1:
+        raise McError(f"the samples ran at {len(texts)} conditions ({'; '.join(texts)}), and the prediction is "
+                      "compared at one")
+    found = CONDITION_PARTS.match(texts[0])
+    if not found:
+        raise McError(f"the samples' condition '{texts[0]}' names no corner, supply and temperature")
+    return found[1], float(found[3]), float(found[2])
+
+
+def measured(values):
+    return 100 * statistics.stdev(values) / statistics.fmean(values)
+
+
+def compare(design, samples):
+    """Each figure's measured sigma/mean against the engine's prediction at the samples' condition. The replica's
+    I1 carries its own fingers' offset, which the prediction holds as the difference of I1 replica and I1 in
+    quadrature; taking it out gives I1's own sigma."""
+    condition = condition_of(samples)
+    try:
+        predicted = design.sigma_pct(condition)
+    except StopIteration:
+        raise McError(f"{design.source}: holds no operating point at {condition[0]}, {condition[1]:g} C, "
+                      f"{condition[2]:g} V") from None
+    except InputError as error:
+        raise McError(str(error)) from None
+    found = []
+    replica = measured([sample.figures[REPLICA_FIGURE][0] for sample in samples])
+    own = predicted[I1_REPLICA] ** 2 - predicted[I1] ** 2
+    found.append(Comparison(I1_REPLICA, predicted[I1_REPLICA], replica))
+    if replica ** 2 > own:
+        found.append(Comparison(I1, predicted[I1], math.sqrt(replica ** 2 - own)))
+    for index, tap in enumerate(design.taps):
+        found.append(Comparison(tap["name"], predicted[tap["name"]],
+                                measured([sample.figures[TAP_FIGURE][index] for sample in samples])))
+    for figure, (first, others) in ratio_figures(design).items():
+        for index, other in enumerate(others):
+            name = f"{first}/{other}"
+            found.append(Comparison(name, predicted[name],
+                                    measured([sample.figures[figure][index] for sample in samples])))
+    return found
+
+
+def comparison_lines(found, count):
+    misses = [entry.figure for entry in found if not entry.agrees]
+    verdict = (f"Every figure agrees within {100 * AGREEMENT:g} %." if not misses else
+               f"{names(misses)} {'misses' if len(misses) == 1 else 'miss'} the prediction by more than "
+               f"{100 * AGREEMENT:g} %.")
+    return [
+        "## Against the prediction",
+        "",
+        f"kon-gmbias size predicts each sigma/mean from the kit's coefficients and the loop, at the samples' "
+        f"condition, and design.json holds it. The I1 replica's fingers draw their own mismatch; the I1 row takes "
+        f"that share out in quadrature. A figure agrees when its {count} samples read within "
+        f"{100 * AGREEMENT:g} % of the prediction. {verdict}",
+        "",
+        "| Figure | Predicted (%) | Measured (%) | Measured over predicted | Agrees |",
+        "|---|---|---|---|---|",
+        *(f"| {entry.figure} | {entry.predicted_pct:.3f} | {entry.measured_pct:.3f} | {1 + entry.error:.3f} | "
+          f"{'yes' if entry.agrees else 'no, a miss'} |" for entry in found),
+        "",
+    ]
+
+
 def report(design, samples, verdicts, command, folder, commit, picture):
     top, count = design.top, len(samples)
     conditions = list(dict.fromkeys(sample.condition for sample in samples))
@@ -271,8 +421,14 @@ def report(design, samples, verdicts, command, folder, commit, picture):
             ratio = spread(*figure_values(samples, figure))
             lines.append(f"| {figure} | {first} over {names(others)} | {ratio.mean:.4g} | {ratio.sigma:.4g} | "
                          f"{ratio.sigma_over_mean:.4g} |")
+    replica = spread(*figure_values(samples, REPLICA_FIGURE))
+    lines += ["", "## I1 from the replica", "",
+              "| Mean (uA) | Sigma (uA) | Sigma/mean | Least (uA) | Sample | Greatest (uA) | Sample |",
+              "|---|---|---|---|---|---|---|",
+              f"| {replica.mean:.4g} | {replica.sigma:.4g} | {replica.sigma_over_mean:.4g} | {replica.least:g} | "
+              f"{replica.least_sample} | {replica.greatest:g} | {replica.greatest_sample} |", ""]
+    lines += comparison_lines(compare(design, samples), count)
     lines += [
-        "",
         "## Histograms",
         "",
         "Each tap's panel shades the band of the specification and stacks the values outside it in red. The tap "
@@ -397,7 +553,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m kongmbias.mc",
                                      description="Report the mc bench's samples under mismatch.")
-    parser.add_argument("folder", help="the folder that signoff sim wrote with --out")
+    parser.add_argument("folder", help="the folder that signoff sim wrote with --out, or its spec/mc folder")
+    parser.add_argument("--spec", required=True, help="the spec file that the design was sized from")
     parser.add_argument("--design", required=True, help="design.json written by kon-gmbias size")
     parser.add_argument("--limits", required=True, help="the specification's limits file")
     parser.add_argument("--runs", required=True, type=int, help="number of samples that signoff ran")
@@ -413,11 +570,12 @@ def main(argv=None):
             design = design_file.load(options.design)
         except KitError as error:
             raise McError(f"{options.design}: {error}") from None
+        rows = bench_rows(options.limits)
         band = load_band(options.limits)
-        folder = Path(options.folder)
-        samples = read_samples(folder / "spec" / BENCH, options.runs, expected_counts(design))
-        verdicts = read_verdicts(folder / "spec" / "table.md")
-        name = record.commit()
+        folder, table = run_folders(options.folder)
+        samples = read_samples(folder, options.runs, expected_counts(design))
+        verdicts = read_verdicts(table, rows)
+        name = record.commit(options.spec, design)
         text = report(design, samples, verdicts, command, folder, name, f"{stem.name}.svg")
         drawing = picture(design, samples, band)
         stem.parent.mkdir(parents=True, exist_ok=True)

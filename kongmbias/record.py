@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kongmbias import benches, circuit, design_file, ngspice
+from kongmbias import spec as specs
 from kongmbias.kits import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,7 +89,8 @@ def text(design, record):
     lines = [
         f"# Record of the {name} configuration, written by make record-{name} from its extracted block at {CORNER},",
         f"# {TEMP} C and the nominal supply. The build never writes it. The gmr bench measures every run against gmr,",
-        "# and commit names the commit of the inputs, with -dirty when the working tree had changes.",
+        "# and commit names the commit of the inputs, with -dirty when the working tree had changes or the spec file",
+        "# was not the committed one.",
         f'top = "{record.top}"',
         f'commit = "{record.commit}"',
         f'corner = "{CORNER}"',
@@ -103,18 +105,44 @@ def text(design, record):
     return "\n".join(lines) + "\n"
 
 
-def commit():
-    """git describe of the project, which names the inputs of a record or a report; a run whose commit cannot be
-    named stops."""
+def git(root, refusal, *arguments, empty=False):
+    """The output of a git command run in root. A command that fails, or prints nothing where empty is False,
+    stops the run with the refusal and git's first line."""
     try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+        done = subprocess.run(["git", "--literal-pathspecs", *arguments], cwd=root, capture_output=True, text=True)
     except OSError as error:
-        raise RecordError(f"{ROOT}: cannot run git ({error.strerror})") from None
-    name = done.stdout.strip()
-    if done.returncode or not name:
+        raise RecordError(f"{root}: cannot run git ({error.strerror})") from None
+    output = done.stdout.strip()
+    if done.returncode or not (output or empty):
         reason = (done.stderr.strip().splitlines() or ["no output"])[0]
-        raise RecordError(f"{ROOT}: git describe names no commit ({reason})")
-    return name
+        raise RecordError(f"{root}: git {arguments[0]} {refusal} ({reason})")
+    return output
+
+
+def committed(spec, root):
+    """Whether the spec file lies in the repository, is tracked and equals its committed form."""
+    top = Path(git(root, "finds no repository", "rev-parse", "--show-toplevel")).resolve()
+    try:
+        relative = spec.resolve().relative_to(top)
+    except ValueError:
+        return False
+    return not git(top, "cannot tell the state of the spec file", "status", "--porcelain", "--ignored", "--",
+                   relative.as_posix(), empty=True)
+
+
+def commit(spec, design, root=ROOT):
+    """The commit of a record's or a report's inputs, from git describe and the spec file that the design was
+    sized from, which must be of the design. git describe --dirty looks at tracked files alone, so we add -dirty
+    when the spec file lies outside the repository or is untracked. A run whose commit cannot be named stops."""
+    spec = Path(spec)
+    found = specs.load(spec)
+    for key, have, wanted in (("name", found.name, design.name), ("top", found.top, design.top)):
+        if have != wanted:
+            raise RecordError(f"{spec}: key '{key}' is {have!r}, the design {design.source} is of {wanted!r}")
+    name = git(root, "names no commit", "describe", "--always", "--dirty")
+    if name.endswith("-dirty") or committed(spec, root):
+        return name
+    return f"{name}-dirty"
 
 
 # measuring
@@ -126,10 +154,12 @@ def once(found, name, path):
     return values[0]
 
 
-def measure(design, extracted, folder):
-    """g_mn1*R, I1 and the tap currents of the extracted netlist at the record's condition."""
+def measure(design, extracted, folder, spec):
+    """g_mn1*R, I1 and the tap currents of the extracted netlist at the record's condition, with the commit of the
+    design's spec file."""
     if not Path(extracted).is_file():
         raise RecordError(f"the extracted netlist {extracted} does not exist")
+    name = commit(spec, design)
     folder = Path(folder)
     vdd = design.vdd_v
     gmr = ngspice.bench(benches.gmr(design, None), [extracted], folder / "gmr", CORNER, vdd, TEMP,
@@ -140,7 +170,7 @@ def measure(design, extracted, folder):
     if len(dc["iref_ua"]) != len(taps):
         raise RecordError(f"the dc run printed {len(dc['iref_ua'])} reference currents for {len(taps)} taps")
     currents = {tap.name: value * tap.ratio for tap, value in zip(taps, dc["iref_ua"])}
-    return Record(design.top, commit(), vdd, once(gmr, "gmr", folder / "gmr"),
+    return Record(design.top, name, vdd, once(gmr, "gmr", folder / "gmr"),
                   once(gmr, "i1_ua", folder / "gmr"), currents)
 
 
@@ -148,13 +178,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kongmbias.record",
                                      description="Record g_mn1*R and the tap currents of an extracted block.")
     parser.add_argument("design", help="design.json written by kon-gmbias size")
+    parser.add_argument("--spec", required=True, help="the spec file that the design was sized from")
     parser.add_argument("--extracted", required=True, help="extracted netlist of the top cell")
     parser.add_argument("--folder", required=True, help="folder for the two runs")
     parser.add_argument("-o", "--output", required=True, help="record file to write")
     options = parser.parse_args(argv)
     try:
         design = design_file.load(options.design)
-        record = measure(design, options.extracted, options.folder)
+        record = measure(design, options.extracted, options.folder, options.spec)
 
         # written beside the record and read back before it replaces the record
         output = Path(options.output)

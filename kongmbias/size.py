@@ -639,7 +639,8 @@ class Engine:
         if failed:
             return self.fail(candidate, failed[0])
         spread = spread_pct(solutions, solutions[(*TYPICAL, self.corner_vdd(TYPICAL[0]))])
-        self.log(f"size: {candidate.text()}: g_mn1*R {solution.gmr:.4f}, spread {spread_text(spread)}")
+        self.log(f"size: {candidate.text()}: g_mn1*R {solution.gmr:.4f}, spread {spread_text(spread)} over the "
+                 f"{len(solutions)} corner conditions, each corner at its own supply")
         self.tried.append((candidate.text(), spread))
         candidate.corners = solutions
         return spread, solution
@@ -825,18 +826,25 @@ def operating_point(solution):
 
 
 def report(design, solutions):
-    """The lines that `kon-gmbias size` prints: the core, the budget and the headroom."""
+    """The lines that `kon-gmbias size` prints: the devices, the core, the budget and the headroom."""
     devices = {entry["name"]: entry for entry in design["devices"]}
-    lines = []
+
+    # devices, resistor and taps, each column as wide as its longest entry
+    rows = [("device", "count", "W / L (um)", "kind")]
     for name in ("n1", "n2", "p1", "p2", "nc1", "pc1", "vcn_diode", "vcp_diode", "startup_kill"):
         entry = devices[name]
-        lines.append(f"{name:10} {entry['fingers']:3d} x {entry['w_um']:g} / {entry['l_um']:g} um")
+        rows.append((name, str(entry["fingers"]), f"{entry['w_um']:g} / {entry['l_um']:g}", entry["kind"]))
     resistor = design["resistor"]
-    lines.append(f"r          {resistor['segments']:3d} x {resistor['w_um']:g} / {resistor['l_um']:g} um xhigh_po")
+    rows.append(("r", str(resistor["segments"]), f"{resistor['w_um']:g} / {resistor['l_um']:g}",
+                 "xhigh_po segments in series"))
     for tap in design["taps"]:
-        receiver = tap["receiver"]
-        lines.append(f"{tap['name']:10} {tap['fingers']:3d} fingers, receiver {receiver['fingers']} x "
-                     f"{receiver['w_um']:g} / {receiver['l_um']:g} um")
+        mirror, receiver = devices[tap["mirror"]], tap["receiver"]
+        rows.append((tap["name"], str(tap["fingers"]), f"{mirror['w_um']:g} / {mirror['l_um']:g}",
+                     f"{tap['kind']} tap, receiver {receiver['fingers']} x {receiver['w_um']:g} / "
+                     f"{receiver['l_um']:g} um"))
+    widths = [max(len(row[column]) for row in rows) for column in range(3)]
+    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, (*widths, 0))).rstrip() for row in rows]
+
     typical = solutions[(*TYPICAL, design["vdd_v"])] if (*TYPICAL, design["vdd_v"]) in solutions else None
     if typical:
         lines.append(f"tt, 27 C: I1 {typical.i1_a * 1e6:.3f} uA, g_mn1 {typical.gm_s * 1e6:.2f} uS, "

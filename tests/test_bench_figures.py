@@ -99,8 +99,11 @@ def stand_ins(first_cut, tmp_path_factory):
         "gmr_0.5": (benches.gmr(first_cut, 0.5), held(HELD)),
         "gmr_dead": (benches.gmr(first_cut, 1.0), held({"vbn": 0.0, "vd1": 0.6, "vr": 0.1})),
         "line": (benches.line(first_cut), supplied(SLOPES, LOAD_OHM)),
-        "mc": (benches.mc(first_cut), levels({"NBIAS0": 1.0, "NBIAS1": 1.1, "PBIAS0": 0.9, "PBIAS1": 1.2})),
-        "mc_swapped": (benches.mc(first_cut), levels({"NBIAS0": 1.1, "NBIAS1": 1.0, "PBIAS0": 1.2, "PBIAS1": 0.9})),
+        "mc": (benches.mc(first_cut), held(HELD, levels({"NBIAS0": 1.0, "NBIAS1": 1.1, "PBIAS0": 0.9,
+                                                          "PBIAS1": 1.2}))),
+        "mc_swapped": (benches.mc(first_cut), held(HELD, levels({"NBIAS0": 1.1, "NBIAS1": 1.0, "PBIAS0": 1.2,
+                                                                  "PBIAS1": 0.9}))),
+        "mc_dead": (benches.mc(first_cut), held({"vbn": 0.0, "vd1": 0.6, "vr": 0.1})),
     }
     with ThreadPoolExecutor(3) as pool:
         found = dict(zip(cases, pool.map(lambda name: outcome(*cases[name], root / name), cases)))
@@ -198,6 +201,18 @@ def test_tap_ratios_set_the_first_tap_of_a_kind_over_the_next(stand_ins, case, n
 
 def test_mc_divides_each_tap_by_its_ratio(stand_ins):
     assert figures(stand_ins["mc"])["itap_norm_ua"] == pytest.approx([10.0, 11.0, 9.0, 12.0], abs=1e-3)
+
+
+def test_mc_reads_i1_from_the_replica(stand_ins):
+    single = stand_ins["single"]
+    fingers, _ = stand_ins["fingers"]
+    found = figures(stand_ins["mc"])
+    assert found["i1_ua"] == [pytest.approx(fingers * single["finger_id"][0] * 1e6, rel=1e-4)]
+
+
+def test_mc_voids_a_replica_off_its_nets(stand_ins):
+    assert isinstance(stand_ins["mc_dead"], SimulationError)
+    assert "void: replica_id below" in str(stand_ins["mc_dead"])
 
 
 # the committed schematic

@@ -129,6 +129,7 @@ def test_floorplan_follows_the_tap_names(design):
     tap.update(name="NBIAS_FAST", mirror="NBIAS_FAST_mirror", cascode="NBIAS_FAST_cascode")
     for point in renamed["operating_points"]:
         point["nodes"]["NBIAS_FAST"] = point["nodes"].pop("NBIAS1")
+        point["sigma_pct"] = {name.replace("NBIAS1", "NBIAS_FAST"): value for name, value in point["sigma_pct"].items()}
     layout, top, record = block.build(design_file.loaded(renamed))
     assert "NBIAS_FAST_mirror" in {device["name"] for device in record["devices"]}
     names = [text.text_string for text in labels(top, kit.LABEL["metal2"])]

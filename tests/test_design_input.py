@@ -94,6 +94,14 @@ MISSING = [
     ("resistor length", lambda d: d["resistor"].pop("l_um"), "key 'resistor.l_um': missing key"),
     ("finger count type", lambda d: d["devices"][0].update(fingers=2.5), "key 'devices[0].fingers': must be an integer"),
     ("kit", lambda d: d.update(kit="nokit"), "kit nokit is not installed"),
+    ("prediction figure", lambda d: d["operating_points"][point_index(d, "ss", -40.0, 1.62)]["sigma_pct"].pop("I1"),
+     lambda d: f"key 'operating_points[{point_index(d, 'ss', -40.0, 1.62)}].sigma_pct': must hold I1, I1 replica, "
+               "NBIAS0, NBIAS1, PBIAS0, PBIAS1, NBIAS0/NBIAS1, PBIAS0/PBIAS1"),
+    ("prediction of zero", lambda d: d["operating_points"][point_index(d, "tt", 27.0, 1.8)]["sigma_pct"].update(
+        PBIAS1=0.0), lambda d: f"key 'operating_points[{point_index(d, 'tt', 27.0, 1.8)}].sigma_pct.PBIAS1': must be "
+                               "greater than zero"),
+    ("prediction not a table", lambda d: d["operating_points"][0].update(sigma_pct=[5.0]),
+     "key 'operating_points[0].sigma_pct': must be a table"),
 ]
 
 

@@ -2,6 +2,7 @@
 
 import copy
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,7 @@ from tests.test_seeds import bench_design
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "general.record.toml"
+SPEC = ROOT / "designs" / "general.toml"
 GOOD = {"top": "gmbias_general", "commit": "abc1234", "corner": "tt", "temp_c": 27, "vdd_v": 1.8,
         "gmr": 1.30566, "i1_ua": 9.19254,
         "tap_ua": {"NBIAS0": 4.59, "NBIAS1": 4.6, "PBIAS0": 4.61, "PBIAS1": 4.605}}
@@ -126,7 +128,7 @@ def test_record_of_a_stand_in(tmp_path):
     text = held(HELD, supplied({name: 0 for name in ("NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")}, 1e6))
     cell = tmp_path / "stand_in.spice"
     cell.write_text(text)
-    found = record.measure(design, cell, tmp_path / "runs")
+    found = record.measure(design, cell, tmp_path / "runs", SPEC)
     assert found.tap_ua == pytest.approx({name: 5.0 for name in found.tap_ua}, abs=1e-4)
     gmr = (tmp_path / "runs" / "gmr" / "bench.out").read_text()
     assert f"gmr = {found.gmr:g}" in gmr and f"i1_ua = {found.i1_ua:g}" in gmr
@@ -138,7 +140,76 @@ def test_record_of_a_stand_in(tmp_path):
 def test_missing_netlist_fails_and_writes_nothing(capsys, tmp_path):
     output = tmp_path / "record.toml"
     design = ROOT / "views" / "general" / "design.json"
-    code = record.main([str(design), "--extracted", str(tmp_path / "none.spice"), "--folder", str(tmp_path / "runs"),
-                        "-o", str(output)])
+    code = record.main([str(design), "--spec", str(SPEC), "--extracted", str(tmp_path / "none.spice"), "--folder",
+                        str(tmp_path / "runs"), "-o", str(output)])
     assert code == 1 and not output.exists()
     assert "does not exist" in capsys.readouterr().err
+
+
+# the commit of the inputs
+
+def git(folder, *arguments):
+    done = subprocess.run(["git", "-c", "user.name=kon-gmbias tests", "-c", "user.email=tests@localhost", "-c",
+                           "commit.gpgsign=false", *arguments], cwd=folder, capture_output=True, text=True, check=True)
+    return done.stdout.strip()
+
+
+@pytest.fixture
+def repository(tmp_path):
+    """A repository whose one commit holds the general spec file and ignores build/."""
+    folder = tmp_path / "repository"
+    (folder / "designs").mkdir(parents=True)
+    (folder / "designs" / "general.toml").write_text(SPEC.read_text())
+    (folder / ".gitignore").write_text("build/\n")
+    git(folder, "init", "-q")
+    git(folder, "add", ".")
+    git(folder, "commit", "-q", "-m", "general spec")
+    return folder
+
+
+def test_committed_spec_gives_a_clean_name(repository, general):
+    name = record.commit(repository / "designs" / "general.toml", general, root=repository)
+    assert name == git(repository, "describe", "--always") and not name.endswith("-dirty")
+
+
+@pytest.mark.parametrize("case", ["changed", "untracked", "ignored", "outside"])
+def test_spec_not_as_committed_gives_a_dirty_name(repository, general, tmp_path, case):
+    clean = git(repository, "describe", "--always")
+    spec = {"changed": repository / "designs" / "general.toml",
+            "untracked": repository / "designs" / "general_copy.toml",
+            "ignored": repository / "build" / "general.toml",
+            "outside": tmp_path / "general.toml"}[case]
+    spec.parent.mkdir(parents=True, exist_ok=True)
+    spec.write_text(SPEC.read_text() + ("# changed\n" if case == "changed" else ""))
+    assert record.commit(spec, general, root=repository) == f"{clean}-dirty"
+
+
+def test_project_spec_names_the_project_commit(general):
+    assert record.commit(SPEC, general) == git(ROOT, "describe", "--always", "--dirty")
+
+
+def test_project_spec_copied_outside_gives_a_dirty_name(general, tmp_path):
+    spec = tmp_path / "general.toml"
+    spec.write_text(SPEC.read_text())
+    assert record.commit(spec, general).endswith("-dirty")
+
+
+@pytest.mark.parametrize("case, text, reason", [
+    ("missing", None, "cannot read the file"),
+    ("garbled", 'name = "general"\ntop = = "gmbias_general"\n', "not valid TOML"),
+    ("other configuration", SPEC.read_text().replace('name = "general"', 'name = "other"'),
+     "key 'name' is 'other', the design"),
+])
+def test_record_refuses_a_bad_spec_in_one_line(capsys, tmp_path, case, text, reason):
+    spec = tmp_path / "general.toml"
+    if text is not None:
+        spec.write_text(text)
+    cell = tmp_path / "cell.spice"
+    cell.write_text("* stand-in\n")
+    output = tmp_path / "record.toml"
+    code = record.main([str(ROOT / "views" / "general" / "design.json"), "--spec", str(spec), "--extracted", str(cell),
+                        "--folder", str(tmp_path / "runs"), "-o", str(output)])
+    captured = capsys.readouterr()
+    assert code == 1 and not output.exists() and not (tmp_path / "runs").exists()
+    assert len(captured.err.splitlines()) == 1
+    assert captured.err.startswith(f"record: {spec}: ") and reason in captured.err

@@ -1,5 +1,6 @@
 """Tests of the sizing engine: finger counts, refusals, the supply budget, the headroom and the spread."""
 
+import copy
 import json
 import os
 import re
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import cli, design_file, loop, size
+from kongmbias import cli, design_file, loop, mismatch, sigma, size
 from kongmbias.spec import load
 from spec_files import writer
 
@@ -301,6 +302,64 @@ def test_worst_lines_cover_every_condition_and_name_it(order):
     ]
 
 
+class Screened:
+    """A candidate whose every step before the corner solutions the test replaces."""
+    corners = None
+
+    def text(self):
+        return "stand-in core"
+
+    def design(self):
+        return {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_candidate_line_names_the_corner_conditions(full_tables, monkeypatch, order):
+    lines = []
+    engine = size.Engine(load(ROOT / "designs" / "general.toml"), full_tables, jobs=1, log=lines.append)
+    gmr = {("ss", -40.0, 1.62): 1.3 * 0.98, ("ff", 125.0, 1.98): 1.3 * 1.004}
+    assert set(gmr) <= set(engine.corner_conditions()) and len(engine.corner_conditions()) == 15
+
+    def solve_all(tables, design, conditions, whole, jobs):
+        return {condition: solution(*condition, 30.0, gmr=gmr.get(condition, 1.3)) for condition in conditions[::order]}
+
+    monkeypatch.setattr(size, "solve_all", solve_all)
+    monkeypatch.setattr(size, "check_headroom", lambda solutions: None)
+    for name, value in (("fit_resistor", solution("tt", 27.0, 1.8, 30.0)), ("bias_diodes", None), ("size_kills", {}),
+                        ("within_budget", True), ("best_diodes", {})):
+        monkeypatch.setattr(engine, name, lambda *arguments, value=value, **keywords: value)
+    assert engine.try_candidate(Screened()) is not None
+    assert lines == ["size: stand-in core: g_mn1*R 1.3000, spread -2.00 % at ss, -40 C, 1.62 V to +0.40 % at ff, "
+                     "125 C, 1.98 V over the 15 corner conditions, each corner at its own supply"]
+
+
+# the printed device table
+
+@pytest.mark.parametrize("tap", ["NBIAS0", "NBIAS0_to_the_far_receiver"])
+def test_device_table_columns_start_at_the_same_offsets(general, tap):
+    data = copy.deepcopy(general.data)
+    data["taps"][0]["name"] = tap
+    lines = size.report(data, points(TYPICAL_POINT))
+    table = lines[:next(index for index, line in enumerate(lines) if line.startswith("tt, 27 C: "))]
+    starts = [table[0].index(title) for title in ("device", "count", "W / L (um)", "kind")]
+    assert starts[0] == 0
+
+    # every cell starts at its column's offset, two spaces after the one before
+    rows = {}
+    for line in table:
+        cells = [line[start:end].rstrip() for start, end in zip(starts, [*starts[1:], None])]
+        assert all(cell and cell == cell.lstrip() for cell in cells), line
+        assert all(line[start - 2:start] == "  " for start in starts[1:]), line
+        rows[cells[0]] = cells
+    devices = {entry["name"]: entry for entry in data["devices"]}
+    kill, mirror = devices["startup_kill"], devices[data["taps"][0]["mirror"]]
+    assert rows["startup_kill"] == ["startup_kill", str(kill["fingers"]), f"{kill['w_um']:g} / {kill['l_um']:g}",
+                                    "nmos"]
+    assert rows[tap][:3] == [tap, str(data["taps"][0]["fingers"]), f"{mirror['w_um']:g} / {mirror['l_um']:g}"]
+    assert rows["r"][3] == "xhigh_po segments in series"
+    assert len(rows) == 1 + 9 + 1 + len(data["taps"])
+
+
 # injectors
 
 def test_injectors_just_past_their_share_are_refused():
@@ -391,6 +450,31 @@ def size_command(path, tmp_path, capsys):
     return status, printed.out.splitlines(), log, [line for line in errors if line not in log], output
 
 
+@pytest.fixture
+def typical_prediction(monkeypatch):
+    """The mismatch prediction at tt, 27 C alone, given to every condition. test_sigma.py holds the prediction at
+    every condition of the general design; here it would add minutes to each whole run of the engine."""
+    def predict_all(tables, design, conditions, jobs=None):
+        coefficients = mismatch.load(tables.folder, tables.kit)
+        found = sigma.predict_at(tables, coefficients, design, "tt", 27.0, design["vdd_v"])
+        return {condition: found for condition in conditions}
+
+    monkeypatch.setattr(sigma, "predict_all", predict_all)
+
+
+def test_missing_mismatch_table_stops_the_engine_in_one_line(full_tables, tmp_path, capsys):
+    folder = tmp_path / "gmid" / "sky130"
+    folder.mkdir(parents=True)
+    for table in (ROOT / "build" / "gmid" / "sky130").glob("*.npz"):
+        (folder / table.name).symlink_to(table)
+    output = tmp_path / "design.json"
+    status = cli.main(["size", str(CASES / "budget_edge.toml"), "--tables", str(tmp_path / "gmid"), "-o", str(output)])
+    errors = capsys.readouterr().err.splitlines()
+    assert status == 1 and not output.exists()
+    assert errors == [f"{CASES / 'budget_edge.toml'}: {folder / 'mismatch.json'}: no mismatch table; run kon-gmbias "
+                      "mismatch"]
+
+
 def centred_current(log):
     return [float(found[1]) for found in re.finditer(r"centred, ([\d.]+) uA there", "\n".join(log))]
 
@@ -413,9 +497,10 @@ def test_current_over_the_budget_is_refused_within_the_counted_candidates(full_t
                       f"tried; the least is {min(budgets):.1f} uA at " + errors[0].split(" uA at ", 1)[1]]
 
 
-def test_current_just_inside_the_budget_is_sized(full_tables, tmp_path, capsys):
+def test_current_just_inside_the_budget_is_sized(full_tables, tmp_path, capsys, typical_prediction):
     status, printed, _, errors, output = size_command(CASES / "budget_edge.toml", tmp_path, capsys)
     assert (status, errors) == (0, [])
+    assert printed[printed.index("  at tt, 27 C, 1.8 V:") - 1].startswith("mismatch: sigma/mean predicted")
     design = json.loads(output.read_text())
     greatest = max(point["supply_ua"] for point in design["operating_points"])
     assert 0.97 * size.BUDGET_LIMIT_UA < greatest <= size.BUDGET_LIMIT_UA
@@ -441,7 +526,8 @@ def test_gm_past_what_the_centred_current_reaches_is_refused_there(full_tables, 
     assert strongest * (1 + size.GM_TOLERANCE) < gm * 1e-6 <= strongest_n1(engine, 10e-6) * (1 + size.GM_TOLERANCE)
 
 
-def test_gm_just_inside_what_the_centred_current_reaches_is_sized(full_tables, tmp_path, capsys):
+def test_gm_just_inside_what_the_centred_current_reaches_is_sized(full_tables, tmp_path, capsys,
+                                                                  typical_prediction):
     path = CASES / "gm_222.toml"
     status, _, log, errors, output = size_command(path, tmp_path, capsys)
     assert (status, errors) == (0, [])

@@ -210,6 +210,17 @@ TABLE_SIZES = {
     "xhigh_po": {"widths": (1.0, 2.0, 5.0), "lengths": (1.0, 2.0, 4.0, 8.0, 16.0)},
 }
 
+# mismatch: the library section that switches it on, as the sign-off tool loads it for a sample, and the forms
+# whose coefficients a Monte Carlo checks, each with this many pairs in one deck. A pair of nfet_01v8 fingers at
+# 0.5 x 1 um carries the kit's narrow and short factor, 4 x 8 um almost none.
+MISMATCH_SECTION = "tt_mm"
+MISMATCH_CHECKS = (("nfet", 0.5, 1.0), ("nfet", 4.0, 8.0), ("pfet", 4.0, 1.0), ("xhigh_po", 5.0, 4.0))
+MISMATCH_PAIRS = 400
+MISMATCH_SEED = 1
+# gate and drain of the checked transistors, and the current of the checked segments
+MISMATCH_BIAS_V = 0.9
+MISMATCH_CURRENT_A = 1e-6
+
 # Each corner's parameters_fet file sets this parameter to its own value. The bench decks read the corner from it,
 # since the sign-off tool tells a deck nothing else about the corner.
 CORNER_PARAMETER = "sw_vth0_sky130_fd_pr__nfet_01v8"

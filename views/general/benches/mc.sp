@@ -1,4 +1,5 @@
-* mc bench of gmbias_general: reference current at each tap under mismatch, and the taps of one kind against each other
+* mc bench of gmbias_general: reference current at each tap under mismatch, the taps of one kind against each other, and I1 from a replica of n1
+
 Xdut VDD 0 NBIAS0 NBIAS1 PBIAS0 PBIAS1 gmbias_general
 Vdd VDD 0 {vdd}
 Vsense_NBIAS0 NBIAS0 load_NBIAS0 0
@@ -78,6 +79,75 @@ Xload_PBIAS1_1 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 n
 Xload_PBIAS1_2 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 Xload_PBIAS1_3 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 
+* replica of n1, finger by finger, held at the voltages of n1's gate, drain and source with its body at ground
+Ereplica_drain replica_drain 0 xdut.vd1 0 1
+Ereplica_gate replica_gate 0 xdut.vbn 0 1
+Ereplica_source replica_source 0 xdut.vr 0 1
+Xreplica_0 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_1 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_2 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_3 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_4 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_5 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_6 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_7 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_8 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_9 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_10 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_11 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_12 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_13 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_14 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_15 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_16 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_17 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_18 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_19 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_20 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_21 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_22 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_23 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_24 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_25 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_26 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_27 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_28 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_29 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_30 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_31 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_32 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_33 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_34 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_35 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_36 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_37 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_38 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_39 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_40 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_41 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_42 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_43 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_44 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_45 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_46 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_47 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_48 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_49 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_50 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_51 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_52 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_53 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_54 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_55 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_56 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_57 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_58 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_59 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_60 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_61 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_62 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xreplica_63 replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+
 * seeds: the engine's operating points, weighted to the run's corner, temperature and supply
 .param bench_temp = 27
 .param weight_temp0 = {(bench_temp - (27)) * (bench_temp - (125)) / (((-40) - (27)) * ((-40) - (125)))}
@@ -99,8 +169,7 @@ Vseed_corner seed_corner 0 {1 * corner_tt + 2 * corner_ss + 3 * corner_ff + 4 * 
 .param seed_vst = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.00226 + weight_vdd1 * 0.00381 + weight_vdd2 * 0.00577) + weight_temp1 * (weight_vdd0 * 0.00237 + weight_vdd1 * 0.00372 + weight_vdd2 * 0.00535) + weight_temp2 * (weight_vdd0 * 0.00264 + weight_vdd1 * 0.00382 + weight_vdd2 * 0.0052)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.00181 + weight_vdd1 * 0.00303 + weight_vdd2 * 0.00459) + weight_temp1 * (weight_vdd0 * 0.00187 + weight_vdd1 * 0.00294 + weight_vdd2 * 0.00426) + weight_temp2 * (weight_vdd0 * 0.00208 + weight_vdd1 * 0.00304 + weight_vdd2 * 0.00417)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.00287 + weight_vdd1 * 0.00485 + weight_vdd2 * 0.00734) + weight_temp1 * (weight_vdd0 * 0.003 + weight_vdd1 * 0.00469 + weight_vdd2 * 0.00671) + weight_temp2 * (weight_vdd0 * 0.00332 + weight_vdd1 * 0.00476 + weight_vdd2 * 0.00644)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.00234 + weight_vdd1 * 0.00409 + weight_vdd2 * 0.00633) + weight_temp1 * (weight_vdd0 * 0.0024 + weight_vdd1 * 0.00387 + weight_vdd2 * 0.00567) + weight_temp2 * (weight_vdd0 * 0.00263 + weight_vdd1 * 0.00389 + weight_vdd2 * 0.00537)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.0022 + weight_vdd1 * 0.0036 + weight_vdd2 * 0.00533) + weight_temp1 * (weight_vdd0 * 0.00235 + weight_vdd1 * 0.0036 + weight_vdd2 * 0.00509) + weight_temp2 * (weight_vdd0 * 0.00265 + weight_vdd1 * 0.00377 + weight_vdd2 * 0.00507))}
 .ic v(xdut.vbn)={seed_vbn} v(xdut.vbp)={seed_vbp} v(xdut.vcn)={seed_vcn} v(xdut.vcp)={seed_vcp} v(xdut.vst)={seed_vst}
 
-* KLU is several times faster than the default solver on the extracted block's RC pieces. A tighter reltol keeps
-* the ramp's Newton steps from landing in the spurious state that the xhigh_po card's voltage term allows.
+* solver and tolerance as in the dc bench
 .option method=gear klu reltol=1e-4
 
 .control
@@ -115,6 +184,8 @@ if $?temp
   alterparam bench_temp = $temp
 end
 reset
+* ngspice keeps an @m vector only when it is saved before the run
+save all @m.xreplica_0.msky130_fd_pr__nfet_01v8[id] @m.xreplica_1.msky130_fd_pr__nfet_01v8[id] @m.xreplica_2.msky130_fd_pr__nfet_01v8[id] @m.xreplica_3.msky130_fd_pr__nfet_01v8[id] @m.xreplica_4.msky130_fd_pr__nfet_01v8[id] @m.xreplica_5.msky130_fd_pr__nfet_01v8[id] @m.xreplica_6.msky130_fd_pr__nfet_01v8[id] @m.xreplica_7.msky130_fd_pr__nfet_01v8[id] @m.xreplica_8.msky130_fd_pr__nfet_01v8[id] @m.xreplica_9.msky130_fd_pr__nfet_01v8[id] @m.xreplica_10.msky130_fd_pr__nfet_01v8[id] @m.xreplica_11.msky130_fd_pr__nfet_01v8[id] @m.xreplica_12.msky130_fd_pr__nfet_01v8[id] @m.xreplica_13.msky130_fd_pr__nfet_01v8[id] @m.xreplica_14.msky130_fd_pr__nfet_01v8[id] @m.xreplica_15.msky130_fd_pr__nfet_01v8[id] @m.xreplica_16.msky130_fd_pr__nfet_01v8[id] @m.xreplica_17.msky130_fd_pr__nfet_01v8[id] @m.xreplica_18.msky130_fd_pr__nfet_01v8[id] @m.xreplica_19.msky130_fd_pr__nfet_01v8[id] @m.xreplica_20.msky130_fd_pr__nfet_01v8[id] @m.xreplica_21.msky130_fd_pr__nfet_01v8[id] @m.xreplica_22.msky130_fd_pr__nfet_01v8[id] @m.xreplica_23.msky130_fd_pr__nfet_01v8[id] @m.xreplica_24.msky130_fd_pr__nfet_01v8[id] @m.xreplica_25.msky130_fd_pr__nfet_01v8[id] @m.xreplica_26.msky130_fd_pr__nfet_01v8[id] @m.xreplica_27.msky130_fd_pr__nfet_01v8[id] @m.xreplica_28.msky130_fd_pr__nfet_01v8[id] @m.xreplica_29.msky130_fd_pr__nfet_01v8[id] @m.xreplica_30.msky130_fd_pr__nfet_01v8[id] @m.xreplica_31.msky130_fd_pr__nfet_01v8[id] @m.xreplica_32.msky130_fd_pr__nfet_01v8[id] @m.xreplica_33.msky130_fd_pr__nfet_01v8[id] @m.xreplica_34.msky130_fd_pr__nfet_01v8[id] @m.xreplica_35.msky130_fd_pr__nfet_01v8[id] @m.xreplica_36.msky130_fd_pr__nfet_01v8[id] @m.xreplica_37.msky130_fd_pr__nfet_01v8[id] @m.xreplica_38.msky130_fd_pr__nfet_01v8[id] @m.xreplica_39.msky130_fd_pr__nfet_01v8[id] @m.xreplica_40.msky130_fd_pr__nfet_01v8[id] @m.xreplica_41.msky130_fd_pr__nfet_01v8[id] @m.xreplica_42.msky130_fd_pr__nfet_01v8[id] @m.xreplica_43.msky130_fd_pr__nfet_01v8[id] @m.xreplica_44.msky130_fd_pr__nfet_01v8[id] @m.xreplica_45.msky130_fd_pr__nfet_01v8[id] @m.xreplica_46.msky130_fd_pr__nfet_01v8[id] @m.xreplica_47.msky130_fd_pr__nfet_01v8[id] @m.xreplica_48.msky130_fd_pr__nfet_01v8[id] @m.xreplica_49.msky130_fd_pr__nfet_01v8[id] @m.xreplica_50.msky130_fd_pr__nfet_01v8[id] @m.xreplica_51.msky130_fd_pr__nfet_01v8[id] @m.xreplica_52.msky130_fd_pr__nfet_01v8[id] @m.xreplica_53.msky130_fd_pr__nfet_01v8[id] @m.xreplica_54.msky130_fd_pr__nfet_01v8[id] @m.xreplica_55.msky130_fd_pr__nfet_01v8[id] @m.xreplica_56.msky130_fd_pr__nfet_01v8[id] @m.xreplica_57.msky130_fd_pr__nfet_01v8[id] @m.xreplica_58.msky130_fd_pr__nfet_01v8[id] @m.xreplica_59.msky130_fd_pr__nfet_01v8[id] @m.xreplica_60.msky130_fd_pr__nfet_01v8[id] @m.xreplica_61.msky130_fd_pr__nfet_01v8[id] @m.xreplica_62.msky130_fd_pr__nfet_01v8[id] @m.xreplica_63.msky130_fd_pr__nfet_01v8[id]
 tran 50n 2u
 if v(xdut.vbn)[length(v(xdut.vbn)) - 1] < -0.1 | v(xdut.vbn)[length(v(xdut.vbn)) - 1] > v(vdd)[length(v(vdd)) - 1] + 0.1
   echo "void: vbn outside the supply at the end of the running run"
@@ -200,5 +271,13 @@ let ntap_ratio_nbias1 = itap_nbias0 / itap_nbias1
 echo "ntap_ratio = $&ntap_ratio_nbias1"
 let ptap_ratio_pbias1 = itap_pbias0 / itap_pbias1
 echo "ptap_ratio = $&ptap_ratio_pbias1"
+let replica_id_all = @m.xreplica_0.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_1.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_2.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_3.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_4.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_5.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_6.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_7.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_8.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_9.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_10.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_11.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_12.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_13.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_14.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_15.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_16.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_17.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_18.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_19.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_20.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_21.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_22.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_23.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_24.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_25.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_26.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_27.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_28.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_29.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_30.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_31.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_32.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_33.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_34.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_35.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_36.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_37.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_38.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_39.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_40.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_41.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_42.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_43.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_44.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_45.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_46.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_47.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_48.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_49.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_50.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_51.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_52.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_53.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_54.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_55.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_56.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_57.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_58.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_59.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_60.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_61.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_62.msky130_fd_pr__nfet_01v8[id] + @m.xreplica_63.msky130_fd_pr__nfet_01v8[id]
+let replica_id = replica_id_all[length(replica_id_all) - 1]
+if replica_id < 2.2886e-06
+  echo "void: replica_id below 2.2886e-06 A, so the core is dead or the replica off its nets"
+  quit 1
+end
+let i1_ua = replica_id * 1e6
+echo "i1_ua = $&i1_ua"
 .endc
 .end

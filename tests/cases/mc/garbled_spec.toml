@@ -1,0 +1,2 @@
+name = "general"
+top = gmbias_general

@@ -1,0 +1,5 @@
+[[spec]]
+name = "iref_mismatch"
+figure = "mc.itap_norm_ua"
+min = 7
+max = 13

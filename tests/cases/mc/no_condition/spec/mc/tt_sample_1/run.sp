@@ -1,0 +1,3 @@
+* run at tt
+.option seed=1 
+.temp 27

@@ -1,0 +1,3 @@
+* run at tt
+.option seed=2 
+.temp 27

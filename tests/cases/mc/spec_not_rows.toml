@@ -1,0 +1,1 @@
+spec = "iref_mismatch"

@@ -1,3 +1,8 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reference current under mismatch | at least 7, at most 13 | 8 | uA | tt sample 1 | 8 | 12 | met |
+| gm*R of the reference NMOS against its tt, 27 C value | at least -4.89, at most 4.89 | -1.46 | % | ff, -40 C | -1.46 | 0.36 | met |
+| reference current delivered at each tap, divided by its ratio, 10 uA +/-30 % | at least 7, at most 13 | 7.74 | uA | ff, -40 C | 7.74 | 11.84 | met |
+| reference current delivered at each tap, divided by its ratio, under mismatch | at least 7, at most 13 | 8 | uA | tt sample 1 | 8 | 12 | met |
+| area | at most 15000 | 11359 | um2 |  | 11359 | 11359 | met |
+| tap-to-tap current sigma/mean, NBIAS0 against NBIAS1 | at most 0.015 | 0.1 |  | tt, sigma/mean of 3 samples | 0.1 | 0.1 | missed (stretch) |
+| tap-to-tap current sigma/mean, PBIAS0 against PBIAS1 | at most 0.015 | 0.2 |  | tt, sigma/mean of 3 samples | 0.2 | 0.2 | missed (stretch) |
