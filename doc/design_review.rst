@@ -417,3 +417,64 @@ files. The numbers are that review's own, except where a row names a run of ours
        the operating points, all at the load. The same count on commit 766fc9b found 30 kit loads on the report
        command's path. Every committed view rebuilt byte for byte in the rebuilt check of the .ci/run of commit
        5c5ebdd.
+
+Review of the benches step and of the mismatch step
+---------------------------------------------------
+
+The third review measured the block of commit e515b0b and read the plan's mismatch step. These rows cover the
+findings that the prediction step answers; the numbers in the failing cases are the review's own. V1 (the tree's
+mirrors under the headroom floor), V3 (finger forms the tables lack) and M2 (a headroom of a few millivolts) belong to
+the sizing for sigma and stand in signoff/pending as kongmbias:tree:references, kongmbias:sizing:mismatch and
+kongmbias:sizing:headroom_floor. M3 belongs to the configurations step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The block misses iref_mismatch: 13 of 4000 tap values outside 7 to 13 uA in 1000 samples, sigma/mean
+       6.3 % (NBIAS) and 10.7 % (PBIAS), 2.83 % and 5.49 % tap against tap. The engine could not say why.
+     - serious
+     - The engine predicts every sigma with each device's share. Sizing for sigma comes next.
+     - doc/mismatch.md. In the run of commit 5164eea the prediction at tt, 27 C reads 5.49 % on I1, 6.40 % and
+       10.89 % on the taps and 2.94 % and 5.73 % tap against tap, n2 carrying 48 to 65 % of each tap's variance, and
+       1000 samples agree within 5 % on every figure (doc/mc/general.md). The rows stay unmet in signoff/pending.
+   * - M4
+     - ``python3 -m kongmbias.mc`` given the samples folder looked for mc/spec/mc beneath it; its verdict table
+       copied every row of the run; the two g_mn1*R spread lines of ``size`` did not say what each covers; the
+       device list's columns were misaligned; a record made from a spec file outside the repository named a clean
+       commit.
+     - minor
+     - The mc report takes the run's folder or its samples folder and shows only the rows of the mc bench; each
+       spread line names its conditions and count; the device list is one aligned table; record and mc take
+       ``--spec`` and add -dirty for a spec file outside the repository, untracked or changed.
+     - tests/test_mc.py (both folders, a folder of neither kind, a full table cut to the mc rows, tables lacking
+       or repeating a row), tests/test_size.py (the candidate's line, the table's columns with a long name),
+       tests/test_record.py (a committed, a changed, an untracked, an ignored and an outside spec file).
+   * - V2
+     - Four sigmas at every corner cannot be met, and sigma grows in the cold.
+     - serious
+     - The prediction covers every stored condition and prints the worst; the margins come with the sizing.
+     - ``kon-gmbias size`` stores sigma_pct at all 45 conditions of design.json and prints tt, 27 C and the
+       condition of the greatest tap sigma, sf, -40 C, 1.62 V (PBIAS 12.65 %, I1 6.32 %), in the run of commit
+       5164eea. tests/test_sigma.py recomputes the stored tt point and checks the worst condition's pick in both
+       orders.
+   * - V4
+     - A Monte Carlo of every form breaks the CI budget.
+     - serious
+     - The coefficients come from the kit's own expressions; a Monte Carlo of four forms, 400 pairs each, checks
+       them within 10 %.
+     - ``make mismatch``: -1.4, -1.2, -1.2 and +2.5 % on the four forms in about 4 s (doc/mismatch.md).
+       tests/test_mismatch.py holds three forms against a hand calculation, refuses a table just past 10 % on either
+       side, and refuses a missing, garbled, stale or incomplete table.
+   * - V5
+     - I1's sigma cannot be compared, since the mc bench printed tap figures only.
+     - minor
+     - The mc bench prints I1 from a replica of n1, whose own fingers' share the prediction adds.
+     - tests/test_bench_figures.py (the replica's current on a stand-in, a dead replica voids the run); 1000
+       samples read 5.60 % against 5.85 % predicted, and 5.22 % against 5.49 % with the replica's share taken out.

@@ -1,11 +1,11 @@
 """Sigma of the block's currents under the kit's mismatch, predicted from the loop on the gm/ID tables.
 
-Every device's threshold, and the resistor string's resistance, is shifted by a share of its own sigma in both
-senses, and the loop solved at the shifted state gives the change of I1 and of every tap current. The kit draws each
-finger and segment on its own, so a device of N fingers carries the finger's sigma over sqrt(N), and the devices'
-contributions add as variances. A tap's mirror, cascode and receiver reach that tap alone, so those are solved for
-the tap only. The start-up devices are left out: the running loop does not feed back what the injectors still draw,
-which the engine holds below a thousandth of I1.
+Every device's threshold, and the resistor string's resistance, is shifted by a tenth of its own sigma, and the loop
+solved at the shifted state gives the change of I1 and of every tap current. The kit draws each finger and segment
+on its own, so a device of N fingers carries the finger's sigma over sqrt(N), and the devices' contributions add as
+variances. A tap's mirror, cascode and receiver reach that tap alone, so those are solved for the tap only. The
+start-up devices are left out: the running loop does not feed back what the injectors still draw, which the engine
+holds below a thousandth of I1.
 """
 
 import math
@@ -20,6 +20,7 @@ from kongmbias.kits import load_kit
 # sigma reads each slope within 0.5 % of a central difference at a quarter, and keeps I1 inside the loop's bracket
 # around its last answer, so every pass starts warm.
 STEP = 0.1
+# step of each cascode gate for the gates' own effect
 GATE_STEP_V = 1e-3
 RESISTOR = "r"
 REPLICA = "replica"
@@ -144,7 +145,7 @@ def predict_at(tables, coefficients, design, corner, temp, vdd):
     A shifted device moves I1 and the taps directly and through the cascode gates, which the bias branches make
     from the core's nodes. We take both from single passes at held gates: the change of the outputs and of the
     gates that the branches give, for the shift and for each gate, and solve the gates' fixed point to first order.
-    That equals a whole solution of the shifted block to first order, at a fifth of the cost.
+    That equals a whole solution of the shifted block to first order, at under half the cost.
     """
     block = loop.Loop(tables, design, corner, temp, vdd)
     seed(block, design, (corner, temp, vdd))

@@ -58,6 +58,12 @@ the square law, from the loop solved on the tables and from ngspice on the schem
 27 and 125 C, and fails when a corner where the tables miss ngspice by more than 10 % is not in signoff/pending.
 doc/sizing.md describes both.
 
+`kon-gmbias mismatch` (`make mismatch`) evaluates the kit's own mismatch expressions for every finger form of the
+tables, checks four forms against an ngspice Monte Carlo of 400 pairs each, and keeps the coefficients beside the
+tables. From them `size` predicts the sigma/mean of I1, of every tap and of each tap against the first of its kind
+at every stored condition, prints it at tt and 27 C and at the worst condition with each device's share, and stores
+it in design.json. doc/mismatch.md describes both and sets the prediction beside 1000 Monte Carlo samples.
+
 ## Benches and the record
 
 Every bench is an ngspice deck written by `kon-gmbias benches` into views/general/benches/. Each settles the
@@ -70,7 +76,7 @@ diode-connected kit devices sized like the receivers, fed from the bench's VDD.
 | dc | each tap's current over its ratio | iref_ua |
 | gmr | g_mn1*R from a replica of n1 held at the voltages of vbn, vd1 and vr, with reltol 1e-6 | gmr, gmr_dev_pct against the record, i1_ua, receiver_gmr of each nbias receiver |
 | line | the running state at 1.62, 1.8 and 1.98 V | tap_sens_pct_per_v of each tap, idd_ua at each supply |
-| mc | the dc figures under the kit's mismatch, 40 samples with fixed seeds | itap_norm_ua, ntap_ratio, ptap_ratio |
+| mc | the dc figures under the kit's mismatch, 40 samples with fixed seeds | itap_norm_ua, ntap_ratio, ptap_ratio, i1_ua from a replica of n1 |
 | startup | the zero-current state and a 10 us supply ramp, both against the running state | zero_state_pct, t90_us |
 | predict | the engine's gm of n1 against the replica (a command, not a deck) | gm_error_pct |
 
@@ -84,7 +90,8 @@ The gmr bench measures every run against the recorded g_mn1*R in designs/general
 27 C and 1.8 V and writes the record with the tap currents and the commit of its inputs. Only that target writes
 the record, and only after a deliberate change of the design, because a fault that moves gm*R is caught against a
 value that the build did not make. `make mc RUNS=1000` runs the mc bench with more samples outside CI and writes a
-histogram and sigma/mean to doc/mc/.
+histogram, sigma/mean and the engine's prediction beside it to doc/mc/. The mc bench's replica of n1 draws its own
+mismatch, which the prediction adds to I1's.
 
 ## Our own checks
 
@@ -139,7 +146,8 @@ limits are the specification's, and signoff/pending gives the reason for each ro
 | Document | Subject |
 |---|---|
 | doc/sizing.md | the sizing engine: theory, gm/ID tables, operating point, sizing and report |
+| doc/mismatch.md | the kit's mismatch coefficients, the engine's sigma prediction and its check against Monte Carlo |
 | doc/first_cut.md | the hand-sized first block and its calculation |
 | doc/design_review.rst | the design-review findings and what covers each |
 | doc/ci.md | time of each CI stage |
-| doc/mc/general.md | the mc bench with 1000 samples |
+| doc/mc/general.md | the mc bench with 1000 samples, beside the prediction |

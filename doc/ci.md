@@ -5,6 +5,33 @@ every configuration from its spec file, the sizing report and a whole `signoff r
 configuration, the finger-form comparison of the extracted block with its schematic and the saturation check. Only
 the general configuration exists so far.
 
+## With the mismatch prediction
+
+Since commit 5164eea the build has one more shared stage, `make mismatch`, which evaluates the kit's mismatch
+expressions for every form of the tables and runs the four Monte Carlo decks of 400 pairs that check them. The
+sizing then predicts every sigma at all 45 stored conditions, and the mc bench holds a replica of n1, 64 more kit
+instances in each of its 40 samples. `bash .ci/run` on a fresh clone of commit 5164eea, with an empty HOME, CI=true,
+no standard input and the locked limits beside it, bound to two cores with `taskset -c 0,1` while a 1000-sample mc
+run held cores 2 to 7, gave:
+
+| Stage | 5164eea, 2 cores |
+|---|---|
+| make mismatch (four decks on two processes) | 9 s of ngspice time |
+| pytest (744 tests and one listed miss) | 432 s |
+| spec check of the signoff run | 292 s |
+| faults check of the signoff run | 337 s |
+| whole of .ci/run | 23 min 27 s |
+
+The coefficients thus stay far inside the 2 minutes allowed them. The prediction's 45 conditions took 99 s on two
+cores and 29 s on eight in scratch runs before that commit, about 4 s of one core each. Against the 21 min 18 s of
+commit 5c5ebdd below, the tests grew by 41 s and the sizing by about 100 s.
+
+The shared part (tables, coefficients and tests) now takes about 9.3 minutes on 2 cores and the general
+configuration's own part about 14 minutes, so three configurations would reach about 52 minutes against the limit of
+60. That leaves too little room for the sizing for sigma and the tree's references, which add devices to every bench
+and the prediction. Before the next configuration is added we make the cut named below in the startup bench, and
+measure again.
+
 ## With the engine's whole runs in the tests
 
 Since commit 504b632 the tests run the whole sizing engine on five spec files of tests/cases/sizing: two that it

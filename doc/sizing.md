@@ -2,8 +2,9 @@
 
 The engine sizes the block from its spec file. It closes the beta-multiplier loop through the resistor with gm/ID
 tables, picks n1, n2, m and R so that n1 meets its target gm at a centred reference current, and then sizes the
-cascodes, the cascode bias, the start-up branch and the taps. It has three layers: the theory, the gm/ID tables and
-the block's operating point solved from the tables. `kon-gmbias size` (the first step of `make build-general`)
+cascodes, the cascode bias, the start-up branch and the taps. It has three layers here: the theory, the gm/ID tables
+and the block's operating point solved from the tables. The fourth, the mismatch prediction, has a page of its own,
+doc/mismatch.md. `kon-gmbias size` (the first step of `make build-general`)
 writes design.json, and `kon-gmbias report` sets the theory and the tables beside ngspice on the sized block.
 
 ## Theory
