@@ -131,7 +131,6 @@ class Loop:
         # the mismatch prediction sets them
         self.offsets = {}
         self.resistor_shift = 0.0
-        self.gate_tolerance = NODE_TOLERANCE_V
         # last answers of the inner solutions, where the next one starts
         self.warm = {}
         # cascode gates, refined by solve()
@@ -473,7 +472,7 @@ class Loop:
                 _, _, _, nodes = self.core(current)
                 self.vcn, branches["vcn_mid"], branches["vcn_branch"] = self.vcn_branch(nodes["vbp"])
                 self.vcp, branches["vcp_mid"], branches["vcp_branch"] = self.vcp_branch(nodes["vbn"], self.vcn)
-                if max(abs(self.vcn - last[0]), abs(self.vcp - last[1])) < self.gate_tolerance:
+                if max(abs(self.vcn - last[0]), abs(self.vcp - last[1])) < NODE_TOLERANCE_V:
                     break
             else:
                 raise LoopError(f"{self.corner}, {self.temp:g} C, {vdd:g} V: the cascode gates did not settle")

@@ -6,7 +6,7 @@ import statistics
 import numpy
 import pytest
 
-from kongmbias import mismatch, ngspice, sigma
+from kongmbias import loop, mismatch, ngspice, sigma
 from kongmbias.kits import model_library
 
 TYPICAL = ("tt", 27.0, 1.8)
@@ -142,3 +142,25 @@ def test_lines_give_the_typical_and_the_worst_condition(general):
 def test_small_shares_are_left_out_of_the_line():
     figure = sigma.Figure("NBIAS0", {"n2": 10.0, "p1": 0.5, "p2": 0.9})
     assert sigma.figure_line(figure, 8) == "    NBIAS0    10.05 %   n2 99 %"
+
+
+# the loop's shifts
+
+def test_a_threshold_shift_reads_the_table_at_the_shifted_gate(full_tables, general):
+    block = loop.Loop(full_tables, general.data, *TYPICAL)
+    device = general.block.device("n2")
+    table = full_tables.get("nfet", "tt")
+    block.offsets = {"n2": 0.01}
+    assert block.point("n2", 0.7, 0.2, 0.0) == table.point(device.w_um, device.l_um, 27.0, 0.69, 0.2, 0.0)
+    assert block.vgs("n2", 1e-6, 0.2, 0.0) == pytest.approx(
+        0.01 + table.vgs_for(1e-6 / device.fingers, device.w_um, device.l_um, 27.0, 0.2, 0.0), abs=1e-12)
+
+
+def test_a_pass_at_the_solved_gates_gives_them_back(full_tables, general):
+    block = loop.Loop(full_tables, general.data, *TYPICAL)
+    solution = block.solve()
+    gates = (solution.nodes["vcn"], solution.nodes["vcp"])
+    current, taps, following, _ = block.pass_at(gates)
+    assert current == pytest.approx(solution.i1_a, rel=1e-5)
+    assert taps == pytest.approx({name: solution.currents[name] for name in taps}, rel=1e-5)
+    assert following == pytest.approx(gates, abs=2e-5)
