@@ -694,7 +694,8 @@ class Engine:
             raise SizingError("reference.gm_us", f"no core for {self.spec.gm_us:g} uS at {self.current * 1e6:.4g} uA "
                                                  f"solves; the first, {self.failures[0]}")
         best = min(self.tried, key=lambda item: spread_width(item[1]), default=None)
-        figure = f"; the best tried, {best[0]}, spreads {spread_text(best[1])}" if best else ""
+        figure = (f"; the best tried, {best[0]}, spreads {spread_text(best[1])} over the "
+                  f"{len(self.corner_conditions())} corner conditions, each corner at its own supply" if best else "")
         raise SizingError("reference.gm_us", f"no core meets the gm and current targets with a g_mn1*R spread within "
                                              f"{SPREAD_LIMIT_PCT:g} %{figure}")
 

@@ -577,3 +577,23 @@ def test_search_names_why_no_candidate_solves(full_tables, monkeypatch):
     with pytest.raises(size.SizingError) as caught:
         engine.search()
     assert caught.value.reason == "no core for 184 uS at 10 uA solves; the first, first, fails: first fails"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_names_the_narrowest_spread_and_its_conditions(full_tables, monkeypatch, order):
+    engine = size.Engine(load(ROOT / "designs" / "general.toml"), full_tables, jobs=1, log=lambda line: None)
+    spreads = {"wide": ((-4.0, "ff, -40 C, 1.98 V"), (1.0, "ss, 27 C, 1.62 V")),
+               "narrow": ((-3.2, "ff, -40 C, 1.98 V"), (0.5, "ss, 125 C, 1.62 V"))}
+    candidates = [StandIn(name) for name in spreads][::order]
+
+    def tried(candidate):
+        engine.tried.append((candidate.text(), spreads[candidate.name]))
+        return spreads[candidate.name], None
+
+    monkeypatch.setattr(engine, "candidates", lambda m: candidates if m == size.MIRROR_RATIOS[0] else [])
+    monkeypatch.setattr(engine, "try_candidate", tried)
+    with pytest.raises(size.SizingError) as caught:
+        engine.search()
+    assert caught.value.reason == ("no core meets the gm and current targets with a g_mn1*R spread within 3 %; the "
+                                   "best tried, narrow, spreads -3.20 % at ff, -40 C, 1.98 V to +0.50 % at ss, 125 C, "
+                                   "1.62 V over the 15 corner conditions, each corner at its own supply")
