@@ -454,7 +454,8 @@ kongmbias:sizing:headroom_floor. M3 belongs to the configurations step.
        spread line names its conditions and count; the device list is one aligned table; record and mc take
        ``--spec`` and add -dirty for a spec file outside the repository, untracked or changed.
      - tests/test_mc.py (both folders, a folder of neither kind, a full table cut to the mc rows, tables lacking
-       or repeating a row), tests/test_size.py (the candidate's line, the table's columns with a long name),
+       or repeating a row), tests/test_size.py (the candidate's line, the search's refusal in both orders, the
+       table's columns with a long name),
        tests/test_record.py (a committed, a changed, an untracked, an ignored and an outside spec file).
    * - V2
      - Four sigmas at every corner cannot be met, and sigma grows in the cold.
@@ -469,7 +470,8 @@ kongmbias:sizing:headroom_floor. M3 belongs to the configurations step.
      - serious
      - The coefficients come from the kit's own expressions; a Monte Carlo of four forms, 400 pairs each, checks
        them within 10 %.
-     - ``make mismatch``: -1.4, -1.2, -1.2 and +2.5 % on the four forms in about 4 s (doc/mismatch.md).
+     - ``make mismatch`` in the 2-core .ci/run of commit 5164eea: -1.4, -1.2, -1.2 and +2.5 % on the four forms in
+       9 s of ngspice time (doc/mismatch.md).
        tests/test_mismatch.py holds three forms against a hand calculation, refuses a table just past 10 % on either
        side, and refuses a missing, garbled, stale or incomplete table.
    * - V5

@@ -258,8 +258,10 @@ def monte_carlo(kit, device, width, length, pairs, folder):
         values = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MismatchError(f"{path}: cannot read the Monte Carlo values ({error})") from None
-    if values.shape != (1, 2 * pairs + 1) or not numpy.all(numpy.isfinite(values)):
-        raise MismatchError(f"{path}: holds {values.shape} values, expected {2 * pairs} and the scale")
+    if values.shape != (1, 2 * pairs + 1):
+        raise MismatchError(f"{path}: holds {values.size} values, expected {2 * pairs} and the scale")
+    if not numpy.all(numpy.isfinite(values)):
+        raise MismatchError(f"{path}: a value is not a finite number")
     if "check done" not in (folder / "check.out").read_text():
         raise MismatchError(f"{folder / 'check.out'}: ngspice stopped before the end of the check")
     values = values[0, 1:]
@@ -331,7 +333,6 @@ class Coefficients:
 
     def __init__(self, path, table):
         self.path = path
-        self.table = table
         self.pairs = {device: {(width, length): sigma for width, length, sigma in table["pair_sigma"][device]}
                       for device in DEVICES}
 

@@ -64,9 +64,6 @@ class Figure:
         found = [(name, value ** 2 / total) for name, value in self.contributions.items()]
         return sorted(found, key=lambda item: -item[1])
 
-    def largest(self):
-        return self.shares()[0]
-
 
 @dataclass(frozen=True)
 class Prediction:
@@ -97,7 +94,7 @@ def figure_names(design):
 
 def sources(design, coefficients):
     """Every device that the prediction shifts, with its sigma."""
-    kinds = {"nmos": "nfet", "pmos": "pfet"}
+    kinds = loop.TABLES
     found = []
     startup = set(circuit.STARTUP)
     taps = {}

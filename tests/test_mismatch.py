@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -222,3 +223,30 @@ def test_every_form_of_the_tables_has_a_coefficient(built, kit):
     for device in mismatch.DEVICES:
         for width, length in gmid.sizes(grid, device):
             assert coefficients.pair(device, width, length) > 0
+
+
+@pytest.mark.parametrize("values, reason", [("", "holds 0 values, expected 4"),
+                                            ("0 0.59 0.60 0.61\n", "holds 4 values, expected 4"),
+                                            ("0 0.59 nan 0.61 0.60\n", "not a finite number")],
+                         ids=["empty", "short", "not a number"])
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_garbled_monte_carlo_values_fail(kit, tmp_path, monkeypatch, values, reason):
+    def run(deck, folder, name):
+        (folder / "values.txt").write_text(values)
+        (folder / "check.out").write_text("check done\n")
+        return {}
+
+    monkeypatch.setattr(mismatch.ngspice, "run", run)
+    with pytest.raises(mismatch.MismatchError, match=re.escape(reason)):
+        mismatch.monte_carlo(kit, "nfet", 0.5, 1.0, 2, tmp_path)
+
+
+def test_monte_carlo_that_stops_early_fails(kit, tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        (folder / "values.txt").write_text("0 0.59 0.60 0.61 0.62\n")
+        (folder / "check.out").write_text("")
+        return {}
+
+    monkeypatch.setattr(mismatch.ngspice, "run", run)
+    with pytest.raises(mismatch.MismatchError, match="stopped before the end"):
+        mismatch.monte_carlo(kit, "nfet", 0.5, 1.0, 2, tmp_path)

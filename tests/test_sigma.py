@@ -31,8 +31,7 @@ def typical(full_tables, coefficients, general):
 def test_largest_share_is_named_in_either_order(contributions):
     figure = sigma.Figure("I1", contributions)
     assert figure.sigma_pct == pytest.approx(math.sqrt(10))
-    assert figure.largest() == ("n2", pytest.approx(0.9))
-    assert [name for name, _ in figure.shares()] == ["n2", "p1"]
+    assert figure.shares() == [("n2", pytest.approx(0.9)), ("p1", pytest.approx(0.1))]
 
 
 def test_figure_without_variance_fails():
@@ -164,3 +163,16 @@ def test_a_pass_at_the_solved_gates_gives_them_back(full_tables, general):
     assert current == pytest.approx(solution.i1_a, rel=1e-5)
     assert taps == pytest.approx({name: solution.currents[name] for name in taps}, rel=1e-5)
     assert following == pytest.approx(gates, abs=2e-5)
+
+
+def test_a_singular_gate_fixed_point_fails(full_tables, coefficients, general, monkeypatch):
+    # Bias branches that hand back whatever gates they are given leave the fixed point undetermined.
+    passes = loop.Loop.pass_at
+
+    def echoing(block, gates):
+        current, taps, _, nodes = passes(block, gates)
+        return current, taps, tuple(gates), nodes
+
+    monkeypatch.setattr(loop.Loop, "pass_at", echoing)
+    with pytest.raises(sigma.PredictionError, match="fixed point is singular"):
+        sigma.predict_at(full_tables, coefficients, general.data, *TYPICAL)

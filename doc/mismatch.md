@@ -16,13 +16,15 @@ each instance on its own with AGAUSS and divides by sqrt(l*w*mult).
 | pfet_01v8 | threshold | 5.856 mV*um over sqrt(W*L), flat |
 | res_xhigh_po | body and heads | body 4.64 % over sqrt(W*L), and one draw of 6.3 % over sqrt(W) shared by both heads |
 
-The nfet factor is 1.71 at 0.5 x 1 um and 1.03 at 4 x 8 um. The resistor varies too, which the third review's study
-left out: each 5 x 4.3 um segment of the string carries about 0.97 %, so the four segments give 0.49 % on R.
+The nfet factor, worked out from the expression, is 1.71 at 0.5 x 1 um and 1.03 at 4 x 8 um. The resistor varies
+too, which the third review's study left out: in the table of `make mismatch` at commit 5164eea each 5 x 4.3 um
+segment of the string carries about 0.97 %, so the four segments give 0.49 % on R.
 
 `kon-gmbias mismatch` (`make mismatch`) reads these expressions from the model files and evaluates them for every
 finger form of the gm/ID tables, with one draw at one sigma and every other at zero. It writes the sigma of a pair's
 difference, sqrt(2) times one instance's, to build/gmid/sky130/mismatch.json, with the SHA-256 of the section's
-model files, and reuses the table while they stay the same. Pair sigmas of the threshold in mV:
+model files, and reuses the table while they stay the same. Pair sigmas of the threshold in mV, from that table at
+commit 5164eea:
 
 | nfet_01v8, L (um) | W 0.5 | W 1 | W 2 | W 4 |
 |---|---|---|---|---|
@@ -69,8 +71,9 @@ first tap of its kind, at every corner, temperature and supply that design.json 
 operating point as sigma_pct. For each device we shift its threshold, or the string's resistance, by a tenth of its
 own sigma and solve the loop on the tables again. A device of N fingers carries the finger's sigma over sqrt(N), and
 the devices' contributions add as variances, since the kit draws every finger on its own. The cascode gates follow
-the core through the bias branches and take back 6 % of n2's direct effect on I1 and 12 % of p1's, so the gates'
-fixed point is solved too, to first order from passes of the loop at held gates. The start-up devices are left out, because the running loop does not feed back what the
+the core through the bias branches. Scratch runs before commit 5164eea set whole solutions beside solutions with the
+gates held, and the gates' movement took back 6 % of n2's direct effect on I1 and 12 % of p1's. So the gates' fixed
+point is solved too, to first order from passes of the loop at held gates. The start-up devices are left out, because the running loop does not feed back what the
 injectors still draw. The mc bench's replica of n1 draws its own mismatch, so the prediction gives the replica's I1
 too, with n1's gm/ID times n1's threshold sigma added.
 
@@ -88,7 +91,7 @@ of its variance:
 
 Over all 45 stored conditions the tap currents spread most at sf, -40 C and 1.62 V (PBIAS 12.65 %, NBIAS 7.50 %,
 I1 6.32 %), and least at ss and 125 C (PBIAS 8.35 %, I1 4.18 %). Sigma grows in the cold, as the loop's divisor
-falls. The shares stay within a few points of those above.
+falls. In the same run the shares at the worst condition stay within three points of those above.
 
 The prediction takes about 4 s of one core for each condition. In scratch runs before commit 5164eea all 45 took
 29 s on 8 cores and 99 s on 2 cores.
