@@ -40,6 +40,34 @@ CASCODE_BIAS = {
     "vcp_sink_cascode": ("nmos", "vcp", "vcn", "vcp_mid"),
     "vcp_diode": ("pmos", "vcp", "vcp", "VDD"),
 }
+# The taps mirror references of the tree's own. A copy of p1 feeds the pbias taps' NMOS reference, and an NMOS copy
+# of that reference feeds the nbias taps' PMOS reference. Each reference is a low-voltage cascode diode, so that its
+# mirror device sits at the drain voltage of the tap mirrors.
+TREE = {
+    "pbias_copy": ("pmos", "pbias_copy_mid", "vbp", "VDD"),
+    "pbias_copy_cascode": ("pmos", "vbn_tree", "vcp", "pbias_copy_mid"),
+    "pbias_reference": ("nmos", "pbias_reference_mid", "vbn_tree", "VSS"),
+    "pbias_reference_cascode": ("nmos", "vbn_tree", "vcn_tree", "pbias_reference_mid"),
+    "nbias_copy": ("nmos", "nbias_copy_mid", "vbn_tree", "VSS"),
+    "nbias_copy_cascode": ("nmos", "vbp_tree", "vcn_tree", "nbias_copy_mid"),
+    "nbias_reference": ("pmos", "nbias_reference_mid", "vbp_tree", "VDD"),
+    "nbias_reference_cascode": ("pmos", "vbp_tree", "vcp_tree", "nbias_reference_mid"),
+}
+# The tree's cascode bias, since the core's vcn and vcp are set for n1, n2 and p1 in weak inversion. A cascode on
+# the source or sink would stack too high at 1.62 V over the diode's large gate voltage, and the bias need not be
+# exact.
+TREE_BIAS = {
+    "vcn_tree_source": ("pmos", "vcn_tree", "vbp", "VDD"),
+    "vcn_tree_diode": ("nmos", "vcn_tree", "vcn_tree", "VSS"),
+    "vcp_tree_sink": ("nmos", "vcp_tree", "vbn", "VSS"),
+    "vcp_tree_diode": ("pmos", "vcp_tree", "vcp_tree", "VDD"),
+}
+# the gate and cascode gate that the taps of each kind mirror
+TAP_GATES = {"nbias": ("vbp_tree", "vcp_tree"), "pbias": ("vbn_tree", "vcn_tree")}
+TREE_NETS = ("vbn_tree", "vbp_tree", "vcn_tree", "vcp_tree")
+# the core's nets that the tree reads
+TREE_PORTS = ("vbn", "vbp", "vcp")
+
 STARTUP = {
     "startup_pullup": ("pmos", "vst", "VSS", "VDD"),
     "startup_kill_vcn": ("nmos", "vst", "vcn", "vst_kill"),
@@ -198,16 +226,16 @@ def mid_net(tap_name):
 def _tap(sizes, entry):
     name, kind = entry["name"], entry["kind"]
     middle = mid_net(name)
+    gate, cascode_gate = TAP_GATES[kind]
+    load = f"load_{name}"
     if kind == "nbias":
-        mirror = _mos(sizes, entry["mirror"], (middle, "vbp", "VDD"), "tap")
-        cascode = _mos(sizes, entry["cascode"], (name, "vcp", middle), "tap")
-        load = f"load_{name}"
+        mirror = _mos(sizes, entry["mirror"], (middle, gate, "VDD"), "tap")
+        cascode = _mos(sizes, entry["cascode"], (name, cascode_gate, middle), "tap")
         receiver_nets = (load, load, "0", "0")
         sense = (name, load)
     else:
-        mirror = _mos(sizes, entry["mirror"], (middle, "vbn", "VSS"), "tap")
-        cascode = _mos(sizes, entry["cascode"], (name, "vcn", middle), "tap")
-        load = f"load_{name}"
+        mirror = _mos(sizes, entry["mirror"], (middle, gate, "VSS"), "tap")
+        cascode = _mos(sizes, entry["cascode"], (name, cascode_gate, middle), "tap")
         receiver_nets = (load, load, "VDD", "VDD")
         sense = (load, name)
     size = entry["receiver"]
@@ -229,12 +257,13 @@ def describe(design):
                        resistor["segments"], True, "core"))
     core += _fixed(sizes, CASCODE_BIAS, "bias")
     startup = _fixed(sizes, STARTUP, "startup")
-    tree = [device for tap in taps for device in (tap.mirror, tap.cascode)]
+    tree = _fixed(sizes, TREE, "tree") + _fixed(sizes, TREE_BIAS, "tree")
+    tree += [device for tap in taps for device in (tap.mirror, tap.cascode)]
 
     cells = (
         Cell("core", f"{top}_core", ("VDD", "VSS", *BIAS_NETS, "vr", "vd1"), tuple(core)),
         Cell("startup", f"{top}_startup", ("VDD", "VSS", *BIAS_NETS, "vst"), tuple(startup)),
-        Cell("tree", f"{top}_tree", ("VDD", "VSS", *BIAS_NETS, *tap_names), tuple(tree)),
+        Cell("tree", f"{top}_tree", ("VDD", "VSS", *TREE_PORTS, *tap_names), tuple(tree)),
     )
     return Block(top=top, ports=("VDD", "VSS", *tap_names), cells=cells, taps=taps)
 

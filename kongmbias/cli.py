@@ -34,7 +34,6 @@ def write_size(arguments):
     tables = gmid.Tables(arguments.tables, load_kit(spec.kit))
     try:
         engine = size.Engine(spec, tables, arguments.jobs, log=lambda line: print(line, file=sys.stderr))
-        mismatch.load(tables.folder, tables.kit)
         design, solutions = engine.size()
         predictions = sigma.predict_all(tables, design, list(solutions), arguments.jobs)
     except size.SizingError as error:
@@ -44,6 +43,12 @@ def write_size(arguments):
     for point in design["operating_points"]:
         point["sigma_pct"] = predictions[(point["corner"], point["temp_c"], point["vdd_v"])].sigmas()
     for line in size.report(design, solutions) + sigma.lines(predictions, design, (*size.TYPICAL, design["vdd_v"])):
+        print(line)
+    for line in size.margin_lines(design, solutions, predictions, spec.current_ua * 1e-6, tables.kit):
+        print(line)
+
+    # targets that the best design still misses; it is written all the same
+    for line in engine.shortfall:
         print(line)
     print(f"wrote {design_file.write(design, arguments.output)}")
     return 0

@@ -11,8 +11,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from kongmbias.circuit import (CASCODE_BIAS, CORE, MOS_KINDS, NAME_PATTERN, PROBES, STARTUP, TAP_KINDS, Block,
-                               InputError, clashes, describe, tap_devices)
+from kongmbias.circuit import (CASCODE_BIAS, CORE, MOS_KINDS, NAME_PATTERN, PROBES, STARTUP, TAP_KINDS, TREE,
+                               TREE_BIAS, Block, InputError, clashes, describe, tap_devices)
 from kongmbias.kits import KitError, Rules, load_kit
 from kongmbias.sigma import figure_names
 
@@ -166,7 +166,8 @@ def _check_keys(reader, design):
     taps = reader.value(design, "", "taps", list)
     if not taps:
         raise reader.error("taps", "needs at least one tap")
-    expected = {name: kind for table in (CORE, CASCODE_BIAS, STARTUP) for name, (kind, *_) in table.items()}
+    expected = {name: kind for table in (CORE, CASCODE_BIAS, STARTUP, TREE, TREE_BIAS)
+                for name, (kind, *_) in table.items()}
     seen = {}
     for index, entry in enumerate(taps):
         key = f"taps[{index}]"

@@ -35,7 +35,8 @@ DEVICES = ("nfet", "pfet", "xhigh_po")
 TABLES = {"nmos": "nfet", "pmos": "pfet"}
 
 # headroom is judged on the devices that must stay saturated
-SATURATED = (*circuit.CORE, "vcn_source", "vcn_source_cascode", "vcp_sink", "vcp_sink_cascode")
+SATURATED = (*circuit.CORE, "vcn_source", "vcn_source_cascode", "vcp_sink", "vcp_sink_cascode", *circuit.TREE,
+             "vcn_tree_source", "vcp_tree_sink")
 
 
 class LoopError(Exception):
@@ -358,40 +359,112 @@ class Loop:
             raise Starved(f"{self.corner}, {self.temp:g} C: {name} cannot carry {current:.3g} A")
         return root(balance, LEAST_VDS_V, highest, CASCODE_TOLERANCE_V)
 
+    def into_diode(self, names, drive, cascode_gate, start):
+        """A source device on a fixed gate, cascoded, into a diode of the other kind: the diode's voltage, the
+        middle of the source and its cascode, and the current. names are the source, its cascode and the diode;
+        drive, cascode_gate and the middle are magnitudes from the source's rail, the diode's voltage and start from
+        its own."""
+        source, cascode, diode = names
+        vdd = self.vdd
+
+        def carried(current):
+            value = self.diode(diode, current, start)
+            return self.current(source, drive, self.cascode_source(cascode, current, cascode_gate, vdd - value), 0.0)
+
+        most = self.current(source, drive, vdd - LEAST_VDS_V, 0.0)
+        first = self.warm.get(f"{source}_current", self.current(source, drive, 0.2, 0.0))
+        current = self.branch_current(carried, first, most, source)
+        self.warm[f"{source}_current"] = current
+        value = self.diode(diode, current, start)
+        return value, self.cascode_source(cascode, current, cascode_gate, vdd - value), current
+
     def vcn_branch(self, vbp):
         """vcn, the middle of its source and the branch current: a p1 finger mirrored on vbp, cascoded on vcp, into
         the vcn diode."""
         vdd = self.vdd
-        vsg = vdd - vbp
-
-        def carried(current):
-            vcn = self.diode("vcn_diode", current, self.vcn)
-            middle_down = self.cascode_source("vcn_source_cascode", current, vdd - self.vcp, vdd - vcn)
-            return self.current("vcn_source", vsg, middle_down, 0.0)
-
-        most = self.current("vcn_source", vsg, vdd - LEAST_VDS_V, 0.0)
-        start = self.warm.get("vcn_branch", self.current("vcn_source", vsg, 0.2, 0.0))
-        current = self.branch_current(carried, start, most, "vcn_source")
-        self.warm["vcn_branch"] = current
-        vcn = self.diode("vcn_diode", current, self.vcn)
-        middle_down = self.cascode_source("vcn_source_cascode", current, vdd - self.vcp, vdd - vcn)
+        vcn, middle_down, current = self.into_diode(("vcn_source", "vcn_source_cascode", "vcn_diode"), vdd - vbp,
+                                                    vdd - self.vcp, self.vcn)
         return vcn, vdd - middle_down, current
 
     def vcp_branch(self, vbn, vcn):
         """vcp, the middle of its sink and the branch current: an n2 finger on vbn, cascoded on vcn, out of the vcp
         diode."""
         vdd = self.vdd
+        vcp_down, middle, current = self.into_diode(("vcp_sink", "vcp_sink_cascode", "vcp_diode"), vbn, vcn,
+                                                    vdd - self.vcp)
+        return vdd - vcp_down, middle, current
+
+    def plain_into_diode(self, source, diode, drive, start):
+        """A source device on a fixed gate straight into a diode of the other kind: the diode's voltage, from its
+        own rail, and the current."""
+        vdd = self.vdd
 
         def carried(current):
-            vcp = vdd - self.diode("vcp_diode", current, vdd - self.vcp)
-            return self.current("vcp_sink", vbn, self.cascode_source("vcp_sink_cascode", current, vcn, vcp), 0.0)
+            return self.current(source, drive, vdd - self.diode(diode, current, start), 0.0)
 
-        most = self.current("vcp_sink", vbn, vdd - LEAST_VDS_V, 0.0)
-        start = self.warm.get("vcp_branch", self.current("vcp_sink", vbn, 0.2, 0.0))
-        current = self.branch_current(carried, start, most, "vcp_sink")
-        self.warm["vcp_branch"] = current
-        vcp = vdd - self.diode("vcp_diode", current, vdd - self.vcp)
-        return vcp, self.cascode_source("vcp_sink_cascode", current, vcn, vcp), current
+        most = self.current(source, drive, vdd - LEAST_VDS_V, 0.0)
+        first = self.warm.get(f"{source}_current", self.current(source, drive, 0.2, 0.0))
+        current = self.branch_current(carried, first, most, source)
+        self.warm[f"{source}_current"] = current
+        return self.diode(diode, current, start), current
+
+    def reference(self, names, drive, copy_gate, reference_gate):
+        """A cascoded copy into a low-voltage cascode diode of the other kind: the diode's gate, the middle under
+        its cascode, the middle of the copy and the current. names are the copy, its cascode, the diode's device
+        and its cascode; drive and copy_gate are magnitudes from the copy's rail, reference_gate and the diode's
+        nodes from the diode's rail."""
+        copy, copy_cascode, reference, reference_cascode = names
+        vdd = self.vdd
+
+        def gate_of(current):
+            def update(value):
+                middle = self.cascode_source(reference_cascode, current, reference_gate, value)
+                return self.vgs(reference, current, middle, 0.0)
+
+            return fixed_point(update, self.warm.get(f"{reference}_gate", 0.5 * vdd), CASCODE_TOLERANCE_V,
+                               what=reference)
+
+        def carried(current):
+            gate = gate_of(current)
+            return self.current(copy, drive, self.cascode_source(copy_cascode, current, copy_gate, vdd - gate), 0.0)
+
+        most = self.current(copy, drive, vdd - LEAST_VDS_V, 0.0)
+        first = self.warm.get(f"{copy}_current", self.current(copy, drive, 0.2, 0.0))
+        current = self.branch_current(carried, first, most, copy)
+        gate = gate_of(current)
+        self.warm[f"{copy}_current"], self.warm[f"{reference}_gate"] = current, gate
+        return (gate, self.cascode_source(reference_cascode, current, reference_gate, gate),
+                self.cascode_source(copy_cascode, current, copy_gate, vdd - gate), current)
+
+    def tree(self, nodes):
+        """The tree's references and cascode bias, which follow the core's vbn, vbp and vcp: (nodes, branch
+        currents)."""
+        vdd = self.vdd
+        vsg, vcp_down = vdd - nodes["vbp"], vdd - nodes["vcp"]
+        vcn_tree, vcn_current = self.plain_into_diode("vcn_tree_source", "vcn_tree_diode", vsg,
+                                                      self.warm.get("vcn_tree", 0.5 * vdd))
+        vbn_tree, pbias_mid, pbias_copy_mid, pbias_current = self.reference(
+            ("pbias_copy", "pbias_copy_cascode", "pbias_reference", "pbias_reference_cascode"), vsg, vcp_down,
+            vcn_tree)
+        vcp_tree, vcp_current = self.plain_into_diode("vcp_tree_sink", "vcp_tree_diode", nodes["vbn"],
+                                                      self.warm.get("vcp_tree", 0.5 * vdd))
+        vbp_tree, nbias_mid, nbias_copy_mid, nbias_current = self.reference(
+            ("nbias_copy", "nbias_copy_cascode", "nbias_reference", "nbias_reference_cascode"), vbn_tree, vcn_tree,
+            vcp_tree)
+        self.warm.update(vcn_tree=vcn_tree, vcp_tree=vcp_tree)
+        found = {"vcn_tree": vcn_tree, "vbn_tree": vbn_tree,
+                 "pbias_reference_mid": pbias_mid, "pbias_copy_mid": vdd - pbias_copy_mid,
+                 "vcp_tree": vdd - vcp_tree, "vbp_tree": vdd - vbp_tree,
+                 "nbias_reference_mid": vdd - nbias_mid, "nbias_copy_mid": nbias_copy_mid}
+        currents = {"vcn_tree_branch": vcn_current, "pbias_copy": pbias_current, "vcp_tree_branch": vcp_current,
+                    "nbias_copy": nbias_current}
+        return found, currents
+
+    def taps(self, nodes):
+        """{tap: current} of every tap, the tree solved again from the core's nodes."""
+        found, _ = self.tree(nodes)
+        nodes = dict(nodes, **found)
+        return {tap["name"]: self.tap(tap, nodes)[0] for tap in self.design["taps"]}
 
     def startup(self, vbn, vcn):
         """vst, the node between the kills, and the pull-up current that the kills sink."""
@@ -423,16 +496,17 @@ class Loop:
                    for name, drain in (("startup_injector_vbp", "vbp"), ("startup_injector_vcp", "vcp")))
 
     def tap(self, tap, nodes):
-        """Current, output and middle of a tap with its receiver."""
+        """Current, output and middle of a tap with its receiver, mirroring the tree's reference of its kind."""
         vdd, name = self.vdd, tap["name"]
         mirror, cascode, receiver = tap["mirror"], tap["cascode"], f"{name}_receiver"
+        gate, cascode_gate = (nodes[net] for net in circuit.TAP_GATES[tap["kind"]])
         start = tap["ratio"] * nodes["i1"]
         if tap["kind"] == "nbias":
-            vsg, gate = vdd - nodes["vbp"], vdd - nodes["vcp"]
+            vsg, cascode_down = vdd - gate, vdd - cascode_gate
 
             def middle_of(current):
                 output = self.diode(receiver, current, 0.5 * vdd)
-                return output, self.cascode_source(cascode, current, gate, vdd - output)
+                return output, self.cascode_source(cascode, current, cascode_down, vdd - output)
 
             most = self.current(mirror, vsg, vdd - LEAST_VDS_V, 0.0)
             current = self.branch_current(lambda value: self.current(mirror, vsg, middle_of(value)[1], 0.0), start,
@@ -442,11 +516,11 @@ class Loop:
 
         def middle_of(current):
             output = vdd - self.diode(receiver, current, 0.5 * vdd)
-            return output, self.cascode_source(cascode, current, nodes["vcn"], output)
+            return output, self.cascode_source(cascode, current, cascode_gate, output)
 
-        most = self.current(mirror, nodes["vbn"], vdd - LEAST_VDS_V, 0.0)
-        current = self.branch_current(lambda value: self.current(mirror, nodes["vbn"], middle_of(value)[1], 0.0),
-                                      start, most, mirror)
+        most = self.current(mirror, gate, vdd - LEAST_VDS_V, 0.0)
+        current = self.branch_current(lambda value: self.current(mirror, gate, middle_of(value)[1], 0.0), start,
+                                      most, mirror)
         output, middle = middle_of(current)
         return current, output, middle
 
@@ -493,6 +567,9 @@ class Loop:
         vst, vst_kill, currents["startup"] = self.startup(nodes["vbn"], self.vcn)
         nodes.update(vst=vst, vst_kill=vst_kill)
         solution.leaks["injectors"] = self.injected(nodes)
+        tree_nodes, tree_currents = self.tree(nodes)
+        nodes.update(tree_nodes)
+        currents.update(tree_currents)
         for tap in self.design["taps"]:
             tap_current, output, middle = self.tap(tap, dict(nodes, i1=current))
             currents[tap["name"]] = tap_current
@@ -511,6 +588,7 @@ class Loop:
         vcn = self.vcn_branch(nodes["vbp"])[0]
         vcp = self.vcp_branch(nodes["vbn"], vcn)[0]
         self.vcn, self.vcp = gates
+        nodes.update(self.tree(nodes)[0])
         taps = {tap["name"]: self.tap(tap, nodes)[0] for tap in self.design["taps"]}
         return current, taps, (vcn, vcp), nodes
 
@@ -525,17 +603,19 @@ class Loop:
             found[name] = self.headroom_of(name, source - gate, source - drain, vdd - source)
 
         n = {**nodes, "VDD": vdd, "VSS": 0.0}
-        for name, (kind, drain, gate, source) in {**circuit.CORE, **circuit.CASCODE_BIAS}.items():
+        for name, (kind, drain, gate, source) in {**circuit.CORE, **circuit.CASCODE_BIAS, **circuit.TREE,
+                                                  **circuit.TREE_BIAS}.items():
             if name in SATURATED:
                 (pmos if kind == "pmos" else nmos)(name, n[gate], n[drain], n[source])
         for tap in self.design["taps"]:
             name, middle = tap["name"], n[circuit.mid_net(tap["name"])]
+            gate, cascode_gate = (n[net] for net in circuit.TAP_GATES[tap["kind"]])
             if tap["kind"] == "nbias":
-                pmos(tap["mirror"], n["vbp"], middle, vdd)
-                pmos(tap["cascode"], n["vcp"], n[name], middle)
+                pmos(tap["mirror"], gate, middle, vdd)
+                pmos(tap["cascode"], cascode_gate, n[name], middle)
             else:
-                nmos(tap["mirror"], n["vbn"], middle, 0.0)
-                nmos(tap["cascode"], n["vcn"], n[name], middle)
+                nmos(tap["mirror"], gate, middle, 0.0)
+                nmos(tap["cascode"], cascode_gate, n[name], middle)
         return found
 
 

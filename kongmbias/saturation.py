@@ -45,8 +45,9 @@ def conditions():
 
 
 def devices(design):
-    """(cell, device) of the core, its cascode bias and every tap's mirror and cascode, in netlist order."""
-    wanted = {*circuit.CORE, *circuit.CASCODE_BIAS}
+    """(cell, device) of the core, its cascode bias, the tree's references and bias, and every tap's mirror and
+    cascode, in netlist order."""
+    wanted = {*circuit.CORE, *circuit.CASCODE_BIAS, *circuit.TREE, *circuit.TREE_BIAS}
     for tap in design.block.taps:
         wanted.update(circuit.tap_devices(tap.name))
     return [(cell.name, device) for cell in design.block.cells for device in cell.devices if device.name in wanted]

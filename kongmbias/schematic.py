@@ -273,7 +273,14 @@ def columns(block, cell):
             Column("injectors into vbp and vcp", ("startup_injector_vbp", "startup_injector_vcp")),
         ]
     else:
-        found = []
+        found = [
+            Column("copy of p1 into the pbias reference", ("pbias_copy", "pbias_copy_cascode", "pbias_reference_cascode",
+                                                            "pbias_reference")),
+            Column("copy of it into the nbias reference", ("nbias_reference", "nbias_reference_cascode",
+                                                           "nbias_copy_cascode", "nbias_copy")),
+            Column("NMOS cascode bias vcn_tree", ("vcn_tree_source", "vcn_tree_diode")),
+            Column("PMOS cascode bias vcp_tree", ("vcp_tree_diode", "vcp_tree_sink")),
+        ]
         for tap in block.taps:
             stack = (tap.mirror.name, tap.cascode.name) if tap.kind == "nbias" else (tap.cascode.name, tap.mirror.name)
             found.append(Column(f"{tap.name}: {tap.kind} tap at {tap.ratio:g} x I1", stack))
@@ -360,7 +367,7 @@ def symbol(left, right, ports, caption):
     return Symbol("\n".join(lines) + "\n", places, height)
 
 
-CAPTIONS = {"core": "core", "startup": "start-up", "tree": "taps"}
+CAPTIONS = {"core": "core", "startup": "start-up", "tree": "tree and taps"}
 
 
 # the top cell
@@ -391,21 +398,17 @@ def top_sheet(block):
             px, py = symbols[name].places[port]
             sheet.wire(x + px, py, x + px, rail)
 
-    # bias wires from the core to the taps, each named at its middle
-    core, tree = symbols["core"].places, symbols["tree"].places
-    for net in circuit.BIAS_NETS:
-        start, end = spots["core"] + core[net][0], spots["tree"] + tree[net][0]
-        middle = (start + end) / 2
-        sheet.wire(start, core[net][1], middle, core[net][1])
-        sheet.wire(middle, tree[net][1], end, tree[net][1])
-        sheet.place("lab_wire.sym", middle, core[net][1], {"name": sheet.name("l"), "lab": net})
-
-    # probes of the core and the start-up, labelled so that the top cell keeps their names
-    for name, nets in (("core", ("vr", "vd1")), ("startup", (*circuit.BIAS_NETS, "vst"))):
+    # bias nets, labelled at the core, the start-up and the tree, with the core's probes
+    tree = symbols["tree"].places
+    for name, nets in (("core", (*circuit.BIAS_NETS, "vr", "vd1")), ("startup", (*circuit.BIAS_NETS, "vst"))):
         for net in nets:
             px, py = symbols[name].places[net]
             sheet.wire(spots[name] + px, py, spots[name] + px + 60, py)
             sheet.label(spots[name] + px + 60, py, net, right=True)
+    for net in circuit.TREE_PORTS:
+        px, py = tree[net]
+        sheet.wire(spots["tree"] + px - 60, py, spots["tree"] + px, py)
+        sheet.label(spots["tree"] + px - 60, py, net)
 
     # tap outputs to the ports
     for tap in block.taps:

@@ -3,7 +3,8 @@
 Every device's threshold, and the resistor string's resistance, is shifted by a tenth of its own sigma, and the loop
 solved at the shifted state gives the change of I1 and of every tap current. The kit draws each finger and segment
 on its own, so a device of N fingers carries the finger's sigma over sqrt(N), and the devices' contributions add as
-variances. A tap's mirror, cascode and receiver reach that tap alone, so those are solved for the tap only. The
+variances. A tap's mirror, cascode and receiver reach that tap alone, so those are solved for the tap only, and the
+tree's devices reach the taps but not the core, so the tree is solved again for them from the core's nodes. The
 start-up devices are left out: the running loop does not feed back what the injectors still draw, which the engine
 holds below a thousandth of I1.
 """
@@ -38,11 +39,13 @@ class PredictionError(Exception):
 @dataclass(frozen=True)
 class Source:
     """A device whose mismatch the prediction shifts. sigma is its threshold's in V, or the string's relative
-    resistance for the resistor, and tap names the tap that a tap's device reaches alone."""
+    resistance for the resistor; tap names the tap that a tap's device reaches alone, and tree marks a device of the
+    tree's references and their bias."""
 
     name: str
     sigma: float
     tap: str = None
+    tree: bool = False
 
 
 @dataclass(frozen=True)
@@ -97,6 +100,7 @@ def sources(design, coefficients):
     kinds = loop.TABLES
     found = []
     startup = set(circuit.STARTUP)
+    tree = {*circuit.TREE, *circuit.TREE_BIAS}
     taps = {}
     for tap in design["taps"]:
         taps[tap["mirror"]] = taps[tap["cascode"]] = tap["name"]
@@ -104,7 +108,8 @@ def sources(design, coefficients):
         if device["name"] in startup:
             continue
         finger = coefficients.instance(kinds[device["kind"]], device["w_um"], device["l_um"])
-        found.append(Source(device["name"], finger / math.sqrt(device["fingers"]), taps.get(device["name"])))
+        found.append(Source(device["name"], finger / math.sqrt(device["fingers"]), taps.get(device["name"]),
+                            device["name"] in tree))
     for tap in design["taps"]:
         receiver = tap["receiver"]
         finger = coefficients.instance(kinds[receiver["kind"]], receiver["w_um"], receiver["l_um"])
@@ -171,7 +176,12 @@ def predict_at(tables, coefficients, design, corner, temp, vdd):
     for source in found:
         step = STEP * source.sigma
         shift(block, source, step)
-        if source.tap is None:
+        if source.tree:
+            taps = block.taps(nodes)
+            slope = {name: 0.0 for name in start}
+            for name, value in taps.items():
+                slope[name] = (math.log(value) - start[name]) / step
+        elif source.tap is None:
             current, taps, following, _ = block.pass_at(gates)
             shifted = logs(current, taps)
             pushed = [(following[row] - given[row]) / step for row in range(2)]

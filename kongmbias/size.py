@@ -3,18 +3,22 @@
 For each finger size of the tables we count the n1 fingers that give the target gm at the target I1, then try n2's
 finger counts, which set m*K and so the drop on R, and draw the resistor that carries I1 at tt and 27 C. We take the
 largest m*K whose g_mn1*R, solved with the cascodes at every corner and temperature, spreads within 3 %, since a
-larger drop on R makes I1 less sensitive to the offset of n1 and n2. The cascodes, cascode bias, start-up and taps
-follow from rules on those fingers, and the finished block is solved at every bench condition for design.json.
+larger drop on R makes I1 less sensitive to the offset of n1 and n2. The cascodes, cascode bias, start-up and the
+tree follow from rules on those fingers. The finger forms step through tiers of growing area until the predicted
+sigmas meet their targets, and the finished block is solved at every bench condition for design.json.
 """
 
 import math
 import os
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from fractions import Fraction
+from types import SimpleNamespace
 
-from kongmbias import circuit, design_file, gmid, loop
+from kongmbias import circuit, design_file, gmid, loop, mismatch, sigma, tree
 from kongmbias.gmid import TableError, root
 from kongmbias.kits import load_kit
+from kongmbias.layout import block
 from kongmbias.spec import number_text
 
 # search
@@ -33,6 +37,8 @@ CURRENT_BAND = 0.3
 CENTRING_PASSES = 3
 # The band leaves I1 several per cent to either limit, so the centre need not be finer than this.
 CENTRING_TOLERANCE = 0.02
+# the resistor of the found block is drawn to this share of the centred I1
+CENTRED_TOLERANCE = 0.001
 # Full solutions at every corner and temperature cost seconds each, so the candidates tried are counted.
 MOST_TRIED = 8
 # n1 and n2 are first sized at these drain and source-body voltages, which the cascodes and R give roughly
@@ -42,11 +48,11 @@ RESISTOR_PASSES = 6
 
 # rules for the devices around the core
 CASCODE_LENGTH = 0.5
-# p1's VSG must leave room for the NMOS stack at 1.62 V and -40 C, so the PMOS mirror is no longer than this
-LONGEST_P_LENGTH = 1.0
 # cascode gates held while R is first drawn, as shares of VDD
 HELD_GATES = (0.5, 0.3)
 HEADROOM_TARGET_V = 0.1
+# least VDS - VDSAT of every device that must stay saturated, at every stored condition
+HEADROOM_FLOOR_V = 0.05
 # diode sizes of the cascode bias tried for each, nearest their target VGS first
 DIODE_OPTIONS = 3
 PULLUP = (0.5, 20.0)
@@ -61,16 +67,42 @@ RESISTOR_WIDTH = 5.0
 LONGEST_SEGMENT = 8.0
 SHORTEST_SEGMENT = 1.0
 
-# supply budget and headroom
+# finger forms for sigma, the cheapest first: the least gate area of n2 in um2, the length of the PMOS mirror's
+# fingers in um, and the most sigma of a tree reference's own, in %. n2 leads, since it sits in weak inversion at
+# m*K times n1's density and carries most of I1's variance.
+SIGMA_TIERS = ((0.0, 1.0, 1.0), (16.0, 2.0, 0.7), (16.0, 4.0, 0.6), (16.0, 4.0, 0.45))
+# each tap current over its ratio stays inside the band by this many of its sigmas, at every signed-off corner and
+# temperature and at tt and 27 C
+CORNER_SIGMAS = 3.0
+TYPICAL_SIGMAS = 4.0
+TAP_PAIR_LIMIT_PCT = tree.TAP_TARGET_PCT
+# The screen judges each corner condition with the prediction of one of three conditions nearest in temperature, so
+# it passes a candidate this close to its targets and leaves the last word to the whole block.
+SCREEN_SLACK = 0.9
+
+# supply budget, headroom and area. The plain placement of the rows runs to several times the finished floorplan,
+# which aims at this many times the gate area, so the area limit is held on that aim and the placement's own area
+# is printed beside it.
+AREA_LIMIT_UM2 = 15000.0
+FLOORPLAN_SHARE = 3.0
 BUDGET_LIMIT_UA = 60.0
 BUDGET_CONDITION = (125.0, 1.98)
-HEADROOM_CONDITIONS = (("ss", -40.0, 1.62), ("ss", 125.0, 1.62), ("sf", 125.0, 1.62))
+HEADROOM_CONDITIONS = (("ss", -40.0, 1.62), ("fs", -40.0, 1.62), ("ff", -40.0, 1.62), ("ss", 125.0, 1.62),
+                       ("sf", 125.0, 1.62), ("ff", 125.0, 1.62))
 # the start-up kills have least drive and the pull-up most at this temperature and supply
 KILL_CONDITION = (-40.0, 1.98)
 
 TEMPERATURES = design_file.TEMPERATURES
 SUPPLIES = design_file.SUPPLIES
 TYPICAL = ("tt", 27.0)
+
+
+class Screened(Exception):
+    """A candidate whose sigma at tt and 27 C already misses a target; its tier gives way to the next."""
+
+    def __init__(self, misses):
+        self.misses = misses
+        super().__init__("; ".join(miss.text() for miss in misses))
 
 
 class SizingError(Exception):
@@ -97,33 +129,26 @@ def exact(value):
     return Fraction(repr(value)) if isinstance(value, float) else Fraction(value)
 
 
-def p1_fingers(spec, m):
-    """The fewest p1 fingers, at least eight, that give p2 and every nbias tap mirror an even count."""
-    needs = [(None, m)] + [(tap, exact(tap.ratio)) for tap in spec.taps if tap.kind == "nbias"]
-    for count in range(LEAST_P1_FINGERS, MOST_FINGERS + 1, 2):
-        if all(even_whole(share * count) for _, share in needs):
+def p1_fingers(m, share, length=1.0):
+    """The fewest p1 fingers, at least LEAST_P1_FINGERS times the finger's length in um so that p1 keeps its W/L,
+    that give p2 an even count and the tree's copy, share of p1, a whole one."""
+    least = int(round(LEAST_P1_FINGERS * length))
+    for count in range(least, MOST_FINGERS + 1, 2):
+        if even_whole(m * count) and tree.copy_fingers(count, share):
             return count
-    for tap, share in needs[1:]:
-        if not any(even_whole(share * count) and even_whole(m * count)
-                   for count in range(LEAST_P1_FINGERS, MOST_FINGERS + 1, 2)):
-            raise SizingError(f"tap[{tap.index}].ratio",
-                              f"ratio {number_text(tap.ratio)} of p1 needs a whole, even finger count, and none of "
-                              f"{LEAST_P1_FINGERS} to {MOST_FINGERS} p1 fingers gives one with m = {m}")
-    raise SizingError("tap", f"no count of {LEAST_P1_FINGERS} to {MOST_FINGERS} p1 fingers serves every nbias tap "
-                             f"with m = {m}")
+    raise SizingError("tap", f"no count of {least} to {MOST_FINGERS} p1 fingers gives p2 an even count with m = {m} "
+                             f"and the tree's copy {share} of them")
 
 
-def n2_counts(spec, m, n1):
-    """n2 finger counts that give every pbias tap mirror an even count and m*K at least LEAST_MK."""
-    taps = [tap for tap in spec.taps if tap.kind == "pbias"]
+def n2_counts(m, n1):
+    """n2 finger counts that keep m*K between LEAST_MK and LARGEST_MK."""
     found = []
     for count in range(2, n1 + 1, 2):
         if m * n1 / count < LEAST_MK:
             break
         if m * n1 / count > LARGEST_MK:
             continue
-        if all(even_whole(exact(tap.ratio) * count / m) for tap in taps):
-            found.append(count)
+        found.append(count)
     return found
 
 
@@ -132,27 +157,28 @@ def receiver_fingers(tap, n1):
     return int(share) if share.denominator == 1 else None
 
 
-def check_taps(spec, m):
+def check_taps(spec, m, share):
     """Refuses a tap whose ratio no whole finger count can make, before any table is read."""
-    p1_fingers(spec, m)
+    p1_fingers(m, share)
     for tap in spec.taps:
-        if tap.kind == "pbias" and not any(even_whole(exact(tap.ratio) * count / m)
-                                           for count in range(2, MOST_FINGERS + 1, 2)):
+        if not any(tree.tap_fingers(tap.ratio, count, share)
+                   for count in range(2, tree.MOST_REFERENCE_FINGERS + 1, 2)):
             raise SizingError(f"tap[{tap.index}].ratio",
-                              f"ratio {number_text(tap.ratio)} of n2's current needs a whole, even finger count, "
-                              f"and no count of 2 to {MOST_FINGERS} n2 fingers gives one with m = {m}")
+                              f"ratio {number_text(tap.ratio)} of I1 needs an even finger count of a tap mirror "
+                              f"whose reference carries {share} of I1, and no reference of 2 to "
+                              f"{tree.MOST_REFERENCE_FINGERS} fingers gives one")
         if tap.kind == "nbias" and not any(receiver_fingers(tap, count) for count in range(2, MOST_FINGERS + 1, 2)):
             raise SizingError(f"tap[{tap.index}].ratio",
                               f"ratio {number_text(tap.ratio)} of n1 gives its receiver no whole finger count for "
                               f"any count of 2 to {MOST_FINGERS} n1 fingers")
 
 
-def mirror_ratios(spec):
+def mirror_ratios(spec, share):
     """The mirror ratios whose finger counts every tap can use; refuses a tap that none of them serves."""
     usable, refusals = [], []
     for m in MIRROR_RATIOS:
         try:
-            check_taps(spec, m)
+            check_taps(spec, m, share)
         except SizingError as error:
             refusals.append(error)
         else:
@@ -166,7 +192,9 @@ def check_names(spec):
     """Refuses a tap whose name folds onto a net or a device of the block, before any table is read."""
     m = MIRROR_RATIOS[0]
     count = 2 * math.lcm(m.denominator, *(exact(tap.ratio).denominator for tap in spec.taps))
-    candidate = Candidate(spec, (1.0, 1.0), count, count, m, (1.0, 1.0), count)
+    reference = 2 * math.lcm(*(exact(tap.ratio).denominator for tap in spec.taps))
+    forms = tuple(tree.Form(device, 1.0, 1.0, reference, (), 1.0, 0.0) for device in ("nfet", "pfet"))
+    candidate = Candidate(spec, (1.0, 1.0), count, count, m, (1.0, 1.0), 32 * count, forms=forms)
     candidate.resistor = (2, 1.0)
     for index, reason in circuit.clashes(candidate.design()):
         raise SizingError(f"tap[{index}].name", reason)
@@ -237,8 +265,11 @@ def device(name, kind, width, length, fingers, dummies=False):
 class Candidate:
     """A choice of core: n and p finger sizes, counts, m and the resistor; writes the design dictionary."""
 
-    def __init__(self, spec, unit, n1, n2, m, p_unit, p1, cascodes=(CASCODE_LENGTH, CASCODE_LENGTH)):
+    def __init__(self, spec, unit, n1, n2, m, p_unit, p1, cascodes=(CASCODE_LENGTH, CASCODE_LENGTH), forms=None,
+                 tree_cascodes=(CASCODE_LENGTH, CASCODE_LENGTH)):
         self.spec = spec
+        # the tree's copies' share of I1
+        self.share = tree.copy_share(spec.current_ua * 1e-6)
         self.unit = unit
         # the nmos and pmos cascodes' lengths
         self.cascodes = cascodes
@@ -247,8 +278,15 @@ class Candidate:
         self.resistor = None
         self.drop = None
         self.corners = {}
-        self.diodes = {"vcn_diode": unit, "vcp_diode": p_unit}
+        # the factor on I1 that centres the taps with their sigmas, once the whole block is judged
+        self.scale = 1.0
+        self.diodes = {"vcn_diode": unit, "vcp_diode": p_unit, "vcn_tree_diode": unit, "vcp_tree_diode": p_unit}
         self.kill_fingers = KILL_FINGERS[0]
+        # the tree's forms, NMOS and PMOS, and its cascodes' lengths
+        self.forms = forms
+        self.tree_cascodes = tree_cascodes
+        # the vcn branch keeps an eighth of I1 whatever p1's finger length
+        self.vcn_fingers = max(1, p1 // LEAST_P1_FINGERS)
 
     @property
     def mk(self):
@@ -256,8 +294,9 @@ class Candidate:
 
     def text(self):
         width, length = self.unit
-        return (f"n {width:g} x {length:g} um, n1 {self.n1} and n2 {self.n2} fingers, m {self.m}, "
-                f"mK {self.mk:.3g}")
+        p_width, p_length = self.p_unit
+        return (f"n {width:g} x {length:g} um, n1 {self.n1} and n2 {self.n2} fingers, p {p_width:g} x {p_length:g} um, "
+                f"p1 {self.p1} fingers, m {self.m}, mK {self.mk:.3g}")
 
     def design(self):
         spec, (n_width, n_length), (p_width, p_length) = self.spec, self.unit, self.p_unit
@@ -272,8 +311,8 @@ class Candidate:
             device("p2", "pmos", p_width, p_length, p2, True),
             device("pc1", "pmos", p_width, p_cascode, self.p1, True),
             device("pc2", "pmos", p_width, p_cascode, p2, True),
-            device("vcn_source", "pmos", p_width, p_length, 1),
-            device("vcn_source_cascode", "pmos", p_width, p_cascode, 1),
+            device("vcn_source", "pmos", p_width, p_length, self.vcn_fingers),
+            device("vcn_source_cascode", "pmos", p_width, p_cascode, self.vcn_fingers),
             device("vcn_diode", "nmos", *self.diodes["vcn_diode"], 1),
             device("vcp_sink", "nmos", n_width, n_length, 1),
             device("vcp_sink_cascode", "nmos", n_width, n_cascode, 1),
@@ -284,19 +323,39 @@ class Candidate:
             device("startup_injector_vbp", "nmos", *INJECTOR, 1),
             device("startup_injector_vcp", "nmos", *INJECTOR, 1),
         ]
+
+        # tree: copies of p1's form, the references and their cascode bias
+        copy = tree.copy_fingers(self.p1, self.share)
+        n_form, p_form = self.forms
+        n_tree, p_tree = self.tree_cascodes
+        devices += [
+            device("pbias_copy", "pmos", p_width, p_length, copy, copy % 2 == 0),
+            device("pbias_copy_cascode", "pmos", p_width, p_cascode, copy, copy % 2 == 0),
+            device("pbias_reference", "nmos", n_form.width, n_form.length, n_form.reference, True),
+            device("pbias_reference_cascode", "nmos", n_form.width, n_tree, n_form.reference, True),
+            device("nbias_copy", "nmos", n_form.width, n_form.length, n_form.reference, True),
+            device("nbias_copy_cascode", "nmos", n_form.width, n_tree, n_form.reference, True),
+            device("nbias_reference", "pmos", p_form.width, p_form.length, p_form.reference, True),
+            device("nbias_reference_cascode", "pmos", p_form.width, p_tree, p_form.reference, True),
+            device("vcn_tree_source", "pmos", p_width, p_length, self.vcn_fingers),
+            device("vcn_tree_diode", "nmos", *self.diodes["vcn_tree_diode"], 1),
+            device("vcp_tree_sink", "nmos", n_width, n_length, 1),
+            device("vcp_tree_diode", "pmos", *self.diodes["vcp_tree_diode"], 1),
+        ]
+
         taps = []
         for tap in spec.taps:
             mirror, cascode = circuit.tap_devices(tap.name)
             if tap.kind == "nbias":
-                fingers = int(exact(tap.ratio) * self.p1)
-                devices.append(device(mirror, "pmos", p_width, p_length, fingers, True))
-                devices.append(device(cascode, "pmos", p_width, p_cascode, fingers, True))
+                fingers = tree.tap_fingers(tap.ratio, p_form.reference, self.share)
+                devices.append(device(mirror, "pmos", p_form.width, p_form.length, fingers, True))
+                devices.append(device(cascode, "pmos", p_form.width, p_tree, fingers, True))
                 # the receiver keeps n1's finger and density, so that it keeps n1's gm*R
                 receiver = device(f"{tap.name}_receiver", "nmos", n_width, n_length, receiver_fingers(tap, self.n1))
             else:
-                fingers = int(exact(tap.ratio) * self.n2 / self.m)
-                devices.append(device(mirror, "nmos", n_width, n_length, fingers, True))
-                devices.append(device(cascode, "nmos", n_width, n_cascode, fingers, True))
+                fingers = tree.tap_fingers(tap.ratio, n_form.reference, self.share)
+                devices.append(device(mirror, "nmos", n_form.width, n_form.length, fingers, True))
+                devices.append(device(cascode, "nmos", n_form.width, n_tree, fingers, True))
                 given = tap.receiver
                 receiver = device(f"{tap.name}_receiver", "pmos", given.w_um, given.l_um, given.fingers)
             taps.append({"name": tap.name, "kind": tap.kind, "ratio": tap.ratio, "fingers": fingers,
@@ -389,16 +448,26 @@ class Engine:
         self.over_budget = []
         self.failures = []
         self.ratios = list(MIRROR_RATIOS)
+        self.share = tree.copy_share(spec.current_ua * 1e-6)
+        self.coefficients = mismatch.load(tables.folder, self.kit)
+        self.forms = {}
+        # the tier that the last search ended in, where the next one starts, and the sigma targets' misses of the
+        # best design when no tier meets them
+        self.first_tier = 0
+        self.best = None
+        self.shortfall = []
 
     def corner_vdd(self, corner):
         return self.kit.CORNER_SUPPLIES[corner]
 
-    def candidates(self, m, gm=None):
-        """Every core whose n1 meets the target gm, or gm where given."""
+    def candidates(self, m, gm=None, tier=SIGMA_TIERS[0]):
+        """Every core whose n1 meets the target gm, or gm where given, with the finger forms of a sigma tier."""
         gm = gm or self.gm
-        p1 = p1_fingers(self.spec, m)
+        least_area, p_length, _ = tier
+        p1 = p1_fingers(m, self.share, p_length)
         receivers = [tap for tap in self.spec.taps if tap.kind == "nbias"]
         sizes = gmid.sizes(self.tables.grid, "nfet")
+        forms, tree_cascodes = self.tree_forms(tier)
         found = []
         for width, length in sizes:
             if length not in UNIT_LENGTHS or not clean(self.kit, "nfet", width, length):
@@ -406,15 +475,36 @@ class Engine:
             n1 = self.typical.n1_fingers(width, length, self.current, gm, receivers)
             if n1 is None:
                 continue
-            p_unit = (max(self.tables.grid.sizes["pfet"]["widths"]), min(length, LONGEST_P_LENGTH))
+            p_unit = (max(self.tables.grid.sizes["pfet"]["widths"]), p_length)
             cascodes = (self.cascode_length("nfet", width), self.cascode_length("pfet", p_unit[0]))
             if None in cascodes or not clean(self.kit, "pfet", *p_unit):
                 continue
-            found += [Candidate(self.spec, (width, length), n1, n2, m, p_unit, p1, cascodes)
-                      for n2 in n2_counts(self.spec, m, n1)]
+            found += [Candidate(self.spec, (width, length), n1, n2, m, p_unit, p1, cascodes, forms, tree_cascodes)
+                      for n2 in n2_counts(m, n1) if n2 * width * length >= least_area]
         # the largest m*K first, and of equal m*K the least gate area of n1, since the layout grows with it
         found.sort(key=lambda candidate: (-candidate.mk, candidate.n1 * candidate.unit[0] * candidate.unit[1]))
         return found
+
+    def tree_forms(self, tier):
+        """The tree's NMOS and PMOS forms for the spec's current and a tier's limit on a reference's own sigma, and
+        the lengths of their cascodes."""
+        limit = tier[2]
+        key = (limit, self.current)
+        if key not in self.forms:
+            current = float(self.share) * self.current
+            try:
+                forms = tuple(tree.choose(self.tables, self.coefficients, self.kit, device, current,
+                                          [tap.ratio for tap in self.spec.taps if tap.kind == kind], limit,
+                                          self.share,
+                                          lambda device, width, length: clean(self.kit, device, width, length))
+                              for device, kind in (("nfet", "pbias"), ("pfet", "nbias")))
+            except tree.TreeError as error:
+                raise SizingError("tap", str(error)) from None
+            cascodes = tuple(self.cascode_length(form.device, form.width) for form in forms)
+            if None in cascodes:
+                raise SizingError("tap", "no cascode length of the tables reads a clean bin for the tree's forms")
+            self.forms[key] = (forms, cascodes)
+        return self.forms[key]
 
     def cascode_length(self, device, width):
         """The shortest table length, from CASCODE_LENGTH up, whose finger of this width reads a clean bin."""
@@ -505,8 +595,8 @@ class Engine:
                                   0.3, vd2)
         lowest = min(SUPPLIES)
         vcp_down = (lowest - vd2 - sink_cascode.vdsat + vsg_pc1 + p1.vdsat) / 2
-        # branch currents: one p1 finger and one n2 finger
-        vcn_current = pfet.point(p_width, p_length, temp, vdd - vbp, sp1_down, 0.0).id
+        # branch currents: the vcn source's fingers of p1 and one n2 finger
+        vcn_current = candidate.vcn_fingers * pfet.point(p_width, p_length, temp, vdd - vbp, sp1_down, 0.0).id
         vcp_current = nfet.point(n_width, n_length, temp, vbn, nodes["vd2"], 0.0).id
 
         def nearest(table, device_name, current, target):
@@ -522,24 +612,44 @@ class Engine:
                 found.append((abs(vgs - target), (width, length)))
             return [size for _, size in sorted(found)[:DIODE_OPTIONS]]
 
+        # the tree's cascode gates: each reference's drain HEADROOM_TARGET_V above its VDSAT, then its cascode's
+        # VGS on top; the bias branches carry what the core's do
+        copy_current = float(candidate.share) * current
+
+        def tree_gate(table, form, cascode_length):
+            per_finger = copy_current / form.reference
+            vgs = table.vgs_for(per_finger, form.width, form.length, temp, tree.DRAIN_V, 0.0)
+            drain = table.point(form.width, form.length, temp, vgs, tree.DRAIN_V, 0.0).vdsat + HEADROOM_TARGET_V
+            return drain + table.vgs_for(per_finger, form.width, cascode_length, temp, tree.DRAIN_V, drain)
+
+        (n_form, p_form), (n_tree, p_tree) = candidate.forms, candidate.tree_cascodes
         options = {"vcn_diode": nearest(nfet, "nfet", vcn_current, vcn),
-                   "vcp_diode": nearest(pfet, "pfet", vcp_current, vcp_down)}
+                   "vcp_diode": nearest(pfet, "pfet", vcp_current, vcp_down),
+                   "vcn_tree_diode": nearest(nfet, "nfet", vcn_current, tree_gate(nfet, n_form, n_tree)),
+                   "vcp_tree_diode": nearest(pfet, "pfet", vcp_current, tree_gate(pfet, p_form, p_tree))}
         candidate.diodes = {name: sizes[0] for name, sizes in options.items()}
         return options
 
     def best_diodes(self, candidate, options):
         """Of the diode sizes nearest their targets, the ones that leave the most headroom at the headroom
-        conditions, taking vcn's diode and then vcp's. The table's sizes come in steps, so the nearest VGS need not
-        track the cascodes over temperature best. Returns the solutions of the chosen pair."""
-        best = None
-        for name in ("vcn_diode", "vcp_diode"):
+        conditions, taking vcn's diode, vcp's and then the tree's. The table's sizes come in steps, so the nearest
+        VGS need not track the cascodes over temperature best. Each diode is judged on the devices that it biases,
+        the core's or the tree's, the least headroom first and then the next least. Returns the solutions of the
+        chosen diodes."""
+        tree_devices = {*circuit.TREE, *circuit.TREE_BIAS}
+        for tap in self.spec.taps:
+            tree_devices.update(circuit.tap_devices(tap.name))
+        for name in ("vcn_diode", "vcp_diode", "vcn_tree_diode", "vcp_tree_diode"):
+            best = None
+            own = name.endswith("_tree_diode")
             for size in options[name]:
                 trial = dict(candidate.diodes, **{name: size})
                 candidate.diodes = trial
                 heads = solve_all(self.tables, candidate.design(), HEADROOM_CONDITIONS, True, self.jobs)
                 if any(isinstance(solution, Exception) for solution in heads.values()):
                     continue
-                least = worst_headroom(heads)[0]
+                least = sorted(value for solution in heads.values() for device, value in solution.headroom.items()
+                               if (device in tree_devices) == own)
                 if best is None or least > best[0]:
                     best = (least, trial, heads)
             if best is None:
@@ -582,8 +692,9 @@ class Engine:
     def typical_solution(self, candidate, gates):
         return loop.solve(self.tables, candidate.design(), *TYPICAL, self.spec.vdd_v, False, gates)
 
-    def fit_resistor(self, candidate, gates=None):
-        """Draws R so that I1 at tt and 27 C meets the target, correcting the guess with the solved loop."""
+    def fit_resistor(self, candidate, gates=None, tolerance=CURRENT_TOLERANCE):
+        """Draws R so that I1 at tt and 27 C meets the target within tolerance, correcting the guess with the
+        solved loop."""
         width, length = candidate.unit
         drop = candidate.drop or self.typical.drop(width, length, candidate.n1, candidate.n2, candidate.m,
                                                    self.current)
@@ -591,7 +702,7 @@ class Engine:
             candidate.resistor = self.typical.resistor_length(drop, self.current)
             candidate.drop = drop
             solution = self.typical_solution(candidate, gates)
-            if abs(solution.i1_a / self.current - 1) <= CURRENT_TOLERANCE:
+            if abs(solution.i1_a / self.current - 1) <= tolerance:
                 return solution
             # I1 goes nearly as 1/R
             drop *= solution.i1_a / self.current
@@ -603,13 +714,21 @@ class Engine:
         self.failures.append(f"{candidate.text()}, fails: {reason}")
         return None
 
-    def try_candidate(self, candidate):
-        """(spread in %, typical solution) of a candidate, with its R and cascode bias drawn, or None."""
+    def try_candidate(self, candidate, screen=True):
+        """(spread in %, typical solution) of a candidate, with its R and cascode bias drawn, or None. With screen, a
+        candidate whose sigma already misses a target raises Screened before the costlier steps."""
         try:
             vdd = self.spec.vdd_v
             solution = self.fit_resistor(candidate, tuple(share * vdd for share in HELD_GATES))
             options = self.bias_diodes(candidate, solution)
             solution = self.fit_resistor(candidate)
+            corners = solve_all(self.tables, candidate.design(), self.corner_conditions(), False, self.jobs)
+            failed = [error for error in corners.values() if isinstance(error, Exception)]
+            if failed:
+                return self.fail(candidate, failed[0])
+            screened = self.screen(candidate, solution, corners) if screen else []
+            if screened:
+                raise Screened(screened)
             budget = self.size_kills(candidate)
             if budget is None or not self.within_budget(candidate, budget):
                 return None
@@ -657,31 +776,41 @@ class Engine:
         return solutions
 
     def search(self):
-        """(design, {condition: Solution}) of the first candidate, largest m*K first, that meets the spread, the
-        budget, the headroom and the injector check, with I1 at tt and 27 C on self.current."""
+        """(candidate, design, {condition: Solution}) of the first candidate, sigma tier by tier and largest m*K
+        first, that meets the spread, the budget, the headroom floor, the injector check and the sigma targets, with
+        I1 at tt and 27 C on self.current. A tier whose first whole candidate misses a sigma target gives way to the
+        next, since its other candidates share its finger forms and have less drop on R. Where no tier meets the
+        sigma targets, the best design is returned and self.shortfall holds a line for each target missed."""
         count = 0
-        for m in self.ratios:
-            for candidate in self.candidates(m)[:MOST_TRIED]:
-                count += 1
-                tried = self.try_candidate(candidate)
-                if not tried:
-                    continue
-                spread, _ = tried
-                if spread_width(spread) > SPREAD_LIMIT_PCT:
-                    continue
-                design = candidate.design()
-                try:
-                    solutions = self.operating_points(design)
-                    if not self.within_budget(candidate, solutions):
-                        continue
-                    check_headroom(solutions)
-                    check_injectors(solutions)
-                    check_spread(solutions, design["vdd_v"])
-                except SizingError as error:
-                    self.log(f"size: {candidate.text()}: {error.reason}")
-                    self.refusals.append(error)
-                    continue
+        self.best, self.shortfall, self.screened = None, [], False
+        for index in range(self.first_tier, len(SIGMA_TIERS)):
+            tier = SIGMA_TIERS[index]
+            found = self.search_tier(tier, count)
+            count = found[0]
+            if found[1] is None:
+                continue
+            candidate, design, solutions, misses = found[1]
+            # a larger tier helps the sigma targets alone, so the others are reported where they are met
+            if not [miss for miss in misses if miss.target in SIGMA_TARGETS]:
+                self.log(f"size: tier {index + 1} of {len(SIGMA_TIERS)}, {candidate.text()}: meets the sigma targets")
+                self.first_tier = index
+                self.shortfall = [miss.line() for miss in misses]
                 return candidate, design, solutions
+            self.log(f"size: tier {index + 1} of {len(SIGMA_TIERS)}, {candidate.text()}: " + "; ".join(
+                miss.text() for miss in misses))
+            if self.best is None or shortfall(misses) < shortfall(self.best[3]):
+                self.best = (candidate, design, solutions, misses, index)
+        # where the screen refused every tier, the last is judged whole all the same, so that the best block is written
+        if self.best is None and self.screened:
+            index = len(SIGMA_TIERS) - 1
+            count, found = self.search_tier(SIGMA_TIERS[index], count, screen=False)
+            if found is not None:
+                self.best = (*found, index)
+        if self.best is not None:
+            candidate, design, solutions, misses, index = self.best
+            self.first_tier = index
+            self.shortfall = [miss.line() for miss in misses]
+            return candidate, design, solutions
         # a current over the budget fails whatever else is changed, so it is named first
         if self.over_budget:
             value, text, condition = min(self.over_budget)
@@ -699,11 +828,102 @@ class Engine:
         raise SizingError("reference.gm_us", f"no core meets the gm and current targets with a g_mn1*R spread within "
                                              f"{SPREAD_LIMIT_PCT:g} %{figure}")
 
+    def search_tier(self, tier, count, screen=True):
+        """(count, (candidate, design, solutions, misses)) of the first whole candidate of one tier, or (count, None)
+        where none is whole or the screen refuses the tier."""
+        try:
+            self.tree_forms(tier)
+        except SizingError as error:
+            self.log(f"size: tier {SIGMA_TIERS.index(tier) + 1} of {len(SIGMA_TIERS)}: {error.reason}")
+            self.refusals.append(error)
+            return count, None
+        for m in self.ratios:
+            for candidate in self.candidates(m, tier=tier)[:MOST_TRIED]:
+                count += 1
+                try:
+                    tried = self.try_candidate(candidate, screen)
+                except Screened as screened:
+                    self.log(f"size: {candidate.text()}: screened out, " + "; ".join(
+                        miss.text() for miss in screened.misses))
+                    self.screened = True
+                    return count, None
+                if not tried:
+                    continue
+                spread, _ = tried
+                if spread_width(spread) > SPREAD_LIMIT_PCT:
+                    continue
+                design = candidate.design()
+                try:
+                    solutions = self.operating_points(design)
+                    if not self.within_budget(candidate, solutions):
+                        continue
+                    check_headroom(solutions)
+                    check_injectors(solutions)
+                    check_spread(solutions, design["vdd_v"])
+                except SizingError as error:
+                    self.log(f"size: {candidate.text()}: {error.reason}")
+                    self.refusals.append(error)
+                    continue
+                misses, candidate.scale = self.misses(design, solutions)
+                return count, (candidate, design, solutions, misses)
+        return count, None
+
+    # sigma
+
+    def judged(self, design):
+        """The conditions where the sigma targets are judged: every signed-off corner and temperature, each corner
+        at its own supply."""
+        return [(corner, temp, self.corner_vdd(corner)) for corner in self.kit.CORNERS for temp in TEMPERATURES]
+
+    def misses(self, design, solutions, centred=True):
+        """(misses, scale) of a whole design: the sigma targets, the headroom floor and the area that it misses, and
+        the factor on I1 that centres its taps with their sigmas. The sigma targets are judged at the currents that
+        the factor gives, or at the design's own with centred False."""
+        conditions = self.judged(design)
+        predictions = sigma.predict_all(self.tables, design, conditions, self.jobs)
+        currents = {condition: tap_currents(solutions[condition], design) for condition in conditions}
+        nominal = self.spec.current_ua * 1e-6
+        scale = sigma_scale(currents, predictions, design, nominal)
+        found = sigma_misses(scaled(currents, scale if centred else 1.0), predictions, design, nominal)
+        value, name, condition = worst_headroom(solutions)
+        if value < HEADROOM_FLOOR_V:
+            found.append(Miss("headroom floor", value * 1e3, HEADROOM_FLOOR_V * 1e3, None, name,
+                              f"the cascode bias at {condition}"))
+        area = FLOORPLAN_SHARE * gate_area(design)
+        if area > AREA_LIMIT_UM2:
+            found.append(Miss("area", area, AREA_LIMIT_UM2, None, design["top"],
+                              f"{FLOORPLAN_SHARE:g} times the gate area, the finished floorplan's aim"))
+        return found, scale
+
+    def screen(self, candidate, solution, corners):
+        """The sigma targets that a candidate misses by more than the screen's slack, judged from its predictions at
+        tt and 27 C and at the conditions of least and greatest I1, and from its I1 at each corner condition, each
+        tap taken at its ratio of I1. Each condition takes the prediction nearest to it in temperature."""
+        design = candidate.design()
+        typical = (*TYPICAL, self.spec.vdd_v)
+        least = min(corners, key=lambda condition: corners[condition].i1_a)
+        greatest = max(corners, key=lambda condition: corners[condition].i1_a)
+        try:
+            found = sigma.predict_all(self.tables, design, [typical, least, greatest], self.jobs)
+        except (loop.LoopError, TableError, sigma.PredictionError) as error:
+            return [Miss("prediction", 0.0, 0.0, typical, "I1", str(error))]
+        currents, predictions = {}, {}
+        for condition, corner in corners.items():
+            nearest = min(found, key=lambda known: abs(known[1] - condition[1]))
+            currents[condition] = {tap["name"]: corner.i1_a for tap in design["taps"]}
+            predictions[condition] = found[nearest]
+        currents[typical] = {tap["name"]: solution.i1_a for tap in design["taps"]}
+        predictions[typical] = found[typical]
+        nominal = self.spec.current_ua * 1e-6
+        scale = sigma_scale(currents, predictions, design, nominal)
+        return sigma_misses(scaled(currents, scale), predictions, design, nominal, SCREEN_SLACK)
+
     def size(self):
         """(design, {condition: Solution}). The first candidate that solves at every corner, with R drawn for the
         spec's current, shows how I1 moves over the corners and temperatures; the search then sizes for I1 at tt and
-        27 C in the middle of the specification's band, and again if its own block would centre elsewhere."""
-        self.ratios = mirror_ratios(self.spec)
+        27 C in the middle of the specification's band, and again if its own block would centre elsewhere. Within
+        that tolerance, the found block's resistor is drawn once more for the centre that its sigmas ask."""
+        self.ratios = mirror_ratios(self.spec, self.share)
         check_names(self.spec)
         nominal = self.current
         nearest = self.nearest(nominal)[0]
@@ -716,8 +936,11 @@ class Engine:
         for _ in range(CENTRING_PASSES):
             self.reachable(self.current, ", the tt, 27 C current that centres I1 in its band")
             candidate, design, solutions = self.search()
-            centre = self.centre(nominal, candidate.corners)
+            centre = self.current * candidate.scale
             if abs(centre / self.current - 1) <= CENTRING_TOLERANCE:
+                if abs(centre / self.current - 1) > CENTRED_TOLERANCE:
+                    self.current = centre
+                    design, solutions = self.redrawn(candidate)
                 break
             self.current = centre
             self.tried, self.refusals, self.over_budget, self.failures = [], [], [], []
@@ -725,6 +948,25 @@ class Engine:
             raise SizingError("reference.current_ua", f"the centre of I1 did not settle in {CENTRING_PASSES} searches")
         design["current_ua"] = round(self.current * 1e6, 4)
         design["operating_points"] = [operating_point(solution) for solution in solutions.values()]
+        return design, solutions
+
+    def redrawn(self, candidate):
+        """(design, solutions) of a found candidate with its resistor drawn again for self.current, judged again at
+        its own currents. A few tenths of a per cent of I1 move a tap's margin by a tenth of a sigma, so the string
+        is drawn closer than in the search."""
+        try:
+            self.fit_resistor(candidate, tolerance=CENTRED_TOLERANCE)
+        except (loop.LoopError, TableError) as error:
+            raise SizingError("reference.current_ua", f"{candidate.text()} does not solve at the centred current "
+                                                      f"{self.current * 1e6:.4g} uA: {error}") from None
+        design = candidate.design()
+        solutions = self.operating_points(design)
+        check_budget(supply_budget(solutions))
+        check_headroom(solutions)
+        check_injectors(solutions)
+        check_spread(solutions, design["vdd_v"])
+        misses, candidate.scale = self.misses(design, solutions, centred=False)
+        self.shortfall = [miss.line() for miss in misses]
         return design, solutions
 
     def first_corners(self, gm):
@@ -802,10 +1044,161 @@ def worst_headroom(solutions):
     return min(found)
 
 
-def check_headroom(solutions):
+def check_headroom(solutions, floor=0.0):
     value, name, condition = worst_headroom(solutions)
-    if value < 0:
-        raise SizingError("supply.vdd_v", f"{name} has {value * 1e3:.0f} mV of headroom (VDS - VDSAT) at {condition}")
+    if value < floor:
+        raise SizingError("supply.vdd_v", f"{name} has {value * 1e3:.1f} mV of headroom (VDS - VDSAT) at {condition}, "
+                                          f"under the floor of {floor * 1e3:.1f} mV")
+
+
+# sigma targets
+
+@dataclass(frozen=True)
+class Miss:
+    """A target that a design misses: its name, the design's figure, the target's limit, the condition and the
+    figure's name, and what limited it."""
+
+    target: str
+    figure: float
+    limit: float
+    condition: tuple
+    name: str
+    limiter: str
+
+    @property
+    def share(self):
+        """How far the figure falls short, as the limit over the figure for a least margin and the figure over the
+        limit otherwise; above 1 for a miss."""
+        if self.target in MARGIN_TARGETS:
+            return self.limit / self.figure if self.figure > 0 else math.inf
+        return self.figure / self.limit if self.limit > 0 else math.inf
+
+    def text(self):
+        place = f" at {where(self.condition)}" if self.condition else ""
+        unit = {"tap against tap": " %", "area": " um2", "headroom floor": " mV"}.get(self.target, " sigmas")
+        return f"{self.target} {self.name} {self.figure:.3g}{unit} against {self.limit:.3g}{unit}{place}"
+
+    def line(self):
+        return f"size: target not met: {self.text()}, limited by {self.limiter}"
+
+
+MARGIN_TARGETS = ("three sigmas in the band", "four sigmas in the band", "headroom floor")
+SIGMA_TARGETS = ("tap against tap", "three sigmas in the band", "four sigmas in the band")
+
+
+def shortfall(misses):
+    """The worst share of a list of misses, the figure that picks the best design when none meets its targets."""
+    return max((miss.share for miss in misses), default=0.0)
+
+
+def tap_currents(solution, design):
+    """{tap: current over its ratio} of a Solution."""
+    return {tap["name"]: solution.currents[tap["name"]] / tap["ratio"] for tap in design["taps"]}
+
+
+def limiter(figure):
+    """The sources of the two largest shares of a figure's variance."""
+    return " and ".join(f"{name} ({100 * share:.0f} %)" for name, share in figure.shares()[:2])
+
+
+def sigma_misses(currents, predictions, design, nominal, slack=1.0):
+    """The worst miss of each sigma target: tap against tap at tt and 27 C, and each tap current over its ratio
+    inside the band by CORNER_SIGMAS of its sigma at every condition given and by TYPICAL_SIGMAS at tt and 27 C.
+    currents is {condition: {tap: current over ratio}}, predictions {condition: Prediction}; slack scales every
+    target, for the screen."""
+    low, high = (1 - CURRENT_BAND) * nominal, (1 + CURRENT_BAND) * nominal
+    if set(currents) != set(predictions):
+        raise SizingError("reference.current_ua", "the tap currents and the predictions cover different conditions")
+    worst = {}
+
+    def keep(miss):
+        if miss.share > 1 and (miss.target not in worst or miss.share > worst[miss.target].share):
+            worst[miss.target] = miss
+
+    for condition in currents:
+        prediction = predictions[condition]
+        typical = condition[:2] == TYPICAL
+        needed = (TYPICAL_SIGMAS if typical else CORNER_SIGMAS) * slack
+        target = MARGIN_TARGETS[1] if typical else MARGIN_TARGETS[0]
+        for tap in design["taps"]:
+            name = tap["name"]
+            figure = prediction.figures[name]
+            deviation = figure.sigma_pct / 100
+            value = currents[condition][name]
+            margin = min(1 - low / value, high / value - 1) / deviation
+            keep(Miss(target, margin, needed, condition, name, limiter(figure)))
+        if typical:
+            for name in sigma.ratio_names(design):
+                figure = prediction.figures[name]
+                keep(Miss("tap against tap", figure.sigma_pct, TAP_PAIR_LIMIT_PCT / slack, condition, name,
+                          limiter(figure)))
+    return [worst[target] for target in ("tap against tap", *MARGIN_TARGETS) if target in worst]
+
+
+def sigma_scale(currents, predictions, design, nominal):
+    """The factor on every tap current that centres them in the band with their sigmas: the geometric mean of the
+    least factor that keeps every tap its sigmas above the lower limit and the greatest that keeps it below the upper
+    one. Sigma grows in the cold, where I1 is least, so this centre sits above the span's own."""
+    low, high = (1 - CURRENT_BAND) * nominal, (1 + CURRENT_BAND) * nominal
+    least, greatest = 0.0, math.inf
+    for condition, prediction in predictions.items():
+        needed = TYPICAL_SIGMAS if condition[:2] == TYPICAL else CORNER_SIGMAS
+        for tap in design["taps"]:
+            value = currents[condition][tap["name"]]
+            deviation = needed * prediction.figures[tap["name"]].sigma_pct / 100
+            least = max(least, low / (value * max(1 - deviation, 1e-3)))
+            greatest = min(greatest, high / (value * (1 + deviation)))
+    if not (0 < least and greatest < math.inf):
+        raise SizingError("reference.current_ua", "no tap current to centre")
+    return math.sqrt(least * greatest)
+
+
+def scaled(currents, scale):
+    return {condition: {name: value * scale for name, value in taps.items()} for condition, taps in currents.items()}
+
+
+def gate_area(design):
+    """The gate area of every device of the block in um2, the tap receivers left out, since they belong to the
+    bench."""
+    return sum(device["w_um"] * device["l_um"] * device["fingers"] for device in design["devices"])
+
+
+def margins(currents, predictions, design, nominal):
+    """{tap: (least margin in sigmas, condition)} over the conditions given, each margin the distance of the tap's
+    current over its ratio to the nearer limit of the band, in its own sigmas."""
+    low, high = (1 - CURRENT_BAND) * nominal, (1 + CURRENT_BAND) * nominal
+    found = {}
+    for condition, prediction in predictions.items():
+        for tap in design["taps"]:
+            name = tap["name"]
+            value = currents[condition][name]
+            margin = min(1 - low / value, high / value - 1) / (prediction.figures[name].sigma_pct / 100)
+            if name not in found or margin < found[name][0]:
+                found[name] = (margin, condition)
+    return found
+
+
+def margin_lines(design, solutions, predictions, nominal, kit):
+    """The least margin of every tap over the signed-off corners and temperatures, and at tt and 27 C, in sigmas."""
+    judged = [(corner, temp, kit.CORNER_SUPPLIES[corner]) for corner in kit.CORNERS for temp in TEMPERATURES]
+    currents = {condition: tap_currents(solutions[condition], design) for condition in judged}
+    typical = (*TYPICAL, kit.CORNER_SUPPLIES[TYPICAL[0]])
+    corners = margins(currents, {condition: predictions[condition] for condition in judged}, design, nominal)
+    at_typical = margins(currents, {typical: predictions[typical]}, design, nominal)
+    lines = [f"margin of each tap current over its ratio to the band of +/-{100 * CURRENT_BAND:g} %, in its sigmas "
+             f"(targets {CORNER_SIGMAS:g} at the {len(judged)} signed-off conditions, {TYPICAL_SIGMAS:g} at "
+             f"{where(typical)}):"]
+    for tap in design["taps"]:
+        margin, condition = corners[tap["name"]]
+        lines.append(f"  {tap['name']:8} {margin:5.2f} at {where(condition)}, {at_typical[tap['name']][0]:5.2f} at "
+                     f"{where(typical)}")
+    return lines
+
+
+def block_area(design):
+    """The area of the block's layout as it is drawn, in um2."""
+    drawn = SimpleNamespace(kit=load_kit(design["kit"]), block=circuit.describe(design), data=design)
+    return block.build(drawn)[2]["area_um2"]
 
 
 def check_injectors(solutions):
@@ -826,13 +1219,18 @@ def operating_point(solution):
             "gmr": round(solution.gmr, 5), "supply_ua": round(solution.supply_a * 1e6, 4), "nodes": nodes}
 
 
+# the devices that the printed table lists, besides the resistor and the tap mirrors
+LISTED_DEVICES = ("n1", "n2", "p1", "p2", "nc1", "pc1", "vcn_diode", "vcp_diode", "startup_kill", "pbias_copy",
+                  "pbias_reference", "nbias_copy", "nbias_reference", "vcn_tree_diode", "vcp_tree_diode")
+
+
 def report(design, solutions):
     """The lines that `kon-gmbias size` prints: the devices, the core, the budget and the headroom."""
     devices = {entry["name"]: entry for entry in design["devices"]}
 
     # devices, resistor and taps, each column as wide as its longest entry
     rows = [("device", "count", "W / L (um)", "kind")]
-    for name in ("n1", "n2", "p1", "p2", "nc1", "pc1", "vcn_diode", "vcp_diode", "startup_kill"):
+    for name in LISTED_DEVICES:
         entry = devices[name]
         rows.append((name, str(entry["fingers"]), f"{entry['w_um']:g} / {entry['l_um']:g}", entry["kind"]))
     resistor = design["resistor"]
@@ -846,6 +1244,8 @@ def report(design, solutions):
     widths = [max(len(row[column]) for row in rows) for column in range(3)]
     lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, (*widths, 0))).rstrip() for row in rows]
 
+    lines.append(f"gate area {gate_area(design):.0f} um2; plain placement {block_area(design):.0f} um2, limit "
+                 f"{AREA_LIMIT_UM2:g} um2")
     typical = solutions[(*TYPICAL, design["vdd_v"])] if (*TYPICAL, design["vdd_v"]) in solutions else None
     if typical:
         lines.append(f"tt, 27 C: I1 {typical.i1_a * 1e6:.3f} uA, g_mn1 {typical.gm_s * 1e6:.2f} uS, "
@@ -854,7 +1254,7 @@ def report(design, solutions):
     # supply budget
     temp, vdd = BUDGET_CONDITION
     lines.append(f"supply budget at {temp:g} C, {vdd:g} V (uA):")
-    lines.append(f"  {'corner':6} {'I1':>7} {'core':>7} {'bias':>7} {'start':>7} {'taps':>7} {'total':>7}")
+    lines.append(f"  {'corner':6} {'I1':>7} {'core':>7} {'bias':>7} {'start':>7} {'tree':>7} {'taps':>7} {'total':>7}")
     for (corner, at_temp, at_vdd), solution in solutions.items():
         if (at_temp, at_vdd) != (temp, vdd):
             continue
@@ -862,8 +1262,9 @@ def report(design, solutions):
         core = currents["p1"] + currents["p2"]
         bias = currents["vcn_branch"] + currents["vcp_branch"]
         taps = sum(currents[tap["name"]] for tap in design["taps"])
+        tree_branches = sum(currents[name] for name in TREE_BRANCHES)
         lines.append(f"  {corner:6} {solution.i1_a * 1e6:7.2f} {core:7.2f} {bias:7.2f} {currents['startup']:7.2f} "
-                     f"{taps:7.2f} {solution.supply_a * 1e6:7.2f}")
+                     f"{tree_branches:7.2f} {taps:7.2f} {solution.supply_a * 1e6:7.2f}")
 
     # headroom, each device at its own worst condition
     lines.append(f"least headroom VDS - VDSAT of each device over the {len(solutions)} operating points:")
@@ -872,6 +1273,10 @@ def report(design, solutions):
         lines.append(f"  {name:20} {value * 1e3:5.0f} mV at {place}")
 
     return lines + worst_lines(solutions, design["vdd_v"])
+
+
+# the tree's branches in a Solution's currents
+TREE_BRANCHES = ("pbias_copy", "nbias_copy", "vcn_tree_branch", "vcp_tree_branch")
 
 
 def worst_lines(solutions, vdd):

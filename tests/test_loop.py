@@ -31,10 +31,12 @@ def with_fingers(source, **fingers):
 
 def probe_deck(design):
     """The saturation deck, which is the dc bench with |VDS| - |VDSAT| of each device printed, with the nodes, the
-    supply current and the tap outputs printed too."""
+    tree's gates, the supply current and the tap outputs printed too."""
     lines = []
     for net in NODES:
         lines += [f"let node_{net} = {benches.at_end(f'v(xdut.{net})')}", f'echo "node_{net} = $&node_{net}"']
+    for net in circuit.TREE_NETS:
+        lines += [f"let node_{net} = {benches.at_end(f'v(xdut.xtree.{net})')}", f'echo "node_{net} = $&node_{net}"']
     for tap in design.taps:
         name = tap["name"].lower()
         lines += [f"let node_{name} = {benches.at_end(f'v({name})')}", f'echo "node_{name} = $&node_{name}"']
@@ -81,6 +83,13 @@ def test_nodes_match_ngspice(solved, simulated, condition):
 
 
 @pytest.mark.parametrize("condition", CONDITIONS, ids=lambda condition: "_".join(f"{part}" for part in condition))
+def test_tree_gates_match_ngspice(solved, simulated, condition):
+    solution, figures = solved[condition], simulated[condition]
+    for net in circuit.TREE_NETS:
+        assert solution.nodes[net] == pytest.approx(figures[f"node_{net}"], abs=NODE_AGREEMENT_V), net
+
+
+@pytest.mark.parametrize("condition", CONDITIONS, ids=lambda condition: "_".join(f"{part}" for part in condition))
 def test_tap_outputs_match_ngspice(solved, simulated, general_module, condition):
     solution, figures = solved[condition], simulated[condition]
     for tap in general_module.data["taps"]:
@@ -98,13 +107,20 @@ def test_supply_current_matches_ngspice(solved, simulated, condition):
 @pytest.mark.parametrize("condition", CONDITIONS, ids=lambda condition: "_".join(f"{part}" for part in condition))
 def test_headroom_matches_ngspice(solved, simulated, condition):
     solution, figures = solved[condition], simulated[condition]
-    compared = 0
+    compared = set()
     for name, value in solution.headroom.items():
         figure = f"{saturation.PREFIX}{name.lower()}"
         if figure in figures:
             assert value == pytest.approx(figures[figure] / 1e3, abs=HEADROOM_AGREEMENT_V), name
-            compared += 1
-    assert compared == len(solution.headroom)
+            compared.add(name)
+
+    assert sorted(set(solution.headroom) - compared) == []
+
+
+def test_saturation_deck_prints_every_device_whose_headroom_is_judged(solved, general_module):
+    printed = {device.name for _, device in saturation.devices(general_module)}
+    for solution in solved.values():
+        assert sorted(set(solution.headroom) - printed) == []
 
 
 def test_current_matches_ngspice(solved, simulated, general_module):
@@ -199,5 +215,5 @@ def test_lookup_failure_is_one_loop_line(full_tables, general_module):
 
 def test_every_probed_net_is_solved(solved, general_module):
     for solution in solved.values():
-        for net in (*circuit.PROBES, *(tap["name"] for tap in general_module.data["taps"])):
+        for net in (*circuit.PROBES, *circuit.TREE_NETS, *(tap["name"] for tap in general_module.data["taps"])):
             assert net in solution.nodes

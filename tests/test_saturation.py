@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from kongmbias import ngspice, saturation, schematic
+from kongmbias import circuit, ngspice, saturation, schematic
 from kongmbias.saturation import SaturationError, below_zero, least_margins
 
 NAMES = ["sat_n1", "sat_p1"]
@@ -64,7 +64,8 @@ def test_no_runs_fail():
 def test_deck_prints_every_device_that_must_be_saturated(general):
     text = saturation.deck(general)
     names = saturation.figures(general)
-    assert len(names) == 14 + 2 * len(general.taps)
+    assert len(names) == len(circuit.CORE) + len(circuit.CASCODE_BIAS) + len(circuit.TREE) + len(circuit.TREE_BIAS) \
+        + 2 * len(general.taps)
     for name in names:
         assert text.count(f'echo "{name} = $&{name}"') == 1
     assert "@m.xdut.xcore.xvcp_sink_cascode_0.msky130_fd_pr__nfet_01v8[vdsat]" in text

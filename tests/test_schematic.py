@@ -160,17 +160,21 @@ def test_netlist_holds_the_description(general, texts):
     assert schematic.differences(general.kit, general.block, texts) == []
 
 
+# the core's nets that the tree reads, in order and with the first two swapped
+TREE_PORTS = " ".join(circuit.TREE_PORTS)
+SWAPPED_PORTS = " ".join((*circuit.TREE_PORTS[1::-1], *circuit.TREE_PORTS[2:]))
+
 PLANTED = [
     ("gmbias_general_core", "Xn1_5 vd1 vbn vr VSS", "Xn1_5 vd1 vbn VSS VSS", "n1_5 sits on vd1 vbn VSS VSS"),
-    ("gmbias_general_core", "Xn1_5 vd1 vbn vr VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5",
-     "Xn1_5 vd1 vbn vr VSS sky130_fd_pr__nfet_01v8 L=1 W=1", "n1_5 has W, L, nf and m of ('1', '1', '1', '1')"),
+    ("gmbias_general_core", "Xn1_5 vd1 vbn vr VSS sky130_fd_pr__nfet_01v8 L=4 W=2",
+     "Xn1_5 vd1 vbn vr VSS sky130_fd_pr__nfet_01v8 L=4 W=1", "n1_5 has W, L, nf and m of ('1', '4', '1', '1')"),
     ("gmbias_general_core", "Xn1_5 vd1 vbn vr VSS sky130_fd_pr__nfet_01v8", "Xn1_5 vd1 vbn vr VSS sky130_fd_pr__pfet_01v8",
      "n1_5 sits on vd1 vbn vr VSS as sky130_fd_pr__pfet_01v8"),
     ("gmbias_general_core", "nf=1 m=1\nXn1_5 ", "nf=1 m=2\nXn1_5 ", "has W, L, nf and m of"),
     ("gmbias_general_startup", "Xstartup_kill_1 ", "Xstartup_kill_2 ", "startup_kill_1 is missing"),
-    ("gmbias_general_tree", ".subckt gmbias_general_tree VDD VSS vbn vbp",
-     ".subckt gmbias_general_tree VDD VSS vbp vbn", "the subcircuit line is not"),
-    ("gmbias_general", "xtree VDD VSS vbn vbp vcn vcp NBIAS0", "xtree VDD VSS vbn vbp vcn vcp net1",
+    ("gmbias_general_tree", f".subckt gmbias_general_tree VDD VSS {TREE_PORTS}",
+     f".subckt gmbias_general_tree VDD VSS {SWAPPED_PORTS}", "the subcircuit line is not"),
+    ("gmbias_general", f"xtree VDD VSS {TREE_PORTS} NBIAS0", f"xtree VDD VSS {TREE_PORTS} net1",
      "gmbias_general: the subcells are"),
 ]
 

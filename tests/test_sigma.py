@@ -6,7 +6,7 @@ import statistics
 import numpy
 import pytest
 
-from kongmbias import loop, mismatch, ngspice, sigma
+from kongmbias import circuit, loop, mismatch, ngspice, sigma
 from kongmbias.kits import model_library
 
 TYPICAL = ("tt", 27.0, 1.8)
@@ -82,12 +82,13 @@ def test_replica_adds_its_own_offset(typical):
 
 def test_mirror_contribution_by_hand(typical, full_tables, coefficients, general):
     # A PBIAS mirror moves its tap by its gm/ID times its own threshold sigma, both at its operating point: VGS on
-    # vbn, VDS on its middle node. Its cascode's source drops as the current grows, which takes a few per cent of
-    # that back near the mirror's saturation edge, so the loop reads 3.4 % less than this bound.
+    # the tree's vbn_tree, VDS on its middle node. Its cascode's source drops as the current grows, which takes a few
+    # per cent of that back near the mirror's saturation edge, so the loop reads a little less than this bound.
     nodes = general.points[TYPICAL]
     mirror = general.block.device("PBIAS0_mirror")
     table = full_tables.get("nfet", "tt")
-    point = table.point(mirror.w_um, mirror.l_um, 27.0, nodes["vbn"], nodes["pbias0_mid"], 0.0)
+    gate = nodes[circuit.TAP_GATES["pbias"][0]]
+    point = table.point(mirror.w_um, mirror.l_um, 27.0, gate, nodes["pbias0_mid"], 0.0)
     device = coefficients.instance("nfet", mirror.w_um, mirror.l_um) / math.sqrt(mirror.fingers)
     hand = 100 * point.gm / point.id * device
     found = abs(typical.figures["PBIAS0"].contributions["PBIAS0_mirror"])
@@ -108,11 +109,13 @@ def pair_deck(kit, mirror, gate, drain):
 
 
 def test_mirror_pair_against_its_own_monte_carlo(typical, general, tmp_path):
-    # 200 pairs of one PBIAS mirror finger at the tap's operating point. The prediction's ratio of the two PBIAS taps
-    # comes from their mirrors, each of eight fingers, so one finger's pair reads sqrt(8) times that.
+    # 200 pairs of one PBIAS mirror finger at the tap's operating point, its gate on the tree's vbn_tree. The
+    # prediction's ratio of the two PBIAS taps comes from their mirrors, each of N fingers, so one finger's pair
+    # reads sqrt(N) times that.
     nodes = general.points[TYPICAL]
     mirror = general.block.device("PBIAS0_mirror")
-    ngspice.run(pair_deck(general.kit, mirror, nodes["vbn"], nodes["pbias0_mid"]), tmp_path, "pairs")
+    gate = nodes[circuit.TAP_GATES["pbias"][0]]
+    ngspice.run(pair_deck(general.kit, mirror, gate, nodes["pbias0_mid"]), tmp_path, "pairs")
     currents = numpy.loadtxt(tmp_path / "currents.txt", ndmin=2)[0, 1:]
     assert currents.shape == (2 * PAIRS,) and numpy.all(currents > 0)
     measured = 100 * statistics.stdev(numpy.log(currents[0::2] / currents[1::2]))

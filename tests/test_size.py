@@ -6,10 +6,11 @@ import os
 import re
 from fractions import Fraction
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from kongmbias import cli, design_file, loop, mismatch, sigma, size
+from kongmbias import cli, design_file, loop, mismatch, sigma, size, tree
 from kongmbias.spec import load
 from spec_files import writer
 
@@ -24,33 +25,57 @@ def case(tmp_path):
 
 # finger counts
 
-def test_p1_fingers_of_the_general_taps():
-    assert size.p1_fingers(load(ROOT / "designs" / "general.toml"), HALF) == 8
+QUARTER = Fraction(1, 4)
 
 
-@pytest.mark.parametrize("ratio, m, fingers", [
-    (0.5, HALF, 8),
-    (0.25, HALF, 8),
-    (0.3, HALF, 20),
-    (0.125, HALF, 16),
-    (0.5, Fraction(1, 4), 8),
+def test_p1_fingers_of_the_general_mirror():
+    assert size.p1_fingers(HALF, QUARTER) == 8
+
+
+@pytest.mark.parametrize("m, length, fingers", [
+    (HALF, 1.0, 8),
+    (Fraction(1, 4), 1.0, 8),
+    (Fraction(1, 8), 1.0, 16),
+    (HALF, 0.5, 4),
+    (HALF, 2.0, 16),
+    (HALF, 4.0, 32),
 ])
-def test_p1_fingers_serve_each_nbias_ratio(case, ratio, m, fingers):
-    spec = load(case(("tap[0].ratio", ratio)))
-    assert size.p1_fingers(spec, m) == fingers
+def test_p1_fingers_give_an_even_p2_and_a_whole_copy(m, length, fingers):
+    count = size.p1_fingers(m, QUARTER, length)
+    assert count == fingers
+    assert count >= size.LEAST_P1_FINGERS * length
+    assert size.even_whole(m * count) and tree.copy_fingers(count, QUARTER)
+
+    # the fewest: no smaller even count of at least the least gives both
+    least = int(round(size.LEAST_P1_FINGERS * length))
+    assert not [smaller for smaller in range(least, count, 2)
+                if size.even_whole(m * smaller) and tree.copy_fingers(smaller, QUARTER)]
 
 
-def test_n2_counts_give_every_pbias_mirror_an_even_count(case):
-    spec = load(case(("tap[2].ratio", 0.75)))
-    # 0.75 * n2 / (1/2) must be even: n2 a multiple of 4
-    assert size.n2_counts(spec, HALF, 32) == [4, 8]
+def test_p1_fingers_grow_for_a_smaller_copy():
+    # a sixteenth of 8 fingers is a half, and of 16 a whole one
+    assert size.p1_fingers(HALF, Fraction(1, 16)) == 16
+
+
+def test_p1_fingers_that_no_count_serves_are_refused(monkeypatch):
+    monkeypatch.setattr(size, "MOST_FINGERS", 8)
+    # 8 fingers at m = 1/8 leave p2 one finger, which is odd
+    with pytest.raises(size.SizingError) as caught:
+        size.p1_fingers(Fraction(1, 8), QUARTER)
+    assert caught.value.key == "tap"
 
 
 def test_n2_counts_keep_mk_between_its_bounds():
-    spec = load(ROOT / "designs" / "general.toml")
-    counts = size.n2_counts(spec, HALF, 32)
+    counts = size.n2_counts(HALF, 32)
     assert all(size.LEAST_MK <= 0.5 * 32 / count <= size.LARGEST_MK for count in counts)
     assert counts == [4, 6, 8, 10]
+
+
+def test_a_pbias_ratio_no_longer_limits_n2(case):
+    # 0.75 once needed n2 a multiple of 4; its mirror now counts the tree's reference fingers
+    spec = load(case(("tap[2].ratio", 0.75)))
+    assert size.mirror_ratios(spec, QUARTER) == list(size.MIRROR_RATIOS)
+    assert size.n2_counts(HALF, 32) == [4, 6, 8, 10]
 
 
 def test_receiver_fingers_follow_n1():
@@ -71,7 +96,8 @@ def test_designed_receivers_keep_n1s_finger(general):
 
 def test_design_of_a_candidate_passes_the_design_check():
     spec = load(ROOT / "designs" / "general.toml")
-    candidate = size.Candidate(spec, (1.0, 1.0), 32, 4, HALF, (4.0, 1.0), 8)
+    forms = (tree.Form("nfet", 4.0, 8.0, 2, (4, 4), 12.8, 0.55), tree.Form("pfet", 4.0, 4.0, 6, (12, 12), 13.5, 0.8))
+    candidate = size.Candidate(spec, (1.0, 1.0), 32, 4, HALF, (4.0, 1.0), 8, forms=forms)
     candidate.resistor = (4, 4.19)
     design = candidate.design()
     design["operating_points"] = json.loads((ROOT / "views" / "general" / "design.json").read_text())[
@@ -79,8 +105,15 @@ def test_design_of_a_candidate_passes_the_design_check():
     design_file.check(design)
     fingers = {device["name"]: device["fingers"] for device in design["devices"]}
     assert (fingers["n1"], fingers["n2"], fingers["p1"], fingers["p2"]) == (32, 4, 8, 4)
-    assert [tap["fingers"] for tap in design["taps"]] == [4, 4, 4, 4]
     assert design["k"] == 8 and design["m"] == 0.5
+
+    # the tree: a quarter of p1 in the copy, the forms' references, and taps of half I1 on them
+    assert (fingers["pbias_copy"], fingers["pbias_copy_cascode"]) == (2, 2)
+    assert (fingers["pbias_reference"], fingers["nbias_copy"], fingers["nbias_reference"]) == (2, 2, 6)
+    assert [tap["fingers"] for tap in design["taps"]] == [12, 12, 4, 4]
+    kinds = {device["name"]: (device["kind"], device["w_um"], device["l_um"]) for device in design["devices"]}
+    assert kinds["NBIAS0_mirror"] == kinds["nbias_reference"] == ("pmos", 4.0, 4.0)
+    assert kinds["PBIAS0_mirror"] == kinds["pbias_reference"] == ("nmos", 4.0, 8.0)
 
 
 # refusals before the tables
@@ -102,12 +135,25 @@ def refused(path, key, words, tmp_path, capsys):
 
 def test_ratio_of_no_whole_count_is_refused(case, tmp_path, capsys):
     path = case(("tap[1].ratio", 0.333))
-    refused(path, "tap[1].ratio", "needs a whole, even finger count", tmp_path, capsys)
+    refused(path, "tap[1].ratio", "finger count of a tap mirror whose reference carries", tmp_path, capsys)
 
 
 def test_pbias_ratio_of_no_whole_count_is_refused(case, tmp_path, capsys):
     path = case(("tap[3].ratio", 0.3333))
-    refused(path, "tap[3].ratio", "of n2's current needs a whole, even finger count", tmp_path, capsys)
+    refused(path, "tap[3].ratio", "finger count of a tap mirror whose reference carries", tmp_path, capsys)
+
+
+@pytest.mark.parametrize("ratio, refused", [(0.03125, False), (0.015625, True)])
+def test_ratio_just_past_the_largest_reference_is_refused(case, ratio, refused):
+    # at a quarter of I1, 1/32 gets an even tap mirror on a reference of 16 fingers and 1/64 needs one of 32
+    spec = load(case(("tap[2].ratio", ratio)))
+    if refused:
+        with pytest.raises(size.SizingError) as caught:
+            size.check_taps(spec, HALF, QUARTER)
+        assert caught.value.key == "tap[2].ratio"
+        assert f"{tree.MOST_REFERENCE_FINGERS} fingers gives one" in caught.value.reason
+    else:
+        size.check_taps(spec, HALF, QUARTER)
 
 
 def test_unreachable_gm_is_refused(case, full_tables, tmp_path, capsys):
@@ -212,9 +258,10 @@ def test_budget_of_no_point_fails():
 # headroom
 
 def headroom_points(first, second):
+    """Every headroom condition, n2 given first at ss, -40 C and second at sf, 125 C."""
     points = {condition: solution(*condition, 30.0, {"n1": 0.2, "p1": 0.2}) for condition in size.HEADROOM_CONDITIONS}
-    points[size.HEADROOM_CONDITIONS[0]].headroom.update(n2=first)
-    points[size.HEADROOM_CONDITIONS[2]].headroom.update(n2=second)
+    points[("ss", -40.0, 1.62)].headroom.update(n2=first)
+    points[("sf", 125.0, 1.62)].headroom.update(n2=second)
     return points
 
 
@@ -236,11 +283,35 @@ def test_headroom_just_below_zero_is_refused():
     with pytest.raises(size.SizingError) as caught:
         size.check_headroom(headroom_points(-0.001, 0.05))
     assert caught.value.key == "supply.vdd_v"
-    assert "n2 has -1 mV of headroom (VDS - VDSAT) at ss, -40 C, 1.62 V" in caught.value.reason
+    assert "n2 has -1.0 mV of headroom (VDS - VDSAT) at ss, -40 C, 1.62 V" in caught.value.reason
 
 
 def test_headroom_just_above_zero_passes():
     size.check_headroom(headroom_points(0.001, 0.05))
+
+
+def floor_points(value):
+    """Stand-ins that hold headroom alone, vcp_sink's at fs, -40 C the least."""
+    return {("ss", 125.0, 1.62): SimpleNamespace(headroom={"n2": 0.2, "p1": 0.15}),
+            ("fs", -40.0, 1.62): SimpleNamespace(headroom={"n2": 0.2, "vcp_sink": value})}
+
+
+def test_headroom_just_under_the_floor_is_refused():
+    with pytest.raises(size.SizingError) as caught:
+        size.check_headroom(floor_points(0.049), size.HEADROOM_FLOOR_V)
+    assert caught.value.key == "supply.vdd_v"
+    assert caught.value.reason == ("vcp_sink has 49.0 mV of headroom (VDS - VDSAT) at fs, -40 C, 1.62 V, under the "
+                                   "floor of 50.0 mV")
+
+
+@pytest.mark.parametrize("value, refused", [(size.HEADROOM_FLOOR_V - 1e-4, True),
+                                            (size.HEADROOM_FLOOR_V + 1e-4, False)])
+def test_headroom_floor_just_past_and_just_inside(value, refused):
+    if refused:
+        with pytest.raises(size.SizingError, match="vcp_sink has"):
+            size.check_headroom(floor_points(value), size.HEADROOM_FLOOR_V)
+    else:
+        size.check_headroom(floor_points(value), size.HEADROOM_FLOOR_V)
 
 
 def test_headroom_of_no_point_fails():
@@ -324,9 +395,9 @@ def test_candidate_line_names_the_corner_conditions(full_tables, monkeypatch, or
         return {condition: solution(*condition, 30.0, gmr=gmr.get(condition, 1.3)) for condition in conditions[::order]}
 
     monkeypatch.setattr(size, "solve_all", solve_all)
-    monkeypatch.setattr(size, "check_headroom", lambda solutions: None)
+    monkeypatch.setattr(size, "check_headroom", lambda solutions, *floor: None)
     for name, value in (("fit_resistor", solution("tt", 27.0, 1.8, 30.0)), ("bias_diodes", None), ("size_kills", {}),
-                        ("within_budget", True), ("best_diodes", {})):
+                        ("within_budget", True), ("best_diodes", {}), ("screen", [])):
         monkeypatch.setattr(engine, name, lambda *arguments, value=value, **keywords: value)
     assert engine.try_candidate(Screened()) is not None
     assert lines == ["size: stand-in core: g_mn1*R 1.3000, spread -2.00 % at ss, -40 C, 1.62 V to +0.40 % at ff, "
@@ -340,7 +411,7 @@ def test_device_table_columns_start_at_the_same_offsets(general, tap):
     data = copy.deepcopy(general.data)
     data["taps"][0]["name"] = tap
     lines = size.report(data, points(TYPICAL_POINT))
-    table = lines[:next(index for index, line in enumerate(lines) if line.startswith("tt, 27 C: "))]
+    table = lines[:next(index for index, line in enumerate(lines) if line.startswith("gate area "))]
     starts = [table[0].index(title) for title in ("device", "count", "W / L (um)", "kind")]
     assert starts[0] == 0
 
@@ -357,7 +428,164 @@ def test_device_table_columns_start_at_the_same_offsets(general, tap):
                                     "nmos"]
     assert rows[tap][:3] == [tap, str(data["taps"][0]["fingers"]), f"{mirror['w_um']:g} / {mirror['l_um']:g}"]
     assert rows["r"][3] == "xhigh_po segments in series"
-    assert len(rows) == 1 + 9 + 1 + len(data["taps"])
+    assert len(rows) == 1 + len(size.LISTED_DEVICES) + 1 + len(data["taps"])
+
+
+# sigma targets, with stand-in predictions
+
+NOMINAL = 10e-6
+# the band's limits, 7 and 13 uA
+LOW, HIGH = (1 - size.CURRENT_BAND) * NOMINAL, (1 + size.CURRENT_BAND) * NOMINAL
+TAP_DESIGN = {"taps": [{"name": name, "kind": name[:5].lower(), "ratio": 0.5}
+                       for name in ("NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")]}
+CORNER = ("ss", -40.0, 1.62)
+HOT = ("ff", 125.0, 1.98)
+TYPICAL_CONDITION = ("tt", 27.0, 1.8)
+# a figure of 5 %, its variance 64 % from the mirror and 36 % from n2
+FIVE = {"NBIAS0_mirror": 4.0, "n2": 3.0}
+
+
+def prediction(condition, first=None, pair=0.5):
+    """A Prediction with NBIAS0's contributions given as first, every other tap at 1 %, PBIAS0 against PBIAS1 at
+    pair % and NBIAS0 against NBIAS1 at 0.5 %."""
+    figures = {name: sigma.Figure(name, {"n2": 1.0}) for name in ("NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")}
+    if first:
+        figures["NBIAS0"] = sigma.Figure("NBIAS0", first)
+    figures["NBIAS0/NBIAS1"] = sigma.Figure("NBIAS0/NBIAS1", {"NBIAS0_mirror": 0.5})
+    figures["PBIAS0/PBIAS1"] = sigma.Figure("PBIAS0/PBIAS1", {"PBIAS0_mirror": pair})
+    assert sorted(figures) == sorted(["NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1", *sigma.ratio_names(TAP_DESIGN)])
+    return sigma.Prediction(condition, figures)
+
+
+def currents_at(condition, first):
+    """{condition: {tap: current over its ratio}}, NBIAS0's given as first and the others on the nominal current."""
+    return {condition: {"NBIAS0": first, "NBIAS1": NOMINAL, "PBIAS0": NOMINAL, "PBIAS1": NOMINAL}}
+
+
+def misses_at(condition, first, contributions=FIVE, pair=0.5):
+    return size.sigma_misses(currents_at(condition, first), {condition: prediction(condition, contributions, pair)},
+                             TAP_DESIGN, NOMINAL)
+
+
+@pytest.mark.parametrize("factor, missed", [(0.999, True), (1.001, False)])
+def test_three_sigmas_at_a_corner_just_past_and_just_inside(factor, missed):
+    # 5 % three times over from the band's lower limit
+    edge = LOW / (1 - 3 * 0.05)
+    found = misses_at(CORNER, edge * factor)
+    if missed:
+        (miss,) = found
+        assert (miss.target, miss.name, miss.condition, miss.limit) == ("three sigmas in the band", "NBIAS0", CORNER,
+                                                                        size.CORNER_SIGMAS)
+        assert miss.figure == pytest.approx(3.0, rel=0.01) and miss.figure < 3.0
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("factor, missed", [(1.001, True), (0.999, False)])
+def test_four_sigmas_at_tt_and_27_c_just_past_and_just_inside(factor, missed):
+    # 5 % four times over up to the band's upper limit
+    edge = HIGH / (1 + 4 * 0.05)
+    found = misses_at(TYPICAL_CONDITION, edge * factor)
+    if missed:
+        (miss,) = found
+        assert (miss.target, miss.name, miss.condition, miss.limit) == ("four sigmas in the band", "NBIAS0",
+                                                                        TYPICAL_CONDITION, size.TYPICAL_SIGMAS)
+        assert miss.figure == pytest.approx(4.0, rel=0.01) and miss.figure < 4.0
+    else:
+        assert found == []
+
+
+def test_four_sigmas_at_a_corner_are_not_asked():
+    edge = HIGH / (1 + 4 * 0.05)
+    assert misses_at(HOT, edge * 1.01) == []
+
+
+@pytest.mark.parametrize("pair, missed", [(1.001, True), (0.999, False)])
+def test_tap_against_tap_just_past_and_just_inside(pair, missed):
+    found = misses_at(TYPICAL_CONDITION, NOMINAL, pair=pair)
+    if missed:
+        (miss,) = found
+        assert (miss.target, miss.name, miss.condition) == ("tap against tap", "PBIAS0/PBIAS1", TYPICAL_CONDITION)
+        assert (miss.figure, miss.limit) == (pytest.approx(pair), size.TAP_PAIR_LIMIT_PCT)
+        assert miss.limiter == "PBIAS0_mirror (100 %)"
+    else:
+        assert found == []
+
+
+def test_tap_against_tap_at_a_corner_is_not_asked():
+    assert misses_at(CORNER, NOMINAL, pair=1.5) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worse_of_two_conditions_is_named_in_either_order(order):
+    # 2.5 sigmas of 5 % from the lower limit at ss, -40 C and 2 sigmas at ff, 125 C
+    entries = [(CORNER, LOW / (1 - 2.5 * 0.05)), (HOT, LOW / (1 - 2 * 0.05))][::order]
+    currents, predictions = {}, {}
+    for condition, value in entries:
+        currents.update(currents_at(condition, value))
+        predictions[condition] = prediction(condition, FIVE)
+    (miss,) = size.sigma_misses(currents, predictions, TAP_DESIGN, NOMINAL)
+    assert (miss.condition, miss.name) == (HOT, "NBIAS0")
+    assert miss.figure == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda currents, predictions: currents[CORNER].pop("PBIAS1"),
+    lambda currents, predictions: predictions[CORNER].figures.pop("PBIAS1"),
+    lambda currents, predictions: predictions[TYPICAL_CONDITION].figures.pop("PBIAS0/PBIAS1"),
+    lambda currents, predictions: currents.pop(TYPICAL_CONDITION),
+], ids=["tap missing from currents", "tap missing from a prediction", "ratio missing from a prediction",
+        "condition missing from currents"])
+def test_a_missing_tap_or_condition_fails(garble):
+    currents = {**currents_at(CORNER, NOMINAL), **currents_at(TYPICAL_CONDITION, NOMINAL)}
+    predictions = {condition: prediction(condition) for condition in (CORNER, TYPICAL_CONDITION)}
+    garble(currents, predictions)
+    with pytest.raises((KeyError, size.SizingError, sigma.PredictionError)):
+        size.sigma_misses(currents, predictions, TAP_DESIGN, NOMINAL)
+
+
+def test_a_condition_without_a_prediction_fails():
+    currents = {**currents_at(CORNER, NOMINAL), **currents_at(HOT, 0.5 * NOMINAL)}
+    with pytest.raises((KeyError, size.SizingError, sigma.PredictionError)):
+        size.sigma_misses(currents, {CORNER: prediction(CORNER)}, TAP_DESIGN, NOMINAL)
+
+
+def test_a_scale_of_no_tap_current_fails():
+    with pytest.raises(size.SizingError, match="no tap current to centre"):
+        size.sigma_scale({}, {}, TAP_DESIGN, NOMINAL)
+
+
+def given_miss(target, figure, limit):
+    return size.Miss(target, figure, limit, CORNER, "NBIAS0", "NBIAS0_mirror (64 %) and n2 (36 %)")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shortfall_takes_the_worst_share_in_either_order(order):
+    # 3 over 2 sigmas is 1.5, and 1.2 % over 1 % is 1.2
+    misses = [given_miss("three sigmas in the band", 2.0, 3.0), given_miss("tap against tap", 1.2, 1.0)][::order]
+    assert size.shortfall(misses) == pytest.approx(1.5)
+    assert size.shortfall([]) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shortfall_of_unequal_margins_in_either_order(order):
+    misses = [given_miss("three sigmas in the band", 2.5, 3.0),
+              given_miss("four sigmas in the band", 2.0, 4.0)][::order]
+    assert size.shortfall(misses) == pytest.approx(2.0)
+
+
+def test_miss_line_names_the_target_the_figure_and_the_limiter():
+    (found,) = misses_at(CORNER, LOW / (1 - 2.5 * 0.05))
+    assert found.share == pytest.approx(1.2)
+    assert found.line() == ("size: target not met: three sigmas in the band NBIAS0 2.5 sigmas against 3 sigmas at "
+                            "ss, -40 C, 1.62 V, limited by NBIAS0_mirror (64 %) and n2 (36 %)")
+
+
+def test_headroom_floor_miss_reads_in_millivolts():
+    found = size.Miss("headroom floor", 40.0, 50.0, None, "vcp_sink", "the cascode bias at ss, -40 C, 1.62 V")
+    assert found.share == pytest.approx(1.25)
+    assert found.line() == ("size: target not met: headroom floor vcp_sink 40 mV against 50 mV, limited by the "
+                            "cascode bias at ss, -40 C, 1.62 V")
 
 
 # injectors
@@ -398,14 +626,15 @@ def test_a_ratio_that_one_m_cannot_serve_leaves_the_other(monkeypatch):
     monkeypatch.setattr(size, "MIRROR_RATIOS", (HALF, Fraction(1, 8)))
     monkeypatch.setattr(size, "MOST_FINGERS", 8)
     # 8 p1 fingers give p2 one finger at m = 1/8, which is odd
-    assert size.mirror_ratios(load(ROOT / "designs" / "general.toml")) == [HALF]
+    assert size.mirror_ratios(load(ROOT / "designs" / "general.toml"), QUARTER) == [HALF]
 
 
 def test_a_ratio_that_no_m_serves_is_refused(case, monkeypatch):
     monkeypatch.setattr(size, "MIRROR_RATIOS", (HALF, Fraction(1, 8)))
     monkeypatch.setattr(size, "MOST_FINGERS", 8)
+    # no reference of the tree gives 0.333 a whole tap mirror, whatever m
     with pytest.raises(size.SizingError) as caught:
-        size.mirror_ratios(load(case(("tap[0].ratio", 0.375))))
+        size.mirror_ratios(load(case(("tap[0].ratio", 0.333))), QUARTER)
     assert caught.value.key == "tap[0].ratio"
 
 
@@ -486,8 +715,11 @@ def typical_point(design):
 
 def test_current_over_the_budget_is_refused_within_the_counted_candidates(full_tables, tmp_path, capsys,
                                                                           monkeypatch):
-    # Two candidates of each mirror ratio keep the run short; the engine's own count takes minutes on this file.
+    # Two candidates of each mirror ratio in the first sigma tier keep the run short; the engine's own count takes
+    # minutes on this file. The screen is held open, since the budget alone is judged here.
     monkeypatch.setattr(size, "MOST_TRIED", 2)
+    monkeypatch.setattr(size, "SIGMA_TIERS", size.SIGMA_TIERS[:1])
+    monkeypatch.setattr(size.Engine, "screen", lambda engine, *arguments: [])
     path = CASES / "over_budget.toml"
     status, _, log, errors, output = size_command(path, tmp_path, capsys)
     budgets = [float(found[1]) for found in re.finditer(r"the supply budget is ([\d.]+) uA at", "\n".join(log))]
@@ -522,7 +754,8 @@ def test_gm_past_what_the_centred_current_reaches_is_refused_there(full_tables, 
     # reached at the spec's 10 uA, out of reach at the centred current, whose strongest n1 the line names
     engine = size.Engine(load(path), full_tables, jobs=1, log=lambda line: None)
     strongest = strongest_n1(engine, current * 1e-6)
-    assert nearest == pytest.approx(strongest * 1e6, abs=0.05)
+    # The line rounds gm to 0.1 uS and the current to 1 nA, and that current moves gm by a few thousandths of a uS.
+    assert nearest == pytest.approx(strongest * 1e6, abs=0.06)
     assert strongest * (1 + size.GM_TOLERANCE) < gm * 1e-6 <= strongest_n1(engine, 10e-6) * (1 + size.GM_TOLERANCE)
 
 
@@ -552,16 +785,25 @@ class StandIn:
         return self.name
 
 
+def first_only(engine, monkeypatch, candidates):
+    """Gives the engine the stand-ins at the first mirror ratio of the first sigma tier, and no others."""
+    def given(m, gm=None, tier=size.SIGMA_TIERS[0]):
+        return candidates if (m, tier) == (size.MIRROR_RATIOS[0], size.SIGMA_TIERS[0]) else []
+
+    monkeypatch.setattr(engine, "candidates", given)
+    monkeypatch.setattr(engine, "tree_forms", lambda tier: None)
+
+
 @pytest.mark.parametrize("budgets", [(61.5, 60.2, 63.0), (63.0, 60.2, 61.5)])
 def test_search_names_the_least_budget_in_any_order(full_tables, monkeypatch, budgets):
     engine = size.Engine(load(ROOT / "designs" / "general.toml"), full_tables, jobs=1, log=lambda line: None)
     candidates = [StandIn(f"candidate {value}") for value in budgets]
 
-    def over(candidate):
+    def over(candidate, screen=True):
         value = float(candidate.name.split()[-1])
         engine.over_budget.append((value * 1e-6, candidate.text(), "ss, 125 C, 1.98 V"))
 
-    monkeypatch.setattr(engine, "candidates", lambda m: candidates if m == size.MIRROR_RATIOS[0] else [])
+    first_only(engine, monkeypatch, candidates)
     monkeypatch.setattr(engine, "try_candidate", over)
     with pytest.raises(size.SizingError) as caught:
         engine.search()
@@ -572,8 +814,9 @@ def test_search_names_the_least_budget_in_any_order(full_tables, monkeypatch, bu
 
 def test_search_names_why_no_candidate_solves(full_tables, monkeypatch):
     engine = size.Engine(load(ROOT / "designs" / "general.toml"), full_tables, jobs=1, log=lambda line: None)
-    monkeypatch.setattr(engine, "candidates", lambda m: [StandIn("first"), StandIn("second")])
-    monkeypatch.setattr(engine, "try_candidate", lambda candidate: engine.fail(candidate, f"{candidate.name} fails"))
+    first_only(engine, monkeypatch, [StandIn("first"), StandIn("second")])
+    monkeypatch.setattr(engine, "try_candidate",
+                        lambda candidate, screen=True: engine.fail(candidate, f"{candidate.name} fails"))
     with pytest.raises(size.SizingError) as caught:
         engine.search()
     assert caught.value.reason == "no core for 184 uS at 10 uA solves; the first, first, fails: first fails"
@@ -586,11 +829,11 @@ def test_search_names_the_narrowest_spread_and_its_conditions(full_tables, monke
                "narrow": ((-3.2, "ff, -40 C, 1.98 V"), (0.5, "ss, 125 C, 1.62 V"))}
     candidates = [StandIn(name) for name in spreads][::order]
 
-    def tried(candidate):
+    def tried(candidate, screen=True):
         engine.tried.append((candidate.text(), spreads[candidate.name]))
         return spreads[candidate.name], None
 
-    monkeypatch.setattr(engine, "candidates", lambda m: candidates if m == size.MIRROR_RATIOS[0] else [])
+    first_only(engine, monkeypatch, candidates)
     monkeypatch.setattr(engine, "try_candidate", tried)
     with pytest.raises(size.SizingError) as caught:
         engine.search()

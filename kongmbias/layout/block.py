@@ -23,6 +23,18 @@ RINGS = {"nmos": "p", "pmos": "n", "resistor": "p"}
 PMOS_CORE = ("pc1", "p1", "p2", "pc2")
 NMOS_CORE = ("n2", "n1", "nc1", "nc2")
 
+# rough lengths for balancing the rows, in um: a finger's contact column, an array's ends and a segment's room
+FINGER_MARGIN = 0.6
+ARRAY_MARGIN = 1.5
+RESISTOR_MARGIN = 1.5
+
+# the tree's rows
+NBIAS_REFERENCE = ("nbias_reference_cascode", "nbias_reference")
+PBIAS_REFERENCE = ("pbias_reference_cascode", "pbias_reference", "nbias_copy", "nbias_copy_cascode")
+PBIAS_COPY = ("pbias_copy", "pbias_copy_cascode")
+PMOS_TREE_BIAS = ("vcn_tree_source", "vcp_tree_diode")
+NMOS_TREE_BIAS = ("vcn_tree_diode", "vcp_tree_sink")
+
 # The resistor's lower end and n2's sources meet on a track of their own, which joins VSS at one point beside the
 # VSS pin, so that no tap current flows between them. n2 sits next to the resistor to keep that track short.
 STAR = "vss_star"
@@ -39,20 +51,36 @@ def _taps_around(block, kind, core):
     return (*left, *core, *right)
 
 
+def _drawn_length(block, names):
+    """A rough length of the finger arrays of a group, for balancing the rows: each finger's gate length and its
+    contact column, and the room between arrays."""
+    return sum((block.device(name).l_um + FINGER_MARGIN) * (block.device(name).fingers + 2 * block.device(name).dummies)
+               + ARRAY_MARGIN for name in names)
+
+
 def _of(block, part, kind):
     return tuple(device.name for device in block.devices if device.part == part and device.kind == kind)
 
 
 def floorplan(block):
-    """The groups of the upper and the lower row from left to right, each group in a tap ring of its own."""
-    upper = (
-        ("pmos", _taps_around(block, "nbias", PMOS_CORE) + _of(block, "bias", "pmos") + _of(block, "startup", "pmos")),
-        ("nmos", _of(block, "bias", "nmos") + _of(block, "startup", "nmos")),
-    )
-    lower = (
-        ("resistor", ()),
-        ("nmos", _taps_around(block, "pbias", NMOS_CORE)),
-    )
+    """The groups of the upper and the lower row from left to right, each group in a tap ring of its own. The
+    resistor and the NMOS core open the lower row, and every other group joins the shorter row, the longest first.
+    Each reference of the tree sits among the taps that mirror it."""
+    resistor = next(device for device in block.devices if device.kind == "resistor")
+    upper, lower = [], [("resistor", ()), ("nmos", NMOS_CORE)]
+    movable = [
+        ("pmos", PMOS_CORE + PBIAS_COPY + _of(block, "bias", "pmos") + PMOS_TREE_BIAS + _of(block, "startup", "pmos")),
+        ("nmos", _of(block, "bias", "nmos") + NMOS_TREE_BIAS + _of(block, "startup", "nmos")),
+        ("nmos", _taps_around(block, "pbias", PBIAS_REFERENCE)),
+        ("pmos", _taps_around(block, "nbias", NBIAS_REFERENCE)),
+    ]
+    lengths = {"upper": 0.0, "lower": (resistor.w_um + RESISTOR_MARGIN) * (resistor.fingers + 2)
+               + _drawn_length(block, NMOS_CORE)}
+    for kind, names in sorted(movable, key=lambda group: -_drawn_length(block, group[1])):
+        row = min(lengths, key=lambda name: (lengths[name], name != "upper"))
+        (upper if row == "upper" else lower).append((kind, names))
+        lengths[row] += _drawn_length(block, names)
+    upper, lower = tuple(upper), tuple(lower)
     placed = [name for _, names in upper + lower for name in names]
     expected = [device.name for device in block.devices if device.kind != "resistor"]
     wrong = sorted({name for name in set(placed) | set(expected) if placed.count(name) != expected.count(name)})

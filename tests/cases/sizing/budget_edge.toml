@@ -1,4 +1,4 @@
-# The general configuration at 13.2 uA and just inside the supply budget.
+# The general configuration at 11.3 uA and just inside the supply budget.
 
 name = "budget_edge"
 top = "gmbias_budget_edge"
@@ -8,8 +8,8 @@ kit = "sky130"
 vdd_v = 1.8
 
 [reference]
-current_ua = 13.2
-gm_us = 240.0
+current_ua = 11.3
+gm_us = 208.0
 
 [[tap]]
 name = "NBIAS0"

@@ -2,71 +2,45 @@
 Xdut VDD 0 NBIAS0 NBIAS1 PBIAS0 PBIAS1 gmbias_general
 Vdd VDD 0 {vdd}
 Vsense_NBIAS0 NBIAS0 load_NBIAS0 0
-Xload_NBIAS0_0 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_1 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_2 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_3 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_4 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_5 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_6 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_7 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_8 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_9 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_10 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_11 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_12 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_13 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_14 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_15 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_16 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_17 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_18 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_19 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_20 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_21 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_22 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_23 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_24 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_25 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_26 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_27 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_28 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_29 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_30 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS0_31 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xload_NBIAS0_0 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_1 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_2 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_3 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_4 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_5 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_6 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_7 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_8 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_9 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_10 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_11 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_12 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_13 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_14 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_15 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_16 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_17 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS0_18 load_NBIAS0 load_NBIAS0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 Vsense_NBIAS1 NBIAS1 load_NBIAS1 0
-Xload_NBIAS1_0 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_1 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_2 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_3 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_4 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_5 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_6 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_7 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_8 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_9 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_10 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_11 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_12 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_13 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_14 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_15 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_16 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_17 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_18 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_19 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_20 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_21 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_22 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_23 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_24 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_25 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_26 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_27 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_28 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_29 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_30 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
-Xload_NBIAS1_31 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1
+Xload_NBIAS1_0 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_1 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_2 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_3 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_4 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_5 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_6 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_7 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_8 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_9 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_10 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_11 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_12 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_13 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_14 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_15 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_16 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_17 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+Xload_NBIAS1_18 load_NBIAS1 load_NBIAS1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 Vsense_PBIAS0 load_PBIAS0 PBIAS0 0
 Xload_PBIAS0_0 load_PBIAS0 load_PBIAS0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 Xload_PBIAS0_1 load_PBIAS0 load_PBIAS0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
@@ -92,11 +66,11 @@ Xload_PBIAS1_3 load_PBIAS1 load_PBIAS1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 n
 .param corner_sf = {abs(sw_vth0_sky130_fd_pr__nfet_01v8 - (-0.027)) < 1e-06 ? 1 : 0}
 .param corner_fs = {abs(sw_vth0_sky130_fd_pr__nfet_01v8 - (0.027)) < 1e-06 ? 1 : 0}
 Vseed_corner seed_corner 0 {1 * corner_tt + 2 * corner_ss + 3 * corner_ff + 4 * corner_sf + 5 * corner_fs}
-.param seed_vbn = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.7085 + weight_vdd1 * 0.70865 + weight_vdd2 * 0.70877) + weight_temp1 * (weight_vdd0 * 0.6788 + weight_vdd1 * 0.6789 + weight_vdd2 * 0.67899) + weight_temp2 * (weight_vdd0 * 0.64809 + weight_vdd1 * 0.64819 + weight_vdd2 * 0.64828)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.73603 + weight_vdd1 * 0.73619 + weight_vdd2 * 0.73634) + weight_temp1 * (weight_vdd0 * 0.70857 + weight_vdd1 * 0.70868 + weight_vdd2 * 0.70878) + weight_temp2 * (weight_vdd0 * 0.67922 + weight_vdd1 * 0.67934 + weight_vdd2 * 0.67945)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.68069 + weight_vdd1 * 0.68082 + weight_vdd2 * 0.68093) + weight_temp1 * (weight_vdd0 * 0.64918 + weight_vdd1 * 0.64928 + weight_vdd2 * 0.64936) + weight_temp2 * (weight_vdd0 * 0.61702 + weight_vdd1 * 0.61711 + weight_vdd2 * 0.6172)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.66237 + weight_vdd1 * 0.66256 + weight_vdd2 * 0.66272) + weight_temp1 * (weight_vdd0 * 0.63276 + weight_vdd1 * 0.63283 + weight_vdd2 * 0.63294) + weight_temp2 * (weight_vdd0 * 0.60146 + weight_vdd1 * 0.60151 + weight_vdd2 * 0.60156)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.7549 + weight_vdd1 * 0.75501 + weight_vdd2 * 0.75511) + weight_temp1 * (weight_vdd0 * 0.72513 + weight_vdd1 * 0.72522 + weight_vdd2 * 0.7253) + weight_temp2 * (weight_vdd0 * 0.69489 + weight_vdd1 * 0.69498 + weight_vdd2 * 0.69507))}
-.param seed_vbp = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.46403 + weight_vdd1 * 0.64393 + weight_vdd2 * 0.82384) + weight_temp1 * (weight_vdd0 * 0.56117 + weight_vdd1 * 0.74111 + weight_vdd2 * 0.92106) + weight_temp2 * (weight_vdd0 * 0.69878 + weight_vdd1 * 0.87871 + weight_vdd2 * 1.05865)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.45048 + weight_vdd1 * 0.63037 + weight_vdd2 * 0.81028) + weight_temp1 * (weight_vdd0 * 0.54657 + weight_vdd1 * 0.72651 + weight_vdd2 * 0.90646) + weight_temp2 * (weight_vdd0 * 0.68298 + weight_vdd1 * 0.8629 + weight_vdd2 * 1.04283)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.47759 + weight_vdd1 * 0.65749 + weight_vdd2 * 0.83741) + weight_temp1 * (weight_vdd0 * 0.57564 + weight_vdd1 * 0.75558 + weight_vdd2 * 0.93553) + weight_temp2 * (weight_vdd0 * 0.71444 + weight_vdd1 * 0.89438 + weight_vdd2 * 1.07432)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.41943 + weight_vdd1 * 0.59932 + weight_vdd2 * 0.77922) + weight_temp1 * (weight_vdd0 * 0.51653 + weight_vdd1 * 0.69649 + weight_vdd2 * 0.87643) + weight_temp2 * (weight_vdd0 * 0.65428 + weight_vdd1 * 0.83423 + weight_vdd2 * 1.0142)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.50826 + weight_vdd1 * 0.68817 + weight_vdd2 * 0.86809) + weight_temp1 * (weight_vdd0 * 0.60553 + weight_vdd1 * 0.78548 + weight_vdd2 * 0.96543) + weight_temp2 * (weight_vdd0 * 0.74321 + weight_vdd1 * 0.92314 + weight_vdd2 * 1.10309))}
-.param seed_vcn = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.83561 + weight_vdd1 * 0.83597 + weight_vdd2 * 0.83627) + weight_temp1 * (weight_vdd0 * 0.8452 + weight_vdd1 * 0.84546 + weight_vdd2 * 0.84569) + weight_temp2 * (weight_vdd0 * 0.87689 + weight_vdd1 * 0.87719 + weight_vdd2 * 0.87745)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.86874 + weight_vdd1 * 0.86917 + weight_vdd2 * 0.86954) + weight_temp1 * (weight_vdd0 * 0.88291 + weight_vdd1 * 0.8832 + weight_vdd2 * 0.88346) + weight_temp2 * (weight_vdd0 * 0.92175 + weight_vdd1 * 0.92209 + weight_vdd2 * 0.92241)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.8036 + weight_vdd1 * 0.8039 + weight_vdd2 * 0.80415) + weight_temp1 * (weight_vdd0 * 0.80941 + weight_vdd1 * 0.80965 + weight_vdd2 * 0.80985) + weight_temp2 * (weight_vdd0 * 0.83478 + weight_vdd1 * 0.83504 + weight_vdd2 * 0.83527)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.79433 + weight_vdd1 * 0.79479 + weight_vdd2 * 0.79518) + weight_temp1 * (weight_vdd0 * 0.80399 + weight_vdd1 * 0.80412 + weight_vdd2 * 0.80433) + weight_temp2 * (weight_vdd0 * 0.83459 + weight_vdd1 * 0.83475 + weight_vdd2 * 0.83488)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.87716 + weight_vdd1 * 0.87744 + weight_vdd2 * 0.87768) + weight_temp1 * (weight_vdd0 * 0.88694 + weight_vdd1 * 0.88717 + weight_vdd2 * 0.88737) + weight_temp2 * (weight_vdd0 * 0.91952 + weight_vdd1 * 0.9198 + weight_vdd2 * 0.92005))}
-.param seed_vcp = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.37457 + weight_vdd1 * 0.55407 + weight_vdd2 * 0.73367) + weight_temp1 * (weight_vdd0 * 0.44773 + weight_vdd1 * 0.62744 + weight_vdd2 * 0.8072) + weight_temp2 * (weight_vdd0 * 0.55311 + weight_vdd1 * 0.73282 + weight_vdd2 * 0.91259)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.36214 + weight_vdd1 * 0.54159 + weight_vdd2 * 0.72116) + weight_temp1 * (weight_vdd0 * 0.43366 + weight_vdd1 * 0.61336 + weight_vdd2 * 0.79307) + weight_temp2 * (weight_vdd0 * 0.53709 + weight_vdd1 * 0.71667 + weight_vdd2 * 0.89633)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.38708 + weight_vdd1 * 0.56661 + weight_vdd2 * 0.74624) + weight_temp1 * (weight_vdd0 * 0.46159 + weight_vdd1 * 0.64131 + weight_vdd2 * 0.82108) + weight_temp2 * (weight_vdd0 * 0.56893 + weight_vdd1 * 0.74863 + weight_vdd2 * 0.92839)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.33366 + weight_vdd1 * 0.51308 + weight_vdd2 * 0.69264) + weight_temp1 * (weight_vdd0 * 0.4063 + weight_vdd1 * 0.58608 + weight_vdd2 * 0.76583) + weight_temp2 * (weight_vdd0 * 0.51134 + weight_vdd1 * 0.69113 + weight_vdd2 * 0.87098)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.41536 + weight_vdd1 * 0.59489 + weight_vdd2 * 0.77452) + weight_temp1 * (weight_vdd0 * 0.48892 + weight_vdd1 * 0.66864 + weight_vdd2 * 0.84841) + weight_temp2 * (weight_vdd0 * 0.59483 + weight_vdd1 * 0.77455 + weight_vdd2 * 0.95431))}
-.param seed_vst = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.00226 + weight_vdd1 * 0.00381 + weight_vdd2 * 0.00577) + weight_temp1 * (weight_vdd0 * 0.00237 + weight_vdd1 * 0.00372 + weight_vdd2 * 0.00535) + weight_temp2 * (weight_vdd0 * 0.00264 + weight_vdd1 * 0.00382 + weight_vdd2 * 0.0052)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.00181 + weight_vdd1 * 0.00303 + weight_vdd2 * 0.00459) + weight_temp1 * (weight_vdd0 * 0.00187 + weight_vdd1 * 0.00294 + weight_vdd2 * 0.00426) + weight_temp2 * (weight_vdd0 * 0.00208 + weight_vdd1 * 0.00304 + weight_vdd2 * 0.00417)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.00287 + weight_vdd1 * 0.00485 + weight_vdd2 * 0.00734) + weight_temp1 * (weight_vdd0 * 0.003 + weight_vdd1 * 0.00469 + weight_vdd2 * 0.00671) + weight_temp2 * (weight_vdd0 * 0.00332 + weight_vdd1 * 0.00476 + weight_vdd2 * 0.00644)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.00234 + weight_vdd1 * 0.00409 + weight_vdd2 * 0.00633) + weight_temp1 * (weight_vdd0 * 0.0024 + weight_vdd1 * 0.00387 + weight_vdd2 * 0.00567) + weight_temp2 * (weight_vdd0 * 0.00263 + weight_vdd1 * 0.00389 + weight_vdd2 * 0.00537)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.0022 + weight_vdd1 * 0.0036 + weight_vdd2 * 0.00533) + weight_temp1 * (weight_vdd0 * 0.00235 + weight_vdd1 * 0.0036 + weight_vdd2 * 0.00509) + weight_temp2 * (weight_vdd0 * 0.00265 + weight_vdd1 * 0.00377 + weight_vdd2 * 0.00507))}
+.param seed_vbn = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.68347 + weight_vdd1 * 0.6835 + weight_vdd2 * 0.68353) + weight_temp1 * (weight_vdd0 * 0.65778 + weight_vdd1 * 0.65783 + weight_vdd2 * 0.65786) + weight_temp2 * (weight_vdd0 * 0.63256 + weight_vdd1 * 0.63259 + weight_vdd2 * 0.63261)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.70163 + weight_vdd1 * 0.70167 + weight_vdd2 * 0.70172) + weight_temp1 * (weight_vdd0 * 0.67662 + weight_vdd1 * 0.67666 + weight_vdd2 * 0.67669) + weight_temp2 * (weight_vdd0 * 0.65261 + weight_vdd1 * 0.65263 + weight_vdd2 * 0.65266)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.66491 + weight_vdd1 * 0.66495 + weight_vdd2 * 0.66499) + weight_temp1 * (weight_vdd0 * 0.63895 + weight_vdd1 * 0.639 + weight_vdd2 * 0.63903) + weight_temp2 * (weight_vdd0 * 0.61303 + weight_vdd1 * 0.61306 + weight_vdd2 * 0.61308)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.65347 + weight_vdd1 * 0.65352 + weight_vdd2 * 0.65356) + weight_temp1 * (weight_vdd0 * 0.62786 + weight_vdd1 * 0.62791 + weight_vdd2 * 0.62795) + weight_temp2 * (weight_vdd0 * 0.60258 + weight_vdd1 * 0.60261 + weight_vdd2 * 0.60264)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.71334 + weight_vdd1 * 0.71336 + weight_vdd2 * 0.71338) + weight_temp1 * (weight_vdd0 * 0.68782 + weight_vdd1 * 0.68785 + weight_vdd2 * 0.68788) + weight_temp2 * (weight_vdd0 * 0.66266 + weight_vdd1 * 0.66268 + weight_vdd2 * 0.6627))}
+.param seed_vbp = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.441 + weight_vdd1 * 0.62098 + weight_vdd2 * 0.80096) + weight_temp1 * (weight_vdd0 * 0.53519 + weight_vdd1 * 0.71516 + weight_vdd2 * 0.89513) + weight_temp2 * (weight_vdd0 * 0.66988 + weight_vdd1 * 0.84986 + weight_vdd2 * 1.02984)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.42974 + weight_vdd1 * 0.60971 + weight_vdd2 * 0.78967) + weight_temp1 * (weight_vdd0 * 0.52333 + weight_vdd1 * 0.7033 + weight_vdd2 * 0.88328) + weight_temp2 * (weight_vdd0 * 0.65714 + weight_vdd1 * 0.83712 + weight_vdd2 * 1.0171)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.45254 + weight_vdd1 * 0.6325 + weight_vdd2 * 0.81248) + weight_temp1 * (weight_vdd0 * 0.54709 + weight_vdd1 * 0.72705 + weight_vdd2 * 0.90702) + weight_temp2 * (weight_vdd0 * 0.68237 + weight_vdd1 * 0.86234 + weight_vdd2 * 1.04232)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.40194 + weight_vdd1 * 0.5819 + weight_vdd2 * 0.76187) + weight_temp1 * (weight_vdd0 * 0.49589 + weight_vdd1 * 0.67585 + weight_vdd2 * 0.85582) + weight_temp2 * (weight_vdd0 * 0.63021 + weight_vdd1 * 0.81018 + weight_vdd2 * 0.99016)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.48008 + weight_vdd1 * 0.66007 + weight_vdd2 * 0.84006) + weight_temp1 * (weight_vdd0 * 0.5744 + weight_vdd1 * 0.75438 + weight_vdd2 * 0.93435) + weight_temp2 * (weight_vdd0 * 0.70948 + weight_vdd1 * 0.88946 + weight_vdd2 * 1.06945))}
+.param seed_vcn = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.83462 + weight_vdd1 * 0.83469 + weight_vdd2 * 0.83476) + weight_temp1 * (weight_vdd0 * 0.8486 + weight_vdd1 * 0.8487 + weight_vdd2 * 0.84879) + weight_temp2 * (weight_vdd0 * 0.88888 + weight_vdd1 * 0.88895 + weight_vdd2 * 0.88901)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.86812 + weight_vdd1 * 0.86822 + weight_vdd2 * 0.86833) + weight_temp1 * (weight_vdd0 * 0.88599 + weight_vdd1 * 0.88609 + weight_vdd2 * 0.88617) + weight_temp2 * (weight_vdd0 * 0.93309 + weight_vdd1 * 0.93316 + weight_vdd2 * 0.93323)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.80178 + weight_vdd1 * 0.80188 + weight_vdd2 * 0.80195) + weight_temp1 * (weight_vdd0 * 0.81278 + weight_vdd1 * 0.81289 + weight_vdd2 * 0.81298) + weight_temp2 * (weight_vdd0 * 0.84757 + weight_vdd1 * 0.84764 + weight_vdd2 * 0.84769)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.79348 + weight_vdd1 * 0.7936 + weight_vdd2 * 0.7937) + weight_temp1 * (weight_vdd0 * 0.80722 + weight_vdd1 * 0.80732 + weight_vdd2 * 0.80743) + weight_temp2 * (weight_vdd0 * 0.84667 + weight_vdd1 * 0.84676 + weight_vdd2 * 0.84684)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.87568 + weight_vdd1 * 0.87572 + weight_vdd2 * 0.87576) + weight_temp1 * (weight_vdd0 * 0.89026 + weight_vdd1 * 0.89034 + weight_vdd2 * 0.89041) + weight_temp2 * (weight_vdd0 * 0.93133 + weight_vdd1 * 0.93138 + weight_vdd2 * 0.93142))}
+.param seed_vcp = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.38277 + weight_vdd1 * 0.56273 + weight_vdd2 * 0.74269) + weight_temp1 * (weight_vdd0 * 0.46118 + weight_vdd1 * 0.64111 + weight_vdd2 * 0.82105) + weight_temp2 * (weight_vdd0 * 0.57325 + weight_vdd1 * 0.7532 + weight_vdd2 * 0.93316)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.37129 + weight_vdd1 * 0.55118 + weight_vdd2 * 0.73108) + weight_temp1 * (weight_vdd0 * 0.44889 + weight_vdd1 * 0.6288 + weight_vdd2 * 0.80872) + weight_temp2 * (weight_vdd0 * 0.55974 + weight_vdd1 * 0.73971 + weight_vdd2 * 0.91969)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.39474 + weight_vdd1 * 0.57466 + weight_vdd2 * 0.75459) + weight_temp1 * (weight_vdd0 * 0.47356 + weight_vdd1 * 0.65346 + weight_vdd2 * 0.83338) + weight_temp2 * (weight_vdd0 * 0.5864 + weight_vdd1 * 0.76633 + weight_vdd2 * 0.94627)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.34377 + weight_vdd1 * 0.52369 + weight_vdd2 * 0.70362) + weight_temp1 * (weight_vdd0 * 0.42184 + weight_vdd1 * 0.60174 + weight_vdd2 * 0.78167) + weight_temp2 * (weight_vdd0 * 0.53335 + weight_vdd1 * 0.71328 + weight_vdd2 * 0.89322)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.42194 + weight_vdd1 * 0.60187 + weight_vdd2 * 0.78181) + weight_temp1 * (weight_vdd0 * 0.50043 + weight_vdd1 * 0.68038 + weight_vdd2 * 0.86031) + weight_temp2 * (weight_vdd0 * 0.61307 + weight_vdd1 * 0.79303 + weight_vdd2 * 0.97301))}
+.param seed_vst = {corner_tt * (weight_temp0 * (weight_vdd0 * 0.00323 + weight_vdd1 * 0.00545 + weight_vdd2 * 0.00826) + weight_temp1 * (weight_vdd0 * 0.00297 + weight_vdd1 * 0.00465 + weight_vdd2 * 0.0067) + weight_temp2 * (weight_vdd0 * 0.00295 + weight_vdd1 * 0.00428 + weight_vdd2 * 0.00582)) + corner_ss * (weight_temp0 * (weight_vdd0 * 0.00289 + weight_vdd1 * 0.00486 + weight_vdd2 * 0.00737) + weight_temp1 * (weight_vdd0 * 0.0026 + weight_vdd1 * 0.00409 + weight_vdd2 * 0.00592) + weight_temp2 * (weight_vdd0 * 0.00252 + weight_vdd1 * 0.00369 + weight_vdd2 * 0.00506)) + corner_ff * (weight_temp0 * (weight_vdd0 * 0.00363 + weight_vdd1 * 0.00615 + weight_vdd2 * 0.00931) + weight_temp1 * (weight_vdd0 * 0.00336 + weight_vdd1 * 0.00525 + weight_vdd2 * 0.00752) + weight_temp2 * (weight_vdd0 * 0.00339 + weight_vdd1 * 0.00488 + weight_vdd2 * 0.0066)) + corner_sf * (weight_temp0 * (weight_vdd0 * 0.00267 + weight_vdd1 * 0.00468 + weight_vdd2 * 0.00726) + weight_temp1 * (weight_vdd0 * 0.00252 + weight_vdd1 * 0.00407 + weight_vdd2 * 0.00598) + weight_temp2 * (weight_vdd0 * 0.00259 + weight_vdd1 * 0.00382 + weight_vdd2 * 0.00528)) + corner_fs * (weight_temp0 * (weight_vdd0 * 0.00388 + weight_vdd1 * 0.00633 + weight_vdd2 * 0.0094) + weight_temp1 * (weight_vdd0 * 0.00345 + weight_vdd1 * 0.00528 + weight_vdd2 * 0.00749) + weight_temp2 * (weight_vdd0 * 0.00334 + weight_vdd1 * 0.00476 + weight_vdd2 * 0.00641))}
 .ic v(xdut.vbn)={seed_vbn} v(xdut.vbp)={seed_vbp} v(xdut.vcn)={seed_vcn} v(xdut.vcp)={seed_vcp} v(xdut.vst)={seed_vst}
 
 * KLU is several times faster than the default solver on the extracted block's RC pieces. A tighter reltol keeps
@@ -146,7 +120,7 @@ if v(xdut.vst)[length(v(xdut.vst)) - 1] < -0.1 | v(xdut.vst)[length(v(xdut.vst))
 end
 let run_nbias0 = i(vsense_nbias0)[length(i(vsense_nbias0)) - 1]
 meas tran early_nbias0 find i(vsense_nbias0) at=1.5u
-if run_nbias0 < 1.1443e-06
+if run_nbias0 < 1.16721e-06
   echo "void: running state dead at NBIAS0"
   quit 1
 end
@@ -157,7 +131,7 @@ end
 set run_nbias0 = "$&run_nbias0"
 let run_nbias1 = i(vsense_nbias1)[length(i(vsense_nbias1)) - 1]
 meas tran early_nbias1 find i(vsense_nbias1) at=1.5u
-if run_nbias1 < 1.1443e-06
+if run_nbias1 < 1.16721e-06
   echo "void: running state dead at NBIAS1"
   quit 1
 end
@@ -168,7 +142,7 @@ end
 set run_nbias1 = "$&run_nbias1"
 let run_pbias0 = i(vsense_pbias0)[length(i(vsense_pbias0)) - 1]
 meas tran early_pbias0 find i(vsense_pbias0) at=1.5u
-if run_pbias0 < 1.1443e-06
+if run_pbias0 < 1.16721e-06
   echo "void: running state dead at PBIAS0"
   quit 1
 end
@@ -179,7 +153,7 @@ end
 set run_pbias0 = "$&run_pbias0"
 let run_pbias1 = i(vsense_pbias1)[length(i(vsense_pbias1)) - 1]
 meas tran early_pbias1 find i(vsense_pbias1) at=1.5u
-if run_pbias1 < 1.1443e-06
+if run_pbias1 < 1.16721e-06
   echo "void: running state dead at PBIAS1"
   quit 1
 end

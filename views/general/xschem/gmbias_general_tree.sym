@@ -23,12 +23,9 @@ T {vbn} -115 13 0 0 0.2 0.2 {}
 B 5 -142.5 37.5 -137.5 42.5 {name=vbp dir=inout}
 L 4 -140 40 -120 40 {}
 T {vbp} -115 33 0 0 0.2 0.2 {}
-B 5 -142.5 57.5 -137.5 62.5 {name=vcn dir=inout}
+B 5 -142.5 57.5 -137.5 62.5 {name=vcp dir=inout}
 L 4 -140 60 -120 60 {}
-T {vcn} -115 53 0 0 0.2 0.2 {}
-B 5 -142.5 77.5 -137.5 82.5 {name=vcp dir=inout}
-L 4 -140 80 -120 80 {}
-T {vcp} -115 73 0 0 0.2 0.2 {}
+T {vcp} -115 53 0 0 0.2 0.2 {}
 B 5 137.5 17.5 142.5 22.5 {name=NBIAS0 dir=inout}
 L 4 140 20 120 20 {}
 T {NBIAS0} 115 13 0 1 0.2 0.2 {}
@@ -43,4 +40,4 @@ L 4 140 80 120 80 {}
 T {PBIAS1} 115 73 0 1 0.2 0.2 {}
 T {@symname} -50 -22 0 0 0.25 0.25 {}
 T {@name} -50 105 0 0 0.25 0.25 {}
-T {taps} 0 42 0 0 0.25 0.25 {hcenter=true}
+T {tree and taps} 0 42 0 0 0.25 0.25 {hcenter=true}
