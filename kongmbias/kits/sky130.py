@@ -139,6 +139,8 @@ METAL2_VIA1_END_ENCLOSURE = 0.085  # m2.5
 # metal2
 METAL2_WIDTH = 0.14  # m2.1
 METAL2_SPACING = 0.14  # m2.2
+METAL2_WIDE_SPACING = 0.28  # m2.3b, beside metal2 wider than WIDE_METAL
+WIDE_METAL = 3.0  # m2.3b, m3.3d
 METAL2_AREA = 0.0676  # m2.6
 
 # via2
@@ -151,6 +153,7 @@ METAL3_VIA2_ENCLOSURE = 0.065  # m3.4
 # metal3
 METAL3_WIDTH = 0.3  # m3.1
 METAL3_SPACING = 0.3  # m3.2
+METAL3_WIDE_SPACING = 0.4  # m3.3d, beside metal3 wider than WIDE_METAL
 METAL3_AREA = 0.24  # m3.6
 
 # source and drain implants (nsdm, psdm)
@@ -190,7 +193,7 @@ RING_CLEARANCE = 0.4  # from the arrays to the inner edge of their tap ring
 RING_SPACING = 0.5  # between the extents of tap rings in one row, at least the implant spacing
 GUARD_RING_SPACING = RESISTOR_DIFFUSION_SPACING  # resistor poly to the inner edge of its guard ring
 CHANNEL_SPACING = 0.4  # from a row's extent to the nearest routing track
-RAIL_WIDTH = 2.0  # VDD and VSS tracks
+RAIL_WIDTH = 4.0  # VDD and VSS tracks
 PIN_LENGTH = 1.0  # port pins along the block's left edge
 
 # gm/ID tables: the corners, and the finger widths and lengths swept for each device

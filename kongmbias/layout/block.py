@@ -39,7 +39,12 @@ NMOS_TREE_BIAS = ("vcn_tree_diode", "vcp_tree_sink")
 # VSS pin, so that no tap current flows between them. n2 sits next to the resistor to keep that track short.
 STAR = "vss_star"
 STAR_SOURCES = ("n2",)
-WIDE = ("VDD", "VSS", "vr", STAR)
+WIDE = ("VDD", "VSS", "vr", STAR, "vbn_tree", "vbp_tree")
+# Tracks that also get a met3 strap, tied to them every STRAP_PITCH um: the rails, and the resistor's path. A drop
+# along them between two devices of one mirror moves its ratio, and on the long rows of the plain placement the drop
+# on met2 alone moved the taps by more than 1 %.
+STRAPPED = ("VDD", "VSS", "vr", STAR)
+STRAP_PITCH = 10.0
 
 
 def _taps_around(block, kind, core):
@@ -225,8 +230,12 @@ def _resistor_group(layout, kit, top, resistor, name):
                 if partner > index:
                     _draw(group.cell, kit.METAL1, head + getattr(active[partner], side))
                 continue
+            # the string's two ends carry I1 to n1 and to the star point, so their stubs take most of the head's
+            # width; a via's width there put several ohms in series with R
             net = resistor.nets[0] if index == 0 else STAR
-            group.terminals.append((net, slice_of(head)))
+            end = head.width() - 2 * _nm(kit.METAL1_SPACING) - 2 * width
+            group.terminals.append((net, db.Box(head.center().x - end // 2, head.bottom, head.center().x + end // 2,
+                                                head.top)))
     return group
 
 
@@ -252,12 +261,18 @@ def _channel(kit, upper_nets, lower_nets):
     lower_order = sorted(lower_nets - set(shared)) + shared
     upper_order = shared + sorted(upper_nets - set(shared))
 
+    wide_spacing, wide = _nm(kit.METAL2_WIDE_SPACING), _nm(kit.WIDE_METAL)
+
     def stack(order, edge):
-        heights = {}
+        heights, after_wide = {}, False
         for net in order:
             width = _track_width(kit, net)
+            # a track wider than the wide-metal rule keeps its wider spacing on both sides
+            if width > wide and not after_wide:
+                edge += wide_spacing - spacing
             heights[net] = edge + width // 2
-            edge += width + spacing
+            after_wide = width > wide
+            edge += width + (wide_spacing if after_wide else spacing)
         return heights, edge
 
     lower_y, edge = stack(lower_order, _nm(kit.CHANNEL_SPACING))
@@ -317,7 +332,21 @@ def _route(top, kit, upper, lower, upper_y, lower_y, links, ports):
         box = db.Box(left, y - width // 2, max(xs) + track_end, y + width // 2)
         _draw(top, kit.METAL2, box)
         tracks.setdefault(net, []).append(box)
+        if net in STRAPPED:
+            _strap(top, kit, box)
     return tracks
+
+
+def _strap(top, kit, track):
+    """A met3 strap over a track, kept clear of its neighbours' straps, with via2 arrays every STRAP_PITCH."""
+    inset = (_nm(kit.METAL3_WIDE_SPACING) - _nm(kit.METAL2_WIDE_SPACING) + 1) // 2
+    strap = track.enlarged(-inset, -inset)
+    _draw(top, kit.METAL3, strap)
+    pitch, span = _nm(STRAP_PITCH), _nm(kit.VIA2_SIZE + kit.VIA2_SPACING) * 2
+    margin = _nm(kit.METAL2_VIA2_END_ENCLOSURE) + inset
+    for x in range(strap.left + pitch // 2, strap.right - pitch // 2 + 1, pitch):
+        region = db.Box(x - span // 2, track.bottom + margin, x + span // 2, track.top - margin)
+        primitives.draw_stack(top, kit, "metal2", "metal3", region)
 
 
 # assembly

@@ -260,7 +260,8 @@ def _stack_shapes(kit, bottom, top, region):
     return shapes, covers, counts
 
 
-def _draw_stack(cell, kit, bottom, top, region):
+def draw_stack(cell, kit, bottom, top, region):
+    """Draws a stack into a cell over a region in database units; returns the covers and the cut counts."""
     shapes, covers, counts = _stack_shapes(kit, bottom, top, region)
     for layer, box in shapes:
         _draw(cell, layer, box)
@@ -285,7 +286,7 @@ def contact_stack(layout, bottom, top, at, kit=sky130, name=None):
     else:
         region = _area(kit, "at", at)
     cell = _new_cell(layout, name or f"stack_{bottom}_{top}")
-    covers, counts = _draw_stack(cell, kit, bottom, top, region)
+    covers, counts = draw_stack(cell, kit, bottom, top, region)
     return cell, Stack(bottom=covers[bottom], top=covers[top], cuts=counts, extent=cell.bbox())
 
 
@@ -403,7 +404,7 @@ def mos_array(layout, kind, width, length, fingers, dummies="none", strap="botto
         left = gate_edges[index]
         _draw(cell, kit.POLY, db.Box(left, strap_box.bottom, left + gate_length, finger_width + endcap))
     centre = strap_box.center().y
-    covers, _ = _draw_stack(cell, kit, "poly", "metal1", db.Box(gate_x, centre, gate_x, centre))
+    covers, _ = draw_stack(cell, kit, "poly", "metal1", db.Box(gate_x, centre, gate_x, centre))
     gate = covers["metal1"]
 
     # dummy gates, each bent outward over its outer column to a contact on the far side
@@ -419,7 +420,7 @@ def mos_array(layout, kind, width, length, fingers, dummies="none", strap="botto
             _draw(cell, kit.POLY, db.Box(tracks["left"] - strap_height // 2, arm_bottom, right, arm_top))
         else:
             _draw(cell, kit.POLY, db.Box(left, arm_bottom, tracks["right"] + strap_height // 2, arm_top))
-        covers, _ = _draw_stack(cell, kit, "poly", "metal1",
+        covers, _ = draw_stack(cell, kit, "poly", "metal1",
                                 db.Box(tracks[side], arm_centre, tracks[side], arm_centre))
         dummy_contacts.append(covers["metal1"])
 
