@@ -75,7 +75,7 @@ def test_placement_lists_every_device(tmp_path, design):
     assert len(record["resistor"]["segments"]) == design.data["resistor"]["segments"] + 2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the plain placement of the block sized for sigma draws 33306 um2; "
+@pytest.mark.xfail(strict=True, reason="listed miss: the plain placement of the block sized for sigma draws 51434 um2; "
                                        "the finished floorplan comes with the layout step")
 def test_placement_keeps_the_area_limit(tmp_path, design):
     record = json.loads(block.write(design, tmp_path)[1].read_text())

@@ -152,7 +152,7 @@ def test_choose_gives_the_least_area_form_on_the_tables(full_tables, coefficient
         low, high = tree.GM_ID_WINDOW[device]
         assert low <= form.gm_id <= high
 
-        # gm/ID and tap against tap read again by hand from the table and the coefficients
+        # gm/ID and tap against tap read again from the table and the coefficients
         table = full_tables.get(device, "tt")
         per_finger = CURRENT / form.reference
         vgs = table.vgs_for(per_finger, form.width, form.length, 27.0, tree.DRAIN_V, 0.0)

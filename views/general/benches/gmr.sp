@@ -220,7 +220,7 @@ let gmr = replica_gm / replica_id * vr_end
 let i1_ua = replica_id * 1e6
 echo "gmr = $&gmr"
 echo "i1_ua = $&i1_ua"
-let gmr_dev_pct = 100 * (gmr / 1.05695 - 1)
+let gmr_dev_pct = 100 * (gmr / 1.0606 - 1)
 echo "gmr_dev_pct = $&gmr_dev_pct"
 let receiver_gm_nbias0_all = @m.xload_nbias0_0.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_1.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_2.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_3.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_4.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_5.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_6.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_7.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_8.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_9.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_10.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_11.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_12.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_13.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_14.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_15.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_16.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_17.msky130_fd_pr__nfet_01v8[gm] + @m.xload_nbias0_18.msky130_fd_pr__nfet_01v8[gm]
 let receiver_gm_nbias0 = receiver_gm_nbias0_all[length(receiver_gm_nbias0_all) - 1]
