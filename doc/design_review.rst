@@ -377,8 +377,9 @@ files. The numbers are that review's own, except where a row names a run of ours
        cascode bias are drawn, before the headroom and corner solutions. The search ends after its counted
        candidates with one line that names the least supply current it found.
      - tests/test_size.py runs tests/cases/sizing/over_budget.toml through the command line with two
-       candidates of each mirror ratio, and tests/cases/sizing/budget_edge.toml (13.2 uA, 240 uS), which is
-       sized with its greatest supply current just under 60 uA. Stand-in candidates in both orders check that
+       candidates of each mirror ratio, and tests/cases/sizing/budget_edge.toml, which is sized with its greatest
+       supply current just under 60 uA (13.2 uA and 240 uS before the tree's references, 11.3 uA and 208 uS
+       with them, whose copies and bias add about an I1 at 125 C). Stand-in candidates in both orders check that
        the least is named. With the engine's own count, ``kon-gmbias size`` on over_budget.toml at commit
        5c5ebdd (4 processes) refused it in 247 s. Its first centring pass sized a block at 13.74 uA (m = 1/4, n1
        38 and n2 4 fingers of 1 x 1 um) whose own centre lay 2.3 % higher, and at 14.05 uA all 16 candidates of
@@ -422,10 +423,8 @@ Review of the benches step and of the mismatch step
 ---------------------------------------------------
 
 The third review measured the block of commit e515b0b and read the plan's mismatch step. These rows cover the
-findings that the prediction step answers; the numbers in the failing cases are the review's own. V1 (the tree's
-mirrors under the headroom floor), V3 (finger forms the tables lack) and M2 (a headroom of a few millivolts) belong to
-the sizing for sigma and stand in signoff/pending as kongmbias:tree:references, kongmbias:sizing:mismatch and
-kongmbias:sizing:headroom_floor. M3 belongs to the configurations step.
+findings that the prediction step and the sizing for sigma answer; the numbers in the failing cases are the review's
+own. M3 belongs to the configurations step.
 
 .. list-table::
    :header-rows: 1
@@ -440,10 +439,14 @@ kongmbias:sizing:headroom_floor. M3 belongs to the configurations step.
      - The block misses iref_mismatch: 13 of 4000 tap values outside 7 to 13 uA in 1000 samples, sigma/mean
        6.3 % (NBIAS) and 10.7 % (PBIAS), 2.83 % and 5.49 % tap against tap. The engine could not say why.
      - serious
-     - The engine predicts every sigma with each device's share. Sizing for sigma comes next.
-     - doc/mismatch.md. In the run of commit 5164eea the prediction at tt, 27 C reads 5.49 % on I1, 6.40 % and
-       10.89 % on the taps and 2.94 % and 5.73 % tap against tap, n2 carrying 48 to 65 % of each tap's variance, and
-       1000 samples agree within 5 % on every figure (doc/mc/general.md). The rows stay unmet in signoff/pending.
+     - The engine predicts every sigma with each device's share, the taps mirror references of the tree's own, and
+       the engine sizes the core's finger form, the copies and the tree for sigma (doc/mismatch.md).
+     - The prediction of commit 5164eea read 5.49 % on I1, 6.40 % and 10.89 % on the taps and 2.94 % and 5.73 % tap
+       against tap, and 1000 samples agreed within 5 %. The re-sized block predicts 1.62 % on I1, 2.15 % and 2.05 % on
+       the taps and 0.43 % and 0.56 % tap against tap; ``make mc RUNS=1000`` put all 4000 tap values between 8.60
+       and 9.87 uA and agreed with the prediction within 2.2 % on every figure (doc/mc/general.md). iref_mismatch
+       and both stretch rows pass in the sign-off (the .ci/run of commit 15db4d7 and the run of commit 6569d78
+       that README names).
    * - M4
      - ``python3 -m kongmbias.mc`` given the samples folder looked for mc/spec/mc beneath it; its verdict table
        copied every row of the run; the two g_mn1*R spread lines of ``size`` did not say what each covers; the
@@ -460,11 +463,12 @@ kongmbias:sizing:headroom_floor. M3 belongs to the configurations step.
    * - V2
      - Four sigmas at every corner cannot be met, and sigma grows in the cold.
      - serious
-     - The prediction covers every stored condition and prints the worst; the margins come with the sizing.
-     - ``kon-gmbias size`` stores sigma_pct at all 45 conditions of design.json and prints tt, 27 C and the
-       condition of the greatest tap sigma, sf, -40 C, 1.62 V (PBIAS 12.65 %, I1 6.32 %), in the run of commit
-       5164eea. tests/test_sigma.py recomputes the stored tt point and checks the worst condition's pick in both
-       orders.
+     - The prediction covers every stored condition and prints the worst. The engine holds three sigmas at every
+       signed-off corner and temperature and four at tt and 27 C, centres I1 with its sigmas, and prints each tap's
+       least margin; a target that it cannot meet is printed with its figure and stands in signoff/pending.
+     - tests/test_size.py (each margin just past and just inside, the worse of two conditions in both orders, the
+       centring factor). The general block keeps 2.86 sigmas at ss, 125 C, 1.62 V against the three, a miss that
+       stands in signoff/pending as kongmbias:sizing:mismatch, and 11.8 at tt and 27 C (doc/mismatch.md).
    * - V4
      - A Monte Carlo of every form breaks the CI budget.
      - serious
@@ -480,3 +484,30 @@ kongmbias:sizing:headroom_floor. M3 belongs to the configurations step.
      - The mc bench prints I1 from a replica of n1, whose own fingers' share the prediction adds.
      - tests/test_bench_figures.py (the replica's current on a stand-in, a dead replica voids the run); 1000
        samples read 5.60 % against 5.85 % predicted, and 5.22 % against 5.49 % with the replica's share taken out.
+   * - M2
+     - A 2 uA spec file was sized with 7 mV of VDS - VDSAT on vcp_sink and 8 mV on its PBIAS mirrors.
+     - serious
+     - The engine judges a floor of 50 mV on every device that must be saturated at all 45 stored conditions, and
+       prints the least with its device and condition. The cascode-bias diodes are picked on the devices that each
+       biases, at six headroom conditions. A block under the floor is written with the miss printed, and the miss
+       stands in signoff/pending.
+     - tests/test_size.py (the floor just past and just inside). The general block keeps 49 mV on the vcp sink
+       at ff, -40 C and 1.62 V, against 21 mV before; the miss stands in signoff/pending as
+       kongmbias:sizing:headroom_floor. The 2 uA spec file of tests/cases/sizing is in doc/mismatch.md.
+   * - V1
+     - The study's tree on the core's vcn and vcp kept 32 to 43 mV on its mirrors at sf and ss, -40 C and at ff,
+       1.62 V; a plain diode left its mirror device at about 1.2 V and put the NBIAS taps 4.8 % under ratio.
+     - serious
+     - Each tree reference is a low-voltage cascode diode, and the tree's cascodes sit on vcn_tree and vcp_tree,
+       two bias branches of their own. The PMOS reference keeps a gm/ID of 12.5 or more, so that its gate voltage
+       leaves the nbias copy and its cascode room at 1.62 V and 125 C.
+     - tests/test_loop.py (the tree's nets, every headroom and the supply current against ngspice on the sized
+       block). Over the 45 stored points of the general block the tree keeps at least 54 mV, on nbias_copy at
+       ff, -40 C and 1.62 V, and 55 mV on the PBIAS mirrors there (``make build-general``, doc/mismatch.md).
+   * - V3
+     - The study's finger forms (8 x 2 and 4 x 5 um) are not in the tables.
+     - serious
+     - The engine chooses among the tables' forms: the PMOS mirror grows in finger length at the same W/L, and the
+       tree takes the form of least drawn area that meets its rule. The tables' lists did not grow.
+     - tests/test_tree.py (the rule on the real tables, two forms of unequal cost in both orders, a limit that no
+       form holds). The general block takes 4 x 4 um PMOS fingers and 4 x 8 um tree fingers (doc/mismatch.md).

@@ -10,8 +10,11 @@ mismatch.
 
 The reference NMOS n1 carries the resistor R in its source, n2 is diode-connected, and the PMOS mirror p1, p2 sets
 I2 = m*I1 with m = 1/2. gm of n1 times R then depends on geometry alone. Low-voltage cascodes sit on both sides of
-the core, with their bias made on chip. A start-up circuit injects current until the core runs. The distribution
-tree copies I1 to cascoded taps.
+the core, with their bias made on chip. A start-up circuit injects current until the core runs. In the
+distribution tree a copy of p1 feeds an NMOS reference that the pbias taps mirror, and an NMOS copy of that
+reference feeds a PMOS reference that the nbias taps mirror. Both references are low-voltage cascode diodes in
+strong inversion, with a cascode bias of their own, so that the taps match each other and keep off the core's
+small devices (doc/mismatch.md).
 
 ![Top cell of the general configuration](doc/schematics/general/gmbias_general.svg)
 
@@ -62,7 +65,9 @@ doc/sizing.md describes both.
 tables, checks four forms against an ngspice Monte Carlo of 400 pairs each, and keeps the coefficients beside the
 tables. From them `size` predicts the sigma/mean of I1, of every tap and of each tap against the first of its kind
 at every stored condition, prints it at tt and 27 C and at the worst condition with each device's share, and stores
-it in design.json. doc/mismatch.md describes both and sets the prediction beside 1000 Monte Carlo samples.
+it in design.json. The engine sizes the core's finger form, the copies and the tree for those sigmas and prints
+each tap's least margin to the band in its sigmas, with a line for each target that it misses. doc/mismatch.md
+describes all of it and sets the prediction beside 1000 Monte Carlo samples.
 
 ## Benches and the record
 
@@ -123,30 +128,31 @@ signoff/pending, with its reason. That list also names every part of the plan th
 
 ## Results
 
-The sign-off of the .ci/run of commit 61d5fc5 measured every row of the specification on the extracted block. The
-limits are the specification's, and signoff/pending gives the reason for each row that is not met.
+The sign-off of commit 6569d78 measured every row of the specification on the extracted block, in a run of its
+working tree that a fresh-clone .ci/run repeats. The limits are the specification's, and signoff/pending gives the
+reason for each row that is not met.
 
 | Row | Measured | Worst at | Status |
 |---|---|---|---|
-| gmr_spread | -1.46 to +0.36 % | ff, -40 C | met |
-| gmr_reference | +0.0003 % | tt, 27 C | met |
-| iref | 7.74 to 11.84 uA | ff, -40 C | met |
-| iref_mismatch | 6.86 to 11.67 uA over 40 samples | PBIAS0, sample 22 | not met |
-| startup_time | 5.22 to 7.96 us | sf, -40 C, 1.62 V | met |
-| zero_state | 99.9999 to 100 % | ff, -40 C, 1.62 V | met |
-| line_sensitivity | 0.57 to 2.66 %/V | ss, -40 C | met |
-| supply_current | 28.8 to 44.5 uA | ss, 125 C | met |
-| gm_prediction | -0.23 to +0.08 % | ss, -40 C | met |
-| area | 11359 um2 | | met |
-| tap_mismatch_n (stretch) | sigma/mean 0.0285 | | not met |
-| tap_mismatch_p (stretch) | sigma/mean 0.0554 | | not met |
+| gmr_spread | -0.82 to +1.04 % | ss, 125 C | met |
+| gmr_reference | +0.00004 % | tt, 27 C | met |
+| iref | 7.58 to 12.36 uA | ff, -40 C | met |
+| iref_mismatch | 8.83 to 9.86 uA over 40 samples | sample 38 | met |
+| startup_time | 7.36 to 11.58 us | sf, -40 C, 1.62 V | met |
+| zero_state | 99.9999 to 100 % | tt, -40 C, 1.62 V | met |
+| line_sensitivity | 0.27 to 0.91 %/V | sf, -40 C | met |
+| supply_current | 33.9 to 55.5 uA | ss, 125 C | met |
+| gm_prediction | -0.54 to +0.07 % | ff, 125 C | met |
+| area | 51434 um2 | | not met: the plain placement; the finished floorplan comes with the layout step |
+| tap_mismatch_n (stretch) | sigma/mean 0.0048 | | met |
+| tap_mismatch_p (stretch) | sigma/mean 0.0059 | | met |
 
 ## Documents
 
 | Document | Subject |
 |---|---|
 | doc/sizing.md | the sizing engine: theory, gm/ID tables, operating point, sizing and report |
-| doc/mismatch.md | the kit's mismatch coefficients, the engine's sigma prediction and its check against Monte Carlo |
+| doc/mismatch.md | the tree's references, the sizing for sigma, the kit's mismatch coefficients, the engine's sigma prediction and its check against Monte Carlo |
 | doc/first_cut.md | the hand-sized first block and its calculation |
 | doc/design_review.rst | the design-review findings and what covers each |
 | doc/ci.md | time of each CI stage |

@@ -5,6 +5,34 @@ every configuration from its spec file, the sizing report and a whole `signoff r
 configuration, the finger-form comparison of the extracted block with its schematic and the saturation check. Only
 the general configuration exists so far.
 
+## With the tree and the sizing for sigma
+
+Since commit 15db4d7 the general block has the tree's own references and is sized for sigma. The engine screens
+one candidate of each tier with three predictions, judges the block that it finds with predictions at the 15
+signed-off conditions, and draws its resistor once more at the centred current. The block has 3712 um2 of gate in
+more and longer fingers, and the tree adds twelve devices to every bench, to the prediction and to the extraction.
+`bash .ci/run` on a fresh clone of commit 15db4d7, with an empty HOME, CI=true, no standard input and the locked
+limits beside it, bound to two cores with `taskset -c 0,1` while scratch runs held other cores, gave:
+
+| Stage | 15db4d7, 2 cores |
+|---|---|
+| pytest (825 tests and two listed misses) | 785 s |
+| spec check of the signoff run | 488 s |
+| faults check of the signoff run | 491 s |
+| everything else up to the finger-form check: packages, tables, coefficients, sizing, views, report, DRC, LVS and extraction | about 10 min |
+| whole, up to the finger-form check | 39 min 23 s |
+
+That run stopped at the finger-form check (-1.57 % against 0.5 %), whose wire drops commit 4a10110 then cut with
+met3 straps and wider rails (doc/mismatch.md); the saturation check did not run. The sign-off's verdict was SIGNOFF
+OPEN, with the area alone failing and listed.
+
+On 2 cores the shared part (packages, tables, coefficients and the tests) now takes about 16 minutes, 13 of them
+the tests, and the general configuration's own part about 24 minutes with its two checks. Three configurations would therefore need about 90 minutes
+on 2 cores, half again the limit of 60. The configurations step must cut about a third before it adds a
+configuration: the startup bench's 40 us transients (named below), the whole-engine runs of the tests (the
+budget-edge spec file alone takes over three minutes on 8 cores), and the engine's second centring pass, which
+judges two tiers again, are the first places to look.
+
 ## With the mismatch prediction
 
 Since commit 5164eea the build has one more shared stage, `make mismatch`, which evaluates the kit's mismatch

@@ -2,9 +2,9 @@
 
 The engine sizes the block from its spec file. It closes the beta-multiplier loop through the resistor with gm/ID
 tables, picks n1, n2, m and R so that n1 meets its target gm at a centred reference current, and then sizes the
-cascodes, the cascode bias, the start-up branch and the taps. It has three layers here: the theory, the gm/ID tables
-and the block's operating point solved from the tables. The fourth, the mismatch prediction, has a page of its own,
-doc/mismatch.md. `kon-gmbias size` (the first step of `make build-general`)
+cascodes, the cascode bias, the start-up branch, the tree and the taps. It has three layers here: the theory, the
+gm/ID tables and the block's operating point solved from the tables. The fourth, the mismatch prediction and the
+sizing for sigma, has a page of its own, doc/mismatch.md. `kon-gmbias size` (the first step of `make build-general`)
 writes design.json, and `kon-gmbias report` sets the theory and the tables beside ngspice on the sized block.
 
 ## Theory
@@ -79,40 +79,46 @@ within 15 mV, the supply current within 3 % and each device's headroom within 20
 
 `kon-gmbias size designs/general.toml -o build/general/views/design.json` chooses the sizes in these steps.
 
-1. Finger counts. p1 gets the fewest fingers, at least 8, that give p2 (m times p1) and every nbias tap mirror an
-   even count, and n2's count must give every pbias tap mirror an even count. An nbias receiver gets n1's finger and
-   the tap ratio times n1's count, so that it keeps n1's density and with it n1's gm*R.
+1. Finger counts. p1 gets the fewest fingers, at least 8 for each um of its finger length, that give p2 (m times p1)
+   and the tree's copy (a quarter of p1) an even count. The tap mirrors take their counts from the tree's
+   references (doc/mismatch.md). An nbias receiver gets n1's finger and the tap ratio times n1's count, so that it
+   keeps n1's density and with it n1's gm*R.
 2. n1. For each finger size of the tables with a length of 0.5 to 4 um, n1 gets the even count whose gm at the
    target current comes nearest the spec's gm, within 2 %. n2's count then sets m*K, which we hold between 1.5 and
    4, since n2 runs at m*K times n1's density and nears strong inversion past 4.
-3. Order. Candidates with the largest m*K come first, and of equal m*K the least gate area of n1. A larger m*K puts
-   a larger drop on R, which makes I1 less sensitive to the offset of n1 and n2, and the layout grows with n1.
+3. Order. Candidates come tier by tier of finger forms for sigma (doc/mismatch.md). Within a tier those with the
+   largest m*K come first, and of equal m*K the least gate area of n1. A larger m*K puts a larger drop on R, which
+   makes I1 less sensitive to the offset of n1 and n2, and the layout grows with n1.
 4. R and the cascode bias. The string has the fewest even count of 5 um wide segments no longer than 8 um. Its
    length is fitted until the solved I1 at tt and 27 C is within 0.5 % of the target. The vcn diode is sized so
    that n1 and n2 keep 100 mV over VDSAT at tt and 27 C, and the vcp diode so that p1 and the vcp sink cascode share
-   what 1.62 V leaves them. Of the three table sizes nearest each diode's target VGS, the engine keeps those that
-   leave the most headroom at the headroom conditions below.
+   what 1.62 V leaves them; the tree's two diodes put the references' drains 100 mV over their VDSAT. Of the three
+   table sizes nearest each diode's target VGS, the engine keeps, one diode after the other, the size that leaves the
+   most headroom on the devices that the diode biases, the core's or the tree's, at the headroom conditions below.
 5. Kills and budget. As soon as R and the nearest cascode bias are drawn, the start-up kills get the fewest
    fingers, from 2 and doubling up to 32, that hold vst below vcn at -40 C and 1.98 V and at 125 C and 1.98 V, at
    every corner. A wide n2 in weak inversion puts vbn low, and two kill fingers cannot sink the pull-up's current
    there. The supply current at 125 C and 1.98 V, where it peaks, must then stay within 60 uA at every corner.
-6. Screen. A candidate must keep every headroom above zero at the three headroom conditions (ss at -40 C and at
-   125 C, and sf at 125 C, all at 1.62 V), let the start-up kills hold vst low at -40 C and 1.98 V at every corner,
-   and spread g_mn1*R within 3 % over the five corners and three temperatures, each corner at its own supply.
+6. Screen. A candidate must pass the sigma screen of doc/mismatch.md, keep every headroom above zero at the six
+   headroom conditions (ss, fs and ff at -40 C, and ss, sf and ff at 125 C, all at 1.62 V), let the start-up kills
+   hold vst low at -40 C and 1.98 V at every corner, and spread g_mn1*R within 3 % over the five corners and three
+   temperatures, each corner at its own supply.
 7. The whole block. The first candidate that passes the screen is solved at all 45 conditions of design.json, and
-   its supply current, headroom, g_mn1*R spread and injectors are checked again at every one of them.
+   its supply current, headroom, g_mn1*R spread and injectors are checked again at every one of them. It is then
+   judged on the sigma targets, the headroom floor and the area (doc/mismatch.md).
 8. Centring. I1 moves with temperature, so a block whose I1 sits on the target at tt and 27 C can leave the band of
-   +/-30 % at 125 C. The engine reads the candidate's own I1 over the corners and temperatures, moves the target at
-   tt and 27 C to the middle of the band on a logarithmic scale, and sizes again for that target. design.json's
-   current_ua is that centred I1, and the gm target must be reached at that current.
+   +/-30 % at 125 C. The engine first reads the first candidate's I1 over the corners and temperatures and moves
+   the target at tt and 27 C to the middle of the band on a logarithmic scale. Once a whole block has its sigmas,
+   it moves the target to where the taps have equal room, in their sigmas, to both limits, and sizes again for that
+   target. design.json's current_ua is that centred I1, and the gm target must be reached at that current.
 
 The cascodes use the finger width of the device below them at 0.5 um, or at the next table length where that
 finger's model bin fails ngspice's parameter check at some corner (the kit module lists those bins, and the engine
-never picks one). The PMOS mirror has 4 um fingers at n1's length up to 1 um, the start-up pull-up is 0.5 x 20 um,
-and each kill is made of 4 x 0.5 um fingers.
+never picks one). The PMOS mirror has 4 um fingers of its tier's length, the start-up pull-up is 0.5 x 20 um, and
+each kill is made of 4 x 0.5 um fingers.
 
 The screen uses subsets of the 45 conditions because each candidate is solved many times over: the diode choice
-alone solves six trial pairs at the headroom conditions. The engine solves all 45 only for the candidate that it is
+alone solves twelve trial sizes at the six headroom conditions. The engine solves all 45 only for the candidate that it is
 about to take. A subset need not hold the worst case. In the review of the engine-sized block ("Findings on the
 block and the engine", E4 of the design review), a 5 uA block had its least headroom at fs, -40 C and 1.62 V, 10 mV
 below the least at the headroom conditions, and its g_mn1*R spread was wider over all 45 points than over the 15 of
@@ -134,6 +140,7 @@ A spec that cannot be sized is refused with one line naming the file and the key
 | a current outside every finger's gate range, or a drop that no string makes | reference.current_ua |
 | a supply current over 60 uA in the candidates tried, with the least of them | reference.current_ua |
 | a headroom below zero at the worst condition, in every candidate | supply.vdd_v |
+| a tap ratio that no tree reference of 2 to 16 fingers gives an even tap count | tap[N].ratio |
 | no candidate that solves, with the reason of the first | reference.gm_us |
 | an I1 span over the corners wider than the band holds | reference.current_ua |
 
@@ -143,34 +150,17 @@ current reaches.
 
 ## The sized general configuration
 
-`make build-general` on designs/general.toml alone gave this design, in the .ci/run of commit 5abc696 that doc/ci.md
-names, equal to the committed views/general/design.json. The engine of commit 5c5ebdd, which checks the whole block
-at every stored condition, gives the same design.json byte for byte. The figures below are what `kon-gmbias size`
-printed in the .ci/run of commit 5c5ebdd.
+`make build-general` of commit 15db4d7 sized the block for sigma, in the fourth tier of doc/mismatch.md, where the
+device table and the tree's sizes are. The core has m = 1/2 and K = 6.33: n1 and n2 of 38 and 6 fingers of 2 x 4 um,
+p1 and p2 of 32 and 16 fingers of 4 x 4 um, and R of two 5 x 6.98 um segments. At tt and 27 C the engine puts I1 at
+9.37 uA, g_mn1 at 185.1 uS and g_mn1*R at 1.058. Over the 45 operating points g_mn1*R spreads -0.91 % (ff, -40 C,
+1.62 V) to +1.03 % (ss, 125 C, 1.98 V), the least headroom is 49 mV, on the vcp sink at ff, -40 C and 1.62 V, and
+the greatest supply current is 55.6 uA at ss, 125 C and 1.98 V: 18.6 uA in the core, 2.6 uA in the cascode bias,
+0.8 uA in the start-up branch, 8.8 uA in the tree's copies and bias and 24.8 uA in the taps and their receivers.
 
-| Device | Fingers | Finger (W x L, um) |
-|---|---|---|
-| n1 | 64 | 0.5 x 1 |
-| n2 | 8 | 0.5 x 1 |
-| p1, p2 | 8, 4 | 4 x 1 |
-| nc1, nc2 | 64, 8 | 0.5 x 1 |
-| pc1, pc2 | 8, 4 | 4 x 0.5 |
-| vcn diode, vcp diode | 1, 1 | 0.5 x 4, 2 x 4 |
-| R | 4 segments | 5 x 4.3 xhigh_po |
-| NBIAS mirrors and receivers | 4 and 32 | 4 x 1 and 0.5 x 1 |
-| PBIAS mirrors | 8 | 0.5 x 1 |
-
-So m = 1/2 and K = 8, as in the first cut, with n1 now in 0.5 um fingers. The NMOS cascodes are 1 um long, since the
-0.5 x 0.5 um finger reads a model bin that fails ngspice's parameter check at ff. At tt and 27 C the engine puts I1
-at 9.18 uA, g_mn1 at 183.0 uS and g_mn1*R at 1.299. Its I1 spans x0.841 to x1.286 of that over the corners and
-temperatures, so the centre sits at 9.2 uA rather than 10 uA. The greatest supply current is 44.4 uA at ss, 125 C
-and 1.98 V: 17.7 uA in the core, 2.2 uA in the cascode bias, 0.8 uA in the start-up branch and 23.7 uA in the taps
-and their receivers. Over the 45 operating points the least headroom is 21 mV, on the vcp sink at fs, -40 C and
-1.62 V, and 22 mV on the PBIAS mirrors there, which mirror n2 at its density. The run of commit 5abc696 printed
-22 mV at ss, -40 C and 1.62 V as the least, since it looked only at the three headroom conditions of the screen, and
-its saturation check read 20.6 mV on the vcp sink at fs, -40 C and 1.62 V on the schematic. g_mn1*R spreads -2.09 %
-(ff, -40 C, 1.62 V) to +0.58 % (ss, 27 C, 1.98 V) over the 45 points, and -1.65 % to +0.42 % over the 15 of the
-screen.
+The block of commit 5c5ebdd, before the tree's references, had n1 and n2 of 64 and 8 fingers of 0.5 x 1 um, p1 and
+p2 of 8 and 4 fingers of 4 x 1 um, and the taps mirroring n2 and p1; its least headroom was 21 mV and its greatest
+supply current 44.4 uA.
 
 ## The report
 

@@ -10,7 +10,7 @@ This report covers gmbias_general, the general configuration, under the kit's mi
 | Samples | 1000, in build/general/mc/spec/mc |
 | Seeds | 1 to 1000 |
 | Condition | tt, 1.8 V, 27 C |
-| Commit | 5164eea |
+| Commit | 3290274-dirty |
 
 ## Verdict
 
@@ -18,9 +18,9 @@ signoff judged the rows of the mc bench over these samples as follows; the stret
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reference current delivered at each tap, divided by its ratio, under mismatch | at least 7, at most 13 | 13.509 | uA | tt sample 287 | 6.6085 | 13.509 | missed |
-| tap-to-tap current sigma/mean, NBIAS0 against NBIAS1 | at most 0.015 | 0.028283 |  | tt, sigma/mean of 1000 samples | 0.028283 | 0.028283 | missed (stretch) |
-| tap-to-tap current sigma/mean, PBIAS0 against PBIAS1 | at most 0.015 | 0.054929 |  | tt, sigma/mean of 1000 samples | 0.054929 | 0.054929 | missed (stretch) |
+| reference current delivered at each tap, divided by its ratio, under mismatch | at least 7, at most 13 | 8.5973 | uA | tt sample 424 | 8.5973 | 9.8713 | met |
+| tap-to-tap current sigma/mean, NBIAS0 against NBIAS1 | at most 0.015 | 0.0042286 |  | tt, sigma/mean of 1000 samples | 0.0042286 | 0.0042286 | met (stretch) |
+| tap-to-tap current sigma/mean, PBIAS0 against PBIAS1 | at most 0.015 | 0.0056326 |  | tt, sigma/mean of 1000 samples | 0.0056326 | 0.0056326 | met (stretch) |
 
 ## Tap currents
 
@@ -28,23 +28,23 @@ Sigma is the sample standard deviation over the 1000 samples, with n - 1 in the 
 
 | Tap | Mean (uA) | Sigma (uA) | Sigma/mean | Least (uA) | Sample | Greatest (uA) | Sample |
 |---|---|---|---|---|---|---|---|
-| NBIAS0 | 9.247 | 0.5837 | 0.06312 | 7.68741 | 991 | 11.3774 | 67 |
-| NBIAS1 | 9.268 | 0.5858 | 0.06321 | 7.79157 | 413 | 11.6167 | 67 |
-| PBIAS0 | 9.326 | 0.9926 | 0.1064 | 6.60848 | 634 | 13.5087 | 287 |
-| PBIAS1 | 9.315 | 1.006 | 0.108 | 6.82481 | 991 | 12.9455 | 67 |
+| NBIAS0 | 9.235 | 0.1989 | 0.02154 | 8.69205 | 631 | 9.83171 | 946 |
+| NBIAS1 | 9.291 | 0.2004 | 0.02157 | 8.76953 | 631 | 9.87133 | 823 |
+| PBIAS0 | 9.246 | 0.1919 | 0.02076 | 8.59733 | 424 | 9.79782 | 720 |
+| PBIAS1 | 9.264 | 0.1895 | 0.02045 | 8.60066 | 424 | 9.81501 | 720 |
 
 ## Tap ratios
 
 | Figure | Taps | Mean | Sigma | Sigma/mean |
 |---|---|---|---|---|
-| ntap_ratio | NBIAS0 over NBIAS1 | 0.9982 | 0.02823 | 0.02828 |
-| ptap_ratio | PBIAS0 over PBIAS1 | 1.003 | 0.05508 | 0.05493 |
+| ntap_ratio | NBIAS0 over NBIAS1 | 0.994 | 0.004203 | 0.004229 |
+| ptap_ratio | PBIAS0 over PBIAS1 | 0.9981 | 0.005622 | 0.005633 |
 
 ## I1 from the replica
 
 | Mean (uA) | Sigma (uA) | Sigma/mean | Least (uA) | Sample | Greatest (uA) | Sample |
 |---|---|---|---|---|---|---|
-| 9.26 | 0.5184 | 0.05598 | 7.60347 | 564 | 11.0445 | 67 |
+| 9.339 | 0.1531 | 0.0164 | 8.84931 | 548 | 9.79209 | 174 |
 
 ## Against the prediction
 
@@ -52,14 +52,14 @@ kon-gmbias size predicts each sigma/mean from the kit's coefficients and the loo
 
 | Figure | Predicted (%) | Measured (%) | Measured over predicted | Agrees |
 |---|---|---|---|---|
-| I1 replica | 5.846 | 5.598 | 0.957 | yes |
-| I1 | 5.487 | 5.221 | 0.952 | yes |
-| NBIAS0 | 6.397 | 6.312 | 0.987 | yes |
-| NBIAS1 | 6.397 | 6.321 | 0.988 | yes |
-| PBIAS0 | 10.892 | 10.644 | 0.977 | yes |
-| PBIAS1 | 10.892 | 10.804 | 0.992 | yes |
-| NBIAS0/NBIAS1 | 2.935 | 2.828 | 0.964 | yes |
-| PBIAS0/PBIAS1 | 5.731 | 5.493 | 0.958 | yes |
+| I1 replica | 1.675 | 1.640 | 0.979 | yes |
+| I1 | 1.621 | 1.585 | 0.978 | yes |
+| NBIAS0 | 2.149 | 2.154 | 1.002 | yes |
+| NBIAS1 | 2.149 | 2.157 | 1.004 | yes |
+| PBIAS0 | 2.046 | 2.076 | 1.015 | yes |
+| PBIAS1 | 2.046 | 2.045 | 1.000 | yes |
+| NBIAS0/NBIAS1 | 0.429 | 0.423 | 0.985 | yes |
+| PBIAS0/PBIAS1 | 0.557 | 0.563 | 1.011 | yes |
 
 ## Histograms
 
