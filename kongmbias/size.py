@@ -98,7 +98,7 @@ TYPICAL = ("tt", 27.0)
 
 
 class Screened(Exception):
-    """A candidate whose sigma at tt and 27 C already misses a target; its tier gives way to the next."""
+    """A candidate whose screened sigmas already miss a target; its tier gives way to the next."""
 
     def __init__(self, misses):
         self.misses = misses
