@@ -360,23 +360,27 @@ class Loop:
         return root(balance, LEAST_VDS_V, highest, CASCODE_TOLERANCE_V)
 
     def into_diode(self, names, drive, cascode_gate, start):
-        """A source device on a fixed gate, cascoded, into a diode of the other kind: the diode's voltage, the
-        middle of the source and its cascode, and the current. names are the source, its cascode and the diode;
-        drive, cascode_gate and the middle are magnitudes from the source's rail, the diode's voltage and start from
-        its own."""
-        source, cascode, diode = names
+        """A source device on a fixed gate, cascoded or not, into a diode of the other kind: the diode's voltage, the
+        source's drain and the current. names are the source, its cascode where it has one, and the diode; drive,
+        cascode_gate and the drain are magnitudes from the source's rail, the diode's voltage and start from its
+        own."""
+        source, *cascode, diode = names
         vdd = self.vdd
 
+        def drain(current, value):
+            if not cascode:
+                return vdd - value
+            return self.cascode_source(cascode[0], current, cascode_gate, vdd - value)
+
         def carried(current):
-            value = self.diode(diode, current, start)
-            return self.current(source, drive, self.cascode_source(cascode, current, cascode_gate, vdd - value), 0.0)
+            return self.current(source, drive, drain(current, self.diode(diode, current, start)), 0.0)
 
         most = self.current(source, drive, vdd - LEAST_VDS_V, 0.0)
         first = self.warm.get(f"{source}_current", self.current(source, drive, 0.2, 0.0))
         current = self.branch_current(carried, first, most, source)
         self.warm[f"{source}_current"] = current
         value = self.diode(diode, current, start)
-        return value, self.cascode_source(cascode, current, cascode_gate, vdd - value), current
+        return value, drain(current, value), current
 
     def vcn_branch(self, vbp):
         """vcn, the middle of its source and the branch current: a p1 finger mirrored on vbp, cascoded on vcp, into
@@ -393,20 +397,6 @@ class Loop:
         vcp_down, middle, current = self.into_diode(("vcp_sink", "vcp_sink_cascode", "vcp_diode"), vbn, vcn,
                                                     vdd - self.vcp)
         return vdd - vcp_down, middle, current
-
-    def plain_into_diode(self, source, diode, drive, start):
-        """A source device on a fixed gate straight into a diode of the other kind: the diode's voltage, from its
-        own rail, and the current."""
-        vdd = self.vdd
-
-        def carried(current):
-            return self.current(source, drive, vdd - self.diode(diode, current, start), 0.0)
-
-        most = self.current(source, drive, vdd - LEAST_VDS_V, 0.0)
-        first = self.warm.get(f"{source}_current", self.current(source, drive, 0.2, 0.0))
-        current = self.branch_current(carried, first, most, source)
-        self.warm[f"{source}_current"] = current
-        return self.diode(diode, current, start), current
 
     def reference(self, names, drive, copy_gate, reference_gate):
         """A cascoded copy into a low-voltage cascode diode of the other kind: the diode's gate, the middle under
@@ -441,13 +431,13 @@ class Loop:
         currents)."""
         vdd = self.vdd
         vsg, vcp_down = vdd - nodes["vbp"], vdd - nodes["vcp"]
-        vcn_tree, vcn_current = self.plain_into_diode("vcn_tree_source", "vcn_tree_diode", vsg,
-                                                      self.warm.get("vcn_tree", 0.5 * vdd))
+        vcn_tree, _, vcn_current = self.into_diode(("vcn_tree_source", "vcn_tree_diode"), vsg, None,
+                                                   self.warm.get("vcn_tree", 0.5 * vdd))
         vbn_tree, pbias_mid, pbias_copy_mid, pbias_current = self.reference(
             ("pbias_copy", "pbias_copy_cascode", "pbias_reference", "pbias_reference_cascode"), vsg, vcp_down,
             vcn_tree)
-        vcp_tree, vcp_current = self.plain_into_diode("vcp_tree_sink", "vcp_tree_diode", nodes["vbn"],
-                                                      self.warm.get("vcp_tree", 0.5 * vdd))
+        vcp_tree, _, vcp_current = self.into_diode(("vcp_tree_sink", "vcp_tree_diode"), nodes["vbn"], None,
+                                                   self.warm.get("vcp_tree", 0.5 * vdd))
         vbp_tree, nbias_mid, nbias_copy_mid, nbias_current = self.reference(
             ("nbias_copy", "nbias_copy_cascode", "nbias_reference", "nbias_reference_cascode"), vbn_tree, vcn_tree,
             vcp_tree)

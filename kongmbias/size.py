@@ -397,6 +397,11 @@ def solve_all(tables, design, conditions, whole, jobs):
     return dict(zip(conditions, found))
 
 
+def signed_off(kit):
+    """The signed-off conditions: every corner of the kit at every temperature, each corner at its own supply."""
+    return [(corner, temp, kit.CORNER_SUPPLIES[corner]) for corner in kit.CORNERS for temp in TEMPERATURES]
+
+
 def where(condition):
     corner, temp, vdd = condition
     return f"{corner}, {temp:g} C, {vdd:g} V"
@@ -870,16 +875,11 @@ class Engine:
 
     # sigma
 
-    def judged(self, design):
-        """The conditions where the sigma targets are judged: every signed-off corner and temperature, each corner
-        at its own supply."""
-        return [(corner, temp, self.corner_vdd(corner)) for corner in self.kit.CORNERS for temp in TEMPERATURES]
-
     def misses(self, design, solutions, centred=True):
         """(misses, scale) of a whole design: the sigma targets, the headroom floor and the area that it misses, and
         the factor on I1 that centres its taps with their sigmas. The sigma targets are judged at the currents that
         the factor gives, or at the design's own with centred False."""
-        conditions = self.judged(design)
+        conditions = self.corner_conditions()
         predictions = sigma.predict_all(self.tables, design, conditions, self.jobs)
         currents = {condition: tap_currents(solutions[condition], design) for condition in conditions}
         nominal = self.spec.current_ua * 1e-6
@@ -986,7 +986,7 @@ class Engine:
                                                   "corner and temperature")
 
     def corner_conditions(self):
-        return [(corner, temp, self.corner_vdd(corner)) for corner in self.kit.CORNERS for temp in TEMPERATURES]
+        return signed_off(self.kit)
 
     def centre(self, nominal, corners):
         typical = corners[(*TYPICAL, self.corner_vdd(TYPICAL[0]))]
@@ -1106,7 +1106,6 @@ def sigma_misses(currents, predictions, design, nominal, slack=1.0):
     inside the band by CORNER_SIGMAS of its sigma at every condition given and by TYPICAL_SIGMAS at tt and 27 C.
     currents is {condition: {tap: current over ratio}}, predictions {condition: Prediction}; slack scales every
     target, for the screen."""
-    low, high = (1 - CURRENT_BAND) * nominal, (1 + CURRENT_BAND) * nominal
     if set(currents) != set(predictions):
         raise SizingError("reference.current_ua", "the tap currents and the predictions cover different conditions")
     worst = {}
@@ -1123,10 +1122,8 @@ def sigma_misses(currents, predictions, design, nominal, slack=1.0):
         for tap in design["taps"]:
             name = tap["name"]
             figure = prediction.figures[name]
-            deviation = figure.sigma_pct / 100
-            value = currents[condition][name]
-            margin = min(1 - low / value, high / value - 1) / deviation
-            keep(Miss(target, margin, needed, condition, name, limiter(figure)))
+            keep(Miss(target, margin(currents[condition][name], figure, nominal), needed, condition, name,
+                      limiter(figure)))
         if typical:
             for name in sigma.ratio_names(design):
                 figure = prediction.figures[name]
@@ -1163,24 +1160,27 @@ def gate_area(design):
     return sum(device["w_um"] * device["l_um"] * device["fingers"] for device in design["devices"])
 
 
-def margins(currents, predictions, design, nominal):
-    """{tap: (least margin in sigmas, condition)} over the conditions given, each margin the distance of the tap's
-    current over its ratio to the nearer limit of the band, in its own sigmas."""
+def margin(value, figure, nominal):
+    """The distance of a tap's current over its ratio to the nearer limit of the band, in the tap's own sigmas."""
     low, high = (1 - CURRENT_BAND) * nominal, (1 + CURRENT_BAND) * nominal
+    return min(1 - low / value, high / value - 1) / (figure.sigma_pct / 100)
+
+
+def margins(currents, predictions, design, nominal):
+    """{tap: (least margin in sigmas, condition)} over the conditions given."""
     found = {}
     for condition, prediction in predictions.items():
         for tap in design["taps"]:
             name = tap["name"]
-            value = currents[condition][name]
-            margin = min(1 - low / value, high / value - 1) / (prediction.figures[name].sigma_pct / 100)
-            if name not in found or margin < found[name][0]:
-                found[name] = (margin, condition)
+            value = margin(currents[condition][name], prediction.figures[name], nominal)
+            if name not in found or value < found[name][0]:
+                found[name] = (value, condition)
     return found
 
 
 def margin_lines(design, solutions, predictions, nominal, kit):
     """The least margin of every tap over the signed-off corners and temperatures, and at tt and 27 C, in sigmas."""
-    judged = [(corner, temp, kit.CORNER_SUPPLIES[corner]) for corner in kit.CORNERS for temp in TEMPERATURES]
+    judged = signed_off(kit)
     currents = {condition: tap_currents(solutions[condition], design) for condition in judged}
     typical = (*TYPICAL, kit.CORNER_SUPPLIES[TYPICAL[0]])
     corners = margins(currents, {condition: predictions[condition] for condition in judged}, design, nominal)
