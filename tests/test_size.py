@@ -1,6 +1,7 @@
 """Tests of the sizing engine: finger counts, refusals, the supply budget, the headroom and the spread."""
 
 import copy
+import math
 import json
 import os
 import re
@@ -438,6 +439,7 @@ NOMINAL = 10e-6
 LOW, HIGH = (1 - size.CURRENT_BAND) * NOMINAL, (1 + size.CURRENT_BAND) * NOMINAL
 TAP_DESIGN = {"taps": [{"name": name, "kind": name[:5].lower(), "ratio": 0.5}
                        for name in ("NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")]}
+TAP_NAMES = ("NBIAS0", "NBIAS1", "PBIAS0", "PBIAS1")
 CORNER = ("ss", -40.0, 1.62)
 HOT = ("ff", 125.0, 1.98)
 TYPICAL_CONDITION = ("tt", 27.0, 1.8)
@@ -553,6 +555,38 @@ def test_a_condition_without_a_prediction_fails():
 def test_a_scale_of_no_tap_current_fails():
     with pytest.raises(size.SizingError, match="no tap current to centre"):
         size.sigma_scale({}, {}, TAP_DESIGN, NOMINAL)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_scale_centres_the_taps_with_their_sigmas_in_either_order(order):
+    # every tap at 1 %; at the corner it must keep three sigmas from the lower limit, at tt and 27 C four from the
+    # upper, so the factor is the geometric mean of 7 / (0.97 * 8) and 13 / (1.04 * 12)
+    currents = {CORNER: {name: 8e-6 for name in TAP_NAMES}, TYPICAL_CONDITION: {name: 12e-6 for name in TAP_NAMES}}
+    conditions = [CORNER, TYPICAL_CONDITION][::order]
+    predictions = {condition: prediction(condition) for condition in conditions}
+    hand = math.sqrt(LOW / (0.97 * 8e-6) * HIGH / (1.04 * 12e-6))
+    assert size.sigma_scale(currents, predictions, TAP_DESIGN, NOMINAL) == pytest.approx(hand, rel=1e-12)
+
+
+def test_margin_by_hand():
+    # 10 uA sits 30 % from either limit, six times a sigma of 5 %
+    assert size.margin(NOMINAL, sigma.Figure("NBIAS0", FIVE), NOMINAL) == pytest.approx(6.0, rel=1e-12)
+    # 8 uA sits 1/8 above the lower limit, 2.5 sigmas of 5 %
+    assert size.margin(8e-6, sigma.Figure("NBIAS0", FIVE), NOMINAL) == pytest.approx(2.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_take_the_least_of_unequal_conditions_in_either_order(order):
+    currents = {**currents_at(CORNER, 8e-6), **currents_at(HOT, 9e-6)}
+    conditions = [CORNER, HOT][::order]
+    predictions = {condition: prediction(condition, FIVE) for condition in conditions}
+    margin, condition = size.margins(currents, predictions, TAP_DESIGN, NOMINAL)["NBIAS0"]
+    assert (margin, condition) == (pytest.approx(2.5, rel=1e-12), CORNER)
+
+
+def test_margins_of_a_condition_without_currents_fail():
+    with pytest.raises(KeyError):
+        size.margins(currents_at(CORNER, NOMINAL), {HOT: prediction(HOT)}, TAP_DESIGN, NOMINAL)
 
 
 def given_miss(target, figure, limit):

@@ -36,16 +36,18 @@ needs no exact current. We built the tree of the plan and studied no other.
 ## Sizing for sigma
 
 The copies carry the largest of a quarter, an eighth and a sixteenth of the spec's I1 that keeps them at or under
-2.5 uA, a quarter at 10 uA. With an eighth of 10 uA, no nfet_01v8 form of the tables could hold the NMOS
-reference's own sigma under 0.7 % in strong inversion, since the tables end at L = 8 um, and a 2 uA block with its
-copies at the whole of I1 left its NMOS reference 23 mV out of saturation at ff, 125 C and 1.62 V. The references and the tap mirrors of
-one kind share a finger form and current density. kongmbias/tree.py takes, of the tables' forms, the one of least
-drawn area (gate plus 1 um of width and 0.6 um of length for each finger) whose tap against tap, sqrt(2) times
-gm/ID times a mirror's threshold sigma, stays under 0.9 %, and whose reference's own sigma stays under a limit that
-the engine sets. gm/ID must lie between 9 and 14 for the NMOS form and between 12.5 and 18 for the PMOS one. The
-PMOS reference's gate voltage stacks over the nbias copy and its cascode, which kept 30 mV at sf, 125 C and 1.62 V
-at a gm/ID of 11.3. Where no form holds the limit, the form of least reference sigma goes, and the prediction
-judges it.
+2.5 uA, a quarter at 10 uA. The references and the tap mirrors of one kind share a finger form and current density.
+kongmbias/tree.py takes, of the tables' forms, the one of least drawn area (gate plus 1 um of width and 0.6 um of
+length for each finger) whose tap against tap, sqrt(2) times gm/ID times a mirror's threshold sigma, stays under
+0.9 %, and whose reference's own sigma stays under a limit that the engine sets. gm/ID must lie between 9 and 14
+for the NMOS form and between 12.5 and 18 for the PMOS one. Where no form holds the limit, the form of least
+reference sigma goes, and the prediction judges it.
+
+Three scratch sizing runs of the working tree before commit 15db4d7 set these numbers. With copies at an eighth of
+10 uA, no nfet_01v8 form of the tables held the NMOS reference's own sigma under 0.7 % in strong inversion, since
+the tables end at L = 8 um. A 2 uA spec file with its copies at the whole of I1 left its NMOS reference 23 mV out of
+saturation at ff, 125 C and 1.62 V. The PMOS reference's gate voltage stacks over the nbias copy and its cascode,
+and at a gm/ID of 11.3 the nbias copy's cascode kept 30 mV at sf, 125 C and 1.62 V.
 
 The engine steps through four tiers of finger forms, the cheapest first:
 
