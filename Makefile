@@ -10,7 +10,7 @@ RUNS ?= 1000
 .PHONY: all test update-views pytest gmid mismatch record mc $(CONFIGS) $(addprefix build-,$(CONFIGS)) \
 	$(addprefix views-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS)) $(addprefix report-,$(CONFIGS)) \
 	$(addprefix finger-form-,$(CONFIGS)) $(addprefix saturation-,$(CONFIGS)) $(addprefix record-,$(CONFIGS)) \
-	$(addprefix mc-,$(CONFIGS))
+	$(addprefix mc-,$(CONFIGS)) crossings $(addprefix crossings-,$(CONFIGS)) resistor-study
 
 # the main job on the general configuration
 general: report-general signoff-general
@@ -77,6 +77,32 @@ $(addprefix mc-,$(CONFIGS)): mc-%:
 	signoff sim signoff/$(TOPS_$*).toml mc --samples $(RUNS) --out build/$*/mc || test $$? -eq 1
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.mc build/$*/mc --design build/$*/views/design.json \
 		--spec designs/$*.toml --limits signoff/$(TOPS_$*).limits.toml --runs $(RUNS) -o doc/mc/$*
+
+# The dc bench at the resistor's corners and the fast corner at low supply, and the dc, gmr, line and startup
+# benches at the signed-off corners with the study model of the resistor, on the extracted block, outside CI. It
+# reads the built views and rewrites the crossings rows of signoff/pending.
+crossings: $(addprefix crossings-,$(CONFIGS))
+
+JOBS ?= 2
+
+$(addprefix crossings-,$(CONFIGS)): crossings-%:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.crossings build/$*/views/design.json --spec designs/$*.toml \
+		--record designs/$*.record.toml --signoff signoff/$(TOPS_$*).toml --folder build/$*/crossings \
+		--doc doc/crossings.md --values tests/cases/crossings/$*.csv --pending signoff/pending --jobs $(JOBS)
+
+# Attempt 1 of the resistor's compensation, a triode below the string, run like the crossings with 40 mismatch
+# samples beside the built block, both on their schematics, outside CI; doc/resistor_study.md compares them.
+STUDY_CROSSINGS = PYTHONPATH=$(CURDIR) $(PYTHON) -m kongmbias.crossings build/general/views/design.json \
+	--spec designs/general.toml --record designs/general.record.toml --signoff signoff/gmbias_general.toml \
+	--samples 40 --jobs $(JOBS)
+
+resistor-study:
+	$(PYTHON) study/series_triode.py build/general/views/spice -o build/general/study/series_triode/spice
+	$(STUDY_CROSSINGS) --schematic build/general/views/spice --folder build/general/study/schematic \
+		--doc doc/study/schematic.md --title "The general block on its schematic, at the crossings"
+	$(STUDY_CROSSINGS) --schematic build/general/study/series_triode/spice --string-bottom vr_bottom \
+		--folder build/general/study/series_triode/runs --doc doc/study/series_triode.md \
+		--title "Attempt 1, a triode below the string, on its schematic, at the crossings"
 
 # the tests of the engine read the gm/ID tables and the mismatch coefficients
 pytest: gmid mismatch

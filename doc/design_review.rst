@@ -285,7 +285,7 @@ its findings and the repairs that answer them.
        row sees it.
      - serious
      - Stated in the risks. The study, a trim or a compensation comes with the crossing runs.
-     - Not built yet (kongmbias:study:resistor_tc, kongmbias:crossings).
+     - The resistor step below.
 
 Review of the changed plan
 --------------------------
@@ -418,6 +418,81 @@ files. The numbers are that review's own, except where a row names a run of ours
        the operating points, all at the load. The same count on commit 766fc9b found 30 kit loads on the report
        command's path. Every committed view rebuilt byte for byte in the rebuilt check of the .ci/run of commit
        5c5ebdd.
+
+The resistor step
+-----------------
+
+E1 of the engine-sized block and the findings R1 to R5 on the resistor step are answered by the resistor study
+(doc/resistor_study.md). The failing cases are the reviews' own numbers; the rows name our runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With res and cap high and low at tt, ss and ff, the dc bench on the extracted block read I1 from 6.55 to
+       14.54 uA, 16 of 108 values outside 7 to 13 uA.
+     - serious
+     - ``make crossings`` runs the dc bench at every corner with res high and low and at ff with 1.62 V, and the
+       dc, gmr, line and startup benches at the signed-off corners, on the kit's model and on the study model.
+       Every condition that misses a row stands in signoff/pending.
+     - doc/crossings.md: on the extracted block of the sized general block I1 spans 6.335 to 15.435 uA on the
+       kit's model, and 12 of 54 conditions miss. tests/test_crossings.py holds the corners, the configuration,
+       the reading of runs, the verdicts just past and just inside the limits, and the pending rows.
+   * - B6
+     - Sheet corners crossed with temperature put I1 at 6.64 to 14.37 uA, and the card's coefficient made it
+       6.53 to 15.94 uA with 60.4 uA of supply. No signed-off row saw it.
+     - serious
+     - As E1, with the study model of study/xhigh_po_card_tc.spice.
+     - doc/crossings.md: 5.177 to 21.429 uA and 77.5 uA of supply on the study model, 30 of 54 conditions
+       missed, each in signoff/pending under kongmbias:study:resistor_tc.
+   * - R1
+     - Crossings cannot become corners, since signoff would not set res there.
+     - wrong
+     - signoff sets res and cap on any process; our crossings configuration adds them to every corner. The
+       misses are listed all the same, because of R4.
+     - doc/crossings.md, whose runs are signoff sim runs at corners with res high and low.
+   * - R2
+     - The gmr bench reads (gm/ID)*V(vr), which with a device below the string is gm times the composite that the
+       loop holds; a toy read +0.78 % on the bench and +5.25 % on gm times the string. No series fix that keeps
+       gm times the string in its band brings the crossing span below about x1.98.
+     - serious
+     - ``benches.gmr`` takes the string's lower end where a device sits below it and measures gm times the
+       string's own drop. Attempt 1, a triode below the string, labels that end vr_bottom. The analysis of why
+       I1 follows 1/R and ID/gm, and which inversion level spans least, is in doc/resistor_study.md.
+     - tests/test_bench_figures.py (a stand-in with the lower end held at 25 mV reads gm/ID times the string's
+       own drop, and the deck without a lower end is unchanged). ``make resistor-study``: attempt 1 read -3.93 to
+       +3.79 % of g_mn1 times the string, and narrowed the crossing span from x2.439 to x2.343 on the kit's
+       model, with every missed crossing still missed.
+   * - R3
+     - Centring would push a met row out.
+     - wrong premise
+     - The engine centres I1 on the whole span only inside the window that keeps every tap at every signed-off
+       condition its sigma target, or what it keeps now, and the supply within 60 uA.
+     - tests/test_size.py (the window by hand, two conditions in both orders, the guard just past and just
+       inside each edge, the supply just past its limit, a missing tap). For the general block the window is one
+       point and I1 stays (``make build-general``).
+   * - R4
+     - Crossing corners in CI would break the budget: about 18 runs, 213 s of one core, for each corner added.
+     - serious
+     - The crossings run outside CI and every miss is listed. A crossing becomes a corner only when doc/ci.md
+       shows the 2-core estimate of the configuration under 20 minutes with it.
+     - doc/ci.md, section The resistor's spread: the general configuration's own part already takes about 24
+       minutes on 2 cores, so no crossing was added as a corner.
+   * - R5
+     - The card's tc1 follows the res corner (x0.765 and x0.795 at 125 C against x0.780), and a fixed tc1 would
+       misplace the crossings by 1.9 %.
+     - minor
+     - The wrapper computes tc1 from the corner's own sheet resistance, and so does the engine's resistor
+       factor.
+     - tests/test_resistor_tc.py: the wrapper at 125 C within 1 % of the card at typical and at res high, the
+       kit's model against the same value, a fixed tc1 more than 1 % off at res high, and the engine's factor
+       against the kit's model at res high and the wrapper at 125 C.
 
 Review of the benches step and of the mismatch step
 ---------------------------------------------------

@@ -95,7 +95,7 @@ def plausible(run):
     return "\n".join(lines)
 
 
-def running_state(design, suffix=""):
+def running_state(design, suffix="", settle=SETTLE_US):
     """Each tap's current at the end of the settling run, held to be alive and settled, or the run is void. The
     currents stay as run_<tap><suffix>, a vector in the run's plot and a variable for later runs."""
     lines = [plausible("running")]
@@ -105,7 +105,7 @@ def running_state(design, suffix=""):
         held = f"run_{name}{suffix}"
         lines += [
             f"let {held} = {at_end(current)}",
-            f"meas tran early_{name}{suffix} find {current} at={SETTLED * SETTLE_US:g}u",
+            f"meas tran early_{name}{suffix} find {current} at={SETTLED * settle:g}u",
             f"if {held} < {floor(design, tap):.6g}",
             f'  echo "void: running state dead at {tap["name"]}"',
             "  quit 1",
@@ -198,24 +198,24 @@ def select(variable="temp"):
     return f"if $?{variable}\n  alterparam {TEMPERATURE} = ${variable}\nend\nreset"
 
 
-def settled(design, bench, title, figures):
+def settled(design, bench, title, figures, settle=SETTLE_US):
     """A deck that settles the running state of the run's condition and prints figures from it."""
     return fill(template("settle"), bench=bench, title=title, top=design.top, ports=dut_ports(design),
                 loads=loads(design), seeds=seed_parameters(design), running_state=seeds(design),
                 reltol=RELTOL, corner=corner_check(design), select=select(), step=str(STEP_NS),
-                settle=str(SETTLE_US), running=running_state(design), figures="\n".join(figures))
+                settle=f"{settle:g}", running=running_state(design, settle=settle), figures="\n".join(figures))
 
 
-def dc(design):
+def dc(design, settle=SETTLE_US):
     figures = []
     for tap in design.taps:
         name = tap["name"].lower()
         figures.append(f"let iref_{name} = run_{name} / {tap['ratio']:.6g} * 1e6")
         figures.append(f'echo "iref_ua = $&iref_{name}"')
-    return settled(design, "dc", "reference current delivered at each tap, divided by its ratio", figures)
+    return settled(design, "dc", "reference current delivered at each tap, divided by its ratio", figures, settle)
 
 
-def mc(design):
+def mc(design, settle=SETTLE_US):
     """Each tap's current over its ratio, each tap against the first tap of its kind, and I1 from a replica of n1,
     under the kit's mismatch as the sign-off tool draws it for the run's seed. The replica's fingers draw their own
     mismatch, so its I1 carries their offset besides n1's loop."""
@@ -238,7 +238,7 @@ def mc(design):
                 "let i1_ua = replica_id * 1e6", 'echo "i1_ua = $&i1_ua"']
     return replica_deck(design, "mc", "reference current at each tap under mismatch, the taps of one kind against "
                                       "each other, and I1 from a replica of n1", figures, current,
-                        "solver and tolerance as in the dc bench")
+                        "solver and tolerance as in the dc bench", settle=settle)
 
 
 # replica of n1
@@ -267,26 +267,28 @@ def total(name, vectors):
     return [f"let {name}_all = {' + '.join(vectors)}", f"let {name} = {at_end(f'{name}_all')}"]
 
 
-def replica_deck(design, bench, title, figures, saved, reason, includes="", reltol=RELTOL):
+def replica_deck(design, bench, title, figures, saved, reason, includes="", reltol=RELTOL, settle=SETTLE_US):
     replica_lines, _ = replica(design.kit, design.block)
     return fill(template("replica"), bench=bench, title=title, includes=includes, top=design.top,
                 ports=dut_ports(design), loads=loads(design), replica=replica_lines, seeds=seed_parameters(design),
                 running_state=seeds(design), reason=reason, reltol=reltol, corner=corner_check(design),
-                select=select(), saved=" ".join(saved), step=str(STEP_NS), settle=str(SETTLE_US),
-                running=running_state(design), figures="\n".join(figures))
+                select=select(), saved=" ".join(saved), step=str(STEP_NS), settle=f"{settle:g}",
+                running=running_state(design, settle=settle), figures="\n".join(figures))
 
 
-def gmr(design, recorded, also=None):
+def gmr(design, recorded, also=None, settle=SETTLE_US, bottom=None):
     """g_mn1*R from the replica, (gm/ID) * V(vr), with I1 the replica's current, and each nbias receiver's gm times R
     over its tap ratio, R being V(vr) over I1. recorded None leaves out gmr_dev_pct, for the run that makes the
-    record. also adds figures {name: vectors}, summed and printed as they are, for checks of the method."""
+    record. also adds figures {name: vectors}, summed and printed as they are, for checks of the method. bottom
+    names the labelled net at the string's lower end where a device sits between it and VSS, so that R is the
+    string's own and not the composite that the loop holds."""
     kit, block = design.kit, design.block
     _, names = replica(kit, block)
     gm, current = device_vectors(kit, names, "gm"), device_vectors(kit, names, "id")
     saved = gm + current
     figures = [*total("replica_gm", gm), *total("replica_id", current),
                alive("replica_id", 0.25 * design.current_ua * 1e-6),
-               f"let vr_end = {at_end('v(xdut.vr)')}",
+               f"let vr_end = {at_end('v(xdut.vr)')}" + (f" - {at_end(f'v(xdut.{bottom})')}" if bottom else ""),
                "let gmr = replica_gm / replica_id * vr_end",
                "let i1_ua = replica_id * 1e6",
                'echo "gmr = $&gmr"',
@@ -308,7 +310,7 @@ def gmr(design, recorded, also=None):
     return replica_deck(design, "gmr", "g_mn1*R from a replica of n1 on the labelled nets, and g*R of each nbias "
                                        "receiver", figures, saved,
                         "solver as in the dc bench, with a reltol that keeps the solver's error far inside the "
-                        "0.1 % band of the record", reltol=GMR_RELTOL)
+                        "0.1 % band of the record", reltol=GMR_RELTOL, settle=settle)
 
 
 def alive(name, least):
@@ -319,13 +321,13 @@ def alive(name, least):
                       "end"])
 
 
-def line(design):
+def line(design, settle=SETTLE_US):
     """Each tap's current and the supply current settled at every supply of the grid, and each tap's sensitivity,
     the change over the whole span in % of its current at the middle supply, per volt."""
     lines = []
     for index, supply in enumerate(SUPPLIES):
         lines += [f"* supply {supply:g} V", f"alterparam vdd = {supply:g}", select(),
-                  f"tran {STEP_NS}n {SETTLE_US}u", running_state(design, f"_{index}"),
+                  f"tran {STEP_NS}n {settle:g}u", running_state(design, f"_{index}", settle),
                   f"let idd_{index} = -{at_end('i(vdd)')} * 1e6", f'echo "idd_ua = $&idd_{index}"', ""]
     low, middle, high = 0, len(SUPPLIES) // 2, len(SUPPLIES) - 1
     span = SUPPLIES[high] - SUPPLIES[low]
@@ -346,7 +348,7 @@ def states(design):
                     for net, node, zero in seeded_nets(design))
 
 
-def startup(design):
+def startup(design, settle=SETTLE_US):
     """Zero state and start-up time; a tap that never reaches 90 % reads as the run's length."""
     zero, ramp = [plausible("zero-state")], []
     for tap in design.taps:
@@ -363,8 +365,8 @@ def startup(design):
     ramp += ["let t90_us = t90 * 1e6", 'echo "t90_us = $&t90_us"']
     return fill(template("startup"), top=design.top, ports=dut_ports(design), loads=loads(design),
                 seeds=seed_parameters(design), states=states(design), reltol=RELTOL, corner=corner_check(design),
-                select=select(), step=str(STEP_NS), settle=str(SETTLE_US), length=str(RUN_LENGTH_US),
-                running=running_state(design), zero="\n".join(zero), ramp="\n".join(ramp))
+                select=select(), step=str(STEP_NS), settle=f"{settle:g}", length=str(RUN_LENGTH_US),
+                running=running_state(design, settle=settle), zero="\n".join(zero), ramp="\n".join(ramp))
 
 
 def may_fail(design):
@@ -372,10 +374,13 @@ def may_fail(design):
     return [f"t90_{tap['name'].lower()}" for tap in design.taps]
 
 
-def write(design, folder, recorded):
-    """Every bench deck; the gmr deck measures against the recorded g_mn1*R."""
-    texts = {"dc": dc(design), "gmr": gmr(design, recorded), "line": line(design), "mc": mc(design),
-             "startup": startup(design)}
+def write(design, folder, recorded, settle=SETTLE_US, bottom=None):
+    """Every bench deck; the gmr deck measures against the recorded g_mn1*R. A longer settle in us serves runs away
+    from the seeded conditions, such as the resistor's corners, and bottom is the string's lower end where a
+    device sits below it."""
+    texts = {"dc": dc(design, settle), "gmr": gmr(design, recorded, settle=settle, bottom=bottom),
+             "line": line(design, settle),
+             "mc": mc(design, settle), "startup": startup(design, settle)}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

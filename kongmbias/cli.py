@@ -47,6 +47,9 @@ def write_size(arguments):
     for line in size.margin_lines(design, solutions, predictions, spec.current_ua * 1e-6, tables.kit):
         print(line)
 
+    for line in engine.span_lines:
+        print(line)
+
     # targets that the best design still misses; it is written all the same
     for line in engine.shortfall:
         print(line)
@@ -73,7 +76,9 @@ def write_benches(arguments):
         recorded = record.read(arguments.record, design).gmr
     except record.RecordError as error:
         raise CommandError(str(error)) from None
-    for path in benches.write(design, arguments.output, recorded):
+    if arguments.settle_us <= 0:
+        raise CommandError(f"--settle-us must be positive, not {arguments.settle_us:g}")
+    for path in benches.write(design, arguments.output, recorded, arguments.settle_us):
         print(f"wrote {path}")
     return 0
 
@@ -123,6 +128,8 @@ def parser():
     command.add_argument("--record", required=True, help="record file of the configuration, such as "
                                                          "designs/general.record.toml")
     command.add_argument("-o", "--output", required=True, help="folder to write")
+    command.add_argument("--settle-us", type=float, default=benches.SETTLE_US,
+                         help="length of each settling run in us (default %(default)g)")
     command.set_defaults(run=write_benches)
 
     # layout

@@ -132,6 +132,8 @@ class Loop:
         # the mismatch prediction sets them
         self.offsets = {}
         self.resistor_shift = 0.0
+        # the string's resistance over the table's, for a res corner or the card's temperature coefficients
+        self.resistor_factor = 1.0
         # last answers of the inner solutions, where the next one starts
         self.warm = {}
         # cascode gates, refined by solve()
@@ -299,7 +301,7 @@ class Loop:
     def drop(self, current):
         resistor = self.design["resistor"]
         segment = self.tables["xhigh_po"].voltage_for(current, resistor["w_um"], resistor["l_um"], self.temp)
-        return resistor["segments"] * segment * (1 + self.resistor_shift)
+        return resistor["segments"] * segment * self.resistor_factor * (1 + self.resistor_shift)
 
     def mismatch(self, log_current):
         def balance():
@@ -609,5 +611,7 @@ class Loop:
         return found
 
 
-def solve(tables, design, corner, temp, vdd=None, whole=True, gates=None):
-    return Loop(tables, design, corner, temp, vdd).solve(whole, gates)
+def solve(tables, design, corner, temp, vdd=None, whole=True, gates=None, resistor_factor=1.0):
+    block = Loop(tables, design, corner, temp, vdd)
+    block.resistor_factor = resistor_factor
+    return block.solve(whole, gates)

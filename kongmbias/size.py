@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from types import SimpleNamespace
 
-from kongmbias import circuit, design_file, gmid, loop, mismatch, sigma, tree
+from kongmbias import circuit, design_file, gmid, loop, mismatch, resistor, sigma, tree
 from kongmbias.gmid import TableError, root
 from kongmbias.kits import load_kit
 from kongmbias.layout import block
@@ -461,6 +461,9 @@ class Engine:
         self.first_tier = 0
         self.best = None
         self.shortfall = []
+        self.span_lines = []
+        # the last design whose sigma targets were judged, with its predictions
+        self.judged = None
 
     def corner_vdd(self, corner):
         return self.kit.CORNER_SUPPLIES[corner]
@@ -881,6 +884,7 @@ class Engine:
         the factor gives, or at the design's own with centred False."""
         conditions = self.corner_conditions()
         predictions = sigma.predict_all(self.tables, design, conditions, self.jobs)
+        self.judged = (design, predictions)
         currents = {condition: tap_currents(solutions[condition], design) for condition in conditions}
         nominal = self.spec.current_ua * 1e-6
         scale = sigma_scale(currents, predictions, design, nominal)
@@ -946,6 +950,7 @@ class Engine:
             self.tried, self.refusals, self.over_budget, self.failures = [], [], [], []
         else:
             raise SizingError("reference.current_ua", f"the centre of I1 did not settle in {CENTRING_PASSES} searches")
+        design, solutions = self.centre_on_span(candidate, design, solutions)
         design["current_ua"] = round(self.current * 1e6, 4)
         design["operating_points"] = [operating_point(solution) for solution in solutions.values()]
         return design, solutions
@@ -967,6 +972,38 @@ class Engine:
         check_spread(solutions, design["vdd_v"])
         misses, candidate.scale = self.misses(design, solutions, centred=False)
         self.shortfall = [miss.line() for miss in misses]
+        return design, solutions
+
+    def centre_on_span(self, candidate, design, solutions):
+        """(design, solutions) with I1 moved towards the centre of its whole span over the corners, the res corners
+        and temperature on both resistor models, as far as the guard's window lets it, and the span's lines. The
+        window keeps the signed-off rows and n1's gm target."""
+        spans = solve_span(self.tables, design, solutions, self.jobs)
+        conditions = self.corner_conditions()
+        if self.judged and self.judged[0] == design:
+            predictions = self.judged[1]
+        else:
+            predictions = sigma.predict_all(self.tables, design, conditions, self.jobs)
+        currents = {condition: tap_currents(solutions[condition], design) for condition in conditions}
+        nominal = self.spec.current_ua * 1e-6
+        typical = solutions[(*TYPICAL, self.corner_vdd(TYPICAL[0]))].i1_a
+        wanted = span_centre(spans, typical, nominal)
+        window = centring_window(currents, predictions, design, nominal, supply_budget(solutions)[0])
+        window = narrowed(window, gm_window(solutions[(*TYPICAL, self.corner_vdd(TYPICAL[0]))].gm_s, self.gm))
+        scale = span_scale(wanted, window)
+        self.span_lines = span_lines(spans, typical, wanted, window, scale)
+        low, high = span_ratios(spans, typical)
+        if high / low > BAND_SPAN:
+            self.shortfall.append(f"size: target not met: I1 spans x{low:.3f} to x{high:.3f} of its tt, 27 C value "
+                                  f"over the corners, the res corners and temperature on both resistor models, "
+                                  f"x{high / low:.3f} against the band's x{BAND_SPAN:.3f}, "
+                                  f"{100 * (high / low / BAND_SPAN - 1):.1f} % too wide")
+        if abs(scale - 1) <= CENTRED_TOLERANCE:
+            return design, solutions
+        shortfall = self.shortfall[-1:] if high / low > BAND_SPAN else []
+        self.current *= scale
+        design, solutions = self.redrawn(candidate)
+        self.shortfall += shortfall
         return design, solutions
 
     def first_corners(self, gm):
@@ -1015,6 +1052,127 @@ def centred_current(nominal, solutions, typical):
                           f"I1 spans x{low:.3f} to x{high:.3f} of its tt, 27 C value over the corners and "
                           f"temperatures, wider than the band of +/-{100 * CURRENT_BAND:g} % holds")
     return nominal * math.sqrt((1 - CURRENT_BAND) * (1 + CURRENT_BAND) / (low * high))
+
+
+# the resistor's spread
+
+BAND_SPAN = (1 + CURRENT_BAND) / (1 - CURRENT_BAND)
+
+
+# I1 falls with the string's resistance and rises with temperature on both resistor models, so each corner's
+# least and greatest I1 lie at res high in the cold and at res low in the heat.
+SPAN_ENDS = (("high", TEMPERATURES[0]), ("low", TEMPERATURES[-1]))
+
+
+def span_conditions(kit):
+    """(corner, temp, vdd, res corner) of each corner's two ends of the span."""
+    return [(corner, temp, kit.CORNER_SUPPLIES[corner], res) for corner in kit.CORNERS for res, temp in SPAN_ENDS]
+
+
+def _solve_span_one(job):
+    folder, kit_name, design, corner, temp, vdd, factor = job
+    if folder not in _TABLES:
+        _TABLES[folder] = gmid.Tables(folder, load_kit(kit_name))
+    try:
+        return loop.solve(_TABLES[folder], design, corner, temp, vdd, whole=False, resistor_factor=factor).i1_a
+    except loop.LoopError as error:
+        return error
+
+
+def solve_span(tables, design, solutions, jobs):
+    """{model: {(corner, temp, vdd, res corner): I1 in A}} at the span's ends on the kit's model and with the
+    card's coefficients, and on the kit's model at every signed-off condition with the typical resistor, the
+    design's own solutions."""
+    kit, string = tables.kit, design["resistor"]
+    work, keys = [], []
+    for model in resistor.MODELS:
+        for condition in span_conditions(kit):
+            corner, temp, vdd, res = condition
+            factor = resistor.factor(kit, string["w_um"], string["l_um"], res, temp, model)
+            work.append((str(tables.folder), kit.NAME, design, corner, temp, vdd, factor))
+            keys.append((model, condition))
+    if jobs <= 1:
+        found = [_solve_span_one(job) for job in work]
+    else:
+        with ProcessPoolExecutor(jobs) as pool:
+            found = list(pool.map(_solve_span_one, work, chunksize=max(1, len(work) // (4 * jobs))))
+    spans = {model: {} for model in resistor.MODELS}
+    for condition in signed_off(kit):
+        spans["kit"][(*condition, "typical")] = solutions[condition].i1_a
+    for (model, condition), value in zip(keys, found):
+        if isinstance(value, Exception):
+            raise SizingError("reference.current_ua", f"I1 has no running state at {span_where(condition)} "
+                                                      f"on the {model} model: {value}")
+        spans[model][condition] = value
+    return spans
+
+
+def span_where(condition):
+    corner, temp, vdd, res = condition
+    return f"{corner}, res {res}, {temp:g} C, {vdd:g} V"
+
+
+def span_ratios(spans, typical):
+    """(least, greatest) I1 over every model's span, as a share of typical."""
+    values = [value for span in spans.values() for value in span.values()]
+    if not values:
+        raise SizingError("reference.current_ua", "no I1 to span")
+    return min(values) / typical, max(values) / typical
+
+
+def span_centre(spans, typical, nominal):
+    """The factor on I1 that puts the whole span in the middle of the band about nominal, on a logarithmic
+    scale."""
+    low, high = span_ratios(spans, typical)
+    return nominal * math.sqrt((1 - CURRENT_BAND) * (1 + CURRENT_BAND) / (low * high)) / typical
+
+
+def centring_window(currents, predictions, design, nominal, supply):
+    """(least, greatest) factor on I1 that keeps the rows that the signed-off conditions meet: every tap current
+    over its ratio inside the band by the sigmas of its target, or by those it has where it falls short now, and
+    the supply current within its limit. currents is {condition: {tap: current}} at the design's own I1."""
+    low, high = (1 - CURRENT_BAND) * nominal, (1 + CURRENT_BAND) * nominal
+    least, greatest = 0.0, BUDGET_LIMIT_UA * 1e-6 / supply
+    for condition, prediction in predictions.items():
+        target = TYPICAL_SIGMAS if condition[:2] == TYPICAL else CORNER_SIGMAS
+        for tap in design["taps"]:
+            value, figure = currents[condition][tap["name"]], prediction.figures[tap["name"]]
+            needed = min(target, margin(value, figure, nominal))
+            deviation = max(needed, 0.0) * figure.sigma_pct / 100
+            least = max(least, low / (value * max(1 - deviation, 1e-3)))
+            greatest = min(greatest, high / (value * (1 + deviation)))
+    return least, greatest
+
+
+def gm_window(gm, target):
+    """(least, greatest) factor on I1 that keeps n1's gm at tt and 27 C within the tolerance of its target. The
+    string is drawn again but n1 stays, and its gm grows at most in proportion to its current."""
+    return target * (1 - GM_TOLERANCE) / gm, target * (1 + GM_TOLERANCE) / gm
+
+
+def narrowed(window, other):
+    return max(window[0], other[0]), min(window[1], other[1])
+
+
+def span_scale(wanted, window):
+    """The factor nearest to wanted inside the window; an empty window keeps I1 where it is."""
+    least, greatest = window
+    if least > greatest:
+        return 1.0
+    return min(max(wanted, least), greatest)
+
+
+def span_lines(spans, typical, wanted, window, scale):
+    lines = []
+    names = {"kit": "on the kit's model", "card": "with the card's temperature coefficients"}
+    for model, span in spans.items():
+        low = min(span, key=span.get)
+        high = max(span, key=span.get)
+        lines.append(f"I1 over the corners, the res corners and temperature {names[model]}: x{span[low] / typical:.3f} "
+                     f"at {span_where(low)} to x{span[high] / typical:.3f} at {span_where(high)}")
+    lines.append(f"centring on the whole span asks x{wanted:.4f} on I1; the signed-off rows and n1's gm allow "
+                 f"x{window[0]:.4f} to x{window[1]:.4f}, so I1 moves x{scale:.4f}")
+    return lines
 
 
 # supply budget and headroom

@@ -20,6 +20,8 @@ REPLICA_AGREEMENT = 0.005
 RECEIVER_AGREEMENT = 0.01
 # n1's labelled nets, held in the stand-in
 HELD = {"vbn": 0.75, "vd1": 0.6, "vr": 0.1}
+# the string's lower end where a device sits below it, held in the stand-in
+BOTTOM, BOTTOM_V = "vr_bottom", 0.025
 SLOPES = {"NBIAS0": 0.01, "NBIAS1": 0.02, "PBIAS0": -0.03, "PBIAS1": 0.04}
 LOAD_OHM = 100e3
 
@@ -47,6 +49,10 @@ def held(nets, text=None):
     for net, volts in nets.items():
         text = text.replace(f"R{net} {net} VSS 1meg", f"V{net} {net}_drive VSS {volts}\nR{net} {net}_drive {net} 1")
     return text
+
+
+def with_bottom(text):
+    return text.replace(".ends gmbias_general", f"R{BOTTOM} {BOTTOM} VSS 1meg\n.ends gmbias_general")
 
 
 def supplied(slopes, load_ohm):
@@ -98,6 +104,8 @@ def stand_ins(first_cut, tmp_path_factory):
         "gmr_1": (benches.gmr(first_cut, 1.0), held(HELD)),
         "gmr_0.5": (benches.gmr(first_cut, 0.5), held(HELD)),
         "gmr_dead": (benches.gmr(first_cut, 1.0), held({"vbn": 0.0, "vd1": 0.6, "vr": 0.1})),
+        "gmr_bottom": (benches.gmr(first_cut, 1.0, bottom=BOTTOM),
+                       held({**HELD, BOTTOM: BOTTOM_V}, with_bottom(stand_in(taps())))),
         "line": (benches.line(first_cut), supplied(SLOPES, LOAD_OHM)),
         "mc": (benches.mc(first_cut), held(HELD, levels({"NBIAS0": 1.0, "NBIAS1": 1.1, "PBIAS0": 0.9,
                                                           "PBIAS1": 1.2}))),
@@ -134,6 +142,19 @@ def test_receiver_gmr_is_its_gm_times_r_over_the_ratio(stand_ins, first_cut):
     ratios = [tap["ratio"] for tap in first_cut.taps if tap["kind"] == "nbias"]
     expected = [receiver_fingers * single["receiver_gm"][0] * resistance / ratio for ratio in ratios]
     assert found["receiver_gmr"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_gmr_takes_the_strings_own_drop_above_a_device_below_it(stand_ins):
+    single = stand_ins["single"]
+    found = figures(stand_ins["gmr_bottom"])
+    gm_over_id = single["finger_gm"][0] / single["finger_id"][0]
+    assert found["gmr"] == [pytest.approx(gm_over_id * (HELD["vr"] - BOTTOM_V), rel=1e-4)]
+    assert found["gmr"][0] < figures(stand_ins["gmr_1"])["gmr"][0] * 0.8
+
+
+def test_gmr_without_a_device_below_the_string_reads_vr_alone(first_cut):
+    assert benches.gmr(first_cut, 1.0, bottom=None) == benches.gmr(first_cut, 1.0)
+    assert "v(xdut.vr_bottom)" in benches.gmr(first_cut, 1.0, bottom=BOTTOM)
 
 
 @pytest.mark.parametrize("case, recorded", [("gmr_1", 1.0), ("gmr_0.5", 0.5)])

@@ -4,7 +4,7 @@ The model card gives the body tc1 = -1.47e-3 - 5e-7 * rs (rs = 2000 ohm/sq, so -
 about 25 C, and the heads tc1 = -4.3e-4 and tc2 = -1.3e-5. Because the body's value depends on its own voltage,
 ngspice makes it a behavioural resistor and applies no temperature coefficient to it. One segment of w = 1 um and
 l = 14 um is simulated at -40, 27 and 125 C and held against two hand calculations: heads only (what ngspice
-does) and heads with body (what the card asks for).
+does) and heads with body (what the card asks for). The study's wrapper is held against the second at 125 C.
 """
 
 import re
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from kongmbias import ngspice
+from kongmbias import ngspice, resistor
 from kongmbias.kits import load_kit, model_library
 
 TEMPERATURES = (-40, 27, 125)
@@ -20,6 +20,10 @@ RS, WIDTH, LENGTH = 2000.0, 1.0, 14.0
 BODY_TC = (-1.47e-3 - 5e-7 * RS, 2.7e-6)
 HEAD_TC = (-4.3e-4, -1.3e-5)
 TNOM = 25
+WRAPPER = Path(__file__).resolve().parents[1] / "study" / "xhigh_po_card_tc.spice"
+# section of the kit's library and its sheet resistance
+SHEETS = {"typical": ("tt", 2000.0), "res_high": ("hh", 2300.0)}
+STRING_SEGMENT = (5.0, 6.98)
 
 
 def resistances(tmp_path):
@@ -52,12 +56,39 @@ def factor(tc, temperature):
     return 1 + tc[0] * delta + tc[1] * delta * delta
 
 
-def hand(temperature, body_follows_card):
-    """Body and two heads of the card's geometry: leff = l - 0.0592, weff = w - 0.056, head 188.2/(weff + 1.41)."""
-    weff, leff = WIDTH - 0.056, LENGTH - 0.0592
-    body, head = RS * leff / weff, 188.2 / (weff + 1.41)
-    body_factor = factor(BODY_TC, temperature) if body_follows_card else 1.0
+def hand(temperature, body_follows_card, sheet=RS, width=WIDTH, length=LENGTH):
+    """Body and two heads of the card's geometry: leff = l - 0.0592, weff = w - 0.056, head 188.2/(weff + 1.41).
+    The body's tc1 follows the sheet resistance."""
+    weff, leff = width - 0.056, length - 0.0592
+    body, head = sheet * leff / weff, 188.2 / (weff + 1.41)
+    body_tc = (-1.47e-3 - 5e-7 * sheet, BODY_TC[1])
+    body_factor = factor(body_tc, temperature) if body_follows_card else 1.0
     return body * body_factor + 2 * head * factor(HEAD_TC, temperature)
+
+
+def wrapped(tmp_path, section):
+    """(study wrapper, kit device) resistance of the string's segment at 125 C, in ohm."""
+    kit = load_kit("sky130")
+    width, length = STRING_SEGMENT
+    deck = f"""* one string segment, wrapped and plain
+.lib {model_library(kit)} {section}
+.include {WRAPPER}
+V1 a 0 0.1
+X1 a 0 0 study_res_xhigh_po w={width} l={length}
+V2 b 0 0.1
+X2 b 0 0 {kit.DEVICES['xhigh_po']} w={width} l={length}
+.temp 125
+.control
+op
+let study = -0.1 / i(v1)
+let plain = -0.1 / i(v2)
+echo "study_ohm = $&study"
+echo "kit_ohm = $&plain"
+.endc
+.end
+"""
+    found = ngspice.run(deck, tmp_path, "wrapped", expected=["study_ohm", "kit_ohm"])
+    return found["study_ohm"][0], found["kit_ohm"][0]
 
 
 @pytest.fixture(scope="module")
@@ -90,3 +121,79 @@ def test_plain_resistor_takes_the_card(simulated):
     _, plain = simulated
     for temperature in TEMPERATURES:
         assert plain[temperature] / plain[27] == pytest.approx(factor(BODY_TC, temperature) / factor(BODY_TC, 27), rel=1e-4)
+
+
+@pytest.mark.parametrize("sheet", sorted(SHEETS))
+def test_study_wrapper_follows_the_card_at_125_c(tmp_path, sheet):
+    section, rs = SHEETS[sheet]
+    width, length = STRING_SEGMENT
+    card = hand(125, True, rs, width, length)
+    study, kit_model = wrapped(tmp_path, section)
+    assert card / hand(25, True, rs, width, length) == pytest.approx(0.78 if sheet == "typical" else 0.765, abs=0.005)
+    assert study == pytest.approx(card, rel=0.01)
+    # the kit's model keeps the body flat, about 27 % above the card
+    assert kit_model / card > 1.2
+
+
+def test_study_wrapper_is_missing_from_every_signed_off_netlist():
+    root = WRAPPER.parents[1]
+    signed_off = [*root.joinpath("views").rglob("*.spice"), *root.joinpath("views").rglob("*.sp")]
+    assert signed_off
+    assert not [path for path in signed_off if "study_res_xhigh_po" in path.read_text()]
+
+
+def test_a_fixed_tc1_misses_the_card_at_res_high():
+    """The card's tc1 at typical sheet resistance, used at res high, lies outside the 1 % that the wrapper keeps."""
+    width, length = STRING_SEGMENT
+    weff, leff = width - 0.056, length - 0.0592
+    body, head = 2300.0 * leff / weff, 188.2 / (weff + 1.41)
+    fixed = body * factor(BODY_TC, 125) + 2 * head * factor(HEAD_TC, 125)
+    assert abs(fixed / hand(125, True, 2300.0, width, length) - 1) > 0.01
+
+
+# the engine's factor on the table's resistance
+
+def kit_segment(tmp_path, section, temperature):
+    kit = load_kit("sky130")
+    width, length = STRING_SEGMENT
+    deck = f"""* one string segment of the kit's model
+.lib {model_library(kit)} {section}
+V1 a 0 0.1
+X1 a 0 0 {kit.DEVICES['xhigh_po']} w={width} l={length}
+.temp {temperature}
+.control
+op
+let plain = -0.1 / i(v1)
+echo "kit_ohm = $&plain"
+.endc
+.end
+"""
+    return ngspice.run(deck, tmp_path, f"kit_{section}_{temperature}", expected=["kit_ohm"])["kit_ohm"][0]
+
+
+def test_factor_of_the_res_corner_against_the_kit_model(tmp_path):
+    kit = load_kit("sky130")
+    width, length = STRING_SEGMENT
+    simulated = kit_segment(tmp_path, "hh", 27) / kit_segment(tmp_path, "tt", 27)
+    assert resistor.factor(kit, width, length, "high", 27.0, "kit") == pytest.approx(simulated, rel=2e-3)
+    assert resistor.factor(kit, width, length, "low", 27.0, "kit") == pytest.approx(2 - simulated, rel=2e-3)
+
+
+@pytest.mark.parametrize("sheet", sorted(SHEETS))
+def test_card_factor_against_the_study_wrapper(tmp_path, sheet):
+    kit = load_kit("sky130")
+    width, length = STRING_SEGMENT
+    study, _ = wrapped(tmp_path, SHEETS[sheet][0])
+    corner = "typical" if sheet == "typical" else "high"
+    expected = study / kit_segment(tmp_path, "tt", 125)
+    assert resistor.factor(kit, width, length, corner, 125.0, "card") == pytest.approx(expected, rel=2e-3)
+
+
+def test_factor_of_an_unknown_corner_or_model_fails():
+    kit = load_kit("sky130")
+    with pytest.raises(resistor.ResistorError, match="no res corner"):
+        resistor.factor(kit, 5.0, 6.98, "nominal")
+    with pytest.raises(resistor.ResistorError, match="no resistor model"):
+        resistor.factor(kit, 5.0, 6.98, "high", 27.0, "silicon")
+    with pytest.raises(resistor.ResistorError, match="no body"):
+        resistor.factor(kit, 0.05, 6.98)

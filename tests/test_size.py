@@ -796,11 +796,13 @@ def test_gm_past_what_the_centred_current_reaches_is_refused_there(full_tables, 
 def test_gm_just_inside_what_the_centred_current_reaches_is_sized(full_tables, tmp_path, capsys,
                                                                   typical_prediction):
     path = CASES / "gm_222.toml"
-    status, _, log, errors, output = size_command(path, tmp_path, capsys)
+    status, printed, log, errors, output = size_command(path, tmp_path, capsys)
     assert (status, errors) == (0, [])
     design = json.loads(output.read_text())
     engine = size.Engine(load(path), full_tables, jobs=1, log=lambda line: None)
-    strongest = strongest_n1(engine, design["current_ua"] * 1e-6)
+    # n1 is chosen at the current that the search centred on, before the resistor's span moves I1
+    (moved,) = [float(line.rsplit(" x", 1)[1]) for line in log + printed if "so I1 moves x" in line]
+    strongest = strongest_n1(engine, design["current_ua"] * 1e-6 / moved)
     assert abs(222e-6 / strongest - 1) < 0.01
     assert typical_point(design)["gm_us"] == pytest.approx(222.0, rel=size.GM_TOLERANCE)
 
@@ -874,3 +876,105 @@ def test_search_names_the_narrowest_spread_and_its_conditions(full_tables, monke
     assert caught.value.reason == ("no core meets the gm and current targets with a g_mn1*R spread within 3 %; the "
                                    "best tried, narrow, spreads -3.20 % at ff, -40 C, 1.98 V to +0.50 % at ss, 125 C, "
                                    "1.62 V over the 15 corner conditions, each corner at its own supply")
+
+
+# centring on the resistor's whole span
+
+SPAN_TYPICAL = 9e-6
+
+
+def spans_of(kit_values, card_values=()):
+    """Spans of two models from lists of I1 values, each at a condition of its own."""
+    return {"kit": {("tt", 27.0, 1.8, f"kit{index}"): value for index, value in enumerate(kit_values)},
+            "card": {("tt", 27.0, 1.8, f"card{index}"): value for index, value in enumerate(card_values)}}
+
+
+def test_span_centre_by_hand():
+    # x0.6 to x1.5 of 9 uA; centred, the span's geometric middle sits on 10 uA
+    spans = spans_of([0.6 * SPAN_TYPICAL, SPAN_TYPICAL], [1.5 * SPAN_TYPICAL])
+    hand = NOMINAL * math.sqrt(0.7 * 1.3 / (0.6 * 1.5)) / SPAN_TYPICAL
+    assert size.span_centre(spans, SPAN_TYPICAL, NOMINAL) == pytest.approx(hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_span_ratios_take_both_models_in_either_order(order):
+    low, high = 0.55 * SPAN_TYPICAL, 2.27 * SPAN_TYPICAL
+    spans = spans_of([low, 0.68 * SPAN_TYPICAL][::order], [high, 1.6 * SPAN_TYPICAL][::order])
+    assert size.span_ratios(spans, SPAN_TYPICAL) == (pytest.approx(0.55), pytest.approx(2.27))
+    spans = spans_of([high, 0.68 * SPAN_TYPICAL][::order], [low, 1.6 * SPAN_TYPICAL][::order])
+    assert size.span_ratios(spans, SPAN_TYPICAL) == (pytest.approx(0.55), pytest.approx(2.27))
+
+
+def test_a_span_without_values_fails():
+    with pytest.raises(size.SizingError, match="no I1 to span"):
+        size.span_ratios(spans_of([]), SPAN_TYPICAL)
+
+
+def window_at(entries, supply=50e-6, first=None):
+    currents, predictions = {}, {}
+    for condition, value in entries:
+        currents.update(currents_at(condition, value))
+        currents[condition].update({name: value for name in TAP_NAMES[1:]})
+        predictions[condition] = prediction(condition, first)
+    return size.centring_window(currents, predictions, TAP_DESIGN, NOMINAL, supply)
+
+
+def test_window_by_hand():
+    # every tap at 10 uA and 1 % must keep three sigmas at the corner; the supply of 50 uA may grow to 60 uA
+    least, greatest = window_at([(CORNER, NOMINAL)])
+    assert least == pytest.approx(LOW / (NOMINAL * 0.97), rel=1e-12)
+    assert greatest == pytest.approx(size.BUDGET_LIMIT_UA * 1e-6 / 50e-6, rel=1e-12)
+    least, greatest = window_at([(TYPICAL_CONDITION, NOMINAL)], supply=40e-6)
+    assert (least, greatest) == (pytest.approx(LOW / (NOMINAL * 0.96)), pytest.approx(HIGH / (NOMINAL * 1.04)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_of_unequal_conditions_in_either_order(order):
+    least, greatest = window_at([(CORNER, 8e-6), (HOT, 12e-6)][::order], supply=40e-6)
+    assert least == pytest.approx(LOW / (8e-6 * 0.97), rel=1e-12)
+    assert greatest == pytest.approx(HIGH / (12e-6 * 1.03), rel=1e-12)
+
+
+def test_a_tap_short_of_its_target_keeps_what_it_has():
+    # NBIAS0 keeps 2.5 sigmas of 5 % above the lower limit, short of three, so I1 may not fall at all
+    value = LOW / (1 - 2.5 * 0.05)
+    currents = currents_at(CORNER, value)
+    least, _ = size.centring_window(currents, {CORNER: prediction(CORNER, FIVE)}, TAP_DESIGN, NOMINAL, 40e-6)
+    assert least == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("past", [1.001, 0.999])
+def test_centring_guard_just_past_and_just_inside_its_limits(past):
+    window = window_at([(CORNER, NOMINAL)])
+    for edge in window:
+        wanted = edge * past if edge == window[1] else edge / past
+        inside = window[0] <= wanted <= window[1]
+        assert size.span_scale(wanted, window) == pytest.approx(wanted if inside else edge, rel=1e-12)
+        assert inside == (past < 1)
+
+
+def test_supply_just_past_its_limit_forbids_any_rise():
+    _, greatest = window_at([(CORNER, NOMINAL)], supply=size.BUDGET_LIMIT_UA * 1e-6 * 1.001)
+    assert greatest < 1
+    assert size.span_scale(1.05, (0.9, greatest)) == pytest.approx(greatest)
+
+
+def test_an_empty_window_keeps_i1():
+    assert size.span_scale(0.9, (1.02, 1.01)) == 1.0
+
+
+def test_window_without_a_tap_current_fails():
+    currents = currents_at(CORNER, NOMINAL)
+    currents[CORNER].pop("PBIAS1")
+    with pytest.raises(KeyError):
+        size.centring_window(currents, {CORNER: prediction(CORNER)}, TAP_DESIGN, NOMINAL, 40e-6)
+
+
+@pytest.mark.parametrize("past, inside", [(1.001, False), (0.999, True)])
+def test_gm_window_just_past_and_just_inside(past, inside):
+    least, greatest = size.gm_window(200e-6, 204e-6)
+    assert (least, greatest) == (pytest.approx(204 * 0.98 / 200), pytest.approx(204 * 1.02 / 200))
+    # a factor on I1 moves gm at most in proportion
+    assert (200e-6 * greatest * past <= 204e-6 * (1 + size.GM_TOLERANCE)) == inside
+    assert size.narrowed((0.9, 1.05), (least, greatest)) == (pytest.approx(least), pytest.approx(greatest))
+    assert size.narrowed((least, greatest), (1.01, 1.2)) == (pytest.approx(1.01), pytest.approx(greatest))

@@ -187,6 +187,19 @@ RESISTOR_SPACING = 0.21  # poly.2 between precision resistors
 RESISTOR_DIFFUSION_SPACING = 0.48  # poly.9
 RESISTOR_POLY_SPACING = 0.48  # poly.9
 
+# xhigh_po model card: sheet resistance in ohm/sq with the shift of each res corner and the heads' factor there,
+# the effective geometry (leff = l - 0.0592, weff = w - 0.056), each head 188.2 / (weff + 1.41) ohm, and the body's
+# temperature coefficients about 25 C, tc1 = -1.47e-3 - 5e-7 * sheet and tc2 = 2.7e-6, which ngspice 45 does not
+# apply
+RESISTOR_SHEET = 2000.0
+RESISTOR_SHEET_CORNERS = {"typical": 0.0, "high": 300.0, "low": -300.0}
+RESISTOR_HEAD_CORNERS = {"typical": 1.0, "high": 1.125, "low": 0.875}
+RESISTOR_LENGTH_BIAS = 0.0592
+RESISTOR_WIDTH_BIAS = 0.056
+RESISTOR_HEAD = (188.2, 1.41)
+RESISTOR_BODY_TC = (-1.47e-3, -5e-7, 2.7e-6)
+RESISTOR_TNOM = 25.0
+
 # block assembly: the room that the block leaves between its parts
 ARRAY_SPACING = 0.6  # between the extents of finger arrays in one tap ring
 RING_CLEARANCE = 0.4  # from the arrays to the inner edge of their tap ring

@@ -98,6 +98,19 @@ value that the build did not make. `make mc RUNS=1000` runs the mc bench with mo
 histogram, sigma/mean and the engine's prediction beside it to doc/mc/. The mc bench's replica of n1 draws its own
 mismatch, which the prediction adds to I1's.
 
+## The resistor's spread
+
+The sign-off keeps the xhigh_po string typical and, since ngspice 45 drops the temperature coefficients of the
+kit's resistor body, flat in temperature. `make crossings` (outside CI) runs the dc bench on the extracted block at
+every corner with res and cap high and low and at the fast corner with 1.62 V, and the dc, gmr, line and startup
+benches at the signed-off corners, each on the kit's model and again on a study model. The study model swaps every
+segment for the wrapper in study/xhigh_po_card_tc.spice, which adds the card's body coefficients back with `temper`
+and never enters a signed-off netlist. The tables go to doc/crossings.md, and every condition that misses a row
+stands in signoff/pending. `kon-gmbias size` prints I1's span over the corners, the res corners and temperature on
+both models, and centres I1 on it only as far as the signed-off rows allow. `make resistor-study` runs the first
+compensation attempt beside the block on their schematics. doc/resistor_study.md holds the analysis and the
+attempt.
+
 ## Our own checks
 
 `make test` runs two checks of our own after sign-off. `make finger-form-general` runs the dc bench on the
@@ -155,5 +168,7 @@ reason for each row that is not met.
 | doc/mismatch.md | the tree's references, the sizing for sigma, the kit's mismatch coefficients, the engine's sigma prediction and its check against Monte Carlo |
 | doc/first_cut.md | the hand-sized first block and its calculation |
 | doc/design_review.rst | the design-review findings and what covers each |
+| doc/crossings.md | the reference current at the resistor's corners and the crossings, on the kit's model and on the study model |
+| doc/resistor_study.md | why I1 follows the resistor, the span that leaves, and the first compensation attempt |
 | doc/ci.md | time of each CI stage |
 | doc/mc/general.md | the mc bench with 1000 samples, beside the prediction |

@@ -111,6 +111,11 @@ within 15 mV, the supply current within 3 % and each device's headroom within 20
    the target at tt and 27 C to the middle of the band on a logarithmic scale. Once a whole block has its sigmas,
    it moves the target to where the taps have equal room, in their sigmas, to both limits, and sizes again for that
    target. design.json's current_ua is that centred I1, and the gm target must be reached at that current.
+9. The resistor's span. The found block is solved once more at each corner's two ends of its span, res high at
+   -40 C and res low at 125 C, on the kit's model and with the card's temperature coefficients. The engine prints
+   both spans, moves I1 towards the middle of their union only as far as every tap keeps its sigma target (or
+   what it keeps now) at every signed-off condition and the supply stays within 60 uA, and prints one line with
+   the shortfall where the span is wider than the band. doc/resistor_study.md gives the figures.
 
 The cascodes use the finger width of the device below them at 0.5 um, or at the next table length where that
 finger's model bin fails ngspice's parameter check at some corner (the kit module lists those bins, and the engine
