@@ -213,3 +213,16 @@ def test_record_refuses_a_bad_spec_in_one_line(capsys, tmp_path, case, text, rea
     assert code == 1 and not output.exists() and not (tmp_path / "runs").exists()
     assert len(captured.err.splitlines()) == 1
     assert captured.err.startswith(f"record: {spec}: ") and reason in captured.err
+
+
+@pytest.mark.parametrize("settle, status", [("0", 1), ("-2", 1), ("0.001", 0)])
+def test_benches_command_takes_only_a_positive_settle(capsys, tmp_path, settle, status):
+    output = tmp_path / "out"
+    design = ROOT / "views" / "general" / "design.json"
+    record_file = ROOT / "designs" / "general.record.toml"
+    assert cli.main(["benches", str(design), "--record", str(record_file), "-o", str(output),
+                     "--settle-us", settle]) == status
+    if status:
+        assert "--settle-us must be positive" in capsys.readouterr().err and not output.exists()
+    else:
+        assert "tran 50n 0.001u" in (output / "dc.sp").read_text()

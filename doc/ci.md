@@ -5,6 +5,19 @@ every configuration from its spec file, the sizing report and a whole `signoff r
 configuration, the finger-form comparison of the extracted block with its schematic and the saturation check. Only
 the general configuration exists so far.
 
+## The resistor's spread
+
+`make crossings` and `make resistor-study` run outside CI. On this project's 8-core machine, with four jobs each and
+both at once, the crossings of the extracted general block took about 15 minutes and the two schematic runs of the
+study about 10. In CI the resistor step adds only the engine's span, 20 loop solutions on each of two resistor
+models after the block is found, about 6 s on 6 processes in a scratch run, and the tests of the study model, the
+resistor factor and the crossings module.
+
+No crossing became a [[corner]] of signoff/gmbias_general.toml. signoff runs every row at every corner, about 18 runs
+or 213 s of one core for each corner added, and the general configuration's own part already takes about 24 minutes
+on 2 cores (below), more than the 20 minutes, a third of the limit, that one of three configurations may take. The
+crossings' misses stand in signoff/pending instead.
+
 ## With the tree and the sizing for sigma
 
 Since commit 15db4d7 the general block has the tree's own references and is sized for sigma. The engine screens

@@ -37,7 +37,7 @@ with n and the mobility's exponent of -1.5 held fixed. A series device changes t
 not this relation: the loop holds g_mn1 times the composite, so g_mn1 times the string's own resistance moves by the
 share that the device takes.
 
-n1 of the general block works at gm/ID = 184 uS / 9.37 uA, about 20 V^-1, roughly two thirds of its weak-inversion
+n1 of the general block works at gm/ID = 185.1 uS / 9.367 uA, 19.8 V^-1. With n = 1.3 that is two thirds of its weak-inversion
 value, which puts IC near 0.8. On the schematic (doc/study/schematic.md) I1 at tt and 27 C reads 9.374 uA, 7.831 uA
 at res high and 11.640 uA at res low, so I1 goes as R^-1.29 and R^-1.34 on the two sides, close to the exponent of
 -1.34 that the formula gives at IC = 0.76. Over temperature at tt I1 goes from 7.641 uA at -40 C to 12.306 uA at
