@@ -38,7 +38,8 @@ not this relation: the loop holds g_mn1 times the composite, so g_mn1 times the 
 share that the device takes.
 
 n1 of the general block works at gm/ID = 185.1 uS / 9.367 uA, 19.8 V^-1. With n = 1.3 that is two thirds of its weak-inversion
-value, which puts IC near 0.8. On the schematic (doc/study/schematic.md) I1 at tt and 27 C reads 9.374 uA, 7.831 uA
+value, which puts IC near 0.8. On the schematic (doc/study/schematic.md, make resistor-study of commit 164114c) I1
+at tt and 27 C reads 9.374 uA, 7.831 uA
 at res high and 11.640 uA at res low, so I1 goes as R^-1.29 and R^-1.34 on the two sides, close to the exponent of
 -1.34 that the formula gives at IC = 0.76. Over temperature at tt I1 goes from 7.641 uA at -40 C to 12.306 uA at
 125 C, as T^0.89, below the formula's T^1.17. The formula's fixed n and mobility exponent do not hold that well, so
@@ -47,7 +48,9 @@ we take the measured exponents and use the formula for the trend.
 ## The span at the crossings
 
 The band of +/-30 % allows a span of 1.3/0.7 = x1.857 between the least and greatest I1. On the extracted block
-(doc/crossings.md) and on the schematic (doc/study/schematic.md) the crossings read:
+(doc/crossings.md, make crossings of commit 2f4b897) and on the schematic (doc/study/schematic.md, make
+resistor-study of commit 164114c) the crossings read, with the engine's span from `kon-gmbias size` of the general
+spec file in a scratch run of the working tree before commit 2f4b897, whose design.json equals the committed one:
 
 | Span of I1 | Kit's model | Study model |
 |---|---|---|
@@ -100,24 +103,24 @@ ln(4.152) = 1.42 on the study model, 230 %. With the three sigmas at the ends th
 ## Centring in the engine
 
 `kon-gmbias size` reads the res corners' sheet resistance, the heads' factor and the card's coefficients from the
-kit module (kongmbias/resistor.py) and solves I1 at each corner's two ends of the span, res high at -40 C and res
-low at 125 C, on both models. It prints both spans and the factor on I1 that would put their union in the middle of
-the band, here x0.906. It moves I1 only inside the window in which every tap at every signed-off condition keeps the
-sigmas of its target, or those it keeps now where it falls short, and the supply current stays within 60 uA. For the
-general block that window is a single point, because the sigma centring has already put I1 where the top and the
-bottom of the band fall equally short of three sigmas (2.86 sigmas at the top, at ss, 125 C and 1.62 V), so I1
-stays where it is, and the engine prints one line with the span's
-shortfall, x4.13 against x1.857. tests/test_size.py holds the window and the centring just past and just inside each
-limit, and tests/test_crossings.py holds the engine's I1 at ff with res high and -40 C within 1 % of the crossings
-run.
+kit module, turns them into a factor on the string's resistance (kongmbias/resistor.py) and solves I1 at each
+corner's two ends of the span, res high at -40 C and res low at 125 C, on both models. It prints both spans and the
+factor on I1 that would put their union in the middle of the band, here x0.906. It moves I1 only inside a window in
+which every tap at every signed-off condition keeps the sigmas of its target, or those it keeps now where it falls
+short, the supply current stays within 60 uA and n1's gm stays within 2 % of its target, since n1 is not chosen
+again. For the general block that window is a single point, because the sigma centring has already put I1 where the
+top and the bottom of the band fall equally short of three sigmas (2.86 sigmas at the top, at ss, 125 C and 1.62 V).
+I1 stays where it is, and the engine prints one line with the span's shortfall, x4.133 against x1.857.
+tests/test_size.py holds the window and the centring just past and just inside each limit, and
+tests/test_crossings.py holds the engine's I1 at ff with res high and -40 C within 1 % of the crossings run.
 
 ## Attempt 1: a triode below the string
 
 The first attempt puts a triode nfet_01v8 of 4 fingers of 4 x 1.5 um between the string's lower end, now the
 labelled net vr_bottom, and VSS, with its gate on vcn. vcn is the core's cascode bias, made by a diode from a
-cascoded copy of p1's current, so it follows the threshold and not the supply. The triode reads 1344 ohm at tt and
-27 C with 6 mV across, and over the signed-off corners and temperatures it moves from x0.87 to x1.13, a coefficient
-of about +0.75e-3/K. The string's segments are shortened to 5.32 um so that the composite keeps 5.7 kohm.
+cascoded copy of p1's current, so it follows the threshold and not the supply. In a scratch run of the triode alone at vcn's stored
+operating points it reads 1344 ohm at tt and 27 C with 6 mV across, and over the signed-off corners and
+temperatures it moves from x0.87 to x1.13, a coefficient of about +0.75e-3/K. The string's segments are shortened to 5.32 um so that the composite keeps 5.7 kohm.
 study/series_triode.py writes the attempt's netlists from the built block's, and `make resistor-study` runs it and
 the unchanged block on their schematics, with the gmr bench taking g_mn1 times the string's own drop between vr and
 vr_bottom.
@@ -130,7 +133,7 @@ block's -0.8 to +1.0 %. Cancelling the card's -2.47e-3/K would need the triode t
 composite at this coefficient, which would move g_mn1 times the string by about -10 to +11 % over the signed-off
 conditions on the kit's model.
 
-| Figure (schematic, make resistor-study) | Block, kit's model | Attempt 1, kit's model | Block, study model | Attempt 1, study model |
+| Figure (schematic, make resistor-study of commit 164114c) | Block, kit's model | Attempt 1, kit's model | Block, study model | Attempt 1, study model |
 |---|---|---|---|---|
 | iref at the signed-off corners | 7.604 to 12.404 uA | 7.578 to 12.188 uA | 6.246 to 17.414 uA | 6.290 to 16.613 uA |
 | iref at every crossing | 6.354 to 15.498 uA, x2.439 | 6.383 to 14.955 uA, x2.343 | 5.190 to 21.550 uA, x4.152 | 5.267 to 20.191 uA, x3.833 |
