@@ -47,10 +47,13 @@ for the trend.
 
 ## The span at the crossings
 
-The band of +/-30 % allows a span of 1.3/0.7 = x1.857 between the least and greatest I1. On the extracted block
-(doc/crossings.md, make crossings of commit 2f4b897) and on the schematic (doc/study/schematic.md, make
-resistor-study of commit 164114c) the crossings read, with the engine's span from `kon-gmbias size` of the general
-spec file in a scratch run of the working tree before commit 2f4b897, whose design.json equals the committed one:
+The crossings are every signed-off corner with res and cap high and low, at -40, 27 and 125 C. The slow-cold
+crossing is ss at 1.62 V and -40 C, and the fast-hot one ff at 1.62 V and 125 C (ff_low_supply), each with every
+resistor corner. The band of +/-30 % allows a span of 1.3/0.7 = x1.857 between the least and greatest I1. On the
+extracted block (doc/crossings.md, make crossings of commit 2f4b897) and on the schematic (doc/study/schematic.md,
+make resistor-study of commit 164114c) the crossings read, with the engine's span from `kon-gmbias size` of the
+general spec file in a scratch run of the working tree before commit 2f4b897, whose design.json equals the committed
+one:
 
 | Span of I1 | Kit's model | Study model |
 |---|---|---|
