@@ -67,7 +67,7 @@ def hand(temperature, body_follows_card, sheet=RS, width=WIDTH, length=LENGTH):
 
 
 def wrapped(tmp_path, section):
-    """(study wrapper, kit device) resistance of the string's segment at 125 C, in ohm."""
+    """{temperature: (study wrapper, kit device)} resistance of the string's segment at 27 and 125 C, in ohm."""
     kit = load_kit("sky130")
     width, length = STRING_SEGMENT
     deck = f"""* one string segment, wrapped and plain
@@ -77,18 +77,28 @@ V1 a 0 0.1
 X1 a 0 0 study_res_xhigh_po w={width} l={length}
 V2 b 0 0.1
 X2 b 0 0 {kit.DEVICES['xhigh_po']} w={width} l={length}
-.temp 125
 .control
-op
-let study = -0.1 / i(v1)
-let plain = -0.1 / i(v2)
-echo "study_ohm = $&study"
-echo "kit_ohm = $&plain"
+foreach temperature 27 125
+  option temp=$temperature
+  op
+  let study = -0.1 / i(v1)
+  let plain = -0.1 / i(v2)
+  echo "study_ohm = $&study"
+  echo "kit_ohm = $&plain"
+end
 .endc
 .end
 """
-    found = ngspice.run(deck, tmp_path, "wrapped", expected=["study_ohm", "kit_ohm"])
-    return found["study_ohm"][0], found["kit_ohm"][0]
+    found = ngspice.run(deck, tmp_path, f"wrapped_{section}", expected=["study_ohm", "kit_ohm"])
+    return dict(zip((27, 125), zip(found["study_ohm"], found["kit_ohm"])))
+
+
+@pytest.fixture(scope="module")
+def segments(tmp_path_factory):
+    """{(library section, temperature): (study wrapper, kit device)} of the string's segment."""
+    folder = tmp_path_factory.mktemp("segments")
+    return {(section, temperature): pair for section, _ in SHEETS.values()
+            for temperature, pair in wrapped(folder, section).items()}
 
 
 @pytest.fixture(scope="module")
@@ -124,11 +134,11 @@ def test_plain_resistor_takes_the_card(simulated):
 
 
 @pytest.mark.parametrize("sheet", sorted(SHEETS))
-def test_study_wrapper_follows_the_card_at_125_c(tmp_path, sheet):
+def test_study_wrapper_follows_the_card_at_125_c(segments, sheet):
     section, rs = SHEETS[sheet]
     width, length = STRING_SEGMENT
     card = hand(125, True, rs, width, length)
-    study, kit_model = wrapped(tmp_path, section)
+    study, kit_model = segments[(section, 125)]
     assert card / hand(25, True, rs, width, length) == pytest.approx(0.78 if sheet == "typical" else 0.765, abs=0.005)
     assert study == pytest.approx(card, rel=0.01)
     # the kit's model keeps the body flat, about 27 % above the card
@@ -153,39 +163,21 @@ def test_a_fixed_tc1_misses_the_card_at_res_high():
 
 # the engine's factor on the table's resistance
 
-def kit_segment(tmp_path, section, temperature):
+def test_factor_of_the_res_corner_against_the_kit_model(segments):
     kit = load_kit("sky130")
     width, length = STRING_SEGMENT
-    deck = f"""* one string segment of the kit's model
-.lib {model_library(kit)} {section}
-V1 a 0 0.1
-X1 a 0 0 {kit.DEVICES['xhigh_po']} w={width} l={length}
-.temp {temperature}
-.control
-op
-let plain = -0.1 / i(v1)
-echo "kit_ohm = $&plain"
-.endc
-.end
-"""
-    return ngspice.run(deck, tmp_path, f"kit_{section}_{temperature}", expected=["kit_ohm"])["kit_ohm"][0]
-
-
-def test_factor_of_the_res_corner_against_the_kit_model(tmp_path):
-    kit = load_kit("sky130")
-    width, length = STRING_SEGMENT
-    simulated = kit_segment(tmp_path, "hh", 27) / kit_segment(tmp_path, "tt", 27)
+    simulated = segments[("hh", 27)][1] / segments[("tt", 27)][1]
     assert resistor.factor(kit, width, length, "high", 27.0, "kit") == pytest.approx(simulated, rel=2e-3)
     assert resistor.factor(kit, width, length, "low", 27.0, "kit") == pytest.approx(2 - simulated, rel=2e-3)
 
 
 @pytest.mark.parametrize("sheet", sorted(SHEETS))
-def test_card_factor_against_the_study_wrapper(tmp_path, sheet):
+def test_card_factor_against_the_study_wrapper(segments, sheet):
     kit = load_kit("sky130")
     width, length = STRING_SEGMENT
-    study, _ = wrapped(tmp_path, SHEETS[sheet][0])
+    section = SHEETS[sheet][0]
     corner = "typical" if sheet == "typical" else "high"
-    expected = study / kit_segment(tmp_path, "tt", 125)
+    expected = segments[(section, 125)][0] / segments[("tt", 125)][1]
     assert resistor.factor(kit, width, length, corner, 125.0, "card") == pytest.approx(expected, rel=2e-3)
 
 
