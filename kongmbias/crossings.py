@@ -72,6 +72,8 @@ class Row:
     least: float | None
     greatest: float | None
     unit: str
+    temps: tuple = ()
+    supplies: tuple = ()
 
     def holds(self, value):
         return (self.least is None or value >= self.least) and (self.greatest is None or value <= self.greatest)
@@ -143,8 +145,10 @@ def rows(limits):
         if not isinstance(entry.get("figure"), str) or "." not in entry["figure"]:
             raise CrossingsError(f"{limits}: row {entry['name']} has no figure of the form BENCH.NAME")
         bench, _, figure = entry["figure"].partition(".")
+        at = entry.get("at", {})
         found[entry["name"]] = Row(entry["name"], bench, figure, entry.get("min"), entry.get("max"),
-                                   entry.get("unit", ""))
+                                   entry.get("unit", ""), tuple(map(float, at.get("temp", ()))),
+                                   tuple(map(float, at.get("vdd", ()))))
     missing = [name for name in JUDGED if name not in found]
     if missing:
         raise CrossingsError(f"{limits}: no row {', '.join(missing)}")
@@ -325,6 +329,25 @@ def study_values(spec, known, wanted, folder, tolerated, jobs):
             values += [Value("study", bench, figure, corner.name, temp, vdd, value)
                        for figure, found_values in found.items() for value in found_values]
     return values, voids
+
+
+def missing_runs(values, voids, found_rows, bench, corners, samples=0):
+    """The conditions of a bench's rows at the given corners that no run gave a value or a reason for."""
+    seen = {(value.corner, value.temp, value.vdd) for value in values if value.bench == bench}
+    seen |= {(corner, temp, vdd) for _, void_bench, corner, temp, vdd, _ in voids if void_bench == bench}
+    if bench == MISMATCH:
+        count = len([value for value in values if value.bench == bench and value.figure == MISMATCH_FIGURES[0]])
+        count += len([void for void in voids if void[1] == bench])
+        return [] if count == samples else [f"{samples - count} of {samples} samples"]
+    wanted = set()
+    for row in found_rows.values():
+        if row.bench != bench:
+            continue
+        for corner in corners:
+            for temp in row.temps or (27.0,):
+                for vdd in row.supplies or (corner.vdd,):
+                    wanted.add((corner.name, temp, vdd))
+    return [f"{corner}, {vdd:g} V, {temp:g} C" for corner, temp, vdd in sorted(wanted - seen)]
 
 
 # judging and writing
@@ -585,6 +608,14 @@ def main(argv=None):
         for spec, wanted in runs:
             more, more_voids = kit_values(spec, known, wanted, tolerated)
             values, voids = values + more, voids + more_voids
+        everywhere = list(known.values())
+        at_signed_off = [known[name] for name in signed_off]
+        for bench, places in ((*SWEPT, everywhere), *((bench, at_signed_off) for bench in others)):
+            missing = missing_runs(values, voids, found_rows, bench, places)
+            if missing:
+                raise CrossingsError(f"signoff sim gave no run of the {bench} bench at {'; '.join(missing)}")
+        if options.samples and missing_runs(values, voids, found_rows, MISMATCH, [], options.samples):
+            raise CrossingsError(f"signoff sim gave fewer than {options.samples} samples of the mc bench")
 
         # study model
         for spec, wanted in runs:

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gmbias_general.limits.toml"
 SIGNOFF = ROOT / "signoff" / "gmbias_general.toml"
 CASES = ROOT / "tests" / "cases" / "crossings"
-IREF = crossings.Row("iref", "dc", "iref_ua", 7.0, 13.0, "uA")
+IREF = crossings.Row("iref", "dc", "iref_ua", 7.0, 13.0, "uA", (-40.0, 27.0, 125.0))
 SUPPLY = crossings.Row("supply_current", "line", "idd_ua", None, 60.0, "uA")
 
 
@@ -270,3 +270,29 @@ def test_a_row_without_its_figure_fails(tmp_path):
     path.write_text('[[spec]]\nname = "iref"\nmin = 7\nmax = 13\n')
     with pytest.raises(crossings.CrossingsError, match="row iref has no figure"):
         crossings.rows(path)
+
+
+def test_every_condition_of_a_row_needs_a_run():
+    found = crossings.corners(LIMITS)
+    rows = crossings.rows(LIMITS)
+    places = [corner for corner in found if corner.name in ("tt", "ss_res_high")]
+    values = [value(9.0, corner=corner.name, temp=temp, vdd=corner.vdd)
+              for corner in places for temp in (-40.0, 27.0, 125.0)]
+    assert crossings.missing_runs(values, [], rows, "dc", places) == []
+    voids = [("kit", "dc", "ss_res_high", 125.0, 1.62, "void: dead")]
+    assert crossings.missing_runs(values[:-1], voids, rows, "dc", places) == []
+    assert crossings.missing_runs(values[:-1], [], rows, "dc", places) == ["ss_res_high, 1.62 V, 125 C"]
+
+
+def test_startup_runs_at_both_supplies():
+    tt = [corner for corner in crossings.corners(LIMITS) if corner.name == "tt"]
+    values = [value(9.0, corner="tt", temp=temp, vdd=1.62, bench="startup", figure="t90_us")
+              for temp in (-40.0, 27.0, 125.0)]
+    missing = crossings.missing_runs(values, [], crossings.rows(LIMITS), "startup", tt)
+    assert missing == ["tt, 1.98 V, -40 C", "tt, 1.98 V, 27 C", "tt, 1.98 V, 125 C"]
+
+
+def test_samples_are_counted():
+    samples = [value(9.0, corner="tt", temp=27.0, bench="mc", figure="i1_ua") for _ in range(39)]
+    assert crossings.missing_runs(samples, [], {}, "mc", [], 40) == ["1 of 40 samples"]
+    assert crossings.missing_runs(samples, [("kit", "mc", "tt", 27.0, 1.8, "void")], {}, "mc", [], 40) == []
