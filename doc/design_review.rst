@@ -482,8 +482,8 @@ E1 of the engine-sized block and the findings R1 to R5 on the resistor step are 
      - serious
      - The crossings run outside CI and every miss is listed. A crossing becomes a corner only when doc/ci.md
        shows the 2-core estimate of the configuration under 20 minutes with it.
-     - doc/ci.md, section The resistor's spread: the general configuration's own part already takes about 24
-       minutes on 2 cores, so no crossing was added as a corner.
+     - doc/ci.md, section The resistor's spread: the general configuration's own part already takes about 30
+       minutes on 2 cores (the 2-core run of commit 3f25d56), so no crossing was added as a corner.
    * - R5
      - The card's tc1 follows the res corner (x0.765 and x0.795 at 125 C against x0.780), and a fixed tc1 would
        misplace the crossings by 1.9 %.

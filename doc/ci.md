@@ -9,13 +9,32 @@ the general configuration exists so far.
 
 `make crossings` and `make resistor-study` run outside CI. On this project's 8-core machine, with four jobs each and
 both at once, the crossings of the extracted general block took about 15 minutes and the two schematic runs of the
-study about 10. In CI the resistor step adds only the engine's span, 20 loop solutions on each of two resistor
-models after the block is found, about 6 s on 6 processes in a scratch run, and the tests of the study model, the
-resistor factor and the crossings module.
+study about 10. In CI the resistor step adds the engine's span, 20 loop solutions on each of two resistor models
+after the block is found (about 6 s on 6 processes in a scratch run), and the tests of the study model, the resistor
+factor, the crossings module and the span's centring. `bash .ci/run` on fresh clones of commits c10dfdf and 3f25d56,
+with an empty HOME, CI=true, no standard input and a read-only copy of the locked limits beside them, gave:
+
+| Stage | c10dfdf, 8 cores | 3f25d56, 2 cores |
+|---|---|---|
+| pytest (893 tests and two listed misses) | 565 s | 879 s |
+| spec check of the signoff run | 199 s | 586 s |
+| faults check of the signoff run | 312 s | 667 s |
+| whole of .ci/run | 23 min 29 s | 46 min 30 s |
+
+The 2-core run bound every process to cores 0 and 1 with `taskset -c 0,1`, while short test runs of ours held other
+cores. Both runs ended with SIGNOFF OPEN, the area alone failing and listed, and passed the finger-form and
+saturation checks. The tests took 94 s more on 2 cores than at commit 15db4d7 below; commit aa7d23b then cut about
+25 s of them by letting the resistor tests share two ngspice runs. The spec and faults stages grew by about 100 and
+180 s over that commit, with the straps and wider tracks of commit 4a10110 in the extraction.
+
+On 2 cores the shared part (packages, tables, coefficients and tests) now takes about 17 minutes and the general
+configuration's own part about 30. Three configurations would need about 107 minutes against the limit of 60, so
+the cut that the configurations step must make before it adds a configuration is now more than half of each
+configuration's own part, or a smaller sign-off per configuration.
 
 No crossing became a [[corner]] of signoff/gmbias_general.toml. signoff runs every row at every corner, about 18 runs
-or 213 s of one core for each corner added, and the general configuration's own part already takes about 24 minutes
-on 2 cores (below), more than the 20 minutes, a third of the limit, that one of three configurations may take. The
+or 213 s of one core for each corner added, and the general configuration's own part already takes about 30 minutes
+on 2 cores, more than the 20 minutes, a third of the limit, that one of three configurations may take. The
 crossings' misses stand in signoff/pending instead.
 
 ## With the tree and the sizing for sigma
