@@ -14,6 +14,7 @@ import argparse
 import csv
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -231,17 +232,14 @@ def run_condition(folder, known):
     return corner, float(found["temp"]), float(found["vdd"]) if found["vdd"] else corner.vdd
 
 
-def figures_of(text, tolerated):
+def figures_of(text, where, tolerated):
     """{figure: [values]} of a run's output; a void or an ngspice error gives CrossingsError."""
     void = ngspice.VOID.search(text)
     if void:
         raise CrossingsError(void[0])
-    for line in ngspice.TROUBLE.findall(text):
-        if not ngspice.allowed(line, tolerated):
-            raise CrossingsError(line.strip()[:160])
     try:
-        return ngspice.printed(text)
-    except ValueError as error:
+        return ngspice.read_output(text, where, tolerated)
+    except ngspice.SimulationError as error:
         raise CrossingsError(str(error)) from None
 
 
@@ -263,9 +261,8 @@ def sample_sigmas(values, model):
                    value.figure == figure]
         if len(numbers) < 2:
             continue
-        mean = sum(numbers) / len(numbers)
-        sigma = (sum((number - mean) ** 2 for number in numbers) / (len(numbers) - 1)) ** 0.5
-        found[figure] = (mean, sigma / mean, min(numbers), max(numbers), len(numbers))
+        mean = statistics.fmean(numbers)
+        found[figure] = (mean, statistics.stdev(numbers) / mean, min(numbers), max(numbers), len(numbers))
     return found
 
 
@@ -277,7 +274,7 @@ def kit_values(spec, known, wanted, tolerated):
             corner, temp, vdd = run_condition(folder, known)
             log = folder / "run.log"
             try:
-                figures = figures_of(log.read_text(), tolerated)
+                figures = figures_of(log.read_text(), log, tolerated)
             except OSError:
                 voids.append(("kit", bench, corner.name, temp, vdd, f"{log} cannot be read"))
                 continue

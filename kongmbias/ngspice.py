@@ -68,6 +68,18 @@ def printed(text):
     return figures
 
 
+def read_output(output, where, tolerated=()):
+    """{name: [values]} of a run's output. An error line that is not the failure of a tolerated measure, or a
+    garbled figure, raises SimulationError naming where."""
+    for line in TROUBLE.findall(output):
+        if not allowed(line, tolerated):
+            raise SimulationError(f"ngspice on {where}: {line.strip()[:160]}")
+    try:
+        return printed(output)
+    except ValueError as error:
+        raise SimulationError(f"ngspice on {where}: {error}") from None
+
+
 def run(deck, folder, name="deck", expected=(), tolerated=()):
     """Run one deck in `folder` and return {name: [values]}, each figure's values in the order printed."""
     if not shutil.which("ngspice"):
@@ -86,15 +98,7 @@ def run(deck, folder, name="deck", expected=(), tolerated=()):
         reason = VOID.search(output) or TROUBLE.search(output)
         reason = reason[0].strip()[:160] if reason else f"see {name}.out"
         raise SimulationError(f"ngspice exited {done.returncode} on {path}: {reason}")
-    for line in TROUBLE.findall(output):
-        if not allowed(line, tolerated):
-            raise SimulationError(f"ngspice on {path}: {line.strip()[:160]}")
-
-    # figures
-    try:
-        figures = printed(output)
-    except ValueError as error:
-        raise SimulationError(f"ngspice on {path}: {error}") from None
+    figures = read_output(output, path, tolerated)
     missing = [wanted for wanted in expected if wanted not in figures]
     if missing:
         raise SimulationError(f"ngspice on {path} printed no {', '.join(missing)}")

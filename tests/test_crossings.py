@@ -97,16 +97,16 @@ def test_run_folders_name_their_condition():
 
 def test_a_void_or_an_error_gives_no_value():
     with pytest.raises(crossings.CrossingsError, match="void: running state not settled"):
-        crossings.figures_of("iref_ua = 9.1\nvoid: running state not settled at NBIAS0\n", ())
+        crossings.figures_of("iref_ua = 9.1\nvoid: running state not settled at NBIAS0\n", "run.log", ())
     with pytest.raises(crossings.CrossingsError, match="Error"):
-        crossings.figures_of("Error: unknown subckt: x1 foo\niref_ua = 9.1\n", ())
+        crossings.figures_of("Error: unknown subckt: x1 foo\niref_ua = 9.1\n", "run.log", ())
     with pytest.raises(crossings.CrossingsError, match="no number"):
-        crossings.figures_of("iref_ua = nine\n", ())
+        crossings.figures_of("iref_ua = nine\n", "run.log", ())
 
 
 def test_a_tolerated_measure_failure_passes():
     text = "meas tran t90_nbias0 when i(vsense_nbias0)=1e-06 rise=1 failed!\nt90_us = 40\n"
-    assert crossings.figures_of(text, ["t90_nbias0"]) == {"t90_us": [40.0]}
+    assert crossings.figures_of(text, "run.log", ["t90_nbias0"]) == {"t90_us": [40.0]}
 
 
 def test_study_deck_swaps_every_segment(tmp_path):
