@@ -244,7 +244,7 @@ its findings and the repairs that answer them.
      - The ``vcn`` diode is now 0.5 x 5.5 um, which puts ``vcn`` about 80 mV lower, and the ``vcp`` diode 1.5 x 3 um
        (doc/first_cut.md, sections Cascode bias and Saturation).
      - ``make saturation-general`` in ``make test`` runs the dc bench on the schematic at the five corners, -40, 27
-       and 125 C, and 1.62 and 1.98 V, and fails when a device that must be saturated has |VDS| below VDSAT. The
+       and 125 C, and 1.62 and 1.98 V, and fails when a device that must be saturated has ``|VDS|`` below VDSAT. The
        least margin is 43.7 mV (``vcp`` sink, ff, -40 C, 1.62 V). tests/test_saturation.py tests its reading.
    * - B3b
      - The 0.42 x 20 um start-up pull-up falls in a model bin that reads a negative Pclm at ss, which ngspice
@@ -423,7 +423,8 @@ The resistor step
 -----------------
 
 E1 of the engine-sized block and the findings R1 to R5 on the resistor step are answered by the resistor study
-(doc/resistor_study.md). The failing cases are the reviews' own numbers; the rows name our runs.
+(doc/resistor_study.md). The failing cases are the reviews' own numbers; the rows name our runs. D1 is a finding on
+the documents that the step left behind.
 
 .. list-table::
    :header-rows: 1
@@ -493,6 +494,12 @@ E1 of the engine-sized block and the findings R1 to R5 on the resistor step are 
      - tests/test_resistor_tc.py: the wrapper at 125 C within 1 % of the card at typical and at res high, the
        kit's model against the same value, a fixed tc1 more than 1 % off at res high, and the engine's factor
        against the kit's model at res high and the wrapper at 125 C.
+   * - D1
+     - Results called iref and supply met on a string flat in temperature, doc/sizing.md showed a superseded
+       block, and the supply misses at the res corners were unlisted.
+     - serious
+     - Both documents corrected, and one pending row lists those misses.
+     - kongmbias:res_corners:general
 
 Review of the benches step and of the mismatch step
 ---------------------------------------------------

@@ -142,19 +142,21 @@ signoff/pending, with its reason. That list also names every part of the plan th
 ## Results
 
 The sign-off of commit 6569d78 measured every row of the specification on the extracted block, in a run of its
-working tree that a fresh-clone .ci/run repeats. The limits are the specification's, and signoff/pending gives the
-reason for each row that is not met.
+working tree that a fresh-clone .ci/run repeats. Its figures are on the kit's model, where the xhigh_po string is
+flat in temperature. With the card's temperature coefficients restored, the study model of make crossings of commit
+2f4b897 moves I1, the supply current and gm*R at -40 and 125 C, as the rows below give. The limits are the
+specification's, and signoff/pending gives the reason for each row that is not met.
 
 | Row | Measured | Worst at | Status |
 |---|---|---|---|
-| gmr_spread | -0.82 to +1.04 % | ss, 125 C | met |
+| gmr_spread | -0.82 to +1.04 %, and -2.09 to +4.28 % with the card's coefficients | ss, 125 C | met |
 | gmr_reference | +0.00004 % | tt, 27 C | met |
-| iref | 7.58 to 12.36 uA | ff, -40 C | met |
+| iref | 7.58 to 12.36 uA, and 6.227 to 17.335 uA with the card's coefficients | ff, -40 C | met on the kit's model, failing at -40 C and 125 C with the card's coefficients (signoff/pending) |
 | iref_mismatch | 8.83 to 9.86 uA over 40 samples | sample 38 | met |
 | startup_time | 7.36 to 11.58 us | sf, -40 C, 1.62 V | met |
 | zero_state | 99.9999 to 100 % | tt, -40 C, 1.62 V | met |
 | line_sensitivity | 0.27 to 0.91 %/V | sf, -40 C | met |
-| supply_current | 33.9 to 55.5 uA | ss, 125 C | met |
+| supply_current | 33.9 to 55.5 uA, and up to 77.5 uA with the card's coefficients | ss, 125 C | met on the kit's model, failing at 125 C with the card's coefficients (signoff/pending) |
 | gm_prediction | -0.54 to +0.07 % | ff, 125 C | met |
 | area | 51434 um2 | | not met: the plain placement; the finished floorplan comes with the layout step |
 | tap_mismatch_n (stretch) | sigma/mean 0.0048 | | met |

@@ -69,6 +69,9 @@ C and 1.98 V, and ss with res low at 125 C. On both netlists 12 of the 54 crossi
 the kit's model, every one with res high at -40 C or res low at 125 C, and 30 on the study model, where every
 signed-off corner misses at -40 C and at 125 C and the supply current reaches 77.5 uA at 125 C against 60 uA on the
 extracted block.
+At 125 C the same cause also fails the supply current at res low on the kit's model and at both res corners on the
+study model, and puts gm*R outside its band at res low on the study model. The crossings run does not measure
+either figure at the res corners yet, so these misses stand in signoff/pending as kongmbias:res_corners:general.
 
 ## The inversion level of n1
 

@@ -23,9 +23,11 @@ The body forms are the EKV laws referred to the body, with the slope factor n of
 n = 1 they give back the document's results. For the zero-input-impedance stage (second and third sections) the
 theory gives r_in = (1 - Gamma)/g_mp1 and, under the square law, Gamma = sqrt(((W/L)n2/(W/L)n1)/((W/L)p2/(W/L)p1)).
 
-For the general configuration, m*K = 4, so the square law gives g_mn1*R = 2 and weak inversion gives ln(4)/n = 1.14
-with n = 1.220, the table's slope factor of n1 at tt and 27 C. ngspice reads 1.298, between the two, since n1 runs
-in moderate inversion. Both figures come from the report run named below.
+The general block has m = 1/2 and n1 and n2 of 38 and 6 equal fingers, so m*K = 3.17. The square law gives
+g_mn1*R = 2*(sqrt(3.17) - 1) = 1.56, and weak inversion gives ln(3.17)/n = 0.93 with n = 1.236, the table's slope
+factor of n1 at tt and 27 C. ngspice reads 1.058 on the schematic and the record holds 1.0606 from the extracted
+block. Both lie between the two laws and nearer weak inversion, since n1 runs in moderate inversion at a gm/ID of
+about 20 per volt. The slope factor and the schematic's figure come from the report run named below.
 
 ## gm/ID tables
 
@@ -179,36 +181,35 @@ from the table.
 A table prediction more than 10 % from ngspice is a miss. Every corner with a miss must stand in signoff/pending as
 kongmbias:report:general:CORNER, and no corner without one may, or the report fails.
 
-On the sized block, the `make report-general` stage of the same .ci/run of commit 5abc696 gave these figures, the
-same to the last digit as a run in the working tree before that commit. The table column misses nowhere; its
-largest error is -0.41 %, on I1 at ss and -40 C.
+`make report-general` in a fresh clone of commit 536b175 gave these figures for the block described above. The
+table column misses nowhere, and its largest error is -0.55 %, on I1 at ff and 125 C.
 
 | Corner | T (C) | g_mn1 table (uS) | g_mn1 ngspice (uS) | I1 table (uA) | I1 ngspice (uA) | gm*R table | gm*R ngspice | largest error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 181.27 | 181.52 | 7.737 | 7.764 | 1.2857 | 1.2875 | -0.35 |
-| tt | 27 | 182.98 | 182.85 | 9.179 | 9.187 | 1.2989 | 1.2980 | -0.09 |
-| tt | 125 | 183.95 | 183.95 | 11.605 | 11.612 | 1.2983 | 1.2983 | -0.06 |
-| ss | -40 | 182.75 | 182.95 | 7.754 | 7.786 | 1.2962 | 1.2976 | -0.41 |
-| ss | 27 | 183.90 | 183.78 | 9.285 | 9.282 | 1.3055 | 1.3046 | +0.07 |
-| ss | 125 | 184.65 | 184.73 | 11.814 | 11.823 | 1.3033 | 1.3039 | -0.08 |
-| ff | -40 | 179.75 | 179.99 | 7.712 | 7.732 | 1.2749 | 1.2766 | -0.26 |
-| ff | 27 | 181.94 | 181.87 | 9.087 | 9.105 | 1.2915 | 1.2910 | -0.19 |
-| ff | 125 | 183.10 | 183.18 | 11.417 | 11.434 | 1.2923 | 1.2929 | -0.15 |
-| sf | -40 | 181.15 | 181.41 | 7.723 | 7.753 | 1.2848 | 1.2866 | -0.40 |
-| sf | 27 | 182.83 | 182.73 | 9.169 | 9.172 | 1.2979 | 1.2971 | +0.06 |
-| sf | 125 | 183.70 | 183.78 | 11.575 | 11.585 | 1.2965 | 1.2971 | -0.08 |
-| fs | -40 | 181.47 | 181.71 | 7.761 | 7.783 | 1.2871 | 1.2888 | -0.28 |
-| fs | 27 | 183.20 | 183.04 | 9.198 | 9.209 | 1.3005 | 1.2993 | -0.13 |
-| fs | 125 | 184.17 | 184.18 | 11.635 | 11.646 | 1.2999 | 1.2999 | -0.09 |
+| tt | -40 | 184.28 | 183.75 | 7.652 | 7.643 | 1.0531 | 1.0500 | +0.29 |
+| tt | 27 | 185.10 | 185.02 | 9.367 | 9.372 | 1.0583 | 1.0579 | -0.06 |
+| tt | 125 | 186.76 | 187.18 | 12.245 | 12.302 | 1.0640 | 1.0664 | -0.46 |
+| ss | -40 | 183.91 | 184.11 | 7.690 | 7.699 | 1.0510 | 1.0521 | -0.13 |
+| ss | 27 | 185.42 | 185.46 | 9.442 | 9.448 | 1.0602 | 1.0604 | -0.06 |
+| ss | 125 | 187.65 | 187.69 | 12.385 | 12.408 | 1.0691 | 1.0693 | -0.19 |
+| ff | -40 | 183.65 | 183.44 | 7.576 | 7.595 | 1.0495 | 1.0483 | -0.26 |
+| ff | 27 | 184.46 | 184.63 | 9.285 | 9.306 | 1.0547 | 1.0557 | -0.22 |
+| ff | 125 | 186.14 | 186.72 | 12.140 | 12.208 | 1.0605 | 1.0638 | -0.55 |
+| sf | -40 | 184.17 | 183.79 | 7.640 | 7.647 | 1.0524 | 1.0503 | +0.20 |
+| sf | 27 | 185.02 | 185.06 | 9.358 | 9.372 | 1.0579 | 1.0581 | -0.15 |
+| sf | 125 | 186.70 | 187.19 | 12.233 | 12.297 | 1.0637 | 1.0665 | -0.52 |
+| fs | -40 | 184.04 | 183.72 | 7.650 | 7.643 | 1.0517 | 1.0499 | +0.18 |
+| fs | 27 | 185.21 | 185.00 | 9.381 | 9.376 | 1.0590 | 1.0578 | +0.11 |
+| fs | 125 | 186.87 | 187.18 | 12.263 | 12.311 | 1.0647 | 1.0664 | -0.38 |
 
-Against tt and 27 C, g_mn1*R spreads -1.85 % (ff, -40 C) to +0.51 % (ss, 27 C) in the table column and -1.65 % to
-+0.51 % on the schematic, inside the engine's 3 % and the specification's 4.89 %. The first cut had spread -2.79 %
-to +1.50 % on the schematic. The square law puts g_mn1 at 282 to 283 uS and I1 at 3.5 to 9.9 uA, far from ngspice,
+Against tt and 27 C, g_mn1*R spreads -0.84 % (ff, -40 C) to +1.02 % (ss, 125 C) in the table column and -0.91 % to
++1.08 % on the schematic, inside the engine's 3 % and the specification's 4.89 %. The first cut had spread -2.79 %
+to +1.50 % on the schematic. The square law puts g_mn1 at 273 to 274 uS and I1 at 5.5 to 15.8 uA, far from ngspice,
 as expected of a model without the slope factor in moderate inversion.
 
 The gm_prediction row measures the same comparison on the extracted block. The predict bench, a command bench of
 the sign-off configuration (kongmbias/predict.py), runs the extracted netlist at each corner and temperature,
-settles it as the dc bench does, and reads n1's gm from a replica: 64 kit nfet_01v8 fingers of n1's size whose
+settles it as the dc bench does, and reads n1's gm from a replica: 38 kit nfet_01v8 fingers of n1's size whose
 gate, drain and source are driven to vbn, vd1 and vr. On the schematic the replica's gm equals the sum of n1's own
-fingers' gm to every printed digit (tests/test_predict.py). The sign-off run of that .ci/run put the table's g_mn1 at
--0.23 % (ss, -40 C) to +0.08 % of the extracted block's.
+fingers' gm to every printed digit (tests/test_predict.py). The sign-off of commit 6569d78 put the table's g_mn1 at
+-0.54 % (ff, 125 C) to +0.07 % of the extracted block's.
