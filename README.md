@@ -142,9 +142,10 @@ signoff/pending, with its reason. That list also names every part of the plan th
 ## Results
 
 The sign-off of commit 6569d78 measured every row of the specification on the extracted block, in a run of its
-working tree that a fresh-clone .ci/run repeats. Its figures are on the kit's model, where the xhigh_po string is
-flat in temperature. With the card's temperature coefficients restored, the study model of make crossings of commit
-2f4b897 moves I1, the supply current and gm*R at -40 and 125 C, as the rows below give. The limits are the
+working tree that a fresh-clone .ci/run repeats. Its figures are on the kit's model with the typical resistor, and
+there the xhigh_po string is flat in temperature. The resistor's high and low corners add misses on both models,
+which signoff/pending lists. With the card's temperature coefficients restored, the study model of make crossings of
+commit 2f4b897 moves I1, the supply current and gm*R at -40 and 125 C, as the rows below give. The limits are the
 specification's, and signoff/pending gives the reason for each row that is not met.
 
 | Row | Measured | Worst at | Status |
